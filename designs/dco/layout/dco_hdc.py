@@ -1,0 +1,24 @@
+from jacsize.layout import TwoRowCell, run_script
+
+CELL = "dco_hdc"
+
+
+def draw(sizes):
+    cell = TwoRowCell(CELL, sizes)
+    for name, kind, d, g, s in [
+        ("MN1", "nmos", "Y", "A", "VSS"),
+        ("MN2", "nmos", "A", "Y", "nmid"),
+        ("MN3", "nmos", "nmid", "F", "VSS"),
+        ("MP1", "pmos", "Y", "A", "VDD"),
+        ("MP2", "pmos", "A", "Y", "pmid"),
+        ("MP3", "pmos", "pmid", "FN", "VDD"),
+    ]:
+        cell.add(name, kind, d, g, s)
+
+    # Y and A each need a track on both sides of the other's gate pads
+    tracks = ["nmid", "Y", "F", "A", "FN", "Y#2", "A#2", "pmid"]
+    return cell.build(tracks, ports=["A", "Y", "F", "FN", "VDD", "VSS"])
+
+
+if __name__ == "__main__":
+    run_script(CELL, draw)

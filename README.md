@@ -1,0 +1,52 @@
+# jacsize
+
+jacsize is a Python sizing tool for analog and mixed-signal blocks on IHP SG13G2. It reads a specification table, writes each block's figures as equations, picks device sizes, and emits xschem schematics, ngspice benches and CACE datasheets. Every release is proved on a real block that is laid out and signed off.
+
+The first block is a crystal-less reference clock for a body-area-network node, a cascaded all-digital DCO at 1.2 V. Its three delay cells are drawn so far:
+
+| cell | function | ports |
+|---|---|---|
+| dco_stdc | inverting Schmitt-trigger delay cell, six transistors | A Y VDD VSS |
+| dco_hdc | inverter with a feedback tri-state inverter, enabled by F | A Y F FN VDD VSS |
+| dco_dcv | varactor cell whose gate capacitance at N rises when F is high | N F VDD VSS |
+
+Their device sizes are in `designs/dco/sizes.toml`, their schematics and symbols in `designs/dco/xschem/`, and their layout generators in `designs/dco/layout/`. The first figures of the extracted cells are in `runs/cells.md`.
+
+## Commands
+
+    make dco     # builds the views and layouts of the DCO and runs its sign-off
+    make test    # the unit tests and the whole sign-off, as CI runs them
+
+Both commands do their own set-up: they check the tools below and install the Python package with its dependencies into `build/venv`. `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`.
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows |
+| IHP SG13G2 under `PDK_ROOT` | models, xschem symbols, KLayout PCells and rule decks |
+| xschem | schematics, and the netlists that LVS compares |
+| KLayout (Python module `klayout`) | layout generators with the SG13_dev PCells |
+| ngspice 45, Magic, Netgen | simulation and extraction, driven by `signoff` |
+| Python 3.11 or later, make | the package and its commands |
+
+`signoff run signoff/dco.toml` judges what the build has produced. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is the state of the DCO until all its stages are built.
+
+The Python dependencies are numpy, scipy, sympy, jinja2, spicelib and klayout. CACE, named in the plan, is served by PyPI but is not installed yet, because no code of the project imports it before the datasheet work.
+
+## Specification and open items
+
+The limits are the locked specification in `signoff/dco.limits.toml` and `signoff/bandgap.limits.toml`, copied unchanged from the project's lock. `signoff/pending` lists every row, check and item of the project that is not met or not built yet, with its reason. CI prints it at the end of every run.
+
+The design-review findings and their state are tracked in `docs/review.md`.
+
+## Layout of the repository
+
+    src/jacsize/        the package (layout helpers, figure collection)
+    designs/dco/        sizes, schematics, layout generators and benches of the DCO
+    signoff/            sign-off configuration, locked limits, pending list
+    tests/              pytest, with own inputs in tests/cases
+    docs/               design notes and the review table
+    runs/               short reports of runs that the documents quote
+
+Built files (GDS, netlists, the virtual environment, sign-off reports) go to `build/`, which is never committed.
