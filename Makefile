@@ -11,6 +11,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 TOOLS := ngspice xschem klayout magic netgen signoff
 
+.DELETE_ON_ERROR:
+
 .PHONY: setup dco views layout signoff figures test clean
 
 # SET-UP
@@ -30,8 +32,9 @@ views: $(NETLISTS)
 build/xschem/%.spice: designs/dco/xschem/%.sch designs/dco/xschem/%.sym designs/dco/xschem/xschemrc
 	@mkdir -p build/xschem build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile designs/dco/xschem/xschemrc \
-	    --tcl 'set undo_type memory; set top_subckt 1' -o $(CURDIR)/build/xschem $<
+	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "xschem could not resolve a symbol of $*" >&2; rm -f $@; exit 1; }
 
 layout: $(GDS)
 
