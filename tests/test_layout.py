@@ -114,34 +114,83 @@ def test_pcell_terminals_are_read_from_its_shapes():
 
 # TRACK ORDER
 
-def inverter():
-    return [Device("MN", "nmos", 0.5, 0.13, {"d": "Y", "g": "A", "s": "VSS"}),
-            Device("MP", "pmos", 1.0, 0.13, {"d": "Y", "g": "A", "s": "VDD"})]
+def mos(name, kind, d, g, s, column, l=0.13):
+    device = Device(name, kind, 0.5, l, {"d": d, "g": g, "s": s})
+    device.column = column
+    return device
 
 
-def test_inverter_needs_its_output_on_both_sides_of_the_input():
+def test_inverter_pair_shares_its_gate_and_joins_its_drains_without_a_track():
+    pair = [mos("MN", "nmos", "Y", "A", "VSS", 0), mos("MP", "pmos", "Y", "A", "VDD", 0)]
+    choice = assign_tracks(pair, ["A"])
+    assert choice == {("MN", "g"): 0, ("MP", "g"): 0}
+    column, = layout.pair_columns(pair)
+    assert column.shared_gate and column.through == {"d": "Y"} and column.offset_side() == "s"
+
+
+def test_pair_of_unequal_length_does_not_share_its_gate():
+    pair = [mos("MN", "nmos", "Y", "A", "VSS", 0), mos("MP", "pmos", "Y", "A", "VDD", 0, l=0.2)]
+    column, = layout.pair_columns(pair)
+    assert not column.shared_gate
+    with pytest.raises(LayoutError, match="MN and MP"):
+        assign_tracks(pair, ["A"])
+    choice = assign_tracks(pair, ["A", "A#2"])
+    assert choice[("MN", "g")] == 0 and choice[("MP", "g")] == 1
+
+
+def test_apart_devices_need_their_output_on_both_sides_of_the_input():
+    apart = [mos("MN", "nmos", "Y", "A", "VSS", 0), mos("MP", "pmos", "Y", "A", "VDD", 1)]
     with pytest.raises(LayoutError, match="MP"):
-        assign_tracks(inverter(), ["Y", "A"])
+        assign_tracks(apart, ["Y", "A"])
     with pytest.raises(LayoutError, match="MN"):
-        assign_tracks(inverter(), ["A", "Y"])
-    choice = assign_tracks(inverter(), ["Y", "A", "Y#2"])
+        assign_tracks(apart, ["A", "Y"])
+    choice = assign_tracks(apart, ["Y", "A", "Y#2"])
     assert choice[("MN", "d")] == 0 and choice[("MP", "d")] == 2
 
 
+def test_stacked_gates_of_one_column_keep_the_nmos_pad_below():
+    column = [mos("MN", "nmos", "n", "F", "VSS", 0), mos("MP", "pmos", "p", "FN", "VDD", 0)]
+    with pytest.raises(LayoutError, match="MN and MP"):
+        assign_tracks(column, ["n", "FN", "F", "p"])
+    assert assign_tracks(column, ["n", "F", "FN", "p"])[("MP", "g")] == 2
+
+
+def test_column_joined_straight_across_on_both_sides_is_refused():
+    column = [mos("MN", "nmos", "X", "A", "Z", 0), mos("MP", "pmos", "X", "A", "Z", 0)]
+    with pytest.raises(LayoutError, match="both source and drain"):
+        layout.pair_columns(column)
+
+
+def test_two_devices_of_one_kind_in_a_column_are_refused():
+    with pytest.raises(LayoutError, match="two nmos"):
+        layout.pair_columns([mos("M1", "nmos", "Y", "A", "VSS", 0), mos("M2", "nmos", "Y", "A", "VSS", 0)])
+
+
 def test_nearest_feasible_track_is_chosen_in_either_listing_order():
-    devices = [Device("MN", "nmos", 0.5, 0.13, {"d": "Y", "g": "A", "s": "VSS"})]
-    assert assign_tracks(devices, ["Y", "Y#2", "A"])[("MN", "d")] == 0
-    assert assign_tracks(devices, ["Y#2", "Y", "A"])[("MN", "d")] == 0
-    pmos = [Device("MP", "pmos", 0.5, 0.13, {"d": "Y", "g": "A", "s": "VDD"})]
+    nmos = [mos("MN", "nmos", "Y", "A", "VSS", 0)]
+    assert assign_tracks(nmos, ["Y", "Y#2", "A"])[("MN", "d")] == 0
+    assert assign_tracks(nmos, ["Y#2", "Y", "A"])[("MN", "d")] == 0
+    pmos = [mos("MP", "pmos", "Y", "A", "VDD", 0)]
     assert assign_tracks(pmos, ["A", "Y", "Y#2"])[("MP", "d")] == 2
     assert assign_tracks(pmos, ["A", "Y#2", "Y"])[("MP", "d")] == 2
 
 
 def test_track_listed_twice_or_missing_is_refused():
+    apart = [mos("MN", "nmos", "Y", "A", "VSS", 0), mos("MP", "pmos", "Y", "A", "VDD", 1)]
     with pytest.raises(LayoutError, match="twice"):
-        assign_tracks(inverter(), ["Y", "A", "Y"])
+        assign_tracks(apart, ["Y", "A", "Y"])
     with pytest.raises(LayoutError, match="no track"):
-        assign_tracks(inverter(), ["Y"])
+        assign_tracks(apart, ["Y"])
+
+
+def test_moved_gate_pad_keeps_metal1_clear_of_the_drain_line():
+    cell = CellLayout("moved")
+    device = cell.mos("M1", "nmos", 0.5, 0.13, {"d": "Y", "g": "A", "s": "VSS"}, 0, 0)
+    x = cell.gate_pad(device, device.activ.top + 1.0, side="s")
+    pad_right = x + layout.GATE_M1_PAD[0] / 2
+    assert device.drain.left - pad_right >= layout.M1_SPACE - 1e-9
+    pad_poly = [b for b in boxes(cell, "GatPoly") if b.height() > 0.2 and b.top > device.activ.top + 0.5]
+    assert pad_poly and pad_poly[0].left <= device.gates[0].right
 
 
 def test_span_takes_least_and_greatest_in_either_order():
@@ -189,7 +238,7 @@ def test_narrow_device_is_refused_by_the_two_row_cell():
     cell.add("MN", "nmos", "Y", "A", "VSS")
     cell.add("MP", "pmos", "Y", "A", "VDD")
     with pytest.raises(LayoutError, match="below the 0.3 um"):
-        cell.build(["Y", "A", "Y#2"], ports=["A", "Y"])
+        cell.build(["A"], ports=["A", "Y"])
 
 
 # CELLS OF THE DCO
@@ -229,3 +278,17 @@ def test_dco_cell_script_reports_a_device_it_does_not_draw():
     sizes = read_sizes(CASES / "layout_sizes_with_mn4.toml", "dco_stdc")
     with pytest.raises(LayoutError, match="MN4, which the cell does not draw"):
         load_script("dco_stdc").draw(sizes)
+
+
+@pytest.mark.parametrize("drain_left, meets", [(0.585, True), (0.595, False)])
+def test_moved_gate_pad_must_still_meet_its_gate(drain_left, meets):
+    cell = CellLayout("moved")
+    device = Device("M1", "nmos", 1.0, 0.13, {"d": "Y", "g": "A", "s": "VSS"})
+    device.activ = db.DBox(-0.5, 0, drain_left + 0.3, 1.0)
+    device.gates = [db.DBox(0.0, -0.18, 0.13, 1.18)]
+    device.strips = [db.DBox(-0.43, 0, -0.27, 1.0), db.DBox(drain_left, 0, drain_left + 0.16, 1.0)]
+    if meets:
+        cell.gate_pad(device, 2.0, side="s")
+    else:
+        with pytest.raises(LayoutError, match="no longer meets its gate"):
+            cell.gate_pad(device, 2.0, side="s")

@@ -106,6 +106,7 @@ class Device:
     activ: db.DBox = None
     strips: list = field(default_factory=list)   # Metal1 over the diffusions, left to right
     gates: list = field(default_factory=list)    # GatPoly fingers, left to right
+    column: int = 0
 
     @property
     def source(self):
@@ -151,23 +152,28 @@ class CellLayout:
 
     # DEVICES
 
-    def mos(self, name, kind, w, l, nets, x, y, ng=1):
-        """Place a PCell transistor with its active area's lower left corner at (x, y)."""
+    def pcell(self, kind, w, l, ng=1):
+        """The PCell variant of a transistor and its active area at the variant's origin."""
         if kind not in ("nmos", "pmos"):
-            raise LayoutError(f"{name}: device kind '{kind}' is neither nmos nor pmos")
-        if name in self.devices:
-            raise LayoutError(f"device {name} is placed twice")
+            raise LayoutError(f"device kind '{kind}' is neither nmos nor pmos")
         params = {"w": f"{w}u", "l": f"{l}u", "ng": ng}
         if kind == "pmos":
             params["model"] = "sg13_lv_pmos"
-        pcell = self.layout.create_cell(kind, PCELL_LIBRARY, params)
-        if pcell is None:
-            raise LayoutError(f"{name}: the PCell {kind} could not be made")
-        activ = self._boxes(pcell, "Activ")
+        cell = self.layout.create_cell(kind, PCELL_LIBRARY, params)
+        if cell is None:
+            raise LayoutError(f"the PCell {kind} could not be made")
+        activ = self._boxes(cell, "Activ")
         if len(activ) != 1:
-            raise LayoutError(f"{name}: the PCell drew {len(activ)} active areas")
-        origin = activ[0]
-        shift = db.DTrans(snap(x - origin.left), snap(y - origin.bottom))
+            raise LayoutError(f"the PCell {kind} drew {len(activ)} active areas")
+        return cell, activ[0]
+
+    def mos(self, name, kind, w, l, nets, x, y, ng=1, align="left"):
+        """Place a transistor with the lower left (or lower right) corner of its active area at (x, y)."""
+        if name in self.devices:
+            raise LayoutError(f"device {name} is placed twice")
+        pcell, origin = self.pcell(kind, w, l, ng)
+        anchor = origin.left if align == "left" else origin.right
+        shift = db.DTrans(snap(x - anchor), snap(y - origin.bottom))
         self.top.insert(db.DCellInstArray(pcell.cell_index(), shift))
 
         device = Device(name, kind, w, l, dict(nets))
@@ -208,16 +214,30 @@ class CellLayout:
             self.via1(x, y)
         return x
 
-    def gate_pad(self, device, y, finger=0):
-        """Run a gate's poly out to height y and contact it there, up to Metal2."""
+    def gate_pad(self, device, y, finger=0, side=None, reach=True):
+        """Contact a gate at height y, up to Metal2, running its poly out to the pad.
+
+        With side "s" or "d" the pad moves towards that strip, far enough to keep Metal1 clear
+        of a line drawn over the other strip.
+        """
         gate = device.gates[finger]
-        x = gate.center().x
         if gate.bottom <= y <= gate.top:
             raise LayoutError(f"{device.name}: a gate pad at y={y:.3f} would sit on the gate")
         clearance = abs(y - (device.activ.top if y > gate.top else device.activ.bottom))
         if clearance < POLY_PAD / 2 + POLY_CONT_TO_ACTIV:
             raise LayoutError(f"{device.name}: gate pad {clearance:.3f} um from its active area")
-        self.rect("GatPoly", box(gate.left, gate.center().y, gate.right, y))
+        x = gate.center().x
+        if side == "s":
+            x = device.drain.left - M1_SPACE - GATE_M1_PAD[0] / 2
+        elif side == "d":
+            x = device.source.right + M1_SPACE + GATE_M1_PAD[0] / 2
+        elif side is not None:
+            raise LayoutError(f"{device.name}: unknown pad side '{side}'")
+        if not (x - POLY_PAD / 2 < gate.right and x + POLY_PAD / 2 > gate.left):
+            raise LayoutError(f"{device.name}: the moved pad no longer meets its gate")
+        x = snap(x)
+        if reach:
+            self.rect("GatPoly", box(gate.left, gate.center().y, gate.right, y))
         self.rect("GatPoly", centred(x, y, POLY_PAD, POLY_PAD))
         self.rect("Cont", centred(x, y, CONT, CONT))
         self.rect("Metal1", centred(x, y, *GATE_M1_PAD))
@@ -300,24 +320,67 @@ def ceil_to_grid(value):
 # TWO-ROW CELLS
 
 TRACK_PITCH = 0.55
-ACTIV_GAP = 0.7          # between neighbouring devices of one row
+ACTIV_GAP = 0.5          # between neighbouring columns
 STRAP_PITCH = 0.6
 RAIL_WIDTH = 0.5
 ROW_BASE = 1.0           # lower edge of the nmos row above the cell's lower edge
 CHANNEL_MARGIN = 0.45    # from a row's active areas to the nearest track
 SUPPLIES = ("VDD", "VSS")
-EDGE_MARGIN = 0.3        # from a cell edge to the end of a track's landing
 
 
 def track_net(track):
     return track.split("#", 1)[0]
 
 
-def assign_tracks(devices, tracks):
-    """Pick a track for every non-rail terminal so that no stub crosses its own gate pad.
+@dataclass
+class Column:
+    nmos: Device = None
+    pmos: Device = None
+    through: dict = field(default_factory=dict)   # terminal (d or s) to net joined straight across
+    shared_gate: bool = False
 
-    An nmos device's source and drain tracks must lie below its gate track and a pmos
-    device's above it. Returns {(device, terminal): track index}, or raises LayoutError.
+    def devices(self):
+        return [d for d in (self.nmos, self.pmos) if d is not None]
+
+    def offset_side(self):
+        """The side of the gate that its pads move to, away from a line drawn straight across."""
+        if len(self.through) > 1:
+            raise LayoutError(f"column of {self.nmos.name} and {self.pmos.name} joins both "
+                              "source and drain straight across, which leaves no room for a gate pad")
+        if "d" in self.through:
+            return "s"
+        if "s" in self.through:
+            return "d"
+        return None
+
+
+def pair_columns(devices):
+    """Group devices into columns and find what each column can join without a track."""
+    columns = {}
+    for device in devices:
+        column = columns.setdefault(device.column, Column())
+        if getattr(column, device.kind) is not None:
+            raise LayoutError(f"column {device.column} holds two {device.kind} devices")
+        setattr(column, device.kind, device)
+    for column in columns.values():
+        if column.nmos and column.pmos:
+            for t in ("d", "s"):
+                net = column.nmos.nets[t]
+                if net == column.pmos.nets[t] and net not in SUPPLIES:
+                    column.through[t] = net
+            column.shared_gate = (column.nmos.nets["g"] == column.pmos.nets["g"]
+                                  and column.nmos.l == column.pmos.l)
+            column.offset_side()
+    return [columns[k] for k in sorted(columns)]
+
+
+def assign_tracks(devices, tracks):
+    """Pick a track for every terminal that needs one, so that no stub crosses a gate pad.
+
+    In every column the nmos source and drain tracks lie below its gate track, the pmos ones
+    above, and an nmos gate that is not shared lies below the pmos gate of its column. A
+    terminal joined straight across its column needs no track. Returns
+    {(device, terminal): track index}, or raises LayoutError.
     """
     if len(set(tracks)) != len(tracks):
         raise LayoutError("a track is listed twice")
@@ -326,32 +389,53 @@ def assign_tracks(devices, tracks):
         index.setdefault(track_net(name), []).append(i)
 
     choice = {}
-    for device in devices:
-        rail = "VSS" if device.kind == "nmos" else "VDD"
-        wanted = [t for t in ("s", "d", "g") if not (t != "g" and device.nets[t] == rail)]
-        for t in wanted:
+    for column in pair_columns(devices):
+        wanted = []
+        for device in column.devices():
+            rail = "VSS" if device.kind == "nmos" else "VDD"
+            for t in ("s", "d"):
+                if device.nets[t] != rail and t not in column.through:
+                    wanted.append((device, t))
+            if not (column.shared_gate and device.kind == "pmos"):
+                wanted.append((device, "g"))
+        for device, t in wanted:
             if device.nets[t] not in index:
                 raise LayoutError(f"{device.name}: net {device.nets[t]} has no track")
+
         best = None
-        for combo in _combinations([index[device.nets[t]] for t in wanted]):
-            picked = dict(zip(wanted, combo))
-            if "g" in picked:
-                gate = picked["g"]
-                others = [picked[t] for t in picked if t != "g"]
-                if device.kind == "nmos" and any(o >= gate for o in others):
-                    continue
-                if device.kind == "pmos" and any(o <= gate for o in others):
-                    continue
-            reach = sum(picked.values()) if device.kind == "nmos" else -sum(picked.values())
+        for combo in _combinations([index[d.nets[t]] for d, t in wanted]):
+            picked = dict(zip(((d.name, t) for d, t in wanted), combo))
+            if not _feasible(column, picked):
+                continue
+            reach = sum(i if d.kind == "nmos" else -i for (d, t), i in zip(wanted, combo))
             if best is None or reach < best[0]:
                 best = (reach, picked)
         if best is None:
-            raise LayoutError(f"{device.name}: no order of the tracks {tracks} keeps its source and "
-                              f"drain on the {'lower' if device.kind == 'nmos' else 'upper'} side "
-                              f"of its gate")
-        for t, i in best[1].items():
-            choice[(device.name, t)] = i
+            names = " and ".join(d.name for d in column.devices())
+            raise LayoutError(f"{names}: no order of the tracks {tracks} keeps every source and drain "
+                              "between its row and its gate")
+        choice.update(best[1])
+        if column.shared_gate:
+            choice[(column.pmos.name, "g")] = choice[(column.nmos.name, "g")]
     return choice
+
+
+def _feasible(column, picked):
+    gates = {}
+    for device in column.devices():
+        gate = picked.get((device.name, "g"), picked.get((column.nmos.name, "g")) if column.nmos else None)
+        gates[device.kind] = gate
+        for t in ("s", "d"):
+            i = picked.get((device.name, t))
+            if i is None:
+                continue
+            if device.kind == "nmos" and i >= gate:
+                return False
+            if device.kind == "pmos" and i <= gate:
+                return False
+    if column.nmos and column.pmos and not column.shared_gate and gates["nmos"] >= gates["pmos"]:
+        return False
+    return True
 
 
 def _combinations(options):
@@ -366,8 +450,10 @@ def _combinations(options):
 class TwoRowCell(CellLayout):
     """nmos devices in a lower row, pmos in an upper row, Metal2 tracks in the channel between.
 
-    Each terminal reaches its net's track straight up or down, on Metal1 for a diffusion
-    and on poly for a gate. A net with several tracks, or a supply with a track, is joined
+    Devices stand in columns, an nmos below a pmos. A pair with one gate net shares a straight
+    poly, and a pair with one drain (or source) net is joined by a straight Metal1 line, whose
+    gate pads move to the other side. Every other terminal reaches its net's track straight up
+    or down. A net with several tracks and no line across, or a supply with a track, is joined
     by a Metal1 strap at the right-hand edge.
     """
 
@@ -377,11 +463,13 @@ class TwoRowCell(CellLayout):
         self.planned = []
         self.rail_strips = {"VDD": [], "VSS": []}
 
-    def add(self, name, kind, d, g, s):
+    def add(self, name, kind, d, g, s, column=None):
         if name not in self.sizes:
             raise LayoutError(f"{self.name}: the sizes give no w and l for {name}")
         w, l = self.sizes[name]
-        self.planned.append(Device(name, kind, w, l, {"d": d, "g": g, "s": s}))
+        device = Device(name, kind, w, l, {"d": d, "g": g, "s": s})
+        device.column = len([p for p in self.planned if p.kind == kind]) if column is None else column
+        self.planned.append(device)
 
     def build(self, tracks, ports):
         if not self.planned:
@@ -394,106 +482,122 @@ class TwoRowCell(CellLayout):
                 raise LayoutError(f"{device.name}: width {device.w} um is below the 0.3 um that the "
                                   "straight-strip layout draws")
         choice = assign_tracks(self.planned, tracks)
-        nmos = [d for d in self.planned if d.kind == "nmos"]
-        pmos = [d for d in self.planned if d.kind == "pmos"]
+        columns = pair_columns(self.planned)
 
         # ROWS
-        y_n = ROW_BASE
-        self._row(nmos, y_n)
-        nmos_top = y_n + max((d.w for d in nmos), default=0.0)
+        nmos_top = ROW_BASE + max((d.w for d in self.planned if d.kind == "nmos"), default=0.0)
         track_y = [snap(nmos_top + CHANNEL_MARGIN + i * TRACK_PITCH) for i in range(len(tracks))]
         y_p = snap(track_y[-1] + CHANNEL_MARGIN)
-        self._row(pmos, y_p)
-        pmos_top = y_p + max((d.w for d in pmos), default=0.0)
+        x = 0.6
+        for column in columns:
+            # right-align the pair, so drains and gates of equal length line up
+            right = snap(x + max(self.pcell(d.kind, d.w, d.l)[1].width() for d in column.devices()))
+            for device in column.devices():
+                y = ROW_BASE if device.kind == "nmos" else y_p
+                self.mos(device.name, device.kind, device.w, device.l, device.nets, right, y, align="right")
+            x = snap(right + ACTIV_GAP)
+        pmos_top = y_p + max((d.w for d in self.planned if d.kind == "pmos"), default=0.0)
 
         # CHANNEL
         landings = {i: [] for i in range(len(tracks))}
-        for device in self.planned:
-            placed = self.devices[device.name]
-            for t in ("s", "d"):
-                key = (device.name, t)
-                strip = placed.terminal(t)
-                if key in choice:
-                    x = self.stub(strip, track_y[choice[key]])
-                    landings[choice[key]].append(x)
-                else:
-                    self.rail_strips["VSS" if device.kind == "nmos" else "VDD"].append(strip)
-            i = choice[(device.name, "g")]
-            landings[i].append(self.gate_pad(placed, track_y[i]))
+        lines = {}
+        for column in columns:
+            side = column.offset_side()
+            for t, net in column.through.items():
+                bottom = self.devices[column.nmos.name].terminal(t)
+                top = self.devices[column.pmos.name].terminal(t)
+                self.rect("Metal1", box(bottom.left, bottom.center().y, bottom.right, top.center().y))
+                lines.setdefault(net, []).append(bottom.center().x)
+            for device in column.devices():
+                placed = self.devices[device.name]
+                for t in ("s", "d"):
+                    key = (device.name, t)
+                    if key in choice:
+                        landings[choice[key]].append(self.stub(placed.terminal(t), track_y[choice[key]]))
+                    elif t not in column.through:
+                        self.rail_strips["VSS" if device.kind == "nmos" else "VDD"].append(placed.terminal(t))
+            if column.shared_gate:
+                i = choice[(column.nmos.name, "g")]
+                landings[i].append(self.shared_gate_pad(self.devices[column.nmos.name],
+                                                        self.devices[column.pmos.name], track_y[i], side))
+            else:
+                for device in column.devices():
+                    i = choice[(device.name, "g")]
+                    landings[i].append(self.gate_pad(self.devices[device.name], track_y[i], side=side))
+
+        nets = {}
+        for i, name in enumerate(tracks):
+            nets.setdefault(track_net(name), []).append(i)
+        for net, xs in lines.items():
+            for i in nets.get(net, []):
+                if landings[i]:
+                    for line_x in xs:
+                        self.via1(line_x, track_y[i])
+                        landings[i].append(line_x)
 
         right = max(d.activ.right for d in self.devices.values())
         strap_x = snap(right + STRAP_PITCH + 0.1)
         strapped = []
-        nets = {}
-        for i, name in enumerate(tracks):
-            nets.setdefault(track_net(name), []).append(i)
         for net, members in nets.items():
             used = [i for i in members if landings[i]]
-            if net in SUPPLIES or len(used) > 1:
+            if net in SUPPLIES or (len(used) > 1 and net not in lines):
                 strapped.append((net, used, strap_x))
                 for i in used:
                     landings[i].append(strap_x)
                 strap_x = snap(strap_x + STRAP_PITCH)
-        width = snap(strap_x + 0.1)
+        width = snap(max(strap_x, right + 0.6) + 0.1) if strapped else snap(right + 0.6)
 
-        # a port's first track runs across the cell, so the level above can reach it anywhere
-        port_tracks = {next((i for i in nets.get(net, []) if landings[i]), None)
-                       for net in ports if net not in SUPPLIES}
         for i, xs in landings.items():
-            if i in port_tracks:
-                xs = xs + [EDGE_MARGIN, width - EDGE_MARGIN]
             if xs:
                 self.track(track_y[i], *span(xs))
 
         # SUPPLIES
         tap_height = 0.3
-        self.vss_y = snap(RAIL_WIDTH / 2 + 0.1)
-        vdd_y = snap(pmos_top + 0.45 + tap_height / 2)
+        self.vss_y = vss_y = snap(RAIL_WIDTH / 2 + 0.1)
+        self.vdd_y = vdd_y = snap(pmos_top + 0.45 + tap_height / 2)
         top = snap(vdd_y + tap_height / 2 + NWELL_AROUND_NTAP)
-        self.vdd_y = vdd_y
-        self.rail(0, width, self.vss_y, RAIL_WIDTH)
+        self.rail(0, width, vss_y, RAIL_WIDTH)
         self.rail(0, width, vdd_y, RAIL_WIDTH)
-        self.tap("ptap", 0.3, width - 0.3, self.vss_y, tap_height)
+        self.tap("ptap", 0.3, width - 0.3, vss_y, tap_height)
         self.tap("ntap", 0.3, width - 0.3, vdd_y, tap_height)
         self.nwell(box(0, y_p - NWELL_AROUND_PACTIV, width, top))
+        pmos = [self.devices[d.name].activ for d in self.planned if d.kind == "pmos"]
+        if pmos:
+            # one implant over the whole row, so neighbouring devices leave no pSD notch
+            self.rect("pSD", box(min(b.left for b in pmos) - PSD_AROUND_ACTIV, y_p - PSD_TO_NGATE,
+                                 max(b.right for b in pmos) + PSD_AROUND_ACTIV, pmos_top + PSD_TO_NGATE))
         for net, strips in self.rail_strips.items():
-            rail_y = self.vss_y if net == "VSS" else vdd_y
             for strip in strips:
-                self.stub(strip, rail_y, via=False)
-
-        for net, used, x in strapped:
+                self.stub(strip, vss_y if net == "VSS" else vdd_y, via=False)
+        for net, used, strap in strapped:
             heights = [track_y[i] for i in used]
-            ends = list(heights)
-            if net == "VSS":
-                ends.append(self.vss_y)
-            elif net == "VDD":
-                ends.append(vdd_y)
-            self.strap(x, *span(ends), vias=heights)
+            ends = heights + ([vss_y] if net == "VSS" else [vdd_y] if net == "VDD" else [])
+            self.strap(strap, *span(ends), vias=heights)
 
         self.width, self.height = width, top
         self.track_y = dict(zip(tracks, track_y))
 
         # PORTS
         for net in ports:
-            if net == "VSS":
-                self.label(net, "Metal1", width / 2, self.vss_y)
-            elif net == "VDD":
-                self.label(net, "Metal1", width / 2, vdd_y)
+            if net in SUPPLIES:
+                self.label(net, "Metal1", width / 2, vss_y if net == "VSS" else vdd_y)
+                continue
+            used = [i for i in nets.get(net, []) if landings[i]]
+            if used:
+                self.label(net, "Metal2", landings[used[0]][0], track_y[used[0]])
+            elif net in lines:
+                self.label(net, "Metal1", lines[net][0], (track_y[0] + track_y[-1]) / 2)
             else:
-                first = nets.get(net)
-                if not first or not any(landings[i] for i in first):
-                    raise LayoutError(f"port {net} has no track in {self.name}")
-                i = next(i for i in first if landings[i])
-                self.label(net, "Metal2", landings[i][0], track_y[i])
+                raise LayoutError(f"port {net} has no track or line in {self.name}")
         return self
 
-    def _row(self, devices, y):
-        x = 0.6
-        placed = []
-        for device in devices:
-            placed.append(self.mos(device.name, device.kind, device.w, device.l, device.nets, x, y))
-            x = snap(self.devices[device.name].activ.right + ACTIV_GAP)
-        return placed
+    def shared_gate_pad(self, nmos, pmos, y, side):
+        """One straight poly from the nmos gate to the pmos gate, contacted at height y."""
+        lower, upper = nmos.gates[0], pmos.gates[0]
+        if abs(lower.center().x - upper.center().x) > 1e-6:
+            raise LayoutError(f"{nmos.name} and {pmos.name}: the gates do not line up")
+        self.rect("GatPoly", box(lower.left, lower.center().y, lower.right, upper.center().y))
+        return self.gate_pad(nmos, y, side=side, reach=False)
 
 
 # SIZES AND SCRIPTS

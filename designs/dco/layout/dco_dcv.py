@@ -13,7 +13,7 @@ def draw(sizes):
     ]:
         cell.add(name, kind, d, g, s)
 
-    tracks = ["fb", "F", "N", "F#2", "fb#2"]
+    tracks = ["fb", "N", "F"]
     return cell.build(tracks, ports=["N", "F", "VDD", "VSS"])
 
 

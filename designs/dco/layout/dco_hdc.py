@@ -15,8 +15,7 @@ def draw(sizes):
     ]:
         cell.add(name, kind, d, g, s)
 
-    # Y and A each need a track on both sides of the other's gate pads
-    tracks = ["nmid", "Y", "F", "A", "FN", "Y#2", "A#2", "pmid"]
+    tracks = ["nmid", "F", "A", "Y", "FN", "pmid"]
     return cell.build(tracks, ports=["A", "Y", "F", "FN", "VDD", "VSS"])
 
 

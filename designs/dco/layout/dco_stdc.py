@@ -15,8 +15,8 @@ def draw(sizes):
     ]:
         cell.add(name, kind, d, g, s)
 
-    # Y drains into both rows and gates the feedback pair, so it has a track on each side of A
-    tracks = ["nmid", "VDD", "Y", "A", "Y#2", "VSS", "pmid"]
+    # the feedback pair takes its source from the far supply through a track
+    tracks = ["nmid", "VDD", "A", "Y", "VSS", "pmid"]
     return cell.build(tracks, ports=["A", "Y", "VDD", "VSS"])
 
 

@@ -64,7 +64,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP3
 l=0.13u
-w=0.9u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -72,7 +72,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 100 0 1 {name=MP2
 l=0.13u
-w=0.9u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -80,7 +80,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 200 0 1 {name=MN2
 l=0.13u
-w=0.45u
+w=0.35u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -88,7 +88,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MN3
 l=0.13u
-w=0.45u
+w=0.35u
 ng=1
 m=1
 model=sg13_lv_nmos

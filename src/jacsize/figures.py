@@ -1,0 +1,269 @@
+import argparse
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+BENCH = "cells"
+CONFIG = "signoff/dco.toml"
+REPORT = "runs/cells.md"
+COMMAND = ("signoff", "sim", "{config}", BENCH, "--corner", "{corner}")
+TIMEOUT_S = 900
+
+BEGIN = "<!-- figures: begin -->"
+END = "<!-- figures: end -->"
+
+# Delays and steps past 1 ns are refused, because the bench holds each input level for only 2 ns
+# and no DCO cell should come near that.
+MAX_PS = 1000.0
+
+FIGURES = {
+    "stdc_rise_ps": "ps",
+    "stdc_fall_ps": "ps",
+    "stdc_vth_up_v": "V",
+    "stdc_vth_down_v": "V",
+    "hdc_f0_ps": "ps",
+    "hdc_f1_ps": "ps",
+    "hdc_step_ps": "ps",
+    "dcv_step_rise_ps": "ps",
+    "dcv_step_fall_ps": "ps",
+    "dcv_step_ps": "ps",
+    "stdc_vtn_v": "V",
+    "stdc_vtp_v": "V",
+}
+
+
+class FigureError(Exception):
+    pass
+
+
+@dataclass
+class CornerRun:
+    corner: str
+    vdd: float
+    command: list[str]
+    netlists: str
+    figures: dict[str, float]
+
+
+# CORNERS
+
+def read_corners(config, root=Path(".")):
+    corners = {}
+    pending = [Path(config)]
+    seen = set()
+    while pending:
+        path = pending.pop(0)
+        if path in seen:
+            continue
+        seen.add(path)
+        try:
+            data = tomllib.loads((root / path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise FigureError(f"cannot read {path}: {error}") from error
+
+        include = data.get("include", [])
+        pending += [Path(name) for name in ([include] if isinstance(include, str) else include)]
+
+        for corner in data.get("corner", []):
+            name = corner.get("name")
+            vdd = corner.get("vdd")
+            if not isinstance(name, str) or not isinstance(vdd, (int, float)) or isinstance(vdd, bool):
+                raise FigureError(f"{path}: a [[corner]] needs a name and a numeric vdd, got {corner}")
+            if name in corners:
+                raise FigureError(f"{path}: corner {name} is listed twice")
+            corners[name] = float(vdd)
+
+    if not corners:
+        raise FigureError(f"{config} and its includes list no [[corner]]")
+    return corners
+
+
+# PARSING
+
+def parse(text, corner):
+    # The printed line is read because spec/values.csv only holds [[spec]] rows, and this bench has none
+    head = f"{BENCH} {corner}:"
+    figures = None
+    netlists = None
+
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line:
+            continue
+
+        if line.startswith(head):
+            if figures is not None:
+                raise FigureError(f"{corner}: line {number}: a second figure line for bench {BENCH}")
+            figures = parse_pairs(line[len(head):], corner, number)
+            continue
+
+        match = re.fullmatch(r"Not a sign-off\. (.+); runs in (\S+)", line)
+        if match:
+            netlists = match.group(1)
+            continue
+
+        raise FigureError(f"{corner}: line {number}: unexpected output: {line!r}")
+
+    if figures is None:
+        raise FigureError(f"{corner}: no line starting with {head!r} in the output of signoff")
+    if netlists is None:
+        raise FigureError(f"{corner}: signoff did not say which netlists it simulated")
+
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise FigureError(f"{corner}: missing figures: {', '.join(missing)}")
+    return figures, netlists
+
+
+def parse_pairs(body, corner, number):
+    figures = {}
+    for pair in body.split(","):
+        match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)=(\S+)\s*", pair)
+        if not match:
+            raise FigureError(f"{corner}: line {number}: cannot read {pair.strip()!r} as name=number")
+        name, text = match.groups()
+
+        if name not in FIGURES:
+            raise FigureError(f"{corner}: line {number}: the bench printed {name}, which is not a known figure")
+        if name in figures:
+            raise FigureError(f"{corner}: line {number}: {name} is printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise FigureError(f"{corner}: {name} = {text!r} is not a number (a failed measure?)") from None
+        if not math.isfinite(value):
+            raise FigureError(f"{corner}: {name} = {text} is not finite")
+
+        figures[name] = value
+    return figures
+
+
+# PLAUSIBILITY
+
+def check(figures, corner, vdd):
+    problems = []
+
+    for name, unit in FIGURES.items():
+        value = figures[name]
+        if unit == "ps" and not 0 < value < MAX_PS:
+            problems.append(f"{name} = {value:g} ps lies outside (0, {MAX_PS:g}) ps")
+
+    up = figures["stdc_vth_up_v"]
+    down = figures["stdc_vth_down_v"]
+    for name, unit in FIGURES.items():
+        if unit == "V" and not 0 < figures[name] < vdd:
+            problems.append(f"{name} = {figures[name]:g} V lies outside (0, {vdd:g}) V")
+    if not up > down:
+        problems.append(f"stdc_vth_up_v = {up:g} V is not above stdc_vth_down_v = {down:g} V (no hysteresis)")
+
+    if not figures["hdc_f1_ps"] > figures["hdc_f0_ps"]:
+        problems.append(
+            f"hdc_f1_ps = {figures['hdc_f1_ps']:g} ps is not above hdc_f0_ps = {figures['hdc_f0_ps']:g} ps"
+        )
+
+    # signoff prints five significant digits, so the sum is compared within their rounding
+    total = figures["dcv_step_rise_ps"] + figures["dcv_step_fall_ps"]
+    if abs(figures["dcv_step_ps"] - total) > 1e-3 * abs(total) + 1e-3:
+        problems.append(f"dcv_step_ps = {figures['dcv_step_ps']:g} ps is not the sum of both edges ({total:g} ps)")
+
+    if problems:
+        raise FigureError(f"{corner}: implausible figures:\n  " + "\n  ".join(problems))
+
+
+# RUNS
+
+def run_corner(corner, vdd, command=COMMAND, config=CONFIG, schematic=False, cwd=None):
+    argv = [part.format(corner=corner, config=config) for part in command]
+    if schematic:
+        argv.append("--schematic")
+
+    try:
+        done = subprocess.run(argv, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise FigureError(f"{corner}: {' '.join(argv)} did not run: {error}") from error
+
+    if done.returncode != 0:
+        output = (done.stdout + done.stderr).strip()
+        raise FigureError(f"{corner}: {' '.join(argv)} exited with {done.returncode}:\n{output}")
+
+    figures, netlists = parse(done.stdout, corner)
+    check(figures, corner, vdd)
+    return CornerRun(corner, vdd, argv, netlists, figures)
+
+
+def collect(corners, **options):
+    return [run_corner(corner, vdd, **options) for corner, vdd in corners.items()]
+
+
+def spread(runs, name):
+    values = [run.figures[name] for run in runs]
+    return min(values), max(values)
+
+
+# REPORT
+
+def number(value, unit):
+    return f"{value:.3f}" if unit == "V" else f"{value:.2f}"
+
+
+def table(runs):
+    names = [run.corner for run in runs]
+    lines = [
+        "| Figure | Unit | " + " | ".join(names) + " | Least | Greatest |",
+        "|---|---|" + "---|" * len(names) + "---|---|",
+    ]
+    for name, unit in FIGURES.items():
+        least, greatest = spread(runs, name)
+        cells = [number(run.figures[name], unit) for run in runs] + [number(least, unit), number(greatest, unit)]
+        lines.append(f"| {name} | {unit} | " + " | ".join(cells) + " |")
+
+    lines.append("")
+    lines.append("Each column was made by one command, run from the repository root:")
+    lines.append("")
+    for run in runs:
+        lines.append(f"- {run.corner} ({run.vdd:g} V): `{' '.join(run.command)}`, {run.netlists.lower()}")
+    return "\n".join(lines)
+
+
+def write_report(runs, path):
+    block = f"{BEGIN}\n{table(runs)}\n{END}"
+    path = Path(path)
+
+    if not path.exists():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"# DCO delay cells: first figures\n\n{block}\n")
+        return
+
+    text = path.read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise FigureError(f"{path} needs exactly one {BEGIN} ... {END} block for the table")
+    start = text.index(BEGIN)
+    stop = text.index(END) + len(END)
+    path.write_text(text[:start] + block + text[stop:])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jacsize.figures", description="Record the DCO cell figures.")
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--report", default=REPORT)
+    parser.add_argument("--schematic", action="store_true", help="simulate the schematic netlists")
+    args = parser.parse_args(argv)
+
+    try:
+        corners = read_corners(args.config)
+        runs = collect(corners, config=args.config, schematic=args.schematic)
+        write_report(runs, args.report)
+    except FigureError as error:
+        print(f"figures: {error}", file=sys.stderr)
+        return 1
+
+    print(table(runs))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

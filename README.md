@@ -17,7 +17,7 @@ Their device sizes are in `designs/dco/sizes.toml`, their schematics and symbols
     make dco     # builds the views and layouts of the DCO and runs its sign-off
     make test    # the unit tests and the whole sign-off, as CI runs them
 
-Both commands do their own set-up: they check the tools below and install the Python package with its dependencies into `build/venv`. `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`.
+Both commands do their own set-up: they check the tools below and install the Python package with its dependencies into `build/venv`. `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`. `make figures` runs the cell testbench at tt, ss and ff on the extracted cells and rewrites the table in `runs/cells.md`.
 
 ## Tools the project needs
 

@@ -1,0 +1,76 @@
+# DCO delay cells: first figures
+
+The fine stages of the DCO are built from three cells: the inverting Schmitt-trigger delay cell dco_stdc, the hysteresis delay cell dco_hdc (an inverter with a tri-state inverter fed back from Y to A, enabled by F) and the varactor cell dco_dcv on a driven node N. This note records their first figures at the three corners of the specification (tt 1.2 V 27 C, ss 1.08 V 125 C, ff 1.32 V -40 C). Every figure in the table comes from the testbench `designs/dco/benches/cells.sp`, run on the netlists that signoff extracts from the layouts in `build/gds`, with the sizes of `designs/dco/sizes.toml`. The table is written by `make figures` (`python3 -m jacsize.figures`), and the list under it names the run behind each column.
+
+## Figures
+
+<!-- figures: begin -->
+| Figure | Unit | tt | ss | ff | Least | Greatest |
+|---|---|---|---|---|---|---|
+| stdc_rise_ps | ps | 186.47 | 283.46 | 126.08 | 126.08 | 283.46 |
+| stdc_fall_ps | ps | 191.29 | 321.87 | 128.25 | 128.25 | 321.87 |
+| stdc_vth_up_v | V | 0.763 | 0.688 | 0.834 | 0.688 | 0.834 |
+| stdc_vth_down_v | V | 0.504 | 0.463 | 0.559 | 0.463 | 0.559 |
+| hdc_f0_ps | ps | 61.53 | 100.73 | 39.63 | 39.63 | 100.73 |
+| hdc_f1_ps | ps | 76.44 | 125.96 | 48.41 | 48.41 | 125.96 |
+| hdc_step_ps | ps | 45.65 | 75.75 | 28.43 | 28.43 | 75.75 |
+| dcv_step_rise_ps | ps | 4.50 | 6.21 | 3.28 | 3.28 | 6.21 |
+| dcv_step_fall_ps | ps | 5.01 | 7.35 | 3.77 | 3.77 | 7.35 |
+| dcv_step_ps | ps | 9.51 | 13.56 | 7.06 | 7.06 | 13.56 |
+| stdc_vtn_v | V | 0.362 | 0.358 | 0.340 | 0.340 | 0.362 |
+| stdc_vtp_v | V | 0.420 | 0.403 | 0.405 | 0.403 | 0.420 |
+
+Each column was made by one command, run from the repository root:
+
+- tt (1.2 V): `signoff sim signoff/dco.toml cells --corner tt`, extracted netlists
+- ss (1.08 V): `signoff sim signoff/dco.toml cells --corner ss`, extracted netlists
+- ff (1.32 V): `signoff sim signoff/dco.toml cells --corner ff`, extracted netlists
+<!-- figures: end -->
+
+## Testbench
+
+Only cells of the project, two bare kit devices and independent sources appear in the deck. One pulse source (0 V to vdd, 50 ps edges, each level held for 2 ns) feeds several independent chains, and each chain starts with a dco_hdc with F low as a shaper, so every cell under test sees the edge of a real dco_hdc. F is tied to a supply, so F low means F = 0 V and FN = vdd, and F high the reverse. Delays are taken between the 50 % points of the corner's vdd, in one transient of 4.5 ns with a step ceiling of 1 ps.
+
+| Figure | Definition |
+|---|---|
+| stdc_rise_ps, stdc_fall_ps | dco_stdc driven by a dco_hdc with F low and loaded by exactly one dco_hdc with F low. Delay from its input at 50 % to its output at 50 %, for the output rising and falling. |
+| stdc_vth_up_v, stdc_vth_down_v | Input level of a dco_stdc (loaded by one dco_hdc with F low) at which its output crosses vdd/2, in a DC sweep of the input from 0 V up to vdd and from vdd down to 0 V in 0.5 mV steps. |
+| hdc_f0_ps, hdc_f1_ps | Chain of four dco_hdc: shaper, driver (F low), cell under test, load (F low). Delay of the cell under test from its A at 50 % to its Y at 50 %, the mean of the rising and the falling output, with its F low and with its F high. |
+| hdc_step_ps | Change of the rising plus the falling delay from the driver's A to the Y of the cell under test, when that cell's F goes from low to high. This is the period step that one enabled cell adds to a ring. |
+| dcv_step_rise_ps, dcv_step_fall_ps | Node N driven by a dco_hdc with F low and loaded by one dco_hdc with F low and one dco_dcv. Change of the delay from the driver's A at 50 % to N at 50 %, when the dco_dcv's F goes from low to high, for N rising and falling. |
+| dcv_step_ps | Sum of dcv_step_rise_ps and dcv_step_fall_ps, the period step of one varactor. |
+| stdc_vtn_v, stdc_vtp_v | Gate drive at which a bare copy of the dco_stdc stack device (nmos 0.3/0.2 um, pmos 0.75/0.2 um) carries 100 nA times W/L with 50 mV across it, from a DC sweep. These feed the hand calculation below. |
+
+The thresholds are swept in DC because the trigger regenerates slowly near its trip points, so a transient ramp of 20 ns still reads each of them 80 to 90 mV past its static value. The sweep down restarts by source stepping where the lower branch ends, which ngspice notes in the log.
+
+## Observations
+
+- The extracted delays at tt are 1.14 to 1.24 times the schematic ones. `signoff sim signoff/dco.toml cells --corner tt --schematic` gives stdc_rise_ps 157.5, stdc_fall_ps 167.5, hdc_f0_ps 49.6, hdc_step_ps 37.8 and dcv_step_ps 10.6, against 186.5, 191.3, 61.5, 45.7 and 9.5 in the table. The wiring of the extracted dco_hdc adds about 1.8 fF to A and 1.6 fF to Y.
+- hdc_step_ps is larger than twice the difference of hdc_f1_ps and hdc_f0_ps (45.7 ps against 29.8 ps at tt), because the enabled feedback also fights the driver's output and slows the driver's own edge.
+- The ratio of the hysteresis-cell step to the varactor step is 4.8 at tt, 5.6 at ss and 4.0 at ff. The cascade rule allows at most 5.83 between these two stages, so the starting sizes keep that link, with little margin at ss. The stage cells and their own buffers will move both figures.
+- The dco_stdc keeps some memory in its inner nodes, so stdc_rise_ps depends on how long the input was held before the edge. The bench holds each level for 2 ns.
+- The thresholds are the same on the schematic and the extracted netlists, as they must be for a DC figure.
+
+## Hand calculation: switching thresholds of the dco_stdc
+
+While the input A rises with Y high, the feedback device MN3 (gate and drain at vdd) holds the stack midpoint nmid up against MN1. The output starts to fall when MN2 turns on, at V(nmid) = A - Vtn. MN1 is then at the edge of saturation and MN3 saturated, and equal square-law currents give
+
+    VTH+ = (vdd + r_n Vtn) / (1 + r_n),   r_n = sqrt((W/L)_MN1 / (W/L)_MN3) = sqrt(1.5) = 1.225
+
+and by the same argument on the pmos side, with r_p = sqrt((W/L)_MP1 / (W/L)_MP3) = sqrt(3.75) = 1.936,
+
+    vdd - VTH- = (vdd + r_p |Vtp|) / (1 + r_p)
+
+Body effect and the different lengths of the stack and feedback devices are ignored. Vtn and |Vtp| are stdc_vtn_v and stdc_vtp_v from the same runs as the table.
+
+| corner | VTH+ hand | VTH+ bench | error | VTH- hand | VTH- bench | error |
+|---|---|---|---|---|---|---|
+| tt | 0.739 V | 0.763 V | -3.2 % | 0.515 V | 0.504 V | +2.2 % |
+| ss | 0.682 V | 0.688 V | -0.8 % | 0.447 V | 0.463 V | -3.5 % |
+| ff | 0.780 V | 0.834 V | -6.4 % | 0.603 V | 0.559 V | +7.9 % |
+
+Every threshold lies within 8 % of the bench, so a bench that swapped the two sweeps, read the wrong edge or lost a factor of 2 in a device ratio would show here. The hysteresis itself (VTH+ - VTH-) is predicted less well, 0.18 V against 0.27 V at ff, because it is the small difference of two larger figures.
+
+## Known miss: DCV step from the oxide capacitance
+
+A first hand estimate of dcv_step_ps charged Cox W L of both varactors (Cox from toxo in the kit's sg13g2_moslv_mod.lib, 15.4 and 17.5 fF/um2 for n and p) over the part of each edge where each varactor is inverted, through the mean drive current of the dco_hdc inverter (the driver currents and the varactors' thresholds came from short ngspice runs of our own at tt, which are not kept in the repository). It gives 18.5 ps at tt against 9.5 ps from the bench, 1.95 times too high, so by itself it would not catch a bench that is wrong by a factor of 2. The estimate misses in the capacitance: an inverted varactor presents less than Cox W L, because the inversion layer and the gate's own depletion add in series with the oxide, and with F low the cell still puts overlap and depletion capacitance on N. The sizing step must model the capacitance difference of the two states, not the oxide alone.
