@@ -164,3 +164,22 @@ def test_threshold_limit_follows_the_corner_supply():
     assert parsed(text, "ff")["stdc_vth_up_v"] == 1.25
     with pytest.raises(FigureError, match="outside"):
         parsed(with_value(good(), "stdc_vth_up_v", 1.25))
+
+
+# CORNERS
+
+@pytest.mark.parametrize(
+    "files, message",
+    [
+        ({"c.toml": 'include = "none.toml"\n'}, "cannot read none.toml"),
+        ({"c.toml": "[[corner]\nname = 'tt'\n"}, "cannot read c.toml"),
+        ({"c.toml": "[[corner]]\nname = 'tt'\nvdd = '1.2'\n"}, "numeric vdd"),
+        ({"c.toml": "[[corner]]\nname = 'tt'\nvdd = 1.2\n[[corner]]\nname = 'tt'\nvdd = 1.2\n"}, "listed twice"),
+        ({"c.toml": "kind = 'analog'\n"}, "list no"),
+    ],
+)
+def test_bad_configuration_fails(tmp_path, files, message):
+    for name, text in files.items():
+        (tmp_path / name).write_text(text)
+    with pytest.raises(FigureError, match=message):
+        figures.read_corners("c.toml", root=tmp_path)
