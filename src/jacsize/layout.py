@@ -1,8 +1,9 @@
 """Placement, straight routing, vias, taps and labels for cells drawn with the kit's PCells."""
 
-import math
+import argparse
 import os
 import sys
+import tomllib
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -15,7 +16,6 @@ LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
     "Cont": (6, 0),
-    "nSD": (7, 0),
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
@@ -33,24 +33,16 @@ CONT_SPACE = 0.18
 CONT_IN_POLY = 0.07
 CONT_IN_ACTIV = 0.07
 POLY_CONT_TO_ACTIV = 0.14
-POLY_WIDTH = 0.13
-POLY_SPACE = 0.18
-POLY_END = 0.18
 M1_WIDTH = 0.16
 M1_SPACE = 0.18
 M1_ENDCAP = 0.05
-M1_AREA = 0.09
 VIA1 = 0.19
-VIA1_SPACE = 0.22
 VIA1_IN_M1 = 0.01
 VIA1_IN_M2 = 0.005
 M2_WIDTH = 0.20
-M2_SPACE = 0.21
 M2_AREA = 0.144
-ACTIV_SPACE = 0.21
 NWELL_AROUND_PACTIV = 0.31
 NWELL_AROUND_NTAP = 0.24
-NWELL_TO_NACTIV = 0.31
 PSD_AROUND_ACTIV = 0.18
 PSD_TO_NGATE = 0.30
 
@@ -311,10 +303,6 @@ class CellLayout:
 def span(values):
     values = list(values)
     return min(values), max(values)
-
-
-def ceil_to_grid(value):
-    return snap(math.ceil(value / GRID - 1e-9) * GRID)
 
 
 # TWO-ROW CELLS
@@ -604,8 +592,6 @@ class TwoRowCell(CellLayout):
 
 def read_sizes(path, cell):
     """The {device: (w, l)} table of one cell from a sizes file."""
-    import tomllib
-
     try:
         with open(path, "rb") as handle:
             table = tomllib.load(handle)
@@ -631,8 +617,6 @@ def read_sizes(path, cell):
 
 
 def script_arguments(cell, argv=None):
-    import argparse
-
     parser = argparse.ArgumentParser(description=f"Draw {cell} into a GDS file.")
     parser.add_argument("--sizes", default="designs/dco/sizes.toml")
     parser.add_argument("--out", default=f"build/gds/{cell}.gds")

@@ -45,7 +45,7 @@ The thresholds are swept in DC because the trigger regenerates slowly near its t
 
 ## Observations
 
-- The extracted delays at tt are 1.14 to 1.24 times the schematic ones. `signoff sim signoff/dco.toml cells --corner tt --schematic` gives stdc_rise_ps 157.5, stdc_fall_ps 167.5, hdc_f0_ps 49.6, hdc_step_ps 37.8 and dcv_step_ps 10.6, against 186.5, 191.3, 61.5, 45.7 and 9.5 in the table. The wiring of the extracted dco_hdc adds about 1.8 fF to A and 1.6 fF to Y.
+- The extracted delays at tt are 1.14 to 1.24 times the schematic ones. `signoff sim signoff/dco.toml cells --corner tt --schematic` gives stdc_rise_ps 157.5, stdc_fall_ps 167.5, hdc_f0_ps 49.6, hdc_step_ps 37.8 and dcv_step_ps 10.6, against 186.5, 191.3, 61.5, 45.7 and 9.5 in the table. The wiring of the extracted dco_hdc adds about 1.7 fF to A and 1.6 fF to Y (the sum of the Cw elements on each net in the netlist that `signoff run signoff/dco.toml` extracts).
 - hdc_step_ps is larger than twice the difference of hdc_f1_ps and hdc_f0_ps (45.7 ps against 29.8 ps at tt), because the enabled feedback also fights the driver's output and slows the driver's own edge.
 - The ratio of the hysteresis-cell step to the varactor step is 4.8 at tt, 5.6 at ss and 4.0 at ff. The cascade rule allows at most 5.83 between these two stages, so the starting sizes keep that link, with little margin at ss. The stage cells and their own buffers will move both figures.
 - The dco_stdc keeps some memory in its inner nodes, so stdc_rise_ps depends on how long the input was held before the edge. The bench holds each level for 2 ns.
