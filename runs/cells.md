@@ -41,7 +41,7 @@ Only cells of the project, two bare kit devices and independent sources appear i
 | dcv_step_ps | Sum of dcv_step_rise_ps and dcv_step_fall_ps, the period step of one varactor. |
 | stdc_vtn_v, stdc_vtp_v | Gate drive at which a bare copy of the dco_stdc stack device (nmos 0.3/0.2 um, pmos 0.75/0.2 um) carries 100 nA times W/L with 50 mV across it, from a DC sweep. These feed the hand calculation below. |
 
-The thresholds are swept in DC because the trigger regenerates slowly near its trip points, so a transient ramp of 20 ns still reads each of them 80 to 90 mV past its static value. The sweep down restarts by source stepping where the lower branch ends, which ngspice notes in the log.
+The thresholds are swept in DC because the trigger regenerates slowly near its trip points, so a transient ramp of 20 ns still reads each of them 80 to 90 mV past its static value (ramps of 20 ns and 2 us in scratch copies of this deck on the schematic netlists at tt, not kept in the repository). The sweep down restarts by source stepping where the lower branch ends, which ngspice notes in the log.
 
 ## Observations
 
