@@ -6,6 +6,7 @@ import pytest
 from jacsize import figures
 from jacsize.figures import FigureError
 
+ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 VDD = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
 
@@ -31,7 +32,7 @@ def parsed(text, corner="tt"):
 # GOOD RUN
 
 def test_good_run_writes_the_table(tmp_path):
-    corners = figures.read_corners("figures_config.toml", root=CASES)
+    corners = figures.supplies("designs/dco", root=ROOT)
     assert corners == VDD
 
     runs = figures.collect(corners, command=("cat", str(CASES / "figures_good_{corner}.txt")))
@@ -168,18 +169,7 @@ def test_threshold_limit_follows_the_corner_supply():
 
 # CORNERS
 
-@pytest.mark.parametrize(
-    "files, message",
-    [
-        ({"c.toml": 'include = "none.toml"\n'}, "cannot read none.toml"),
-        ({"c.toml": "[[corner]\nname = 'tt'\n"}, "cannot read c.toml"),
-        ({"c.toml": "[[corner]]\nname = 'tt'\nvdd = '1.2'\n"}, "numeric vdd"),
-        ({"c.toml": "[[corner]]\nname = 'tt'\nvdd = 1.2\n[[corner]]\nname = 'tt'\nvdd = 1.2\n"}, "listed twice"),
-        ({"c.toml": "kind = 'analog'\n"}, "list no"),
-    ],
-)
-def test_bad_configuration_fails(tmp_path, files, message):
-    for name, text in files.items():
-        (tmp_path / name).write_text(text)
-    with pytest.raises(FigureError, match=message):
-        figures.read_corners("c.toml", root=tmp_path)
+def test_unreadable_design_fails(tmp_path, capsys):
+    assert figures.main(["--design", str(tmp_path / "none"), "--report", str(tmp_path / "cells.md")]) == 1
+    assert "figures: cannot read" in capsys.readouterr().err
+    assert not (tmp_path / "cells.md").exists()

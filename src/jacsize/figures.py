@@ -3,11 +3,13 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from jacsize import spec
+
 BENCH = "cells"
+DESIGN = "designs/dco"
 CONFIG = "signoff/dco.toml"
 REPORT = "runs/cells.md"
 COMMAND = ("signoff", "sim", "{config}", BENCH, "--corner", "{corner}")
@@ -51,35 +53,8 @@ class CornerRun:
 
 # CORNERS
 
-def read_corners(config, root=Path(".")):
-    corners = {}
-    pending = [Path(config)]
-    seen = set()
-    while pending:
-        path = pending.pop(0)
-        if path in seen:
-            continue
-        seen.add(path)
-        try:
-            data = tomllib.loads((root / path).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise FigureError(f"cannot read {path}: {error}") from error
-
-        include = data.get("include", [])
-        pending += [Path(name) for name in ([include] if isinstance(include, str) else include)]
-
-        for corner in data.get("corner", []):
-            name = corner.get("name")
-            vdd = corner.get("vdd")
-            if not isinstance(name, str) or not isinstance(vdd, (int, float)) or isinstance(vdd, bool):
-                raise FigureError(f"{path}: a [[corner]] needs a name and a numeric vdd, got {corner}")
-            if name in corners:
-                raise FigureError(f"{path}: corner {name} is listed twice")
-            corners[name] = float(vdd)
-
-    if not corners:
-        raise FigureError(f"{config} and its includes list no [[corner]]")
-    return corners
+def supplies(design, root=Path(".")):
+    return {name: corner.vdd for name, corner in spec.load(design, root).corners.items()}
 
 
 # PARSING
@@ -248,16 +223,17 @@ def write_report(runs, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jacsize.figures", description="Record the DCO cell figures.")
+    parser.add_argument("--design", default=DESIGN)
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--report", default=REPORT)
     parser.add_argument("--schematic", action="store_true", help="simulate the schematic netlists")
     args = parser.parse_args(argv)
 
     try:
-        corners = read_corners(args.config)
+        corners = supplies(args.design)
         runs = collect(corners, config=args.config, schematic=args.schematic)
         write_report(runs, args.report)
-    except FigureError as error:
+    except (FigureError, spec.SpecError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,694 @@
+"""Equations of the DCO: delays of its cells, step and range of each stage, the period and the design window.
+
+Every figure is a sympy expression of device sizes, of the kit's unit figures of one corner (named as in
+jacsize.units) and of a few settings (wiring, counter flop figures from the Liberty). Times are in seconds,
+capacitances in farads, widths and lengths in um.
+"""
+
+import sympy as sp
+
+from jacsize import cascade
+from jacsize.units import FIGHT_CELL
+
+LN2 = sp.log(2)
+
+# ARCHITECTURE
+FTS1_CELLS = 7
+FTS2_CELLS = 7
+CTS_PATHS = 5
+COUNTER_BITS = 10
+COARSE_STEPS = CTS_PATHS - 1
+
+# SETTINGS
+vdd = sp.Symbol("vdd", positive=True)
+wire = sp.Symbol("wire", nonnegative=True)              # wiring capacitance of one cell net
+clock_pin = sp.Symbol("clock_pin", nonnegative=True)    # flop clock pin on the inner ring
+clock_to_q = sp.Symbol("clock_to_q", positive=True)     # counter flop, clock to Q, slower edge
+clock_to_q_min = sp.Symbol("clock_to_q_min", positive=True)   # the same, faster edge
+gate_delay = sp.Symbol("gate_delay", positive=True)     # one decode gate
+flop_energy = sp.Symbol("flop_energy", positive=True)   # one counter flop toggling once, its load included
+handover = sp.Symbol("handover", nonnegative=True)      # hand-over h, as a fraction of a round trip
+exit_latency = sp.Symbol("exit_latency", nonnegative=True)   # e, in round trips
+frequency = sp.Symbol("frequency", positive=True)       # output frequency of the power row
+SETTINGS = (vdd, wire, clock_pin, clock_to_q, clock_to_q_min, gate_delay, flop_energy, handover, exit_latency, frequency)
+
+
+def unit(name):
+    return sp.Symbol(name, real=True)
+
+
+def tag(length):
+    return f"{round(float(length) * 1000):03d}"
+
+
+# DEVICES
+
+def gate(kind, w, l):
+    return w * (unit(f"c_gate_area_{kind}") * l + unit(f"c_gate_edge_{kind}"))
+
+
+def drain(kind, w):
+    return w * unit(f"c_drain_{kind}")
+
+
+def resistance(kind, w, l, stack=False):
+    return unit(f"r_{'stack_' if stack else ''}{kind}_{tag(l)}") / w
+
+
+def conductance(kind, w, l):
+    return w / unit(f"r_{kind}_{tag(l)}")
+
+
+class Edge:
+    """One output edge of a stage: pulled by a device of resistance r into capacitance c."""
+
+    def __init__(self, kind, r, length, stack=False):
+        self.kind, self.r, self.length, self.stack = kind, r, length, stack
+
+    def delay(self, c, ramp_in, extra=0):
+        lag = unit(f"lag_{'stack_' if self.stack else ''}{self.kind}_{tag(self.length)}")
+        return LN2 * self.r * c + unit(f"slope_{self.kind}_{tag(self.length)}") * ramp_in + lag + extra
+
+    def ramp(self, c):
+        """Full-swing ramp time of the edge, the input ramp of the next stage."""
+        return unit(f"ramp_{self.kind}_{tag(self.length)}") * self.r * c
+
+
+def inverter(p, n):
+    """Rising and falling output edges of an inverter of devices p and n, each (w, l)."""
+    return Edge("p", resistance("p", *p), p[1]), Edge("n", resistance("n", *n), n[1])
+
+
+# HYSTERESIS DELAY CELL
+
+def hdc_coupling(cell):
+    """Capacitance from Y to A through the feedback pair: both overlaps, and one channel at a time."""
+    (wp, lp), (wn, ln) = cell["MP2"], cell["MN2"]
+    return (wp * unit("c_gate_edge_p") + wn * unit("c_gate_edge_n")
+            + (wp * lp * unit("c_gate_area_p") + wn * ln * unit("c_gate_area_n")) / 2)
+
+
+def hdc_input(cell):
+    """Capacitance at A, with the coupling counted twice because Y moves against A."""
+    return (gate("p", *cell["MP1"]) + gate("n", *cell["MN1"]) + drain("p", cell["MP2"][0])
+            + drain("n", cell["MN2"][0]) + 2 * hdc_coupling(cell))
+
+
+def hdc_output(cell):
+    """Own capacitance at Y, without the load."""
+    return drain("p", cell["MP1"][0]) + drain("n", cell["MN1"][0]) + 2 * hdc_coupling(cell)
+
+
+def hdc_edges(cell):
+    return inverter(cell["MP1"], cell["MN1"])
+
+
+def chain_delay(edges, c):
+    """Rising and falling delays of a stage in a chain of its own kind, each input ramp from the same stage."""
+    rise, fall = edges
+    t_rise = rise.delay(c, fall.ramp(c))
+    t_fall = fall.delay(c, rise.ramp(c))
+    return t_rise, t_fall
+
+
+def fight(drive, fighter, c, slope):
+    """Extra delay of one edge at A while the enabled feedback of the next cell pulls against it.
+
+    The driver (resistance drive) and the feedback tri-state (resistance fighter) form a divider, so A
+    moves towards v_end with the parallel time constant until the next cell switches. The next cell
+    also sees a slower ramp at A, which slope turns into delay.
+    """
+    v_end = vdd * fighter / (drive + fighter)
+    tau = drive * fighter / (drive + fighter) * c
+    # a divider at or below vdd/2 never lets the edge through; the floor keeps the search finite there
+    headroom = sp.Max(v_end - vdd / 2, vdd / 1000)
+    t_fight = tau * sp.log(v_end / headroom)
+    t_free = LN2 * drive * c
+    ramp_fight = vdd * tau / headroom
+    ramp_free = 2 * drive * c
+    return t_fight - t_free + slope * (ramp_fight - ramp_free), v_end
+
+
+def fight_edges(cell, c):
+    """The fight formula for the rising and the falling edge at A, with the worst divider."""
+    rise, fall = hdc_edges(cell)
+    tristate_n = resistance("n", cell["MN2"][0], cell["MN2"][1], stack=True)
+    tristate_p = resistance("p", cell["MP2"][0], cell["MP2"][1], stack=True)
+    length = cell["MN1"][1]
+    up, v_up = fight(rise.r, tristate_n, c, unit(f"slope_n_{tag(length)}"))
+    down, v_down = fight(fall.r, tristate_p, c, unit(f"slope_p_{tag(length)}"))
+    return up, down, sp.Min(v_up, v_down)
+
+
+def fight_scale():
+    """Measured over predicted step of a unit hysteresis cell, for the rising and the falling edge at A.
+
+    The formula follows A to vdd/2 and turns the slower ramp there into delay, but the feedback holds A
+    back until the cell's output has moved, which the formula misses. The unit cell of jacsize.units,
+    in a chain of its own kind, measures both edges at every corner, and their ratio scales the formula.
+    """
+    up, down, _ = fight_edges(FIGHT_CELL, hdc_output(FIGHT_CELL) + hdc_input(FIGHT_CELL))
+    return unit("fight_up") / up, unit("fight_down") / down
+
+
+def hdc_step(cell, c):
+    """Period step of one enabled cell inside a chain of its own kind (both edges), and the worst divider."""
+    up, down, divider = fight_edges(cell, c)
+    scale_up, scale_down = fight_scale()
+    return scale_up * up + scale_down * down, divider, (scale_up * up, scale_down * down)
+
+
+# SCHMITT-TRIGGER DELAY CELL
+
+def stdc_input(cell):
+    return sum(gate(kind, *cell[name]) for kind, name in (("p", "MP1"), ("p", "MP2"), ("n", "MN1"), ("n", "MN2")))
+
+
+def stdc_output(cell):
+    return (drain("p", cell["MP2"][0]) + drain("n", cell["MN2"][0]) + gate("p", *cell["MP3"])
+            + gate("n", *cell["MN3"]))
+
+
+def stdc_thresholds(cell):
+    """Input levels at which the output starts to fall (up) and to rise (down).
+
+    While A rises with Y high, MN3 holds the stack midpoint against MN1, and the output falls once MN2
+    turns on at V(nmid) = A - Vtn. Equal square-law currents of MN1 at the edge of saturation and of
+    MN3 give the upper threshold, and the pmos side the lower one.
+    """
+    (wn1, ln1), (wn3, ln3) = cell["MN1"], cell["MN3"]
+    (wp1, lp1), (wp3, lp3) = cell["MP1"], cell["MP3"]
+    ratio_n = sp.sqrt((wn1 / ln1) / (wn3 / ln3))
+    ratio_p = sp.sqrt((wp1 / lp1) / (wp3 / lp3))
+    up = (vdd + ratio_n * unit(f"vt_n_{tag(ln1)}")) / (1 + ratio_n)
+    down = vdd - (vdd + ratio_p * unit(f"vt_p_{tag(lp1)}")) / (1 + ratio_p)
+    return up, down
+
+
+def stdc_delay(cell, c, ramp_rise, ramp_fall):
+    """Output rise and fall of the trigger, given its load and the full-swing ramps at its input.
+
+    The input first travels from vdd/2 to the threshold. The output then moves through the two-device
+    stack, while the feedback device still feeds the midpoint, which slows the stack by a third of the
+    ratio of their conductances on average over the swing.
+    """
+    up, down = stdc_thresholds(cell)
+    (wn, ln), (wp, lp) = cell["MN1"], cell["MP1"]
+    fight_n = 1 + conductance("n", *cell["MN3"]) / conductance("n", wn, ln) / 3
+    fight_p = 1 + conductance("p", *cell["MP3"]) / conductance("p", wp, lp) / 3
+    rise = Edge("p", resistance("p", wp, lp, stack=True) * fight_p, lp, stack=True)
+    fall = Edge("n", resistance("n", wn, ln, stack=True) * fight_n, ln, stack=True)
+    t_fall = (up - vdd / 2) / vdd * ramp_rise + fall.delay(c, ramp_rise)
+    t_rise = (vdd / 2 - down) / vdd * ramp_fall + rise.delay(c, ramp_fall)
+    return t_rise, t_fall, rise, fall
+
+
+# VARACTOR CELL
+
+def dcv_change(cell, edge):
+    """Gate capacitance at N that the cell adds when F goes high, over the half swing of one edge."""
+    total = 0
+    for kind, name in (("n", "MN2"), ("p", "MP2")):
+        w, l = cell[name]
+        on = unit(f"c_var_{kind}on_{edge}_area") * l + unit(f"c_var_{kind}on_{edge}_edge")
+        off = unit(f"c_var_{kind}off_{edge}_area") * l + unit(f"c_var_{kind}off_{edge}_edge")
+        total += w * (on - off)
+    return total
+
+
+def dcv_load(cell):
+    """Capacitance at N with F low, averaged over both half swings."""
+    total = 0
+    for kind, name in (("n", "MN2"), ("p", "MP2")):
+        w, l = cell[name]
+        for edge in ("rise", "fall"):
+            total += w * (unit(f"c_var_{kind}off_{edge}_area") * l + unit(f"c_var_{kind}off_{edge}_edge")) / 2
+    return total
+
+
+def dcv_step(cell, driver):
+    """Period step of one varactor on a node driven by the inverter edges of driver (both edges)."""
+    rise, fall = driver
+    return LN2 * rise.r * dcv_change(cell, "rise"), LN2 * fall.r * dcv_change(cell, "fall")
+
+
+# MUX AND DEMUX
+
+def tristate_edges(cell):
+    """A tri-state inverter pulls through its signal device in series with its enable device."""
+    (wp, lp), (wn, ln) = cell["MP1"], cell["MN1"]
+    return (Edge("p", resistance("p", wp, lp, stack=True), lp, stack=True),
+            Edge("n", resistance("n", wn, ln, stack=True), ln, stack=True))
+
+
+def tristate_input(cell):
+    return gate("p", *cell["MP1"]) + gate("n", *cell["MN1"])
+
+
+def tristate_output(cell):
+    return drain("p", cell["MP1"][0]) + drain("n", cell["MN1"][0])
+
+
+def nand_edges(cell):
+    """A NAND2 whose select input is high: one pmos pulls up, the two-device stack pulls down."""
+    (wp, lp), (wn, ln) = cell["MP1"], cell["MN1"]
+    return (Edge("p", resistance("p", wp, lp), lp),
+            Edge("n", resistance("n", wn, ln, stack=True), ln, stack=True))
+
+
+def nand_input(cell):
+    return gate("p", *cell["MP1"]) + gate("n", *cell["MN1"])
+
+
+def nand_output(cell):
+    return 2 * drain("p", cell["MP1"][0]) + drain("n", cell["MN1"][0])
+
+
+# STAGES
+
+def pair(edges, c, ramps):
+    """Rising and falling output delays of a stage, given its falling and rising input ramps."""
+    rise, fall = edges
+    ramp_fall, ramp_rise = ramps
+    return rise.delay(c, ramp_fall), fall.delay(c, ramp_rise)
+
+
+def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
+    """Every predicted figure of the DCO at one corner, as expressions of unit figures and settings."""
+    hdc, stdc, dcv = sizes["dco_hdc"], sizes["dco_stdc"], sizes["dco_dcv"]
+    mux, demux = sizes["dco_mux"], sizes["dco_demux"]
+    out = {}
+
+    # hysteresis cells in a chain
+    hdc_in, hdc_own = hdc_input(hdc), hdc_output(hdc)
+    node_hdc = hdc_own + hdc_in + wire
+    hdc_rise, hdc_fall = chain_delay(hdc_edges(hdc), node_hdc)
+    hdc_pass = hdc_rise + hdc_fall
+    step_fts1, divider, _ = hdc_step(hdc, node_hdc)
+    out["hdc_divider"] = divider / vdd
+
+    # FTS1
+    fixed_fts1 = FTS1_CELLS * hdc_pass
+
+    # FTS2: the varactors spread over the nodes of a buffer chain of hysteresis cells with F low
+    rise, fall = hdc_edges(hdc)
+    step_rise, step_fall = dcv_step(dcv, (rise, fall))
+    step_fts2 = step_rise + step_fall
+    fixed_fts2 = 0
+    for index in range(fts2_buffers):
+        count = FTS2_CELLS // fts2_buffers + (1 if index < FTS2_CELLS % fts2_buffers else 0)
+        node = hdc_own + hdc_in + wire + count * dcv_load(dcv)
+        fixed_fts2 += sum(chain_delay((rise, fall), node))
+
+    # CTS: path j holds j segments of cts_cells hysteresis cells, cts_enabled of them with F high, and
+    # one selector
+    segment = cts_cells * hdc_pass + cts_enabled * step_fts1
+    selector_edges = tristate_edges(mux)
+    node_cts_out = CTS_PATHS * tristate_output(mux) + hdc_in + wire
+    ramps_into_cts = (fall.ramp(node_hdc), rise.ramp(node_hdc))
+    fixed_cts = sum(pair(selector_edges, node_cts_out, ramps_into_cts))
+
+    # CCDS: mux, trigger and demux in the inner ring
+    node_mux = stdc_input(stdc) + 2 * tristate_output(mux) + wire
+    node_stdc = stdc_output(stdc) + 2 * nand_input(demux) + wire
+    node_inner = nand_output(demux) + tristate_input(mux) + clock_pin + wire
+    node_outer = nand_output(demux) + (CTS_PATHS - 1) * hdc_in + tristate_input(mux) + wire
+    mux_edges, nand = tristate_edges(mux), nand_edges(demux)
+
+    # the inner ring settles after a round trip, so each ramp comes from the stage before in the ring
+    ramp_inner = (nand[1].ramp(node_inner), nand[0].ramp(node_inner))
+    mux_rise, mux_fall = pair(mux_edges, node_mux, ramp_inner)
+    ramp_mux = (mux_edges[1].ramp(node_mux), mux_edges[0].ramp(node_mux))
+    stdc_rise, stdc_fall, stdc_up, stdc_down = stdc_delay(stdc, node_stdc, ramp_mux[1], ramp_mux[0])
+    ramp_stdc = (stdc_down.ramp(node_stdc), stdc_up.ramp(node_stdc))
+    demux_rise, demux_fall = pair(nand, node_inner, ramp_stdc)
+    outer_rise, outer_fall = pair(nand, node_outer, ramp_stdc)
+
+    out["t_mux"] = (mux_rise + mux_fall) / 2
+    out["t_stdc"] = (stdc_rise + stdc_fall) / 2
+    out["t_demux"] = (demux_rise + demux_fall) / 2
+    out["t_rt"] = mux_rise + mux_fall + stdc_rise + stdc_fall + demux_rise + demux_fall
+    out["h"] = handover * out["t_rt"]
+    bypass = mux_rise + mux_fall + stdc_rise + stdc_fall + outer_rise + outer_fall
+
+    # period at the fastest codes
+    out["t_fix"] = (bypass + fixed_cts + fixed_fts1 + fixed_fts2) / 2
+    out["period_min"] = 2 * out["t_fix"]
+    out["f_max"] = 1 / out["period_min"]
+
+    # period model: C1 adds round trips, and the first two add the hand-over and exit latency of a half
+    # that starts to use the inner ring
+    def period(c1=0, c2=0, f1=0, f2=0):
+        halves = min(c1, 2)
+        return (out["period_min"] + c1 * out["t_rt"] + halves * (out["h"] + exit_latency * out["t_rt"])
+                + c2 * segment + f1 * step_fts1 + f2 * step_fts2)
+
+    stages = [
+        ("ccds", [period(c1=code) for code in range(4)]),
+        ("cts", [period(c2=code) for code in range(CTS_PATHS)]),
+        ("fts1", [period(f1=code) for code in range(FTS1_CELLS + 1)]),
+        ("fts2", [period(f2=code) for code in range(FTS2_CELLS + 1)]),
+    ]
+    for name, periods in stages:
+        out[f"step_{name}"] = cascade.step(periods)
+        out[f"range_{name}"] = cascade.span(periods)
+    out["lsb"] = out["step_fts2"]
+    for name, cover in cascade.covers(stages).items():
+        out[f"cover_{name}"] = cover
+
+    # energy: every inner node charges once per round trip, and the ripple counter toggles bit i
+    # every 2^i counts
+    stdc_inner = (drain("n", stdc["MN1"][0]) + drain("n", stdc["MN3"][0])
+                  + drain("p", stdc["MP1"][0]) + drain("p", stdc["MP3"][0]))
+    out["energy_ring"] = vdd ** 2 * (node_mux + node_stdc + node_inner + stdc_inner)
+    out["energy_count"] = flop_energy * sum(sp.Rational(1, 2 ** bit) for bit in range(COUNTER_BITS))
+    out["energy_rt"] = out["energy_ring"] + out["energy_count"]
+    outer_nodes = (node_outer + node_cts_out + (FTS1_CELLS + fts2_buffers) * node_hdc
+                   + FTS2_CELLS * dcv_load(dcv) + COARSE_STEPS * cts_cells * node_hdc / 2)
+    # at the power row's frequency the inner ring runs for all but the fixed part of each period, and
+    # the phase flop and both select flops toggle once in every half period
+    inner_share = 1 - out["period_min"] * frequency
+    out["frequency"] = frequency
+    out["inner_share"] = inner_share
+    out["power"] = (out["energy_rt"] / out["t_rt"] * inner_share + frequency * vdd ** 2 * outer_nodes
+                    + 6 * frequency * flop_energy)
+
+    # decision time: the select flop, clocked by the inner edge, must switch the demux before the next
+    # pass reaches it, and the counter bits near zero must settle within one round trip
+    out["select_path"] = clock_to_q + gate_delay
+    out["select_budget"] = sp.Min(mux_rise + stdc_fall, mux_fall + stdc_rise)
+    out["count_path"] = 2 * clock_to_q + 2 * gate_delay
+    out["select_ratio"] = out["select_budget"] / out["select_path"]
+    out["count_ratio"] = out["t_rt"] / out["count_path"]
+    # the mux select changes only after the entry edge that clocked it has left the mux
+    out["hold_ratio"] = clock_to_q_min / sp.Max(mux_rise, mux_fall)
+
+    # delay cells as laid out in a chain
+    out["t_hdc"] = hdc_pass / 2
+    out["stdc_up"], out["stdc_down"] = stdc_thresholds(stdc)
+    return out
+
+
+# CELL TESTBENCH
+
+def bench(sizes):
+    """The figures that the cell testbench prints, for its own drivers and loads and no wiring."""
+    hdc, stdc, dcv = sizes["dco_hdc"], sizes["dco_stdc"], sizes["dco_dcv"]
+    hdc_in, hdc_own = hdc_input(hdc), hdc_output(hdc)
+    rise, fall = hdc_edges(hdc)
+    out = {}
+
+    # trigger between a hysteresis cell driver and one hysteresis cell load
+    node_in = hdc_own + stdc_input(stdc)
+    t_rise, t_fall, _, _ = stdc_delay(stdc, stdc_output(stdc) + hdc_in, rise.ramp(node_in), fall.ramp(node_in))
+    out["stdc_rise_ps"] = t_rise
+    out["stdc_fall_ps"] = t_fall
+    out["stdc_vth_up_v"], out["stdc_vth_down_v"] = stdc_thresholds(stdc)
+
+    # hysteresis cell inside a chain of its own kind, with F low and high
+    node = hdc_own + hdc_in
+    h_rise, h_fall = chain_delay((rise, fall), node)
+    out["hdc_f0_ps"] = (h_rise + h_fall) / 2
+    step, _, (up, down) = hdc_step(hdc, node)
+    out["hdc_step_ps"] = step
+    out["hdc_f1_ps"] = out["hdc_f0_ps"] + (after(hdc, node, "up") + after(hdc, node, "down")) / 2
+
+    # one varactor on a node driven by a hysteresis cell
+    step_rise, step_fall = dcv_step(dcv, (rise, fall))
+    out["dcv_step_rise_ps"] = step_rise
+    out["dcv_step_fall_ps"] = step_fall
+    out["dcv_step_ps"] = step_rise + step_fall
+
+    # the stack device thresholds are unit figures, which the bench measures again
+    out["stdc_vtn_v"] = unit(f"vt_n_{tag(stdc['MN1'][1])}")
+    out["stdc_vtp_v"] = unit(f"vt_p_{tag(stdc['MP1'][1])}")
+    return out
+
+
+def after(cell, c, edge):
+    """The part of one edge's fight that comes after A crosses vdd/2: the enabled cell sees a slower ramp."""
+    rise, fall = hdc_edges(cell)
+    scale_up, scale_down = fight_scale()
+    if edge == "up":
+        drive, fighter = rise.r, resistance("n", cell["MN2"][0], cell["MN2"][1], stack=True)
+        slope, scale = unit(f"slope_n_{tag(cell['MN1'][1])}"), scale_up
+    else:
+        drive, fighter = fall.r, resistance("p", cell["MP2"][0], cell["MP2"][1], stack=True)
+        slope, scale = unit(f"slope_p_{tag(cell['MP1'][1])}"), scale_down
+    v_end = vdd * fighter / (drive + fighter)
+    tau = drive * fighter / (drive + fighter) * c
+    return scale * slope * (vdd * tau / (v_end - vdd / 2) - 2 * drive * c)
+
+
+# SEARCH
+
+# Sizes that the search leaves alone: the inverter that makes fb in the varactor cell is static.
+FIXED = {
+    "dco_dcv": {"MP1": (0.6, 0.13), "MN1": (0.3, 0.13)},
+}
+LENGTH = {"dco_hdc": 0.13, "dco_mux": 0.13, "dco_demux": 0.13}
+
+# name: cell, devices, size, lower bound, upper bound (um)
+VARIABLES = {
+    "stdc_stack_n": ("dco_stdc", ("MN1", "MN2"), "w", 0.3, 2.0),
+    "stdc_stack_p": ("dco_stdc", ("MP1", "MP2"), "w", 0.3, 4.0),
+    "stdc_feedback_n": ("dco_stdc", ("MN3",), "w", 0.3, 2.0),
+    "stdc_feedback_p": ("dco_stdc", ("MP3",), "w", 0.3, 2.0),
+    "hdc_inverter_n": ("dco_hdc", ("MN1",), "w", 0.3, 2.0),
+    "hdc_inverter_p": ("dco_hdc", ("MP1",), "w", 0.3, 4.0),
+    "hdc_tristate_n": ("dco_hdc", ("MN2", "MN3"), "w", 0.3, 2.0),
+    "hdc_tristate_p": ("dco_hdc", ("MP2", "MP3"), "w", 0.3, 4.0),
+    "dcv_varactor_n_w": ("dco_dcv", ("MN2",), "w", 0.3, 2.0),
+    "dcv_varactor_n_l": ("dco_dcv", ("MN2",), "l", 0.13, 1.0),
+    "dcv_varactor_p_w": ("dco_dcv", ("MP2",), "w", 0.3, 2.0),
+    "dcv_varactor_p_l": ("dco_dcv", ("MP2",), "l", 0.13, 1.0),
+    "mux_n": ("dco_mux", ("MN1", "MN2"), "w", 0.3, 2.0),
+    "mux_p": ("dco_mux", ("MP1", "MP2"), "w", 0.3, 4.0),
+    "demux_n": ("dco_demux", ("MN1", "MN2"), "w", 0.3, 2.0),
+    "demux_p": ("dco_demux", ("MP1", "MP2"), "w", 0.3, 4.0),
+}
+
+# Discrete choices: the trigger's channel length (stack and feedback alike), the cells of one coarse
+# segment (even, so that every path keeps its polarity) and how many of them have F high, and the
+# buffers of the varactor stage (even, for the polarity of the ring).
+CHOICES = {
+    "stdc_length": (0.2, 0.3, 0.4, 0.6, 0.8),
+    "cts_cells": (2, 4),
+    "cts_enabled": (0, 1, 2, 3, 4),
+    "fts2_buffers": (2, 4, 6),
+}
+# choices that only scale figures, which the search may leave as symbols, and those that figures() takes
+NUMERIC_CHOICES = ("cts_cells", "cts_enabled")
+FIGURE_CHOICES = ("cts_cells", "cts_enabled", "fts2_buffers")
+
+
+def allowed(choices):
+    """Whether a combination of choices is a design: a segment cannot enable more cells than it holds."""
+    return choices["cts_enabled"] <= choices["cts_cells"]
+
+
+def sizes_of(values, choices):
+    """The size table of every cell for variable values and choices (numbers or sympy symbols)."""
+    sizes = {cell: dict(devices) for cell, devices in FIXED.items()}
+    for name, (cell, devices, size, _, _) in VARIABLES.items():
+        for device in devices:
+            w, l = sizes.setdefault(cell, {}).get(device, (None, None))
+            if size == "w":
+                w = values[name]
+            else:
+                l = values[name]
+            sizes[cell][device] = (w, l)
+    for cell, devices in sizes.items():
+        for device, (w, l) in devices.items():
+            if l is None:
+                l = choices["stdc_length"] if cell == "dco_stdc" else LENGTH[cell]
+            sizes[cell][device] = (w, l)
+    return sizes
+
+
+def values_of(sizes):
+    """The variable values and the trigger length of a size table, the inverse of sizes_of."""
+    values = {}
+    for name, (cell, devices, size, _, _) in VARIABLES.items():
+        if cell not in sizes:
+            raise ValueError(f"the sizes hold no [{cell}]")
+        missing = [device for device in devices if device not in sizes[cell]]
+        if missing:
+            raise ValueError(f"[{cell}] gives no size for {', '.join(missing)}")
+        found = {sizes[cell][device][0 if size == "w" else 1] for device in devices}
+        if len(found) != 1:
+            raise ValueError(f"[{cell}] {', '.join(devices)} differ in {size}, which the search holds equal")
+        values[name] = found.pop()
+    for cell, devices in FIXED.items():
+        for device, fixed in devices.items():
+            if tuple(sizes[cell].get(device, ())) != fixed:
+                raise ValueError(f"[{cell}] {device} must be {fixed[0]} / {fixed[1]} um, which the model assumes")
+    lengths = {l for w, l in sizes["dco_stdc"].values()}
+    if len(lengths) != 1:
+        raise ValueError("[dco_stdc] the devices differ in length, which the search holds equal")
+    for cell, length in LENGTH.items():
+        if {l for w, l in sizes[cell].values()} != {length}:
+            raise ValueError(f"[{cell}] every device must be {length} um long, which the model assumes")
+    return values, lengths.pop()
+
+
+# SETTINGS
+
+FLOP = "sg13g2_dfrbp_1"
+GATE = "sg13g2_nand2_1"
+SLEW = 50e-12          # s, input ramp at which the Liberty is read
+
+# decks of the design that jacsize runs at every corner, with the figures that each must print
+DECKS = {"flop_toggle": ("benches/flop_toggle.sp", ("flop_energy",))}
+
+
+def settings(spec, corner, library, measured):
+    """Numbers for the settings symbols at one corner.
+
+    library is the corner's jacsize.liberty.Library and measured holds what the decks printed there. The
+    counter's energy is the transistor-level toggle of the kit's flop. The Liberty's own figure for the
+    same toggle is kept beside it for comparison.
+    """
+    point = spec.corners[corner]
+    wiring = spec.target("wire_ff") * 1e-15
+    pin = library.pin_capacitance(FLOP, "CLK")
+    data = library.pin_capacitance(FLOP, "D")
+    load = pin + wiring
+    q_rise = library.delay(FLOP, "Q", "CLK", "cell_rise", SLEW, load, timing_type="rising_edge")
+    q_fall = library.delay(FLOP, "Q", "CLK", "cell_fall", SLEW, load, timing_type="rising_edge")
+    nand_load = library.pin_capacitance(GATE, "A") + wiring
+    gate_rise = library.delay(GATE, "Y", "A", "cell_rise", SLEW, nand_load)
+    gate_fall = library.delay(GATE, "Y", "A", "cell_fall", SLEW, nand_load)
+
+    # The Liberty's toggle: a flop with D from Q_N spends its clock-rise energy in its output arcs and
+    # its clock-fall energy under the state that it has just taken.
+    toggles = []
+    for q_edge, qn_edge, state in (("rise_power", "fall_power", "(!D * RESET_B * Q * !Q_N)"),
+                                   ("fall_power", "rise_power", "(D * RESET_B * !Q * Q_N)")):
+        toggles.append(library.energy(FLOP, "Q", q_edge, SLEW, load, related_pin="CLK")
+                       + library.energy(FLOP, "Q_N", qn_edge, SLEW, data + wiring, related_pin="CLK")
+                       + library.energy(FLOP, "CLK", "fall_power", SLEW, when=state))
+    return {
+        vdd: point.vdd,
+        wire: wiring,
+        clock_pin: pin,
+        clock_to_q: max(q_rise, q_fall),
+        clock_to_q_min: min(q_rise, q_fall),
+        gate_delay: max(gate_rise, gate_fall),
+        flop_energy: measured["flop_toggle"]["flop_energy"],
+        handover: spec.target("handover"),
+        exit_latency: spec.target("exit_latency"),
+        frequency: spec.target("power_frequency_mhz") * 1e6,
+        "flop_energy_liberty": sum(toggles) / len(toggles),
+    }
+
+
+# CONSTRAINTS
+
+UNITS = {"ps": 1e-12, "ns": 1e-9, "MHz": 1e6, "uW": 1e-6, "": 1.0}
+
+
+class Constraint:
+    """A figure held at or above min, or at or below max, at the corners named (all when None)."""
+
+    def __init__(self, name, figure, corners=None, min=None, max=None, unit="", row=None):
+        self.name, self.figure, self.corners = name, figure, corners
+        self.min, self.max, self.unit, self.row = min, max, unit, row
+
+    def bound(self):
+        return self.min if self.min is not None else self.max
+
+    def margin(self, value):
+        """Distance from the bound as a fraction of it, positive when met."""
+        if self.min is not None:
+            return (value - self.min) / abs(self.min)
+        return (self.max - value) / abs(self.max)
+
+
+def row_bound(spec, name, side):
+    row = spec.row(name)
+    value = getattr(row, side)
+    if value is None:
+        raise ValueError(f"row {name} has no {side} bound")
+    if row.unit not in UNITS:
+        raise ValueError(f"row {name}: unit {row.unit!r} is not one the model converts")
+    return value * UNITS[row.unit], row.unit, row.corners
+
+
+def constraints(spec):
+    margin = spec.target("cover_margin")
+    out = []
+    lsb, unit, corners = row_bound(spec, "lsb", "max")
+    out.append(Constraint("lsb", "lsb", corners, max=lsb / (1 + spec.target("lsb_spread")), unit=unit, row="lsb"))
+    out.append(Constraint("lsb_tt_target", "lsb", ("tt",), max=spec.target("lsb_tt_target_ps") * 1e-12, unit="ps"))
+    for stage in ("cts", "fts1", "fts2"):
+        cover, unit, corners = row_bound(spec, f"cover_{stage}", "min")
+        out.append(Constraint(f"cover_{stage}", f"cover_{stage}", corners, min=cover * margin, row=f"cover_{stage}"))
+    f_max, unit, corners = row_bound(spec, "f_max", "min")
+    out.append(Constraint("f_max", "f_max", corners, min=f_max * spec.target("fmax_margin"), unit=unit, row="f_max"))
+    power, unit, corners = row_bound(spec, "power_10mhz", "max")
+    out.append(Constraint("power", "power", corners, max=power, unit=unit, row="power_10mhz"))
+    out += [
+        Constraint("select_path", "select_ratio", ("ss",), min=1.0),
+        Constraint("count_path", "count_ratio", ("ss",), min=1.0),
+        Constraint("select_hold", "hold_ratio", ("ff",), min=1.0),
+        Constraint("hdc_divider", "hdc_divider", None, min=spec.target("hdc_divider")),
+    ]
+    return out
+
+
+# WINDOW
+
+def window(figures_by_corner, spec):
+    """The design window at tt, and the largest LSB at tt that meets the LSB row at every corner.
+
+    The power row sets the shortest round trip at tt. The cascade sets the longest one, corner by
+    corner, as the largest CCDS step that the coarse stage still covers, scaled back to tt by the
+    corner's round trip.
+    """
+    tt = figures_by_corner["tt"]
+    cover = spec.row("cover_cts").min * spec.target("cover_margin")
+    power, _, _ = row_bound(spec, "power_10mhz", "max")
+    lsb, _, _ = row_bound(spec, "lsb", "max")
+    other = tt["power"] - tt["energy_rt"] / tt["t_rt"] * tt["inner_share"]
+    shortest = tt["energy_rt"] * tt["inner_share"] / (power - other)
+    longest = {}
+    for corner, f in figures_by_corner.items():
+        step = f["range_cts"] / cover
+        longest[corner] = step / (f["step_ccds"] / f["t_rt"]) * tt["t_rt"] / f["t_rt"]
+    lsb_tt = min(lsb / (1 + spec.target("lsb_spread")) * tt["lsb"] / f["lsb"] for f in figures_by_corner.values())
+    return {"t_rt_shortest": shortest, "t_rt_longest": longest, "lsb_tt_largest": lsb_tt}
+
+
+# REPORT
+
+# figure, label, unit, scale of the printed table
+REPORT = [
+    ("t_stdc", "trigger delay, mean of both edges", "ps", 1e-12),
+    ("t_mux", "mux delay", "ps", 1e-12),
+    ("t_demux", "demux delay", "ps", 1e-12),
+    ("t_rt", "inner round trip t_rt", "ps", 1e-12),
+    ("h", "hand-over h", "ps", 1e-12),
+    ("step_ccds", "CCDS step", "ps", 1e-12),
+    ("step_cts", "CTS step", "ps", 1e-12),
+    ("range_cts", "CTS range", "ps", 1e-12),
+    ("step_fts1", "FTS1 step", "ps", 1e-12),
+    ("range_fts1", "FTS1 range", "ps", 1e-12),
+    ("lsb", "FTS2 step, the LSB", "ps", 1e-12),
+    ("range_fts2", "FTS2 range", "ps", 1e-12),
+    ("cover_cts", "cover_cts", "", 1.0),
+    ("cover_fts1", "cover_fts1", "", 1.0),
+    ("cover_fts2", "cover_fts2", "", 1.0),
+    ("t_hdc", "hysteresis cell delay, F low", "ps", 1e-12),
+    ("period_min", "period at the fastest codes", "ps", 1e-12),
+    ("f_max", "f_max", "MHz", 1e6),
+    ("energy_ring", "ring energy per round trip", "fJ", 1e-15),
+    ("energy_count", "counter energy per count", "fJ", 1e-15),
+    ("power", "power at the row's frequency", "uW", 1e-6),
+    ("select_path", "select path (flop and gate)", "ps", 1e-12),
+    ("select_budget", "select budget (mux and trigger)", "ps", 1e-12),
+    ("count_path", "count path near zero", "ps", 1e-12),
+    ("hdc_divider", "divider of an enabled hysteresis cell", "vdd", 1.0),
+    ("stdc_up", "trigger threshold, rising input", "V", 1.0),
+    ("stdc_down", "trigger threshold, falling input", "V", 1.0),
+]

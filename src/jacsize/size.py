@@ -1,0 +1,306 @@
+"""Device sizes from the specification: the search under the rows, the cascade rule and the design window."""
+
+import importlib.util
+import itertools
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import sympy as sp
+from scipy.optimize import minimize
+
+from jacsize import liberty, spec as specification, units as kit_units
+
+GRID = 0.005        # um, the layout grid that every size is rounded to
+SEED = 1
+STARTS = 4          # random starts per choice, besides the centre of the box
+ITERATIONS = 300
+
+
+class SizeError(Exception):
+    pass
+
+
+# DESIGN
+
+def load_model(design):
+    path = Path(design) / "model.py"
+    if not path.is_file():
+        raise SizeError(f"{path}: no such model")
+    loader = importlib.util.spec_from_file_location(f"jacsize_model_{Path(design).name}", path)
+    module = importlib.util.module_from_spec(loader)
+    try:
+        loader.loader.exec_module(module)
+    except Exception as error:
+        raise SizeError(f"{path}: {type(error).__name__}: {error}") from error
+    for name in ("VARIABLES", "CHOICES", "NUMERIC_CHOICES", "FIGURE_CHOICES", "SETTINGS", "allowed", "sizes_of", "values_of", "figures", "settings",
+                 "constraints", "window"):
+        if not hasattr(module, name):
+            raise SizeError(f"{path}: the model defines no {name}")
+    return module
+
+
+@dataclass
+class Context:
+    design: Path
+    spec: object
+    model: object
+    units: dict                 # corner: jacsize.units.Units
+    settings: dict              # corner: {symbol: value}
+    constraints: list
+
+
+def prepare(design, root=Path("."), build=Path("build"), kit_root=None):
+    """Read the specification, measure or recall the unit figures, and read the Liberty per corner."""
+    design = Path(design)
+    try:
+        spec = specification.load(design, root=root)
+    except specification.SpecError as error:
+        raise SizeError(str(error)) from error
+    model = load_model(root / design)
+    try:
+        measured = kit_units.load(spec.corners, build=root / build)
+    except kit_units.UnitsError as error:
+        raise SizeError(f"unit figures: {error}") from error
+    decks = {}
+    for deck, (path, names) in getattr(model, "DECKS", {}).items():
+        try:
+            decks[deck] = kit_units.run_deck(root / design / path, spec.corners, build=root / build, names=names)
+        except kit_units.UnitsError as error:
+            raise SizeError(f"deck {deck}: {error}") from error
+    values = {}
+    for name, corner in spec.corners.items():
+        try:
+            library = liberty.Library(liberty.library_file(corner.process, corner.vdd, corner.temp, kit_root))
+            values[name] = model.settings(spec, name, library, {deck: found[name] for deck, found in decks.items()})
+        except (liberty.LibertyError, specification.SpecError) as error:
+            raise SizeError(f"{name}: {error}") from error
+    try:
+        rules = model.constraints(spec)
+    except (ValueError, specification.SpecError) as error:
+        raise SizeError(f"{root / design / 'model.py'}: {error}") from error
+    for rule in rules:
+        for corner in rule.corners or ():
+            if corner not in spec.corners:
+                raise SizeError(f"constraint {rule.name} names corner {corner}, which the limits do not list")
+    return Context(design, spec, model, measured, values, rules)
+
+
+# EVALUATION
+
+class Compiled:
+    """Every figure for one set of structural choices, with the numeric choices left as arguments."""
+
+    def __init__(self, context, structure):
+        model = context.model
+        self.context = context
+        self.names = list(model.VARIABLES)
+        self.numeric = [name for name in model.CHOICES if name in model.NUMERIC_CHOICES]
+        symbols = {name: sp.Symbol(name, positive=True) for name in self.names + self.numeric}
+        choices = dict(structure, **{name: symbols[name] for name in self.numeric})
+        sizes = model.sizes_of({name: symbols[name] for name in self.names}, choices)
+        expressions = model.figures(sizes, **{k: v for k, v in choices.items() if k in model.FIGURE_CHOICES})
+        self.figure_names = sorted(expressions)
+        free = set()
+        for name in self.figure_names:
+            free |= sp.sympify(expressions[name]).free_symbols
+        settings = list(model.SETTINGS)
+        known = set(symbols.values()) | set(settings)
+        unit_symbols = sorted((s for s in free if s not in known), key=lambda s: s.name)
+        self.unit_names = [s.name for s in unit_symbols]
+        arguments = [symbols[name] for name in self.names + self.numeric] + unit_symbols + settings
+        self.function = sp.lambdify(arguments, [expressions[name] for name in self.figure_names],
+                                    modules="math", cse=True)
+        self.tails = {}
+        for corner, measured in context.units.items():
+            try:
+                tail = [measured.figures[name] for name in self.unit_names]
+            except KeyError as error:
+                raise SizeError(f"{corner}: the model uses unit figure {error.args[0]}, which was not measured")
+            self.tails[corner] = tail + [context.settings[corner][symbol] for symbol in settings]
+
+
+class Evaluator:
+    """Every figure of one choice of the discrete options."""
+
+    _compiled = {}
+
+    def __init__(self, context, choices):
+        model = context.model
+        self.context, self.choices = context, dict(choices)
+        structure = tuple((k, v) for k, v in self.choices.items() if k not in model.NUMERIC_CHOICES)
+        key = (id(context), structure)
+        if key not in Evaluator._compiled:
+            Evaluator._compiled[key] = Compiled(context, dict(structure))
+        self.compiled = Evaluator._compiled[key]
+        self.names = self.compiled.names
+        self.numeric = [self.choices[name] for name in self.compiled.numeric]
+        self.figure_names = self.compiled.figure_names
+        self.bounds = [(model.VARIABLES[name][3], model.VARIABLES[name][4]) for name in self.names]
+
+    def figures(self, values):
+        head = [values[name] for name in self.names] + self.numeric
+        out = {}
+        for corner, tail in self.compiled.tails.items():
+            try:
+                numbers = self.compiled.function(*head, *tail)
+            except (ValueError, ZeroDivisionError, OverflowError):
+                numbers = [math.nan] * len(self.figure_names)
+            out[corner] = dict(zip(self.figure_names, (float(n) for n in numbers)))
+        return out
+
+    def margins(self, values):
+        """(constraint, corner, value, margin) for every constraint at every corner it holds at."""
+        figures = self.figures(values)
+        out = []
+        for rule in self.context.constraints:
+            for corner in rule.corners or self.context.spec.corners:
+                value = figures[corner][rule.figure]
+                margin = rule.margin(value) if math.isfinite(value) else -math.inf
+                out.append((rule, corner, value, margin))
+        return out
+
+
+def worst(margins):
+    """The smallest margin, the first one in the list where several are equal."""
+    return min(margins, key=lambda item: item[3])
+
+
+# SEARCH
+
+@dataclass
+class Result:
+    choices: dict
+    values: dict
+    sizes: dict
+    figures: dict
+    margins: list
+    worst: tuple
+    window: dict = field(default_factory=dict)
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def solve(evaluator, start):
+    low = np.array([b[0] for b in evaluator.bounds])
+    span = np.array([b[1] - b[0] for b in evaluator.bounds])
+
+    def values_at(z):
+        return dict(zip(evaluator.names, low + span * np.clip(z[:-1], 0.0, 1.0)))
+
+    def slack(z):
+        margins = np.array([m for _, _, _, m in evaluator.margins(values_at(z))])
+        margins[~np.isfinite(margins)] = -10.0
+        return margins - z[-1]
+
+    z0 = np.append((np.asarray(start) - low) / span, -1.0)
+    result = minimize(lambda z: -z[-1], z0, method="SLSQP",
+                      bounds=[(0.0, 1.0)] * len(low) + [(-10.0, 10.0)],
+                      constraints=[{"type": "ineq", "fun": slack}],
+                      options={"maxiter": ITERATIONS, "ftol": 1e-10})
+    return values_at(result.x)
+
+
+def search(context, seed=SEED, starts=STARTS, progress=None):
+    """The sizes whose smallest margin over every constraint and corner is largest."""
+    model = context.model
+    random = np.random.default_rng(seed)
+    best = None
+    combinations = [combination for combination in itertools.product(*model.CHOICES.values())
+                    if model.allowed(dict(zip(model.CHOICES, combination)))]
+    for number, combination in enumerate(combinations, 1):
+        choices = dict(zip(model.CHOICES, combination))
+        evaluator = Evaluator(context, choices)
+        low = np.array([b[0] for b in evaluator.bounds])
+        high = np.array([b[1] for b in evaluator.bounds])
+        points = [(low + high) / 2] + [low + (high - low) * random.random(len(low)) for _ in range(starts)]
+        for point in points:
+            found = solve(evaluator, point)
+            values = {name: snap(value) for name, value in found.items()}
+            margins = evaluator.margins(values)
+            candidate = (worst(margins)[3], choices, values, margins)
+            if best is None or candidate[0] > best[0]:
+                best = candidate
+        if progress:
+            progress(f"choice {number} of {len(combinations)}: {choices}, best so far {best[0]:+.3f}")
+    return finish(context, best[1], best[2])
+
+
+def finish(context, choices, values):
+    evaluator = Evaluator(context, choices)
+    figures = evaluator.figures(values)
+    margins = evaluator.margins(values)
+    sizes = context.model.sizes_of(values, choices)
+    result = Result(choices, values, sizes, figures, margins, worst(margins))
+    result.window = context.model.window(figures, context.spec)
+    return result
+
+
+def evaluate(context, sizes, choices):
+    """The figures and margins of given sizes, as the search would report them."""
+    try:
+        values, length = context.model.values_of(sizes)
+    except ValueError as error:
+        raise SizeError(str(error)) from error
+    return finish(context, dict(choices, stdc_length=length), values)
+
+
+def shortfall(result):
+    rule, corner, value, margin = result.worst
+    scale = context_unit(rule)
+    sense = "at least" if rule.min is not None else "at most"
+    return (f"{rule.name} at {corner}: predicted {value / scale:.4g} {rule.unit}, needs {sense} "
+            f"{rule.bound() / scale:.4g} {rule.unit} ({-margin:.1%} short)")
+
+
+def context_unit(rule):
+    from_units = {"ps": 1e-12, "ns": 1e-9, "MHz": 1e6, "uW": 1e-6, "": 1.0}
+    return from_units.get(rule.unit, 1.0)
+
+
+# REPORT
+
+def binding(result, tolerance=0.005):
+    """Every constraint and corner within tolerance of the smallest margin, smallest first."""
+    least = result.worst[3]
+    return sorted((item for item in result.margins if item[3] <= least + tolerance), key=lambda item: item[3])
+
+
+def describe(item):
+    rule, corner, value, margin = item
+    scale = UNIT_SCALES.get(rule.unit, 1.0)
+    sense = "at least" if rule.min is not None else "at most"
+    unit = f" {rule.unit}" if rule.unit else ""
+    state = "short" if margin < 0 else "to spare"
+    return (f"{rule.name} at {corner}: {value / scale:.4g}{unit}, needs {sense} {rule.bound() / scale:.4g}{unit}"
+            f" ({abs(margin):.1%} {state})")
+
+
+UNIT_SCALES = {"ps": 1e-12, "ns": 1e-9, "MHz": 1e6, "uW": 1e-6, "": 1.0}
+
+
+def table(context, result):
+    corners = list(context.spec.corners)
+    choices = ", ".join(f"{name} {value}" for name, value in result.choices.items())
+    lines = [f"Predicted figures ({choices})", "",
+             "| figure | unit | " + " | ".join(corners) + " |",
+             "|---|---|" + "---|" * len(corners)]
+    for name, label, unit, scale in context.model.REPORT:
+        cells = [f"{result.figures[corner][name] / scale:.4g}" for corner in corners]
+        lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
+
+    window = result.window
+    lines += ["", "Design window at tt:"]
+    lines.append(f"- the power row needs t_rt of at least {window['t_rt_shortest'] * 1e12:.0f} ps")
+    for corner, longest in window["t_rt_longest"].items():
+        lines.append(f"- the cascade at {corner} allows t_rt up to {longest * 1e12:.0f} ps (as its tt equivalent)")
+    lines.append(f"- the largest LSB at tt that meets the LSB row at every corner is {window['lsb_tt_largest'] * 1e12:.2f} ps")
+
+    lines += ["", "Constraints, smallest margin first:"]
+    for item in sorted(result.margins, key=lambda item: item[3]):
+        lines.append(f"- {describe(item)}")
+    return "\n".join(lines)

@@ -7,3 +7,15 @@
 | figures_failed_measure.txt | the output of `signoff sim` on a scratch copy of the cell bench whose measure d1r found nothing, recorded unchanged |
 | figures_config.toml, figures_limits.toml | a configuration and its included limits with the three corners of the specification |
 | layout_sizes_without_mn3.toml, layout_sizes_with_mn4.toml | the dco_stdc table of designs/dco/sizes.toml with MN3 removed and with an extra MN4 |
+| spec_limits.toml | written in the form of signoff/dco.limits.toml, with its three corners and five rows that between them use a lone min, a lone max, both bounds, samples, named corners and stretch |
+| spec_targets.toml | written in the form of designs/dco/spec.toml, naming spec_limits.toml, with two plain targets and one given per corner |
+| spec_garbled.toml | spec_targets.toml cut short, with the closing bracket of `[targets]` removed |
+| liberty_basic.lib | written by hand in Liberty syntax with the header units of the kit (1 ns, 1 pF, 1 V): a flop with two clock arcs of different timing types and a clear arc, an inverter whose cell_fall holds the cell_rise values under a template with swapped index order, and a multiplexer with conditional and duplicated arcs |
+| liberty_units.lib | written by hand with a header in 1 ps, 1 fF, 1 mV and 1 uW, and one buffer |
+| liberty_bad_tables.lib | written by hand with a garbled table value, a garbled pin capacitance, an index that decreases, and tables with a short row and an extra row |
+| liberty_truncated.lib | the first 56 lines of liberty_basic.lib, cut inside a cell_fall table |
+| emit_hand_drawn_sizes.toml | designs/dco/sizes.toml at commit 26cc13f, whose sizes equal the ones typed into the hand-drawn schematics of that commit |
+| emit_hand_drawn_dco_stdc.spice, emit_hand_drawn_dco_hdc.spice, emit_hand_drawn_dco_dcv.spice | the xschem netlists of the hand-drawn schematics and symbols at commit 26cc13f, made with the command of the Makefile's `build/xschem/%.spice` rule, with the `** sch_path:` line dropped |
+| emit_sizes_without_mn3.toml, emit_sizes_with_mn4.toml, emit_sizes_wide_mp1.toml | emit_hand_drawn_sizes.toml with MN3 of dco_stdc removed, with an extra MN4 in dco_stdc, and with MP1 of dco_stdc widened to 1.50 |
+| emit_sizes_garbled.toml | emit_hand_drawn_sizes.toml with the `=` of MN1 in dco_hdc removed |
+| emit_undefined/ | a design folder with one inverter template, written in the form of designs/dco/templates, that uses the undefined variable `corner`, and its sizes |
