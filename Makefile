@@ -5,7 +5,9 @@ export PDK_ROOT PDK
 PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
+JACSIZE := $(VENV)/bin/jacsize
 
+DESIGN := designs/dco
 CELLS := dco_stdc dco_hdc dco_dcv
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -13,7 +15,7 @@ TOOLS := ngspice xschem klayout magic netgen signoff
 
 .DELETE_ON_ERROR:
 
-.PHONY: setup dco views layout signoff figures test clean
+.PHONY: setup size predict dco views layout signoff figures prediction test clean
 
 # SET-UP
 setup: $(VENV)/.installed
@@ -26,33 +28,53 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
+# SIZING
+# The search writes sizes.toml and the schematics; both are committed. It keeps its best sizes even where
+# a constraint is short, and says which ones in sizes.toml and on the screen.
+size: setup
+	$(JACSIZE) size $(DESIGN) --write-best
+
+predict: setup
+	$(JACSIZE) predict $(DESIGN)
+
 # VIEWS
 views: $(NETLISTS)
 
-build/xschem/%.spice: designs/dco/xschem/%.sch designs/dco/xschem/%.sym designs/dco/xschem/xschemrc
+$(DESIGN)/xschem/%.sch: $(DESIGN)/templates/%.sch.j2 $(DESIGN)/sizes.toml | $(VENV)/.installed
+	$(JACSIZE) emit $(DESIGN)
+
+build/xschem/%.spice: $(DESIGN)/xschem/%.sch $(DESIGN)/xschem/%.sym $(DESIGN)/xschem/xschemrc
 	@mkdir -p build/xschem build/home/.xschem
-	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile designs/dco/xschem/xschemrc \
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(DESIGN)/xschem/xschemrc \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "xschem could not resolve a symbol of $*" >&2; rm -f $@; exit 1; }
 
 layout: $(GDS)
 
-build/gds/%.gds: designs/dco/layout/%.py designs/dco/sizes.toml src/jacsize/layout.py | $(VENV)/.installed
-	$(PY) $< --sizes designs/dco/sizes.toml --out $@
+build/gds/%.gds: $(DESIGN)/layout/%.py $(DESIGN)/sizes.toml src/jacsize/layout.py | $(VENV)/.installed
+	$(PY) $< --sizes $(DESIGN)/sizes.toml --out $@
 
 # SIGN-OFF
 signoff: views layout
 	signoff run signoff/dco.toml
 
-dco: setup signoff
+dco: setup predict signoff
 
 figures: views layout | $(VENV)/.installed
 	$(PY) -m jacsize.figures
 
+prediction: views | $(VENV)/.installed
+	$(JACSIZE) compare $(DESIGN) --report runs/prediction.md
+
 # TESTS
+# The search runs again and must give the committed sizes and views; the cell predictions are then held
+# to the schematic testbench at every corner.
 test: setup
 	$(PY) -m pytest -q
+	$(JACSIZE) size $(DESIGN) --check --quiet
+	$(MAKE) views
+	$(JACSIZE) compare $(DESIGN)
 	$(MAKE) signoff
 
 clean:

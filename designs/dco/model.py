@@ -442,7 +442,19 @@ def after(cell, c, edge):
 
 # SEARCH
 
-# Sizes that the search leaves alone: the inverter that makes fb in the varactor cell is static.
+CELLS = ("dco_stdc", "dco_hdc", "dco_dcv", "dco_mux", "dco_demux")
+CELL_NOTES = {
+    "dco_stdc": "Schmitt-trigger delay cell: series stacks MP1-MP2 and MN1-MN2, feedback MP3 and MN3",
+    "dco_hdc": "Hysteresis delay cell: inverter MP1-MN1, feedback tri-state inverter MP2-MN2 gated by Y, "
+               "MP3-MN3 enabled by FN and F",
+    "dco_dcv": "Varactor cell: inverter MP1-MN1 makes fb from F, MN2 (source and drain on fb) and MP2 (on F) "
+               "are gated by N",
+    "dco_mux": "Mux of the CCDS, not drawn yet: a tri-state inverter per input, signal MP1-MN1, enable MP2-MN2",
+    "dco_demux": "Demux of the CCDS, not drawn yet: a NAND2 per output, signal MP1-MN1, select MP2-MN2",
+}
+
+# Sizes that the search leaves alone: the inverter that makes fb in the varactor cell is static. The two
+# varactors share one length, so that the layout runs one straight gate through both.
 FIXED = {
     "dco_dcv": {"MP1": (0.6, 0.13), "MN1": (0.3, 0.13)},
 }
@@ -450,21 +462,20 @@ LENGTH = {"dco_hdc": 0.13, "dco_mux": 0.13, "dco_demux": 0.13}
 
 # name: cell, devices, size, lower bound, upper bound (um)
 VARIABLES = {
-    "stdc_stack_n": ("dco_stdc", ("MN1", "MN2"), "w", 0.3, 2.0),
+    "stdc_stack_n": ("dco_stdc", ("MN1", "MN2"), "w", 0.3, 4.0),
     "stdc_stack_p": ("dco_stdc", ("MP1", "MP2"), "w", 0.3, 4.0),
-    "stdc_feedback_n": ("dco_stdc", ("MN3",), "w", 0.3, 2.0),
-    "stdc_feedback_p": ("dco_stdc", ("MP3",), "w", 0.3, 2.0),
-    "hdc_inverter_n": ("dco_hdc", ("MN1",), "w", 0.3, 2.0),
+    "stdc_feedback_n": ("dco_stdc", ("MN3",), "w", 0.3, 4.0),
+    "stdc_feedback_p": ("dco_stdc", ("MP3",), "w", 0.3, 4.0),
+    "hdc_inverter_n": ("dco_hdc", ("MN1",), "w", 0.3, 4.0),
     "hdc_inverter_p": ("dco_hdc", ("MP1",), "w", 0.3, 4.0),
-    "hdc_tristate_n": ("dco_hdc", ("MN2", "MN3"), "w", 0.3, 2.0),
+    "hdc_tristate_n": ("dco_hdc", ("MN2", "MN3"), "w", 0.3, 4.0),
     "hdc_tristate_p": ("dco_hdc", ("MP2", "MP3"), "w", 0.3, 4.0),
-    "dcv_varactor_n_w": ("dco_dcv", ("MN2",), "w", 0.3, 2.0),
-    "dcv_varactor_n_l": ("dco_dcv", ("MN2",), "l", 0.13, 1.0),
-    "dcv_varactor_p_w": ("dco_dcv", ("MP2",), "w", 0.3, 2.0),
-    "dcv_varactor_p_l": ("dco_dcv", ("MP2",), "l", 0.13, 1.0),
-    "mux_n": ("dco_mux", ("MN1", "MN2"), "w", 0.3, 2.0),
+    "dcv_varactor_n": ("dco_dcv", ("MN2",), "w", 0.3, 2.0),
+    "dcv_varactor_p": ("dco_dcv", ("MP2",), "w", 0.3, 2.0),
+    "dcv_varactor_l": ("dco_dcv", ("MN2", "MP2"), "l", 0.13, 1.0),
+    "mux_n": ("dco_mux", ("MN1", "MN2"), "w", 0.3, 4.0),
     "mux_p": ("dco_mux", ("MP1", "MP2"), "w", 0.3, 4.0),
-    "demux_n": ("dco_demux", ("MN1", "MN2"), "w", 0.3, 2.0),
+    "demux_n": ("dco_demux", ("MN1", "MN2"), "w", 0.3, 4.0),
     "demux_p": ("dco_demux", ("MP1", "MP2"), "w", 0.3, 4.0),
 }
 
@@ -692,3 +703,6 @@ REPORT = [
     ("stdc_up", "trigger threshold, rising input", "V", 1.0),
     ("stdc_down", "trigger threshold, falling input", "V", 1.0),
 ]
+
+# the sign-off configuration whose cell testbench the bench() figures are compared with
+BENCH_CONFIG = "signoff/dco.toml"

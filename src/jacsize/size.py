@@ -15,7 +15,8 @@ from jacsize import liberty, spec as specification, units as kit_units
 
 GRID = 0.005        # um, the layout grid that every size is rounded to
 SEED = 1
-STARTS = 4          # random starts per choice, besides the centre of the box
+STARTS = 8          # random starts for each finalist
+FINALISTS = 6       # combinations of choices that are searched again after screening
 ITERATIONS = 300
 
 
@@ -205,29 +206,63 @@ def solve(evaluator, start):
     return values_at(result.x)
 
 
-def search(context, seed=SEED, starts=STARTS, progress=None):
-    """The sizes whose smallest margin over every constraint and corner is largest."""
+def polish(evaluator, values):
+    """Grid steps, one variable at a time, while the smallest margin grows."""
+    bounds = dict(zip(evaluator.names, evaluator.bounds))
+    best = worst(evaluator.margins(values))[3]
+    improved = True
+    while improved:
+        improved = False
+        for name in evaluator.names:
+            for move in (GRID, -GRID):
+                trial = dict(values, **{name: snap(values[name] + move)})
+                if not bounds[name][0] - 1e-9 <= trial[name] <= bounds[name][1] + 1e-9:
+                    continue
+                margin = worst(evaluator.margins(trial))[3]
+                if margin > best + 1e-9:
+                    values, best, improved = trial, margin, True
+    return values, best
+
+
+def search(context, seed=SEED, starts=STARTS, finalists=FINALISTS, progress=None):
+    """The sizes whose smallest margin over every constraint and corner is largest.
+
+    Every allowed combination of choices is screened from the centre of the box and one random start;
+    the best few then get more random starts. Each result is rounded to the grid and polished there.
+    """
     model = context.model
     random = np.random.default_rng(seed)
-    best = None
-    combinations = [combination for combination in itertools.product(*model.CHOICES.values())
+    combinations = [dict(zip(model.CHOICES, combination)) for combination in itertools.product(*model.CHOICES.values())
                     if model.allowed(dict(zip(model.CHOICES, combination)))]
-    for number, combination in enumerate(combinations, 1):
-        choices = dict(zip(model.CHOICES, combination))
+
+    def attempt(evaluator, point):
+        found = solve(evaluator, point)
+        return polish(evaluator, {name: snap(value) for name, value in found.items()})
+
+    screened = []
+    for number, choices in enumerate(combinations, 1):
         evaluator = Evaluator(context, choices)
         low = np.array([b[0] for b in evaluator.bounds])
         high = np.array([b[1] for b in evaluator.bounds])
-        points = [(low + high) / 2] + [low + (high - low) * random.random(len(low)) for _ in range(starts)]
-        for point in points:
-            found = solve(evaluator, point)
-            values = {name: snap(value) for name, value in found.items()}
-            margins = evaluator.margins(values)
-            candidate = (worst(margins)[3], choices, values, margins)
-            if best is None or candidate[0] > best[0]:
-                best = candidate
+        points = [(low + high) / 2, low + (high - low) * random.random(len(low))]
+        best = max((attempt(evaluator, point) for point in points), key=lambda item: item[1])
+        screened.append((best[1], number, choices, best[0]))
         if progress:
-            progress(f"choice {number} of {len(combinations)}: {choices}, best so far {best[0]:+.3f}")
-    return finish(context, best[1], best[2])
+            progress(f"screened {number} of {len(combinations)}: {choices}, {best[1]:+.4f}")
+
+    screened.sort(key=lambda item: (-item[0], item[1]))
+    best = screened[0]
+    for margin, number, choices, values in screened[:finalists]:
+        evaluator = Evaluator(context, choices)
+        low = np.array([b[0] for b in evaluator.bounds])
+        high = np.array([b[1] for b in evaluator.bounds])
+        for _ in range(starts):
+            found, found_margin = attempt(evaluator, low + (high - low) * random.random(len(low)))
+            if found_margin > best[0]:
+                best = (found_margin, number, choices, found)
+        if progress:
+            progress(f"refined {choices}, best so far {best[0]:+.4f}")
+    return finish(context, best[2], best[3])
 
 
 def finish(context, choices, values):
@@ -247,19 +282,6 @@ def evaluate(context, sizes, choices):
     except ValueError as error:
         raise SizeError(str(error)) from error
     return finish(context, dict(choices, stdc_length=length), values)
-
-
-def shortfall(result):
-    rule, corner, value, margin = result.worst
-    scale = context_unit(rule)
-    sense = "at least" if rule.min is not None else "at most"
-    return (f"{rule.name} at {corner}: predicted {value / scale:.4g} {rule.unit}, needs {sense} "
-            f"{rule.bound() / scale:.4g} {rule.unit} ({-margin:.1%} short)")
-
-
-def context_unit(rule):
-    from_units = {"ps": 1e-12, "ns": 1e-9, "MHz": 1e6, "uW": 1e-6, "": 1.0}
-    return from_units.get(rule.unit, 1.0)
 
 
 # REPORT
@@ -304,3 +326,80 @@ def table(context, result):
     for item in sorted(result.margins, key=lambda item: item[3]):
         lines.append(f"- {describe(item)}")
     return "\n".join(lines)
+
+
+# SIZES FILE
+
+HEADER = """\
+# Device sizes of the {name} cells in um, keyed by cell and by the device name in its schematic, with the
+# choices and the predicted figures that go with them. Generated by `jacsize size {design}` from the
+# design's model.py and spec.toml and the locked limits; change those and run it again rather than
+# editing this file. The layout generators and jacsize.emit read the cell tables.
+"""
+
+
+def number(value):
+    text = f"{value:.4f}".rstrip("0")
+    return text + "0" if text.endswith(".") else text
+
+
+def sizes_text(context, result):
+    model = context.model
+    lines = [HEADER.format(name=context.design.name.upper(), design=context.design.as_posix())]
+    if result.worst[3] < 0:
+        lines.append("# No sizes met every constraint, so these are the best found, written on request. The")
+        lines.append("# constraints that bind are listed under [margin] with their shortfall.")
+        lines.append("")
+    notes = getattr(model, "CELL_NOTES", {})
+    for cell in model.CELLS:
+        if cell in notes:
+            lines.append(f"# {notes[cell]}")
+        lines.append(f"[{cell}]")
+        for device in sorted(result.sizes[cell], key=lambda name: (name[1] != "P", name)):
+            w, l = result.sizes[cell][device]
+            lines.append(f"{device} = {{ w = {number(w)}, l = {number(l)} }}")
+        lines.append("")
+    lines.append("[choices]")
+    for name, value in result.choices.items():
+        lines.append(f"{name} = {value}")
+    lines.append("")
+    for corner in context.spec.corners:
+        lines.append(f"[prediction.{corner}]")
+        for name, label, unit, scale in model.REPORT:
+            key = f"{name}_{unit}" if unit else name
+            lines.append(f"{key} = {result.figures[corner][name] / scale:.5g}")
+        lines.append("")
+    lines += ["[margin]", f"worst = {result.worst[3]:.4f}"]
+    lines.append("binding = [")
+    lines += [f'    "{describe(item)}",' for item in binding(result)]
+    lines += ["]", ""]
+    return "\n".join(lines)
+
+
+def read_sizes(context, path):
+    """The cell tables and choices of a sizes file, as the search would have written them."""
+    import tomllib
+    from jacsize.layout import LayoutError, read_sizes as read_cell
+
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizeError(f"cannot read {path}: {error}") from error
+    try:
+        sizes = {cell: read_cell(path, cell) for cell in context.model.CELLS}
+    except LayoutError as error:
+        raise SizeError(str(error)) from error
+    choices = data.get("choices")
+    if not isinstance(choices, dict):
+        raise SizeError(f"{path}: no [choices] table")
+    model = context.model
+    wanted = [name for name in model.CHOICES if name != "stdc_length"]
+    for name in wanted:
+        if name not in choices:
+            raise SizeError(f"{path}: [choices] gives no {name}")
+        if choices[name] not in model.CHOICES[name]:
+            raise SizeError(f"{path}: [choices] {name} = {choices[name]} is not one of {model.CHOICES[name]}")
+    unknown = sorted(set(choices) - set(model.CHOICES))
+    if unknown:
+        raise SizeError(f"{path}: [choices] has unknown {', '.join(unknown)}")
+    return sizes, {name: choices[name] for name in wanted}

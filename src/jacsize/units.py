@@ -339,6 +339,9 @@ def derive(raw, vdd, corner):
 def check(figures, vdd, corner):
     problems = []
     for name, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            problems.append(f"{name} = {value!r} is not a finite number")
+            continue
         if name.startswith("slope_"):
             # a slow output hides the input ramp, so a long device reads a slope near zero
             if not SLOPE_RANGE[0] < value < SLOPE_RANGE[1]:
@@ -437,6 +440,8 @@ def run_deck(path, corners, build=Path("build"), names=()):
     keyed by the deck's text as well.
     """
     path = Path(path)
+    if not corners:
+        raise UnitsError(f"{path}: no corner to run the deck at")
     try:
         text = path.read_text()
     except OSError as error:
@@ -453,8 +458,10 @@ def run_deck(path, corners, build=Path("build"), names=()):
         record = cache / f"{corner.name}.json"
         if record.is_file():
             try:
-                return corner.name, json.loads(record.read_text())
-            except ValueError:
+                values = json.loads(record.read_text())
+                if all(name in values for name in names):
+                    return corner.name, values
+            except (ValueError, TypeError):
                 pass
         folder = cache / corner.name
         prepare(folder, root)
@@ -502,9 +509,10 @@ def load(corners, build=Path("build"), workers=None):
                 stored = json.loads(path.read_text())
                 if stored["vdd"] == corner.vdd and stored["process"] == corner.process \
                         and stored["temp"] == corner.temp:
+                    check(stored["figures"], corner.vdd, corner.name)
                     results[corner.name] = Units(corner.name, corner.vdd, stored["figures"])
                     continue
-            except (ValueError, KeyError, TypeError):
+            except (ValueError, KeyError, TypeError, AttributeError, UnitsError):
                 pass
         todo.append(corner)
 

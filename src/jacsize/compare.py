@@ -1,0 +1,145 @@
+"""Predicted cell figures against a schematic run of the design's cell testbench."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import sympy as sp
+
+from jacsize import figures as bench_figures, size
+
+TOLERANCE = 0.35            # a factor of 2 in either direction lies well outside
+MISSES = "prediction_misses.toml"
+BEGIN = "<!-- comparison: begin -->"
+END = "<!-- comparison: end -->"
+SCALES = {"ps": 1e-12, "V": 1.0}
+
+
+class CompareError(Exception):
+    pass
+
+
+@dataclass
+class Line:
+    corner: str
+    figure: str
+    unit: str
+    predicted: float
+    simulated: float
+    listed: str | None
+
+    @property
+    def error(self):
+        return self.predicted / self.simulated - 1
+
+    @property
+    def within(self):
+        return math.isfinite(self.error) and abs(self.error) <= TOLERANCE
+
+
+@dataclass
+class Outcome:
+    lines: list
+    commands: dict
+    text: str
+
+    @property
+    def passed(self):
+        return all(line.within or line.listed for line in self.lines)
+
+
+def read_misses(path):
+    """Listed misses: {(figure, corner): reason} from a table of [[miss]] entries."""
+    path = Path(path)
+    if not path.exists():
+        return {}
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CompareError(f"cannot read {path}: {error}") from error
+    unknown = sorted(set(data) - {"miss"})
+    if unknown:
+        raise CompareError(f"{path}: unknown keys {', '.join(unknown)}")
+    misses = {}
+    for entry in data.get("miss", []):
+        if not isinstance(entry, dict) or set(entry) != {"figure", "corner", "reason"} \
+                or not all(isinstance(value, str) and value for value in entry.values()):
+            raise CompareError(f"{path}: a [[miss]] needs exactly a figure, a corner and a reason, got {entry}")
+        misses[(entry["figure"], entry["corner"])] = entry["reason"]
+    return misses
+
+
+def predict(context, sizes, corner):
+    """The model's figures of the cell testbench at one corner, in the units that the bench prints."""
+    expressions = context.model.bench(sizes)
+    values = {sp.Symbol(name, real=True): value for name, value in context.units[corner].figures.items()}
+    values.update({symbol: value for symbol, value in context.settings[corner].items() if isinstance(symbol, sp.Symbol)})
+    out = {}
+    for name, expression in expressions.items():
+        unit = bench_figures.FIGURES.get(name)
+        if unit is None:
+            raise CompareError(f"the model predicts {name}, which the cell testbench does not print")
+        value = sp.sympify(expression).subs(values)
+        if value.free_symbols:
+            raise CompareError(f"{name}: the prediction still holds {', '.join(sorted(map(str, value.free_symbols)))}")
+        out[name] = float(value) / SCALES[unit]
+    return out
+
+
+def compare(predicted, simulated, corner, misses):
+    lines = []
+    for name, value in predicted.items():
+        if name not in simulated:
+            raise CompareError(f"{corner}: the run printed no {name}")
+        lines.append(Line(corner, name, bench_figures.FIGURES[name], value, simulated[name], misses.get((name, corner))))
+    return lines
+
+
+def table(lines, commands):
+    rows = ["| corner | figure | unit | predicted | schematic run | error | within 35 % |",
+            "|---|---|---|---|---|---|---|"]
+    for line in lines:
+        state = "yes" if line.within else ("no, listed miss" if line.listed else "no")
+        digits = 3 if line.unit == "V" else 2
+        rows.append(f"| {line.corner} | {line.figure} | {line.unit} | {line.predicted:.{digits}f} | "
+                    f"{line.simulated:.{digits}f} | {line.error:+.1%} | {state} |")
+    rows += ["", "The schematic figures of each corner come from one command, run from the repository root:", ""]
+    rows += [f"- {corner}: `{' '.join(command)}`" for corner, command in commands.items()]
+    listed = [line for line in lines if line.listed]
+    if listed:
+        rows += ["", "Listed misses:", ""]
+        rows += [f"- {line.figure} at {line.corner}: {line.listed}" for line in listed]
+    return "\n".join(rows)
+
+
+def write_block(path, block):
+    path = Path(path)
+    text = path.read_text() if path.exists() else ""
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise CompareError(f"{path} needs exactly one {BEGIN} ... {END} block for the table")
+    start, stop = text.index(BEGIN), text.index(END) + len(END)
+    path.write_text(text[:start] + f"{BEGIN}\n{block}\n{END}" + text[stop:])
+
+
+def run(context, corners, report=None, command=bench_figures.COMMAND, config=None):
+    design = Path(context.design)
+    misses = read_misses(design / MISSES)
+    sizes, _ = size.read_sizes(context, design / "sizes.toml")
+    config = config or context.model.BENCH_CONFIG
+    lines, commands = [], {}
+    for corner in corners:
+        if corner not in context.spec.corners:
+            raise CompareError(f"corner {corner} is not one of the limits' {', '.join(context.spec.corners)}")
+        try:
+            measured = bench_figures.run_corner(corner, context.spec.corners[corner].vdd, command=command,
+                                                config=config, schematic=True)
+        except bench_figures.FigureError as error:
+            raise CompareError(str(error)) from error
+        commands[corner] = measured.command
+        lines += compare(predict(context, sizes, corner), measured.figures, corner, misses)
+    text = table(lines, commands)
+    outcome = Outcome(lines, commands, text)
+    if report:
+        write_block(report, text)
+    return outcome
