@@ -29,10 +29,10 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # SIZING
-# The search writes sizes.toml and the schematics; both are committed. It keeps its best sizes even where
-# a constraint is short, and says which ones in sizes.toml and on the screen.
+# The search writes sizes.toml and the schematics, which are committed. Sizes that meet rows 2 and 3 are
+# written even where another constraint is short, and the shortfall is printed and kept in sizes.toml.
 size: setup
-	$(JACSIZE) size $(DESIGN) --write-best
+	$(JACSIZE) size $(DESIGN)
 
 predict: setup
 	$(JACSIZE) predict $(DESIGN)

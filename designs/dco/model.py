@@ -8,7 +8,7 @@ capacitances in farads, widths and lengths in um.
 import sympy as sp
 
 from jacsize import cascade
-from jacsize.units import FIGHT_CELL
+from jacsize.units import FIGHT_CELLS
 
 LN2 = sp.log(2)
 
@@ -21,7 +21,7 @@ COARSE_STEPS = CTS_PATHS - 1
 
 # SETTINGS
 vdd = sp.Symbol("vdd", positive=True)
-wire = sp.Symbol("wire", nonnegative=True)              # wiring capacitance of one cell net
+wire = sp.Symbol("wire", nonnegative=True)              # wiring capacitance at one cell pin
 clock_pin = sp.Symbol("clock_pin", nonnegative=True)    # flop clock pin on the inner ring
 clock_to_q = sp.Symbol("clock_to_q", positive=True)     # counter flop, clock to Q, slower edge
 clock_to_q_min = sp.Symbol("clock_to_q_min", positive=True)   # the same, faster edge
@@ -140,21 +140,42 @@ def fight_edges(cell, c):
     return up, down, sp.Min(v_up, v_down)
 
 
-def fight_scale():
-    """Measured over predicted step of a unit hysteresis cell, for the rising and the falling edge at A.
+def release(cell):
+    """Resistance of the cell's own pull against that of its driver, for the rising and falling edge at A.
 
-    The formula follows A to vdd/2 and turns the slower ramp there into delay, but the feedback holds A
-    back until the cell's output has moved, which the formula misses. The unit cell of jacsize.units,
-    in a chain of its own kind, measures both edges at every corner, and their ratio scales the formula.
+    A cell that switches its output fast against the edge at its input releases its feedback early.
     """
-    up, down, _ = fight_edges(FIGHT_CELL, hdc_output(FIGHT_CELL) + hdc_input(FIGHT_CELL))
-    return unit("fight_up") / up, unit("fight_down") / down
+    rise, fall = hdc_edges(cell)
+    return fall.r / rise.r, rise.r / fall.r
+
+
+def fight_scale(cell):
+    """Measured over predicted step for the rising and the falling edge at A.
+
+    The formula follows A to vdd/2 and turns the slower ramp there into delay. How long the feedback
+    really holds A back depends on how fast the cell's own output moves, which the formula leaves out.
+    Two unit cells of jacsize.units, a fast and a slow one, measure both edges at every corner. Their
+    ratio of measured to predicted step is interpolated in the cell's release ratio, held within the
+    two unit cells' ratios.
+    """
+    points = {}
+    for name, unit_cell in FIGHT_CELLS.items():
+        up, down, _ = fight_edges(unit_cell, hdc_output(unit_cell) + hdc_input(unit_cell))
+        ratio_up, ratio_down = release(unit_cell)
+        points[name] = ((ratio_up, unit(f"fight_up_{name}") / up), (ratio_down, unit(f"fight_down_{name}") / down))
+    ratios = release(cell)
+    scales = []
+    for edge in range(2):
+        (x0, k0), (x1, k1) = points["fast"][edge], points["slow"][edge]
+        x = sp.Min(sp.Max(ratios[edge], sp.Min(x0, x1)), sp.Max(x0, x1))
+        scales.append(k0 + (k1 - k0) * (x - x0) / (x1 - x0))
+    return tuple(scales)
 
 
 def hdc_step(cell, c):
     """Period step of one enabled cell inside a chain of its own kind (both edges), and the worst divider."""
     up, down, divider = fight_edges(cell, c)
-    scale_up, scale_down = fight_scale()
+    scale_up, scale_down = fight_scale(cell)
     return scale_up * up + scale_down * down, divider, (scale_up * up, scale_down * down)
 
 
@@ -279,13 +300,15 @@ def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
     mux, demux = sizes["dco_mux"], sizes["dco_demux"]
     out = {}
 
-    # hysteresis cells in a chain
+    # hysteresis cells in a chain; every node carries the wiring of each cell pin on it
     hdc_in, hdc_own = hdc_input(hdc), hdc_output(hdc)
-    node_hdc = hdc_own + hdc_in + wire
+    node_hdc = hdc_own + hdc_in + 2 * wire
     hdc_rise, hdc_fall = chain_delay(hdc_edges(hdc), node_hdc)
     hdc_pass = hdc_rise + hdc_fall
     step_fts1, divider, _ = hdc_step(hdc, node_hdc)
     out["hdc_divider"] = divider / vdd
+    out["hdc_inverter_ratio"] = hdc["MP1"][0] / hdc["MN1"][0]
+    out["hdc_tristate_ratio"] = hdc["MP2"][0] / hdc["MN2"][0]
 
     # FTS1
     fixed_fts1 = FTS1_CELLS * hdc_pass
@@ -297,22 +320,22 @@ def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
     fixed_fts2 = 0
     for index in range(fts2_buffers):
         count = FTS2_CELLS // fts2_buffers + (1 if index < FTS2_CELLS % fts2_buffers else 0)
-        node = hdc_own + hdc_in + wire + count * dcv_load(dcv)
+        node = hdc_own + hdc_in + count * dcv_load(dcv) + (2 + count) * wire
         fixed_fts2 += sum(chain_delay((rise, fall), node))
 
     # CTS: path j holds j segments of cts_cells hysteresis cells, cts_enabled of them with F high, and
     # one selector
     segment = cts_cells * hdc_pass + cts_enabled * step_fts1
     selector_edges = tristate_edges(mux)
-    node_cts_out = CTS_PATHS * tristate_output(mux) + hdc_in + wire
+    node_cts_out = CTS_PATHS * tristate_output(mux) + hdc_in + (CTS_PATHS + 1) * wire
     ramps_into_cts = (fall.ramp(node_hdc), rise.ramp(node_hdc))
     fixed_cts = sum(pair(selector_edges, node_cts_out, ramps_into_cts))
 
     # CCDS: mux, trigger and demux in the inner ring
-    node_mux = stdc_input(stdc) + 2 * tristate_output(mux) + wire
-    node_stdc = stdc_output(stdc) + 2 * nand_input(demux) + wire
-    node_inner = nand_output(demux) + tristate_input(mux) + clock_pin + wire
-    node_outer = nand_output(demux) + (CTS_PATHS - 1) * hdc_in + tristate_input(mux) + wire
+    node_mux = stdc_input(stdc) + 2 * tristate_output(mux) + 3 * wire
+    node_stdc = stdc_output(stdc) + 2 * nand_input(demux) + 3 * wire
+    node_inner = nand_output(demux) + tristate_input(mux) + clock_pin + 3 * wire
+    node_outer = nand_output(demux) + (CTS_PATHS - 1) * hdc_in + tristate_input(mux) + (CTS_PATHS + 1) * wire
     mux_edges, nand = tristate_edges(mux), nand_edges(demux)
 
     # the inner ring settles after a round trip, so each ramp comes from the stage before in the ring
@@ -391,22 +414,26 @@ def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
 
 # CELL TESTBENCH
 
-def bench(sizes):
-    """The figures that the cell testbench prints, for its own drivers and loads and no wiring."""
+def bench(sizes, wired=False):
+    """The figures that the cell testbench prints, for its own drivers and loads.
+
+    With wired, every node carries the wiring of each cell pin on it, as in the extracted cells.
+    """
     hdc, stdc, dcv = sizes["dco_hdc"], sizes["dco_stdc"], sizes["dco_dcv"]
     hdc_in, hdc_own = hdc_input(hdc), hdc_output(hdc)
     rise, fall = hdc_edges(hdc)
+    pins = 2 * wire if wired else 0
     out = {}
 
     # trigger between a hysteresis cell driver and one hysteresis cell load
-    node_in = hdc_own + stdc_input(stdc)
-    t_rise, t_fall, _, _ = stdc_delay(stdc, stdc_output(stdc) + hdc_in, rise.ramp(node_in), fall.ramp(node_in))
+    node_in = hdc_own + stdc_input(stdc) + pins
+    t_rise, t_fall, _, _ = stdc_delay(stdc, stdc_output(stdc) + hdc_in + pins, rise.ramp(node_in), fall.ramp(node_in))
     out["stdc_rise_ps"] = t_rise
     out["stdc_fall_ps"] = t_fall
     out["stdc_vth_up_v"], out["stdc_vth_down_v"] = stdc_thresholds(stdc)
 
     # hysteresis cell inside a chain of its own kind, with F low and high
-    node = hdc_own + hdc_in
+    node = hdc_own + hdc_in + pins
     h_rise, h_fall = chain_delay((rise, fall), node)
     out["hdc_f0_ps"] = (h_rise + h_fall) / 2
     step, _, (up, down) = hdc_step(hdc, node)
@@ -428,7 +455,7 @@ def bench(sizes):
 def after(cell, c, edge):
     """The part of one edge's fight that comes after A crosses vdd/2: the enabled cell sees a slower ramp."""
     rise, fall = hdc_edges(cell)
-    scale_up, scale_down = fight_scale()
+    scale_up, scale_down = fight_scale(cell)
     if edge == "up":
         drive, fighter = rise.r, resistance("n", cell["MN2"][0], cell["MN2"][1], stack=True)
         slope, scale = unit(f"slope_n_{tag(cell['MN1'][1])}"), scale_up
@@ -517,8 +544,12 @@ def sizes_of(values, choices):
     return sizes
 
 
+# choices that the sizes themselves carry, which values_of() reads back
+SIZE_CHOICES = ("stdc_length",)
+
+
 def values_of(sizes):
-    """The variable values and the trigger length of a size table, the inverse of sizes_of."""
+    """The variable values and the choices that a size table carries, the inverse of sizes_of."""
     values = {}
     for name, (cell, devices, size, _, _) in VARIABLES.items():
         if cell not in sizes:
@@ -540,7 +571,7 @@ def values_of(sizes):
     for cell, length in LENGTH.items():
         if {l for w, l in sizes[cell].values()} != {length}:
             raise ValueError(f"[{cell}] every device must be {length} um long, which the model assumes")
-    return values, lengths.pop()
+    return values, {"stdc_length": lengths.pop()}
 
 
 # SETTINGS
@@ -600,11 +631,15 @@ UNITS = {"ps": 1e-12, "ns": 1e-9, "MHz": 1e6, "uW": 1e-6, "": 1.0}
 
 
 class Constraint:
-    """A figure held at or above min, or at or below max, at the corners named (all when None)."""
+    """A figure held at or above min, or at or below max, at the corners named (all when None).
 
-    def __init__(self, name, figure, corners=None, min=None, max=None, unit="", row=None):
+    The search meets every hard constraint first and then makes the smallest margin of the others as
+    large as it can.
+    """
+
+    def __init__(self, name, figure, corners=None, min=None, max=None, unit="", row=None, hard=False):
         self.name, self.figure, self.corners = name, figure, corners
-        self.min, self.max, self.unit, self.row = min, max, unit, row
+        self.min, self.max, self.unit, self.row, self.hard = min, max, unit, row, hard
 
     def bound(self):
         return self.min if self.min is not None else self.max
@@ -630,11 +665,14 @@ def constraints(spec):
     margin = spec.target("cover_margin")
     out = []
     lsb, unit, corners = row_bound(spec, "lsb", "max")
-    out.append(Constraint("lsb", "lsb", corners, max=lsb / (1 + spec.target("lsb_spread")), unit=unit, row="lsb"))
+    # rows 2 and 3, with the spread and the cover margin, are what the sizes must meet
+    out.append(Constraint("lsb", "lsb", corners, max=lsb / (1 + spec.target("lsb_spread")), unit=unit, row="lsb",
+                          hard=True))
     out.append(Constraint("lsb_tt_target", "lsb", ("tt",), max=spec.target("lsb_tt_target_ps") * 1e-12, unit="ps"))
     for stage in ("cts", "fts1", "fts2"):
         cover, unit, corners = row_bound(spec, f"cover_{stage}", "min")
-        out.append(Constraint(f"cover_{stage}", f"cover_{stage}", corners, min=cover * margin, row=f"cover_{stage}"))
+        out.append(Constraint(f"cover_{stage}", f"cover_{stage}", corners, min=cover * margin, row=f"cover_{stage}",
+                              hard=True))
     f_max, unit, corners = row_bound(spec, "f_max", "min")
     out.append(Constraint("f_max", "f_max", corners, min=f_max * spec.target("fmax_margin"), unit=unit, row="f_max"))
     power, unit, corners = row_bound(spec, "power_10mhz", "max")
@@ -643,9 +681,18 @@ def constraints(spec):
         Constraint("select_path", "select_ratio", ("ss",), min=1.0),
         Constraint("count_path", "count_ratio", ("ss",), min=1.0),
         Constraint("select_hold", "hold_ratio", ("ff",), min=1.0),
-        Constraint("hdc_divider", "hdc_divider", None, min=spec.target("hdc_divider")),
+        Constraint("hdc_divider", "hdc_divider", None, min=spec.target("hdc_divider"), hard=True),
     ]
+    # the hysteresis equations hold to the simulation over cells whose pmos devices are one to three times
+    # as wide as their nmos devices, so the search stays there
+    low, high = RATIO_RANGE
+    for name in ("hdc_inverter_ratio", "hdc_tristate_ratio"):
+        out += [Constraint(f"{name}_low", name, ("tt",), min=low, hard=True),
+                Constraint(f"{name}_high", name, ("tt",), max=high, hard=True)]
     return out
+
+
+RATIO_RANGE = (1.0, 3.0)
 
 
 # WINDOW
@@ -669,6 +716,16 @@ def window(figures_by_corner, spec):
         longest[corner] = step / (f["step_ccds"] / f["t_rt"]) * tt["t_rt"] / f["t_rt"]
     lsb_tt = min(lsb / (1 + spec.target("lsb_spread")) * tt["lsb"] / f["lsb"] for f in figures_by_corner.values())
     return {"t_rt_shortest": shortest, "t_rt_longest": longest, "lsb_tt_largest": lsb_tt}
+
+
+def window_lines(window):
+    lines = ["Design window at tt:",
+             f"- the power row needs t_rt of at least {window['t_rt_shortest'] * 1e12:.0f} ps"]
+    for corner, longest in window["t_rt_longest"].items():
+        lines.append(f"- the cascade at {corner} allows t_rt up to {longest * 1e12:.0f} ps (as its tt equivalent)")
+    lines.append(f"- the largest LSB at tt that meets the LSB row at every corner is "
+                 f"{window['lsb_tt_largest'] * 1e12:.2f} ps")
+    return lines
 
 
 # REPORT

@@ -16,16 +16,22 @@ def run_size(args):
     result = size.search(context, seed=args.seed, progress=None if args.quiet else progress)
     print(size.table(context, result))
     path = Path(args.design) / "sizes.toml"
-    short = result.worst[3] < 0
-
-    if short:
-        print("\nNo sizes meet every constraint. The binding constraints, at the best sizes found:")
-        for item in size.binding(result):
-            print(f"- {size.describe(item)}")
+    hard_short = result.score[0] < 0
     failing = rule_failures(result)
+
+    if hard_short:
+        print("\nNo sizes meet the rows that the search must meet. The binding constraints, at the best sizes found:")
+    elif result.score[1] < 0:
+        print("\nThe sizes meet the rows that the search must meet, and these constraints are short:")
+    for item in size.binding(result) if result.worst[3] < 0 else ():
+        print(f"- {size.describe(item)}")
     if failing:
         print("\nThe predictions break the cascade rule:")
         print("\n".join(f"- {line}" for line in failing))
+
+    if hard_short or failing:
+        print(f"\n{path} is left as it is.")
+        return 1
 
     text = size.sizes_text(context, result)
     if args.check:
@@ -38,9 +44,6 @@ def run_size(args):
         print(f"\n{path} and the views are what the search gives.")
         return 0
 
-    if failing or (short and not args.write_best):
-        print(f"\n{path} is left as it is.")
-        return 1
     path.write_text(text)
     written = emit.write(Path(args.design))
     print(f"\nWrote {path}" + "".join(f", {view}" for view in written))
@@ -83,7 +86,8 @@ def run_emit(args):
 
 def run_compare(args):
     context = size.prepare(args.design)
-    outcome = compare.run(context, corners=args.corner or list(context.spec.corners), report=args.report)
+    outcome = compare.run(context, corners=args.corner or list(context.spec.corners), report=args.report,
+                          extracted=args.extracted)
     print(outcome.text)
     return 0 if outcome.passed else 1
 
@@ -107,8 +111,6 @@ def main(argv=None):
     command = commands.add_parser("size", help="search the sizes and write sizes.toml and the views")
     command.add_argument("design")
     command.add_argument("--check", action="store_true", help="compare with the committed files, write nothing")
-    command.add_argument("--write-best", action="store_true",
-                         help="write the best sizes even when a constraint is short, with the shortfall in the file")
     command.add_argument("--seed", type=int, default=size.SEED)
     command.add_argument("--quiet", action="store_true")
     command.set_defaults(run=run_size)
@@ -127,6 +129,8 @@ def main(argv=None):
     command.add_argument("design")
     command.add_argument("--corner", action="append")
     command.add_argument("--report", help="markdown file whose comparison block is rewritten")
+    command.add_argument("--extracted", action="store_true",
+                         help="compare predictions with wiring against the extracted netlists")
     command.set_defaults(run=run_compare)
 
     command = commands.add_parser("units", help="print the unit device figures of every corner")

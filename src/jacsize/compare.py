@@ -13,6 +13,8 @@ TOLERANCE = 0.35            # a factor of 2 in either direction lies well outsid
 MISSES = "prediction_misses.toml"
 BEGIN = "<!-- comparison: begin -->"
 END = "<!-- comparison: end -->"
+EXTRACTED_BEGIN = "<!-- extracted comparison: begin -->"
+EXTRACTED_END = "<!-- extracted comparison: end -->"
 SCALES = {"ps": 1e-12, "V": 1.0}
 
 
@@ -35,7 +37,9 @@ class Line:
 
     @property
     def within(self):
-        return math.isfinite(self.error) and abs(self.error) <= TOLERANCE
+        # Allow a part in 1e9 over the inclusive bound, because the ratio of two figures exactly 35 % apart
+        # can round to just above it (135 over 100 gives an error of 0.3500000000000001).
+        return math.isfinite(self.error) and abs(self.error) <= TOLERANCE * (1 + 1e-9)
 
 
 @dataclass
@@ -49,8 +53,8 @@ class Outcome:
         return all(line.within or line.listed for line in self.lines)
 
 
-def read_misses(path):
-    """Listed misses: {(figure, corner): reason} from a table of [[miss]] entries."""
+def read_misses(path, netlists="schematic"):
+    """Listed misses of one kind of run: {(figure, corner): reason} from [[miss]] entries."""
     path = Path(path)
     if not path.exists():
         return {}
@@ -63,16 +67,20 @@ def read_misses(path):
         raise CompareError(f"{path}: unknown keys {', '.join(unknown)}")
     misses = {}
     for entry in data.get("miss", []):
-        if not isinstance(entry, dict) or set(entry) != {"figure", "corner", "reason"} \
+        if not isinstance(entry, dict) or set(entry) != {"figure", "corner", "netlists", "reason"} \
                 or not all(isinstance(value, str) and value for value in entry.values()):
-            raise CompareError(f"{path}: a [[miss]] needs exactly a figure, a corner and a reason, got {entry}")
-        misses[(entry["figure"], entry["corner"])] = entry["reason"]
+            raise CompareError(f"{path}: a [[miss]] needs exactly a figure, a corner, netlists and a reason, "
+                               f"got {entry}")
+        if entry["netlists"] not in ("schematic", "extracted"):
+            raise CompareError(f"{path}: netlists must be schematic or extracted, got {entry['netlists']!r}")
+        if entry["netlists"] == netlists:
+            misses[(entry["figure"], entry["corner"])] = entry["reason"]
     return misses
 
 
-def predict(context, sizes, corner):
+def predict(context, sizes, corner, extracted=False):
     """The model's figures of the cell testbench at one corner, in the units that the bench prints."""
-    expressions = context.model.bench(sizes)
+    expressions = context.model.bench(sizes, wired=extracted)
     values = {sp.Symbol(name, real=True): value for name, value in context.units[corner].figures.items()}
     values.update({symbol: value for symbol, value in context.settings[corner].items() if isinstance(symbol, sp.Symbol)})
     out = {}
@@ -96,15 +104,15 @@ def compare(predicted, simulated, corner, misses):
     return lines
 
 
-def table(lines, commands):
-    rows = ["| corner | figure | unit | predicted | schematic run | error | within 35 % |",
+def table(lines, commands, netlists="schematic"):
+    rows = [f"| corner | figure | unit | predicted | {netlists} run | error | within 35 % |",
             "|---|---|---|---|---|---|---|"]
     for line in lines:
         state = "yes" if line.within else ("no, listed miss" if line.listed else "no")
         digits = 3 if line.unit == "V" else 2
         rows.append(f"| {line.corner} | {line.figure} | {line.unit} | {line.predicted:.{digits}f} | "
                     f"{line.simulated:.{digits}f} | {line.error:+.1%} | {state} |")
-    rows += ["", "The schematic figures of each corner come from one command, run from the repository root:", ""]
+    rows += ["", f"The {netlists} figures of each corner come from one command, run from the repository root:", ""]
     rows += [f"- {corner}: `{' '.join(command)}`" for corner, command in commands.items()]
     listed = [line for line in lines if line.listed]
     if listed:
@@ -113,18 +121,23 @@ def table(lines, commands):
     return "\n".join(rows)
 
 
-def write_block(path, block):
+def write_block(path, block, begin=BEGIN, end=END):
     path = Path(path)
     text = path.read_text() if path.exists() else ""
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise CompareError(f"{path} needs exactly one {BEGIN} ... {END} block for the table")
-    start, stop = text.index(BEGIN), text.index(END) + len(END)
-    path.write_text(text[:start] + f"{BEGIN}\n{block}\n{END}" + text[stop:])
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise CompareError(f"{path} needs exactly one {begin} ... {end} block for the table")
+    start, stop = text.index(begin), text.index(end) + len(end)
+    path.write_text(text[:start] + f"{begin}\n{block}\n{end}" + text[stop:])
 
 
-def run(context, corners, report=None, command=bench_figures.COMMAND, config=None):
+def run(context, corners, report=None, command=bench_figures.COMMAND, config=None, extracted=False):
+    """Predicted against simulated figures of the cell testbench at each corner.
+
+    The schematic run holds the equations to the devices alone. The extracted run, against predictions
+    with the wiring of each cell pin, holds the wiring estimate to the layouts.
+    """
     design = Path(context.design)
-    misses = read_misses(design / MISSES)
+    misses = read_misses(design / MISSES, "extracted" if extracted else "schematic")
     sizes, _ = size.read_sizes(context, design / "sizes.toml")
     config = config or context.model.BENCH_CONFIG
     lines, commands = [], {}
@@ -133,13 +146,16 @@ def run(context, corners, report=None, command=bench_figures.COMMAND, config=Non
             raise CompareError(f"corner {corner} is not one of the limits' {', '.join(context.spec.corners)}")
         try:
             measured = bench_figures.run_corner(corner, context.spec.corners[corner].vdd, command=command,
-                                                config=config, schematic=True)
+                                                config=config, schematic=not extracted)
         except bench_figures.FigureError as error:
             raise CompareError(str(error)) from error
         commands[corner] = measured.command
-        lines += compare(predict(context, sizes, corner), measured.figures, corner, misses)
-    text = table(lines, commands)
+        lines += compare(predict(context, sizes, corner, extracted), measured.figures, corner, misses)
+    text = table(lines, commands, "extracted" if extracted else "schematic")
     outcome = Outcome(lines, commands, text)
     if report:
-        write_block(report, text)
+        if extracted:
+            write_block(report, text, EXTRACTED_BEGIN, EXTRACTED_END)
+        else:
+            write_block(report, text)
     return outcome

@@ -3,6 +3,8 @@
 import importlib.util
 import itertools
 import math
+import multiprocessing
+import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,7 +18,8 @@ from jacsize import liberty, spec as specification, units as kit_units
 GRID = 0.005        # um, the layout grid that every size is rounded to
 SEED = 1
 STARTS = 8          # random starts for each finalist
-FINALISTS = 6       # combinations of choices that are searched again after screening
+SCREENING_STARTS = 2   # random starts for every combination, besides the centre of the box
+FINALISTS = 8       # combinations of choices that are searched again after screening
 ITERATIONS = 300
 
 
@@ -37,7 +40,7 @@ def load_model(design):
     except Exception as error:
         raise SizeError(f"{path}: {type(error).__name__}: {error}") from error
     for name in ("VARIABLES", "CHOICES", "NUMERIC_CHOICES", "FIGURE_CHOICES", "SETTINGS", "allowed", "sizes_of", "values_of", "figures", "settings",
-                 "constraints", "window"):
+                 "constraints", "window", "window_lines", "REPORT", "CELLS", "SIZE_CHOICES"):
         if not hasattr(module, name):
             raise SizeError(f"{path}: the model defines no {name}")
     return module
@@ -51,6 +54,7 @@ class Context:
     units: dict                 # corner: jacsize.units.Units
     settings: dict              # corner: {symbol: value}
     constraints: list
+    compiled: dict = field(default_factory=dict)    # structural choices: Compiled
 
 
 def prepare(design, root=Path("."), build=Path("build"), kit_root=None):
@@ -126,16 +130,13 @@ class Compiled:
 class Evaluator:
     """Every figure of one choice of the discrete options."""
 
-    _compiled = {}
-
     def __init__(self, context, choices):
         model = context.model
         self.context, self.choices = context, dict(choices)
         structure = tuple((k, v) for k, v in self.choices.items() if k not in model.NUMERIC_CHOICES)
-        key = (id(context), structure)
-        if key not in Evaluator._compiled:
-            Evaluator._compiled[key] = Compiled(context, dict(structure))
-        self.compiled = Evaluator._compiled[key]
+        if structure not in context.compiled:
+            context.compiled[structure] = Compiled(context, dict(structure))
+        self.compiled = context.compiled[structure]
         self.names = self.compiled.names
         self.numeric = [self.choices[name] for name in self.compiled.numeric]
         self.figure_names = self.compiled.figure_names
@@ -169,6 +170,15 @@ def worst(margins):
     return min(margins, key=lambda item: item[3])
 
 
+def score(margins):
+    """Hard constraints first: how far the worst hard one is short (zero once all are met), then the
+    smallest margin of the others. Larger is better, compared as a pair."""
+    hard = [item[3] for item in margins if getattr(item[0], "hard", False)]
+    soft = [item[3] for item in margins if not getattr(item[0], "hard", False)]
+    shortfall = min(0.0, min(hard)) if hard else 0.0
+    return shortfall, min(soft) if soft else (min(hard) if hard else 0.0)
+
+
 # SEARCH
 
 @dataclass
@@ -179,6 +189,7 @@ class Result:
     figures: dict
     margins: list
     worst: tuple
+    score: tuple = (0.0, 0.0)
     window: dict = field(default_factory=dict)
 
 
@@ -187,29 +198,32 @@ def snap(value):
 
 
 def solve(evaluator, start):
+    """SLSQP from one start: the hard margins held at zero or above, the smallest soft margin maximised."""
     low = np.array([b[0] for b in evaluator.bounds])
     span = np.array([b[1] - b[0] for b in evaluator.bounds])
+    hard = np.array([getattr(rule, "hard", False) for rule, _, _, _ in evaluator.margins(dict(zip(evaluator.names, low)))])
 
     def values_at(z):
         return dict(zip(evaluator.names, low + span * np.clip(z[:-1], 0.0, 1.0)))
 
-    def slack(z):
+    def margins_at(z):
         margins = np.array([m for _, _, _, m in evaluator.margins(values_at(z))])
         margins[~np.isfinite(margins)] = -10.0
-        return margins - z[-1]
+        return margins
 
+    constraints = [{"type": "ineq", "fun": lambda z: margins_at(z)[~hard] - z[-1]}]
+    if hard.any():
+        constraints.append({"type": "ineq", "fun": lambda z: margins_at(z)[hard]})
     z0 = np.append((np.asarray(start) - low) / span, -1.0)
-    result = minimize(lambda z: -z[-1], z0, method="SLSQP",
-                      bounds=[(0.0, 1.0)] * len(low) + [(-10.0, 10.0)],
-                      constraints=[{"type": "ineq", "fun": slack}],
-                      options={"maxiter": ITERATIONS, "ftol": 1e-10})
+    result = minimize(lambda z: -z[-1], z0, method="SLSQP", bounds=[(0.0, 1.0)] * len(low) + [(-10.0, 10.0)],
+                      constraints=constraints, options={"maxiter": ITERATIONS, "ftol": 1e-10})
     return values_at(result.x)
 
 
 def polish(evaluator, values):
-    """Grid steps, one variable at a time, while the smallest margin grows."""
+    """Grid steps, one variable at a time, while the score grows."""
     bounds = dict(zip(evaluator.names, evaluator.bounds))
-    best = worst(evaluator.margins(values))[3]
+    best = score(evaluator.margins(values))
     improved = True
     while improved:
         improved = False
@@ -218,50 +232,69 @@ def polish(evaluator, values):
                 trial = dict(values, **{name: snap(values[name] + move)})
                 if not bounds[name][0] - 1e-9 <= trial[name] <= bounds[name][1] + 1e-9:
                     continue
-                margin = worst(evaluator.margins(trial))[3]
-                if margin > best + 1e-9:
-                    values, best, improved = trial, margin, True
+                found = score(evaluator.margins(trial))
+                if found > (best[0], best[1] + 1e-9) or found[0] > best[0] + 1e-9:
+                    values, best, improved = trial, found, True
     return values, best
 
 
-def search(context, seed=SEED, starts=STARTS, finalists=FINALISTS, progress=None):
+def attempt(evaluator, point):
+    found = solve(evaluator, point)
+    return polish(evaluator, {name: snap(value) for name, value in found.items()})
+
+
+def explore(context, number, choices, seed, starts):
+    """The best of a few starts for one combination of choices: the centre of the box first, then random ones.
+
+    Each combination draws from its own generator, seeded by the search seed and its number, so the result
+    does not depend on the order in which the combinations are run.
+    """
+    random = np.random.default_rng([seed, number])
+    evaluator = Evaluator(context, choices)
+    low = np.array([b[0] for b in evaluator.bounds])
+    high = np.array([b[1] for b in evaluator.bounds])
+    points = [(low + high) / 2] + [low + (high - low) * random.random(len(low)) for _ in range(starts)]
+    values, found = max((attempt(evaluator, point) for point in points), key=lambda item: item[1])
+    return found, number, choices, values
+
+
+_shared = {}
+
+
+def _explore(job):
+    number, choices, seed, starts = job
+    return explore(_shared["context"], number, choices, seed, starts)
+
+
+def search(context, seed=SEED, starts=STARTS, finalists=FINALISTS, progress=None, workers=None):
     """The sizes whose smallest margin over every constraint and corner is largest.
 
-    Every allowed combination of choices is screened from the centre of the box and one random start;
-    the best few then get more random starts. Each result is rounded to the grid and polished there.
+    Every allowed combination of choices is screened from the centre of the box and one random start, and
+    the best few are searched again from more starts. Each result is rounded to the grid and polished
+    there. Combinations run in parallel worker processes.
     """
     model = context.model
-    random = np.random.default_rng(seed)
     combinations = [dict(zip(model.CHOICES, combination)) for combination in itertools.product(*model.CHOICES.values())
                     if model.allowed(dict(zip(model.CHOICES, combination)))]
+    workers = workers or os.cpu_count() or 1
 
-    def attempt(evaluator, point):
-        found = solve(evaluator, point)
-        return polish(evaluator, {name: snap(value) for name, value in found.items()})
-
-    screened = []
-    for number, choices in enumerate(combinations, 1):
-        evaluator = Evaluator(context, choices)
-        low = np.array([b[0] for b in evaluator.bounds])
-        high = np.array([b[1] for b in evaluator.bounds])
-        points = [(low + high) / 2, low + (high - low) * random.random(len(low))]
-        best = max((attempt(evaluator, point) for point in points), key=lambda item: item[1])
-        screened.append((best[1], number, choices, best[0]))
+    def run(jobs, label):
+        if workers == 1:
+            results = [explore(context, *job) for job in jobs]
+        else:
+            _shared["context"] = context
+            with multiprocessing.get_context("fork").Pool(min(workers, len(jobs))) as pool:
+                results = pool.map(_explore, jobs, chunksize=1)
         if progress:
-            progress(f"screened {number} of {len(combinations)}: {choices}, {best[1]:+.4f}")
+            for found, number, choices, _ in results:
+                progress(f"{label} {number} of {len(combinations)}: {choices}, hard {found[0]:+.4f}, "
+                         f"others {found[1]:+.4f}")
+        return results
 
-    screened.sort(key=lambda item: (-item[0], item[1]))
-    best = screened[0]
-    for margin, number, choices, values in screened[:finalists]:
-        evaluator = Evaluator(context, choices)
-        low = np.array([b[0] for b in evaluator.bounds])
-        high = np.array([b[1] for b in evaluator.bounds])
-        for _ in range(starts):
-            found, found_margin = attempt(evaluator, low + (high - low) * random.random(len(low)))
-            if found_margin > best[0]:
-                best = (found_margin, number, choices, found)
-        if progress:
-            progress(f"refined {choices}, best so far {best[0]:+.4f}")
+    screened = run([(number, choices, seed, SCREENING_STARTS) for number, choices in enumerate(combinations, 1)], "screened")
+    screened.sort(key=lambda item: (-item[0][0], -item[0][1], item[1]))
+    refined = run([(number, choices, seed + 1, starts) for _, number, choices, _ in screened[:finalists]], "refined")
+    best = min(screened[:1] + refined, key=lambda item: (-item[0][0], -item[0][1], item[1]))
     return finish(context, best[2], best[3])
 
 
@@ -270,7 +303,7 @@ def finish(context, choices, values):
     figures = evaluator.figures(values)
     margins = evaluator.margins(values)
     sizes = context.model.sizes_of(values, choices)
-    result = Result(choices, values, sizes, figures, margins, worst(margins))
+    result = Result(choices, values, sizes, figures, margins, worst(margins), score(margins))
     result.window = context.model.window(figures, context.spec)
     return result
 
@@ -278,18 +311,24 @@ def finish(context, choices, values):
 def evaluate(context, sizes, choices):
     """The figures and margins of given sizes, as the search would report them."""
     try:
-        values, length = context.model.values_of(sizes)
+        values, held = context.model.values_of(sizes)
     except ValueError as error:
         raise SizeError(str(error)) from error
-    return finish(context, dict(choices, stdc_length=length), values)
+    return finish(context, {**choices, **held}, values)
 
 
 # REPORT
 
 def binding(result, tolerance=0.005):
-    """Every constraint and corner within tolerance of the smallest margin, smallest first."""
-    least = result.worst[3]
-    return sorted((item for item in result.margins if item[3] <= least + tolerance), key=lambda item: item[3])
+    """The constraints that bind, smallest margin first: the hard ones that are short if any are, else every
+    constraint within tolerance of the smallest soft margin."""
+    hard = [item for item in result.margins if getattr(item[0], "hard", False)]
+    short = [item for item in hard if item[3] < 0]
+    if short:
+        return sorted(short, key=lambda item: item[3])
+    soft = [item for item in result.margins if not getattr(item[0], "hard", False)] or hard
+    least = min(item[3] for item in soft)
+    return sorted((item for item in soft if item[3] <= least + tolerance), key=lambda item: item[3])
 
 
 def describe(item):
@@ -315,12 +354,7 @@ def table(context, result):
         cells = [f"{result.figures[corner][name] / scale:.4g}" for corner in corners]
         lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
 
-    window = result.window
-    lines += ["", "Design window at tt:"]
-    lines.append(f"- the power row needs t_rt of at least {window['t_rt_shortest'] * 1e12:.0f} ps")
-    for corner, longest in window["t_rt_longest"].items():
-        lines.append(f"- the cascade at {corner} allows t_rt up to {longest * 1e12:.0f} ps (as its tt equivalent)")
-    lines.append(f"- the largest LSB at tt that meets the LSB row at every corner is {window['lsb_tt_largest'] * 1e12:.2f} ps")
+    lines += [""] + context.model.window_lines(result.window)
 
     lines += ["", "Constraints, smallest margin first:"]
     for item in sorted(result.margins, key=lambda item: item[3]):
@@ -347,7 +381,7 @@ def sizes_text(context, result):
     model = context.model
     lines = [HEADER.format(name=context.design.name.upper(), design=context.design.as_posix())]
     if result.worst[3] < 0:
-        lines.append("# No sizes met every constraint, so these are the best found, written on request. The")
+        lines.append("# These sizes meet every hard constraint of the search but not every other one. The")
         lines.append("# constraints that bind are listed under [margin] with their shortfall.")
         lines.append("")
     notes = getattr(model, "CELL_NOTES", {})
@@ -393,7 +427,7 @@ def read_sizes(context, path):
     if not isinstance(choices, dict):
         raise SizeError(f"{path}: no [choices] table")
     model = context.model
-    wanted = [name for name in model.CHOICES if name != "stdc_length"]
+    wanted = [name for name in model.CHOICES if name not in model.SIZE_CHOICES]
     for name in wanted:
         if name not in choices:
             raise SizeError(f"{path}: [choices] gives no {name}")

@@ -21,9 +21,15 @@ SLOW_RAMP = 120e-12
 STACKS = LENGTHS                      # um, lengths of the two-device stacks
 VARACTOR_LENGTHS = (0.4, 1.0)         # um, two gate lengths separate the area and the edge charge
 CAP_RAMP = 1e-9                       # s, gate and drain ramps of the charge runs
-# A hysteresis cell of unit sizes, in a chain of its own kind: inverter and feedback tri-state, (w, l)
-FIGHT_CELL = {"MP1": (1.0, 0.13), "MN1": (1.0, 0.13), "MP2": (0.5, 0.13), "MN2": (0.5, 0.13),
-              "MP3": (0.5, 0.13), "MN3": (0.5, 0.13)}
+# Two hysteresis cells of unit sizes, each measured in a chain of its own kind: inverter MP1-MN1 and
+# feedback tri-state MP2-MN2 (enable MP3-MN3 alike), (w, l). The first switches its output fast against
+# the edge at its input, the second slowly, and both leave the input near 0.7 vdd while they fight.
+FIGHT_CELLS = {
+    "fast": {"MP1": (1.0, 0.13), "MN1": (2.0, 0.13), "MP2": (3.6, 0.13), "MN2": (0.4, 0.13),
+             "MP3": (3.6, 0.13), "MN3": (0.4, 0.13)},
+    "slow": {"MP1": (2.0, 0.13), "MN1": (0.5, 0.13), "MP2": (0.9, 0.13), "MN2": (0.8, 0.13),
+             "MP3": (0.9, 0.13), "MN3": (0.8, 0.13)},
+}
 TIMEOUT_S = 300
 SLOPE_RANGE = (-0.1, 1.0)
 MODEL_FILES = ("cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib")
@@ -117,21 +123,24 @@ def deck(process, vdd, temp):
     lines += [
         "",
         "* FEEDBACK FIGHT",
-        "* a chain of unit hysteresis cells, the third with its feedback off (f) and on (n)",
-        ".subckt unit_hdc a y f fn vdd",
+        "* chains of unit hysteresis cells, the third with its feedback off (f) and on (n)",
     ]
-    for name, (w, l) in FIGHT_CELL.items():
-        kind = "pmos" if name.startswith("MP") else "nmos"
-        body = "vdd" if kind == "pmos" else "0"
-        drain, gate, source = {"MP1": ("y", "a", "vdd"), "MN1": ("y", "a", "0"), "MP2": ("a", "y", "pm"),
-                               "MN2": ("a", "y", "nm"), "MP3": ("pm", "fn", "vdd"), "MN3": ("nm", "f", "0")}[name]
-        lines.append(f"X{name} {drain} {gate} {source} {body} sg13_lv_{kind} w={w:g}u l={l:g}u ng=1")
-    lines.append(".ends")
-    for case, (f, fn) in (("f", ("0", "vdd")), ("n", ("vdd", "0"))):
-        nodes = ["inf"] + [f"h{case}{i}" for i in range(1, 5)]
-        for i in range(4):
-            enable = (f, fn) if i == 2 else ("0", "vdd")
-            lines.append(f"XH{case}{i} {nodes[i]} {nodes[i + 1]} {enable[0]} {enable[1]} vdd unit_hdc")
+    for cell, sizes in FIGHT_CELLS.items():
+        lines.append(f".subckt unit_hdc_{cell} a y f fn vdd")
+        for name, (w, l) in sizes.items():
+            kind = "pmos" if name.startswith("MP") else "nmos"
+            body = "vdd" if kind == "pmos" else "0"
+            drain, gate, source = {"MP1": ("y", "a", "vdd"), "MN1": ("y", "a", "0"), "MP2": ("a", "y", "pm"),
+                                   "MN2": ("a", "y", "nm"), "MP3": ("pm", "fn", "vdd"),
+                                   "MN3": ("nm", "f", "0")}[name]
+            lines.append(f"X{name} {drain} {gate} {source} {body} sg13_lv_{kind} w={w:g}u l={l:g}u ng=1")
+        lines.append(".ends")
+        for case, (f, fn) in (("f", ("0", "vdd")), ("n", ("vdd", "0"))):
+            nodes = ["inf"] + [f"h{cell}{case}{i}" for i in range(1, 5)]
+            for i in range(4):
+                enable = (f, fn) if i == 2 else ("0", "vdd")
+                lines.append(f"XH{cell}{case}{i} {nodes[i]} {nodes[i + 1]} {enable[0]} {enable[1]} vdd "
+                             f"unit_hdc_{cell}")
     lines += [
         "",
         "* THRESHOLDS",
@@ -188,14 +197,18 @@ def deck(process, vdd, temp):
             echo(f"stack_fall_{t}{case}", f"sfs{t}{case}")
             echo(f"stack_rise_{t}{case}", f"srs{t}{case}")
 
-    for case in ("f", "n"):
-        lines += [
-            f"meas tran pr{case} trig v(h{case}1) val={half:g} rise=1 targ v(h{case}3) val={half:g} rise=1{quiet}",
-            f"meas tran pf{case} trig v(h{case}1) val={half:g} fall=1 targ v(h{case}3) val={half:g} fall=1{quiet}",
-        ]
-    # node h2 is the input of the third cell: it falls on the rising pair delay and rises on the falling one
-    echo("fight_down", "prn-prf")
-    echo("fight_up", "pfn-pff")
+    for cell in FIGHT_CELLS:
+        for case in ("f", "n"):
+            first, third = f"h{cell}{case}1", f"h{cell}{case}3"
+            lines += [
+                f"meas tran pr{cell}{case} trig v({first}) val={half:g} rise=1 targ v({third}) val={half:g} "
+                f"rise=1{quiet}",
+                f"meas tran pf{cell}{case} trig v({first}) val={half:g} fall=1 targ v({third}) val={half:g} "
+                f"fall=1{quiet}",
+            ]
+        # the third cell's input falls on the rising pair delay and rises on the falling one
+        echo(f"fight_down_{cell}", f"pr{cell}n-pr{cell}f")
+        echo(f"fight_up_{cell}", f"pf{cell}n-pf{cell}f")
 
     # charges are integrated over the rising ramp (0.1 to 1.1 ns) and the falling one (2.1 to 3.1 ns)
     for name, source in (("gate_n_1000", "VgN1"), ("gate_n_130", "VgN2"), ("gate_p_1000", "VgP1"),
@@ -257,7 +270,7 @@ def expected_raw():
         names += [f"stack_{edge}_{tag(length)}{case}" for case in "ab" for edge in ("fall", "rise")]
     names += [f"charge_{name}" for name in ("gate_n_1000", "gate_n_130", "gate_p_1000", "gate_p_130",
                                             "drain_n", "drain_p")]
-    names += ["fight_up", "fight_down"]
+    names += [f"fight_{edge}_{cell}" for cell in FIGHT_CELLS for edge in ("up", "down")]
     for length in VARACTOR_LENGTHS:
         names += [f"varactor_{edge}_{device}_{tag(length)}"
                   for device in ("non", "noff", "pon", "poff") for edge in ("rise", "fall")]
@@ -329,8 +342,9 @@ def derive(raw, vdd, corner):
             figures[f"lag_stack_{kind}_{t}"] = (raw[f"stack_{edge}_{t}a"] - LN2 * resistance * (LOADS[0] + self_load)
                                                - figures[f"slope_{kind}_{t}"] * FAST_RAMP)
 
-    figures["fight_up"] = raw["fight_up"]
-    figures["fight_down"] = raw["fight_down"]
+    for cell in FIGHT_CELLS:
+        for edge in ("up", "down"):
+            figures[f"fight_{edge}_{cell}"] = raw[f"fight_{edge}_{cell}"]
 
     check(figures, vdd, corner)
     return figures
