@@ -64,8 +64,11 @@ dco: setup predict signoff
 figures: views layout | $(VENV)/.installed
 	$(PY) -m jacsize.figures
 
-prediction: views | $(VENV)/.installed
+prediction: views layout | $(VENV)/.installed
 	$(JACSIZE) compare $(DESIGN) --report runs/prediction.md
+	signoff run signoff/dco.toml --only pex
+	$(JACSIZE) compare $(DESIGN) --extracted --report runs/prediction.md
+	$(PY) $(DESIGN)/benches/hdc_sweep.py --report runs/prediction.md
 
 # TESTS
 # The search runs again and must give the committed sizes and views; the cell predictions are then held

@@ -182,7 +182,8 @@ load = sp.Symbol("load", positive=True)
 
 
 def fake_context(expressions, design=Path("design")):
-    model = SimpleNamespace(bench=lambda sizes, wired=False: expressions, CELLS=("inv",), CHOICES={})
+    model = SimpleNamespace(bench=lambda sizes, wired=False: expressions, CELLS=("inv",), CHOICES={},
+                            values_of=lambda sizes: ({}, {}))
     measured = {"tt": units.Units("tt", 1.2, {"r_unit": 2e3, "vt_n_200": 0.36})}
     corners = {"tt": spec.Corner("tt", "tt", 1.2, 27.0)}
     fake = spec.Spec(design, "ihp-sg13g2", Path("limits.toml"), corners, {}, {})

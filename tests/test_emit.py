@@ -167,7 +167,7 @@ def test_committed_views_are_current():
 def test_edited_and_missing_views_are_stale(tmp_path):
     design = copy_design(tmp_path)
     edited = design / "xschem" / "dco_hdc.sch"
-    edited.write_text(edited.read_text().replace("w=0.5u", "w=0.6u"))
+    edited.write_text(edited.read_text() + "T {edited} 0 0 0 0 0.2 0.2 {}\n")
     missing = design / "xschem" / "dco_dcv.sym"
     missing.unlink()
     assert emit.stale(design) == [missing, edited]

@@ -44,7 +44,7 @@ def expressions():
 @cache
 def tt(handover=0.1):
     """Every figure at tt from the recorded unit figures, with the settings above and the hand-over given."""
-    raw = units.parse((CASES / "model_units_tt.log").read_text(), "tt")
+    raw = units.parse((CASES / "units_tt.log").read_text(), "tt")
     values = {sp.Symbol(name, real=True): value for name, value in units.derive(raw, 1.2, "tt").items()}
     values.update(SETTINGS)
     values[MODEL.handover] = handover
@@ -151,7 +151,7 @@ def test_margin_at_and_past_a_bound(name, value, met):
 @pytest.mark.parametrize("length", [0.2, 0.8])
 def test_values_of_inverts_sizes_of(length):
     choices = dict(CHOICES, stdc_length=length)
-    assert MODEL.values_of(MODEL.sizes_of(VALUES, choices)) == (VALUES, length)
+    assert MODEL.values_of(MODEL.sizes_of(VALUES, choices)) == (VALUES, {"stdc_length": length})
 
 
 def broken(edit):

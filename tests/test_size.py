@@ -16,7 +16,8 @@ FEASIBLE = {"fall_ps": 30.0, "area_um2": 0.5, "ratio_min": 1.0, "load_ff": 5.0}
 IMPOSSIBLE = dict(FEASIBLE, fall_ps=5.0)     # the hard constraint cannot be met
 SOFT_SHORT = dict(FEASIBLE, area_um2=0.05)     # below the least area, while the hard one is met
 REQUIRED = ("VARIABLES", "CHOICES", "NUMERIC_CHOICES", "FIGURE_CHOICES", "SETTINGS", "allowed", "sizes_of",
-            "values_of", "figures", "settings", "constraints", "window", "REPORT", "CELLS")
+            "values_of", "figures", "settings", "constraints", "window", "window_lines", "REPORT", "CELLS",
+            "SIZE_CHOICES")
 
 MODEL = size.load_model(DESIGN)
 
@@ -249,7 +250,7 @@ def test_soft_shortfall_is_written_with_the_file(tmp_path, monkeypatch, capsys, 
     lines = listed(out, "The sizes meet the rows that the search must meet, and these constraints are short:")
     assert lines == [f"- {size.describe(item)}" for item in size.binding(result)]
     text = (design / "sizes.toml").read_text()
-    assert "The constraints that bind are listed under [margin] with their shortfall." in text
+    assert "# constraints that bind are listed under [margin] with their shortfall." in text
     data = tomllib.loads(text)
     assert data["margin"]["worst"] == pytest.approx(result.worst[3], abs=1e-4) and data["margin"]["worst"] < 0
     assert data["margin"]["binding"] == [size.describe(item) for item in size.binding(result)]

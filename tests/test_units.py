@@ -71,7 +71,7 @@ def test_recorded_log_gives_every_figure():
     raw = units.parse(recorded(), "tt")
     assert sorted(raw) == sorted(units.expected_raw())
     assert raw["vt_n_200"] == 0.363522
-    assert raw["charge_gate_n_1000"] == 1.20158e-14
+    assert raw["charge_gate_n_1000"] == 1.20159e-14
 
 
 def test_deck_echoes_every_expected_figure():
@@ -85,7 +85,7 @@ def test_deck_echoes_every_expected_figure():
 @pytest.mark.parametrize("case, message", [
     ("missing", r"tt: the run printed no charge_gate_n_130$"),
     ("garbled", r"tt: vt_p_400 = 'failed' is not a number"),
-    ("nan", r"tt: fight_up = nan is not finite"),
+    ("nan", r"tt: fight_up_fast = nan is not finite"),
     ("twice", r"tt: rise_600b is printed twice"),
 ])
 def test_bad_log_fails(case, message):

@@ -6,6 +6,7 @@ import math
 import multiprocessing
 import os
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,6 +15,7 @@ import sympy as sp
 from scipy.optimize import minimize
 
 from jacsize import liberty, spec as specification, units as kit_units
+from jacsize.layout import LayoutError, read_sizes as read_cell
 
 GRID = 0.005        # um, the layout grid that every size is rounded to
 SEED = 1
@@ -412,9 +414,6 @@ def sizes_text(context, result):
 
 def read_sizes(context, path):
     """The cell tables and choices of a sizes file, as the search would have written them."""
-    import tomllib
-    from jacsize.layout import LayoutError, read_sizes as read_cell
-
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -427,8 +426,7 @@ def read_sizes(context, path):
     if not isinstance(choices, dict):
         raise SizeError(f"{path}: no [choices] table")
     model = context.model
-    wanted = [name for name in model.CHOICES if name not in model.SIZE_CHOICES]
-    for name in wanted:
+    for name in model.CHOICES:
         if name not in choices:
             raise SizeError(f"{path}: [choices] gives no {name}")
         if choices[name] not in model.CHOICES[name]:
@@ -436,4 +434,11 @@ def read_sizes(context, path):
     unknown = sorted(set(choices) - set(model.CHOICES))
     if unknown:
         raise SizeError(f"{path}: [choices] has unknown {', '.join(unknown)}")
-    return sizes, {name: choices[name] for name in wanted}
+    try:
+        _, held = model.values_of(sizes)
+    except ValueError as error:
+        raise SizeError(f"{path}: {error}") from error
+    for name, value in held.items():
+        if choices[name] != value:
+            raise SizeError(f"{path}: [choices] {name} = {choices[name]}, but the cell tables give {value}")
+    return sizes, {name: choices[name] for name in model.CHOICES}

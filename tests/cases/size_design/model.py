@@ -26,6 +26,7 @@ VARIABLES = {
 CHOICES = {"inv_length": (0.13, 0.26)}
 NUMERIC_CHOICES = ()
 FIGURE_CHOICES = ()
+SIZE_CHOICES = ("inv_length",)
 
 
 def allowed(choices):
@@ -47,7 +48,7 @@ def values_of(sizes):
     lengths = {l for w, l in cell.values()}
     if len(lengths) != 1:
         raise ValueError("[inv] the devices differ in length, which the search holds equal")
-    return {"inv_n": cell["MN1"][0], "inv_p": cell["MP1"][0]}, lengths.pop()
+    return {"inv_n": cell["MN1"][0], "inv_p": cell["MP1"][0]}, {"inv_length": lengths.pop()}
 
 
 # FIGURES
@@ -95,14 +96,13 @@ def constraints(spec):
 
 # WINDOW
 
-# size.table prints the design window of the DCO, so the same keys are filled here from the delays
 def window(figures_by_corner, spec):
     tt = figures_by_corner["tt"]
-    return {
-        "t_rt_shortest": tt["fall"] + tt["rise"],
-        "t_rt_longest": {corner: f["fall"] + f["rise"] for corner, f in figures_by_corner.items()},
-        "lsb_tt_largest": tt["fall"],
-    }
+    return {"period_tt": tt["fall"] + tt["rise"]}
+
+
+def window_lines(window):
+    return [f"Period at tt: {window['period_tt'] * 1e12:.1f} ps"]
 
 
 # REPORT

@@ -1,0 +1,130 @@
+# Predicted against simulated cell figures
+
+<!-- comparison: begin -->
+| corner | figure | unit | predicted | schematic run | error | within 35 % |
+|---|---|---|---|---|---|---|
+| tt | stdc_rise_ps | ps | 158.30 | 155.70 | +1.7% | yes |
+| tt | stdc_fall_ps | ps | 93.09 | 113.29 | -17.8% | yes |
+| tt | stdc_vth_up_v | V | 0.689 | 0.687 | +0.3% | yes |
+| tt | stdc_vth_down_v | V | 0.522 | 0.503 | +3.7% | yes |
+| tt | hdc_f0_ps | ps | 44.19 | 46.23 | -4.4% | yes |
+| tt | hdc_step_ps | ps | 52.18 | 56.02 | -6.8% | yes |
+| tt | hdc_f1_ps | ps | 62.03 | 62.40 | -0.6% | yes |
+| tt | dcv_step_rise_ps | ps | 8.01 | 8.05 | -0.5% | yes |
+| tt | dcv_step_fall_ps | ps | 4.56 | 4.97 | -8.3% | yes |
+| tt | dcv_step_ps | ps | 12.56 | 13.02 | -3.5% | yes |
+| tt | stdc_vtn_v | V | 0.364 | 0.362 | +0.4% | yes |
+| tt | stdc_vtp_v | V | 0.419 | 0.420 | -0.1% | yes |
+| ss | stdc_rise_ps | ps | 236.00 | 231.15 | +2.1% | yes |
+| ss | stdc_fall_ps | ps | 152.79 | 179.48 | -14.9% | yes |
+| ss | stdc_vth_up_v | V | 0.633 | 0.616 | +2.7% | yes |
+| ss | stdc_vth_down_v | V | 0.453 | 0.460 | -1.4% | yes |
+| ss | hdc_f0_ps | ps | 69.97 | 73.03 | -4.2% | yes |
+| ss | hdc_step_ps | ps | 75.21 | 80.49 | -6.6% | yes |
+| ss | hdc_f1_ps | ps | 96.70 | 97.76 | -1.1% | yes |
+| ss | dcv_step_rise_ps | ps | 11.33 | 11.22 | +0.9% | yes |
+| ss | dcv_step_fall_ps | ps | 6.75 | 7.15 | -5.6% | yes |
+| ss | dcv_step_ps | ps | 18.08 | 18.37 | -1.6% | yes |
+| ss | stdc_vtn_v | V | 0.349 | 0.358 | -2.5% | yes |
+| ss | stdc_vtp_v | V | 0.402 | 0.403 | -0.1% | yes |
+| ff | stdc_rise_ps | ps | 106.58 | 107.84 | -1.2% | yes |
+| ff | stdc_fall_ps | ps | 62.60 | 77.38 | -19.1% | yes |
+| ff | stdc_vth_up_v | V | 0.729 | 0.746 | -2.4% | yes |
+| ff | stdc_vth_down_v | V | 0.611 | 0.555 | +10.1% | yes |
+| ff | hdc_f0_ps | ps | 29.13 | 30.45 | -4.3% | yes |
+| ff | hdc_step_ps | ps | 28.49 | 30.82 | -7.6% | yes |
+| ff | hdc_f1_ps | ps | 37.57 | 39.38 | -4.6% | yes |
+| ff | dcv_step_rise_ps | ps | 5.65 | 5.71 | -1.0% | yes |
+| ff | dcv_step_fall_ps | ps | 3.49 | 3.75 | -6.9% | yes |
+| ff | dcv_step_ps | ps | 9.13 | 9.45 | -3.4% | yes |
+| ff | stdc_vtn_v | V | 0.353 | 0.340 | +3.9% | yes |
+| ff | stdc_vtp_v | V | 0.406 | 0.405 | +0.1% | yes |
+
+The schematic figures of each corner come from one command, run from the repository root:
+
+- tt: `signoff sim signoff/dco.toml cells --corner tt --schematic`
+- ss: `signoff sim signoff/dco.toml cells --corner ss --schematic`
+- ff: `signoff sim signoff/dco.toml cells --corner ff --schematic`
+<!-- comparison: end -->
+
+<!-- extracted comparison: begin -->
+| corner | figure | unit | predicted | extracted run | error | within 35 % |
+|---|---|---|---|---|---|---|
+| tt | stdc_rise_ps | ps | 192.18 | 162.85 | +18.0% | yes |
+| tt | stdc_fall_ps | ps | 113.89 | 115.37 | -1.3% | yes |
+| tt | stdc_vth_up_v | V | 0.689 | 0.687 | +0.3% | yes |
+| tt | stdc_vth_down_v | V | 0.522 | 0.503 | +3.7% | yes |
+| tt | hdc_f0_ps | ps | 54.43 | 51.54 | +5.6% | yes |
+| tt | hdc_step_ps | ps | 66.02 | 59.83 | +10.4% | yes |
+| tt | hdc_f1_ps | ps | 77.01 | 68.01 | +13.2% | yes |
+| tt | dcv_step_rise_ps | ps | 8.01 | 7.48 | +7.0% | yes |
+| tt | dcv_step_fall_ps | ps | 4.56 | 4.70 | -3.0% | yes |
+| tt | dcv_step_ps | ps | 12.56 | 12.18 | +3.1% | yes |
+| tt | stdc_vtn_v | V | 0.364 | 0.362 | +0.4% | yes |
+| tt | stdc_vtp_v | V | 0.419 | 0.420 | -0.1% | yes |
+| ss | stdc_rise_ps | ps | 287.03 | 245.04 | +17.1% | yes |
+| ss | stdc_fall_ps | ps | 189.19 | 186.41 | +1.5% | yes |
+| ss | stdc_vth_up_v | V | 0.633 | 0.616 | +2.7% | yes |
+| ss | stdc_vth_down_v | V | 0.453 | 0.460 | -1.4% | yes |
+| ss | hdc_f0_ps | ps | 87.07 | 82.77 | +5.2% | yes |
+| ss | hdc_step_ps | ps | 95.82 | 88.18 | +8.7% | yes |
+| ss | hdc_f1_ps | ps | 121.12 | 108.45 | +11.7% | yes |
+| ss | dcv_step_rise_ps | ps | 11.33 | 10.49 | +8.0% | yes |
+| ss | dcv_step_fall_ps | ps | 6.75 | 6.78 | -0.5% | yes |
+| ss | dcv_step_ps | ps | 18.08 | 17.27 | +4.7% | yes |
+| ss | stdc_vtn_v | V | 0.349 | 0.358 | -2.5% | yes |
+| ss | stdc_vtp_v | V | 0.402 | 0.403 | -0.1% | yes |
+| ff | stdc_rise_ps | ps | 128.99 | 111.07 | +16.1% | yes |
+| ff | stdc_fall_ps | ps | 75.32 | 77.64 | -3.0% | yes |
+| ff | stdc_vth_up_v | V | 0.729 | 0.746 | -2.4% | yes |
+| ff | stdc_vth_down_v | V | 0.611 | 0.555 | +10.1% | yes |
+| ff | hdc_f0_ps | ps | 35.12 | 33.32 | +5.4% | yes |
+| ff | hdc_step_ps | ps | 35.79 | 32.07 | +11.6% | yes |
+| ff | hdc_f1_ps | ps | 45.73 | 42.17 | +8.4% | yes |
+| ff | dcv_step_rise_ps | ps | 5.65 | 5.29 | +6.7% | yes |
+| ff | dcv_step_fall_ps | ps | 3.49 | 3.53 | -1.3% | yes |
+| ff | dcv_step_ps | ps | 9.13 | 8.82 | +3.5% | yes |
+| ff | stdc_vtn_v | V | 0.353 | 0.340 | +3.9% | yes |
+| ff | stdc_vtp_v | V | 0.406 | 0.405 | +0.1% | yes |
+
+The extracted figures of each corner come from one command, run from the repository root:
+
+- tt: `signoff sim signoff/dco.toml cells --corner tt`
+- ss: `signoff sim signoff/dco.toml cells --corner ss`
+- ff: `signoff sim signoff/dco.toml cells --corner ff`
+<!-- extracted comparison: end -->
+
+<!-- hdc sweep: begin -->
+| MP1, MN1, MP2, MN2 (um) | corner | divider | step up, model / sim (ps) | step down, model / sim (ps) | period step, model / sim (ps) | error |
+|---|---|---|---|---|---|---|
+| 1, 0.5, 0.7, 0.35 | tt | 0.73 | 20.9 / 20.7 | 15.6 / 17.1 | 36.5 / 37.8 | -3.4% |
+| 1, 0.5, 0.7, 0.35 | ss | 0.74 | 31.0 / 29.1 | 28.6 / 31.8 | 59.6 / 60.9 | -2.2% |
+| 1, 0.5, 0.7, 0.35 | ff | 0.74 | 12.2 / 12.2 | 10.7 / 12.0 | 22.9 / 24.2 | -5.6% |
+| 1, 0.5, 0.45, 0.3 | tt | 0.76 | 14.1 / 14.8 | 7.3 / 7.8 | 21.4 / 22.6 | -5.4% |
+| 1, 0.5, 0.45, 0.3 | ss | 0.77 | 21.0 / 20.7 | 13.3 / 13.8 | 34.2 / 34.5 | -0.9% |
+| 1, 0.5, 0.45, 0.3 | ff | 0.78 | 8.3 / 8.9 | 5.0 / 5.6 | 13.3 / 14.5 | -8.6% |
+| 1, 0.5, 1.2, 0.6 | tt | 0.61 | 79.9 / 71.2 | 55.4 / 59.0 | 135.4 / 130.1 | +4.0% |
+| 1, 0.5, 1.2, 0.6 | ss | 0.62 | 114.3 / 102.3 | 107.1 / 117.1 | 221.4 / 219.4 | +0.9% |
+| 1, 0.5, 1.2, 0.6 | ff | 0.62 | 42.2 / 38.1 | 39.5 / 40.8 | 81.7 / 78.9 | +3.5% |
+| 2, 1, 0.7, 0.35 | tt | 0.84 | 6.0 / 6.3 | 4.6 / 4.2 | 10.6 / 10.5 | +0.9% |
+| 2, 1, 0.7, 0.35 | ss | 0.85 | 9.0 / 8.7 | 8.3 / 7.2 | 17.3 / 15.9 | +8.3% |
+| 2, 1, 0.7, 0.35 | ff | 0.85 | 3.6 / 4.0 | 3.1 / 3.1 | 6.7 / 7.0 | -4.3% |
+| 1.5, 0.75, 1.5, 0.75 | tt | 0.65 | 47.5 / 47.2 | 34.2 / 33.8 | 81.7 / 81.0 | +0.9% |
+| 1.5, 0.75, 1.5, 0.75 | ss | 0.66 | 69.2 / 68.5 | 64.4 / 63.3 | 133.6 / 131.8 | +1.4% |
+| 1.5, 0.75, 1.5, 0.75 | ff | 0.66 | 26.3 / 26.1 | 23.9 / 23.8 | 50.3 / 49.9 | +0.7% |
+| 0.6, 0.3, 0.6, 0.3 | tt | 0.65 | 47.5 / 42.8 | 34.2 / 38.7 | 81.7 / 81.5 | +0.3% |
+| 0.6, 0.3, 0.6, 0.3 | ss | 0.66 | 69.2 / 61.4 | 64.4 / 77.2 | 133.6 / 138.6 | -3.6% |
+| 0.6, 0.3, 0.6, 0.3 | ff | 0.66 | 26.3 / 23.9 | 23.9 / 26.1 | 50.3 / 50.0 | +0.5% |
+| 1, 1, 0.5, 0.5 | tt | 0.65 | 26.1 / 29.4 | 3.8 / 3.8 | 30.0 / 33.2 | -9.8% |
+| 1, 1, 0.5, 0.5 | ss | 0.67 | 37.1 / 40.9 | 6.6 / 6.3 | 43.7 / 47.2 | -7.3% |
+| 1, 1, 0.5, 0.5 | ff | 0.68 | 14.5 / 16.3 | 2.7 / 2.9 | 17.1 / 19.2 | -10.6% |
+| 2, 2, 0.6, 1 | tt | 0.65 | 23.8 / 31.2 | 2.0 / 1.9 | 25.9 / 33.1 | -21.9% |
+| 2, 2, 0.6, 1 | ss | 0.67 | 33.9 / 44.9 | 3.4 / 3.0 | 37.3 / 47.9 | -22.0% |
+| 2, 2, 0.6, 1 | ff | 0.68 | 13.2 / 16.6 | 1.4 / 1.5 | 14.6 / 18.1 | -19.4% |
+| 1.375, 2.525, 0.3, 0.875 | tt | 0.60 | 36.9 / 48.8 | 0.8 / 1.2 | 37.8 / 50.0 | -24.5% |
+| 1.375, 2.525, 0.3, 0.875 | ss | 0.61 | 49.4 / 68.4 | 1.4 / 1.7 | 50.8 / 70.2 | -27.6% |
+| 1.375, 2.525, 0.3, 0.875 | ff | 0.62 | 18.9 / 24.7 | 0.6 / 0.9 | 19.5 / 25.7 | -24.0% |
+
+- 21 rows inside the search's region: error from -10.6% to +8.3%, 5.1% RMS
+- 6 rows outside the search's region: error from -27.6% to -19.4%, 23.4% RMS
+<!-- hdc sweep: end -->
