@@ -26,6 +26,7 @@ SETTINGS = {
     MODEL.clock_to_q_min: 1.9e-10,
     MODEL.gate_delay: 5.5e-11,
     MODEL.flop_energy: 5.15e-14,
+    MODEL.liberty_energy: 9.5e-14,
     MODEL.wire: 1.5e-15,
     MODEL.handover: 0.1,
     MODEL.exit_latency: 0,

@@ -8,6 +8,7 @@ capacitances in farads, widths and lengths in um.
 import sympy as sp
 
 from jacsize import cascade
+from jacsize.size import Constraint
 from jacsize.units import FIGHT_CELLS
 
 LN2 = sp.log(2)
@@ -27,10 +28,12 @@ clock_to_q = sp.Symbol("clock_to_q", positive=True)     # counter flop, clock to
 clock_to_q_min = sp.Symbol("clock_to_q_min", positive=True)   # the same, faster edge
 gate_delay = sp.Symbol("gate_delay", positive=True)     # one decode gate
 flop_energy = sp.Symbol("flop_energy", positive=True)   # one counter flop toggling once, its load included
+liberty_energy = sp.Symbol("liberty_energy", positive=True)   # the same toggle from the Liberty's arcs
 handover = sp.Symbol("handover", nonnegative=True)      # hand-over h, as a fraction of a round trip
 exit_latency = sp.Symbol("exit_latency", nonnegative=True)   # e, in round trips
 frequency = sp.Symbol("frequency", positive=True)       # output frequency of the power row
-SETTINGS = (vdd, wire, clock_pin, clock_to_q, clock_to_q_min, gate_delay, flop_energy, handover, exit_latency, frequency)
+SETTINGS = (vdd, wire, clock_pin, clock_to_q, clock_to_q_min, gate_delay, flop_energy, liberty_energy, handover,
+            exit_latency, frequency)
 
 
 def unit(name):
@@ -384,7 +387,9 @@ def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
     stdc_inner = (drain("n", stdc["MN1"][0]) + drain("n", stdc["MN3"][0])
                   + drain("p", stdc["MP1"][0]) + drain("p", stdc["MP3"][0]))
     out["energy_ring"] = vdd ** 2 * (node_mux + node_stdc + node_inner + stdc_inner)
-    out["energy_count"] = flop_energy * sum(sp.Rational(1, 2 ** bit) for bit in range(COUNTER_BITS))
+    ripple = sum(sp.Rational(1, 2 ** bit) for bit in range(COUNTER_BITS))
+    out["energy_count"] = flop_energy * ripple
+    out["energy_count_liberty"] = liberty_energy * ripple
     out["energy_rt"] = out["energy_ring"] + out["energy_count"]
     outer_nodes = (node_outer + node_cts_out + (FTS1_CELLS + fts2_buffers) * node_hdc
                    + FTS2_CELLS * dcv_load(dcv) + COARSE_STEPS * cts_cells * node_hdc / 2)
@@ -589,7 +594,7 @@ def settings(spec, corner, library, measured):
 
     library is the corner's jacsize.liberty.Library and measured holds what the decks printed there. The
     counter's energy is the transistor-level toggle of the kit's flop. The Liberty's own figure for the
-    same toggle is kept beside it for comparison.
+    same toggle is kept beside it for comparison, and only the report prints it.
     """
     point = spec.corners[corner]
     wiring = spec.target("wire_ff") * 1e-15
@@ -621,34 +626,13 @@ def settings(spec, corner, library, measured):
         handover: spec.target("handover"),
         exit_latency: spec.target("exit_latency"),
         frequency: spec.target("power_frequency_mhz") * 1e6,
-        "flop_energy_liberty": sum(toggles) / len(toggles),
+        liberty_energy: sum(toggles) / len(toggles),
     }
 
 
 # CONSTRAINTS
 
 UNITS = {"ps": 1e-12, "ns": 1e-9, "MHz": 1e6, "uW": 1e-6, "": 1.0}
-
-
-class Constraint:
-    """A figure held at or above min, or at or below max, at the corners named (all when None).
-
-    The search meets every hard constraint first and then makes the smallest margin of the others as
-    large as it can.
-    """
-
-    def __init__(self, name, figure, corners=None, min=None, max=None, unit="", row=None, hard=False):
-        self.name, self.figure, self.corners = name, figure, corners
-        self.min, self.max, self.unit, self.row, self.hard = min, max, unit, row, hard
-
-    def bound(self):
-        return self.min if self.min is not None else self.max
-
-    def margin(self, value):
-        """Distance from the bound as a fraction of it, positive when met."""
-        if self.min is not None:
-            return (value - self.min) / abs(self.min)
-        return (self.max - value) / abs(self.max)
 
 
 def row_bound(spec, name, side):
@@ -752,6 +736,7 @@ REPORT = [
     ("f_max", "f_max", "MHz", 1e6),
     ("energy_ring", "ring energy per round trip", "fJ", 1e-15),
     ("energy_count", "counter energy per count", "fJ", 1e-15),
+    ("energy_count_liberty", "the same from the Liberty's arcs", "fJ", 1e-15),
     ("power", "power at the row's frequency", "uW", 1e-6),
     ("select_path", "select path (flop and gate)", "ps", 1e-12),
     ("select_budget", "select budget (mux and trigger)", "ps", 1e-12),

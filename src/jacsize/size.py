@@ -29,6 +29,29 @@ class SizeError(Exception):
     pass
 
 
+# CONSTRAINTS
+
+class Constraint:
+    """A figure held at or above min, or at or below max, at the corners named (all when None).
+
+    The search meets every hard constraint first and then makes the smallest margin of the others as
+    large as it can.
+    """
+
+    def __init__(self, name, figure, corners=None, min=None, max=None, unit="", row=None, hard=False):
+        self.name, self.figure, self.corners = name, figure, corners
+        self.min, self.max, self.unit, self.row, self.hard = min, max, unit, row, hard
+
+    def bound(self):
+        return self.min if self.min is not None else self.max
+
+    def margin(self, value):
+        """Distance from the bound as a fraction of it, positive when met."""
+        if self.min is not None:
+            return (value - self.min) / abs(self.min)
+        return (self.max - value) / abs(self.max)
+
+
 # DESIGN
 
 def load_model(design):
@@ -175,8 +198,8 @@ def worst(margins):
 def score(margins):
     """Hard constraints first: how far the worst hard one is short (zero once all are met), then the
     smallest margin of the others. Larger is better, compared as a pair."""
-    hard = [item[3] for item in margins if getattr(item[0], "hard", False)]
-    soft = [item[3] for item in margins if not getattr(item[0], "hard", False)]
+    hard = [item[3] for item in margins if item[0].hard]
+    soft = [item[3] for item in margins if not item[0].hard]
     shortfall = min(0.0, min(hard)) if hard else 0.0
     return shortfall, min(soft) if soft else (min(hard) if hard else 0.0)
 
@@ -203,7 +226,7 @@ def solve(evaluator, start):
     """SLSQP from one start: the hard margins held at zero or above, the smallest soft margin maximised."""
     low = np.array([b[0] for b in evaluator.bounds])
     span = np.array([b[1] - b[0] for b in evaluator.bounds])
-    hard = np.array([getattr(rule, "hard", False) for rule, _, _, _ in evaluator.margins(dict(zip(evaluator.names, low)))])
+    hard = np.array([rule.hard for rule, _, _, _ in evaluator.margins(dict(zip(evaluator.names, low)))])
 
     def values_at(z):
         return dict(zip(evaluator.names, low + span * np.clip(z[:-1], 0.0, 1.0)))
@@ -324,11 +347,11 @@ def evaluate(context, sizes, choices):
 def binding(result, tolerance=0.005):
     """The constraints that bind, smallest margin first: the hard ones that are short if any are, else every
     constraint within tolerance of the smallest soft margin."""
-    hard = [item for item in result.margins if getattr(item[0], "hard", False)]
+    hard = [item for item in result.margins if item[0].hard]
     short = [item for item in hard if item[3] < 0]
     if short:
         return sorted(short, key=lambda item: item[3])
-    soft = [item for item in result.margins if not getattr(item[0], "hard", False)] or hard
+    soft = [item for item in result.margins if not item[0].hard] or hard
     least = min(item[3] for item in soft)
     return sorted((item for item in soft if item[3] <= least + tolerance), key=lambda item: item[3])
 

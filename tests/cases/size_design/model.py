@@ -1,5 +1,7 @@
 import sympy as sp
 
+from jacsize.size import Constraint
+
 LN2 = sp.log(2)
 C_GATE = 2e-15          # F/um of width, made up
 L_MIN = 0.13
@@ -69,22 +71,6 @@ def settings(spec, corner, library, measured):
 
 
 # CONSTRAINTS
-
-class Constraint:
-    """A figure held at or above min, or at or below max, at the corners named (all when None)."""
-
-    def __init__(self, name, figure, corners=None, min=None, max=None, unit="", row=None, hard=False):
-        self.name, self.figure, self.corners = name, figure, corners
-        self.min, self.max, self.unit, self.row, self.hard = min, max, unit, row, hard
-
-    def bound(self):
-        return self.min if self.min is not None else self.max
-
-    def margin(self, value):
-        if self.min is not None:
-            return (value - self.min) / abs(self.min)
-        return (self.max - value) / abs(self.max)
-
 
 def constraints(spec):
     return [

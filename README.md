@@ -10,14 +10,23 @@ The first block is a crystal-less reference clock for a body-area-network node, 
 | dco_hdc | inverter with a feedback tri-state inverter, enabled by F | A Y F FN VDD VSS |
 | dco_dcv | varactor cell whose gate capacitance at N rises when F is high | N F VDD VSS |
 
-Their device sizes are in `designs/dco/sizes.toml`, their schematics and symbols in `designs/dco/xschem/`, and their layout generators in `designs/dco/layout/`. The first figures of the extracted cells are in `runs/cells.md`.
+jacsize sizes them from the locked limits and the design targets of `designs/dco/spec.toml`, with the equations of `designs/dco/model.py` and unit device figures that it measures at each corner in ngspice. The search writes `designs/dco/sizes.toml`, and the schematics and symbols in `designs/dco/xschem/` are rendered from the templates in `designs/dco/templates/` with those sizes. The layout generators in `designs/dco/layout/` read the same file. "Sizing of the DCO" (`docs/sizing.md`) describes the equations, the search and its present result, `runs/prediction.md` holds the predictions against ngspice, and `runs/cells.md` the figures of the extracted cells.
 
 ## Commands
 
     make dco     # builds the views and layouts of the DCO and runs its sign-off
     make test    # the unit tests and the whole sign-off, as CI runs them
 
-Both commands do their own set-up: they check the tools below and install the Python package with its dependencies into `build/venv`. `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`. `make figures` runs the cell testbench at tt, ss and ff on the extracted cells and rewrites the table in `runs/cells.md`.
+Both commands do their own set-up: they check the tools below and install the Python package with its dependencies into `build/venv`. `make dco` prints the predicted figures of the committed sizes and stops if they break the cascade rule. `make test` runs the unit tests, runs the search again and requires the committed sizes and schematics, holds the cell predictions to the schematic testbench at tt, ss and ff, and runs the whole sign-off. `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`.
+
+Other targets:
+
+    make size        # search the sizes, write sizes.toml and the schematics (both are committed)
+    make predict     # the predicted figures of the committed sizes
+    make prediction  # rewrite the comparison tables in runs/prediction.md
+    make figures     # rewrite the extracted cell figures in runs/cells.md
+
+The package also installs the command `jacsize` (`jacsize size|predict|emit|compare|units designs/dco`).
 
 ## Tools the project needs
 
@@ -29,6 +38,7 @@ Both commands do their own set-up: they check the tools below and install the Py
 | KLayout (Python module `klayout`) | layout generators with the SG13_dev PCells |
 | ngspice 45, Magic, Netgen | simulation and extraction, driven by `signoff` |
 | Python 3.11 or later, make | the package and its commands |
+| Liberty of the kit's sg13g2_stdcell | the counter flop's clock pin, clock-to-Q and its arcs' energy in the design window |
 
 `signoff run signoff/dco.toml` judges what the build has produced. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is the state of the DCO until all its stages are built.
 
@@ -42,8 +52,8 @@ The design-review findings and their state are tracked in `docs/review.md`.
 
 ## Layout of the repository
 
-    src/jacsize/        the package (layout helpers, figure collection)
-    designs/dco/        sizes, schematics, layout generators and benches of the DCO
+    src/jacsize/        the package: specification, unit figures, Liberty, search, templates, comparison, layout helpers
+    designs/dco/        design targets, equations, sizes, templates, schematics, layout generators and benches of the DCO
     signoff/            sign-off configuration, locked limits, pending list
     tests/              pytest, with own inputs in tests/cases
     docs/               design notes and the review table

@@ -45,32 +45,24 @@ The thresholds are swept in DC because the trigger regenerates slowly near its t
 
 ## Observations
 
-- The extracted delays at tt are 1.14 to 1.24 times the schematic ones. `signoff sim signoff/dco.toml cells --corner tt --schematic` gives stdc_rise_ps 157.5, stdc_fall_ps 167.5, hdc_f0_ps 49.6, hdc_step_ps 37.8 and dcv_step_ps 10.6, against 186.5, 191.3, 61.5, 45.7 and 9.5 in the table. The wiring of the extracted dco_hdc adds about 1.7 fF to A and 1.6 fF to Y (the sum of the Cw elements on each net in the netlist that `signoff run signoff/dco.toml` extracts).
-- hdc_step_ps is larger than twice the difference of hdc_f1_ps and hdc_f0_ps (45.7 ps against 29.8 ps at tt), because the enabled feedback also fights the driver's output and slows the driver's own edge.
-- The ratio of the hysteresis-cell step to the varactor step is 4.8 at tt, 5.6 at ss and 4.0 at ff. The cascade rule allows at most 5.83 between these two stages, so the starting sizes keep that link, with little margin at ss. The stage cells and their own buffers will move both figures.
+- The extracted delays at tt are 1.02 to 1.12 times the schematic ones for the committed sizes, and the extracted varactor step is 0.94 times the schematic one. `signoff sim signoff/dco.toml cells --corner tt --schematic` gives stdc_rise_ps 155.7, stdc_fall_ps 113.3, hdc_f0_ps 46.2, hdc_step_ps 56.0 and dcv_step_ps 13.0 (the schematic comparison of "Predicted against simulated cell figures"), against 162.9, 115.4, 51.5, 59.8 and 12.2 in the table. The wiring that extraction adds is about 1.6 fF at each cell pin, which the sizing carries as its `wire_ff` target. The extracted comparison of the same note holds the predictions with that wiring to this table.
+- hdc_step_ps is larger than twice the difference of hdc_f1_ps and hdc_f0_ps (59.8 ps against 33.0 ps at tt), because the enabled feedback also fights the driver's output and slows the driver's own edge.
+- The ratio of the hysteresis-cell step to the varactor step is 4.9 at tt, 5.1 at ss and 3.6 at ff in this table. The cascade rule allows at most 5.83 between these two stages. The stage cells and their own buffers will move both figures.
 - The dco_stdc keeps some memory in its inner nodes, so stdc_rise_ps depends on how long the input was held before the edge. The bench holds each level for 2 ns.
 - The thresholds are the same on the schematic and the extracted netlists, as they must be for a DC figure.
 
-## Hand calculation: switching thresholds of the dco_stdc
+## Switching thresholds of the dco_stdc
 
 While the input A rises with Y high, the feedback device MN3 (gate and drain at vdd) holds the stack midpoint nmid up against MN1. The output starts to fall when MN2 turns on, at V(nmid) = A - Vtn. MN1 is then at the edge of saturation and MN3 saturated, and equal square-law currents give
 
-    VTH+ = (vdd + r_n Vtn) / (1 + r_n),   r_n = sqrt((W/L)_MN1 / (W/L)_MN3) = sqrt(1.5) = 1.225
+    VTH+ = (vdd + r_n Vtn) / (1 + r_n),   r_n = sqrt((W/L)_MN1 / (W/L)_MN3)
 
-and by the same argument on the pmos side, with r_p = sqrt((W/L)_MP1 / (W/L)_MP3) = sqrt(3.75) = 1.936,
+and by the same argument on the pmos side, with r_p = sqrt((W/L)_MP1 / (W/L)_MP3),
 
     vdd - VTH- = (vdd + r_p |Vtp|) / (1 + r_p)
 
-Body effect and the different lengths of the stack and feedback devices are ignored. Vtn and |Vtp| are stdc_vtn_v and stdc_vtp_v from the same runs as the table.
-
-| corner | VTH+ hand | VTH+ bench | error | VTH- hand | VTH- bench | error |
-|---|---|---|---|---|---|---|
-| tt | 0.739 V | 0.763 V | -3.2 % | 0.515 V | 0.504 V | +2.2 % |
-| ss | 0.682 V | 0.688 V | -0.8 % | 0.447 V | 0.463 V | -3.5 % |
-| ff | 0.780 V | 0.834 V | -6.4 % | 0.603 V | 0.559 V | +7.9 % |
-
-Every threshold lies within 8 % of the bench, so a bench that swapped the two sweeps, read the wrong edge or lost a factor of 2 in a device ratio would show here. The hysteresis itself (VTH+ - VTH-) is predicted less well, 0.18 V against 0.27 V at ff, because it is the small difference of two larger figures.
+Body effect is ignored. This hand calculation is now the trigger's threshold equation in jacsize, with Vtn and |Vtp| from its own unit runs. Its comparison with stdc_vth_up_v and stdc_vth_down_v at the three corners is in "Predicted against simulated cell figures", where every threshold lies within 11 % of the bench.
 
 ## Known miss: DCV step from the oxide capacitance
 
-A first hand estimate of dcv_step_ps charged Cox W L of both varactors (Cox from toxo in the kit's sg13g2_moslv_mod.lib, 15.4 and 17.5 fF/um2 for n and p) over the part of each edge where each varactor is inverted, through the mean drive current of the dco_hdc inverter (the driver currents and the varactors' thresholds came from short ngspice runs of our own at tt, which are not kept in the repository). It gives 18.5 ps at tt against 9.5 ps from the bench, 1.95 times too high, so by itself it would not catch a bench that is wrong by a factor of 2. The estimate misses in the capacitance: an inverted varactor presents less than Cox W L, because the inversion layer and the gate's own depletion add in series with the oxide, and with F low the cell still puts overlap and depletion capacitance on N. The sizing step must model the capacitance difference of the two states, not the oxide alone.
+A first hand estimate of dcv_step_ps at the starting sizes charged Cox W L of both varactors over the part of each edge where each varactor is inverted, through the mean drive current of the dco_hdc inverter. It gave 18.5 ps at tt against 9.5 ps from the bench of that landing, 1.95 times too high, because an inverted varactor presents less than Cox W L and the cell still puts overlap and depletion capacitance on N with F low. jacsize now takes the capacitance of both states over each half swing from its own unit runs, and its varactor step lies within 9 % of the bench ("Predicted against simulated cell figures"). The oxide-only estimate stays recorded here as a miss of that first estimate.

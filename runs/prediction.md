@@ -1,5 +1,11 @@
 # Predicted against simulated cell figures
 
+jacsize writes the delay of each cell, the hysteresis step and the varactor step as equations of device sizes and of unit figures that it measures at each corner ("Sizing of the DCO", sections Unit figures and Cell equations). This note holds those equations to ngspice at tt, ss and ff. The predictions must lie within 35 % of the simulation, which catches a factor of 2 in either direction. A prediction outside that stays in `designs/dco/prediction_misses.toml` as a listed miss with its figures, and the equation is improved, not the tolerance. None lies outside 35 % today, so the list is empty.
+
+## Cell testbench, schematic netlists
+
+The cells have the committed sizes of `designs/dco/sizes.toml`, and the testbench is the one of "DCO delay cells: first figures". The predictions take the testbench's own drivers and loads and no wiring. The table is written by `make prediction` (`jacsize compare designs/dco --report runs/prediction.md`), and `make test` runs the same comparison at the three corners.
+
 <!-- comparison: begin -->
 | corner | figure | unit | predicted | schematic run | error | within 35 % |
 |---|---|---|---|---|---|---|
@@ -46,6 +52,12 @@ The schematic figures of each corner come from one command, run from the reposit
 - ss: `signoff sim signoff/dco.toml cells --corner ss --schematic`
 - ff: `signoff sim signoff/dco.toml cells --corner ff --schematic`
 <!-- comparison: end -->
+
+The equations took their present form while the testbench figures of the starting sizes (the sizes of the first delay-cell landing) were in view, so a comparison at those sizes would not be independent. The committed sizes came from the search afterwards and were not in view when the equations were fixed. The largest errors are in the trigger's falling edge (-15 to -19 %), whose output moves through the stack against a feedback device that the equation treats as a constant share of its current.
+
+## Cell testbench, extracted netlists
+
+The same testbench on the netlists that signoff extracts from the layouts, against predictions with 1.6 fF of wiring at every cell pin (the `wire_ff` target). This holds the wiring estimate that the search uses to the layouts.
 
 <!-- extracted comparison: begin -->
 | corner | figure | unit | predicted | extracted run | error | within 35 % |
@@ -94,6 +106,10 @@ The extracted figures of each corner come from one command, run from the reposit
 - ff: `signoff sim signoff/dco.toml cells --corner ff`
 <!-- extracted comparison: end -->
 
+## Hysteresis step over cell sizes
+
+The hysteresis step has the least certain equation, because the feedback releases A only once the cell's own output moves. `designs/dco/benches/hdc_sweep.py` (run by `make prediction`) simulates a chain of four cells for nine size sets at every corner and compares the step of the third cell. The search holds the cell's pmos-to-nmos width ratios between 1 and 3 and its divider above 0.6 vdd, which is the region below where the equation holds to about 10 %. Outside it (the last two size sets, with nmos devices wider than pmos ones) the equation reads 19 to 28 % low.
+
 <!-- hdc sweep: begin -->
 | MP1, MN1, MP2, MN2 (um) | corner | divider | step up, model / sim (ps) | step down, model / sim (ps) | period step, model / sim (ps) | error |
 |---|---|---|---|---|---|---|
@@ -128,3 +144,10 @@ The extracted figures of each corner come from one command, run from the reposit
 - 21 rows inside the search's region: error from -10.6% to +8.3%, 5.1% RMS
 - 6 rows outside the search's region: error from -27.6% to -19.4%, 23.4% RMS
 <!-- hdc sweep: end -->
+
+## Hand calculations and second simulations
+
+- The thresholds stdc_vtn_v and stdc_vtp_v in the tables above are unit figures of jacsize measured a second time by the testbench, with the same definition. They agree within 4 %.
+- The gate capacitance per area of the nmos unit figure is 9.57 fF/um2 at tt, 0.62 of the oxide capacitance 15.4 fF/um2 from the kit's toxo. Over a 0 to vdd swing the inversion charge sits above the threshold and behind the gate's depletion, which gives 0.45 to 0.85. The drive resistance of the 0.13 um nmos, 2335 ohm um, is 1.04 times 0.75 vdd / Idsat from a DC run. Both checks are tests (`tests/test_units.py`).
+- The counter flop's toggle at tt, from the transistor-level deck `designs/dco/benches/flop_toggle.sp`, is 51.5 fJ. A hand calculation from the kit's netlist of sg13g2_dfrbp_1 and the unit figures (C vdd^2 of the two clock buffer nodes, half of it for the eight data nodes and the next flop's clock pin) gives 41 fJ, which leaves out short-circuit current. `tests/test_counter_energy.py` runs both and holds the ratio between 0.6 and 1.2.
+- The Liberty's arcs for the same toggle (the Q and Q_N arcs from CLK and the clock fall) add up to 1.84 times the transistor-level figure: 189.8 fJ against 102.9 fJ per count of the ten-bit ripple counter at tt, as `jacsize predict designs/dco` prints them. The Q and Q_N arcs each carry the flop's internal energy, so their sum counts it twice. The search uses the transistor-level figure, and the counter's own transistor-level run will measure it again on the routed block.

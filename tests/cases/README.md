@@ -24,3 +24,4 @@
 | size_design/ | a design folder written for the search tests: model.py, an inverter whose fall delay, gate area and width ratio are sympy expressions of its two widths, a length choice of two options, the made-up unit figure r_unit and the load setting, and templates/inv.sch.j2, the inverter template of emit_undefined/ without its `corner` line |
 | compare_schematic_tt.txt | the output of `signoff sim signoff/dco.toml cells --corner tt --schematic`, recorded unchanged while build/xschem held the schematic netlists of the three cells |
 | compare_misses.toml | written in the form of a design's prediction_misses.toml, with two schematic entries and one extracted entry |
+| counter_flop.spice | a made-up subcircuit named like the kit's sg13g2_dfrbp_1, four devices, written for the node-capacitance test of the counter flop's hand calculation |
