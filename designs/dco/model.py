@@ -8,7 +8,7 @@ capacitances in farads, widths and lengths in um.
 import sympy as sp
 
 from jacsize import cascade
-from jacsize.size import Constraint
+from jacsize.size import UNIT_SCALES, Constraint
 from jacsize.units import FIGHT_CELLS
 
 LN2 = sp.log(2)
@@ -632,17 +632,14 @@ def settings(spec, corner, library, measured):
 
 # CONSTRAINTS
 
-UNITS = {"ps": 1e-12, "ns": 1e-9, "MHz": 1e6, "uW": 1e-6, "": 1.0}
-
-
 def row_bound(spec, name, side):
     row = spec.row(name)
     value = getattr(row, side)
     if value is None:
         raise ValueError(f"row {name} has no {side} bound")
-    if row.unit not in UNITS:
+    if row.unit not in UNIT_SCALES:
         raise ValueError(f"row {name}: unit {row.unit!r} is not one the model converts")
-    return value * UNITS[row.unit], row.unit, row.corners
+    return value * UNIT_SCALES[row.unit], row.unit, row.corners
 
 
 def constraints(spec):

@@ -18,6 +18,7 @@ from jacsize import liberty, spec as specification, units as kit_units
 from jacsize.layout import LayoutError, read_sizes as read_cell
 
 GRID = 0.005        # um, the layout grid that every size is rounded to
+UNIT_SCALES = {"ps": 1e-12, "ns": 1e-9, "MHz": 1e6, "uW": 1e-6, "": 1.0}
 SEED = 1
 STARTS = 8          # random starts for each finalist
 SCREENING_STARTS = 2   # random starts for every combination, besides the centre of the box
@@ -364,9 +365,6 @@ def describe(item):
     state = "short" if margin < 0 else "to spare"
     return (f"{rule.name} at {corner}: {value / scale:.4g}{unit}, needs {sense} {rule.bound() / scale:.4g}{unit}"
             f" ({abs(margin):.1%} {state})")
-
-
-UNIT_SCALES = {"ps": 1e-12, "ns": 1e-9, "MHz": 1e6, "uW": 1e-6, "": 1.0}
 
 
 def table(context, result):

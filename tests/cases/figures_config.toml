@@ -1,5 +1,0 @@
-include = "figures_limits.toml"
-
-[[bench]]
-name = "cells"
-deck = "designs/dco/benches/cells.sp"
