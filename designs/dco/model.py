@@ -1,9 +1,4 @@
-"""Equations of the DCO: delays of its cells, step and range of each stage, the period and the design window.
-
-Every figure is a sympy expression of device sizes, of the kit's unit figures of one corner (named as in
-jacsize.units) and of a few settings (wiring, counter flop figures from the Liberty). Times are in seconds,
-capacitances in farads, widths and lengths in um.
-"""
+"""Equations of the DCO, in seconds, farads and um, of device sizes, unit figures and settings."""
 
 import sympy as sp
 
@@ -68,9 +63,9 @@ class Edge:
     def __init__(self, kind, r, length, stack=False):
         self.kind, self.r, self.length, self.stack = kind, r, length, stack
 
-    def delay(self, c, ramp_in, extra=0):
+    def delay(self, c, ramp_in):
         lag = unit(f"lag_{'stack_' if self.stack else ''}{self.kind}_{tag(self.length)}")
-        return LN2 * self.r * c + unit(f"slope_{self.kind}_{tag(self.length)}") * ramp_in + lag + extra
+        return LN2 * self.r * c + unit(f"slope_{self.kind}_{tag(self.length)}") * ramp_in + lag
 
     def ramp(self, c):
         """Full-swing ramp time of the edge, the input ramp of the next stage."""
@@ -115,32 +110,31 @@ def chain_delay(edges, c):
 
 
 def fight(drive, fighter, c, slope):
-    """Extra delay of one edge at A while the enabled feedback of the next cell pulls against it.
+    """Extra delay of one edge at A while the enabled feedback pulls against it: before A crosses vdd/2,
+    after it, and the level that the divider pulls A to.
 
     The driver (resistance drive) and the feedback tri-state (resistance fighter) form a divider, so A
-    moves towards v_end with the parallel time constant until the next cell switches. The next cell
-    also sees a slower ramp at A, which slope turns into delay.
+    moves towards v_end with the parallel time constant until the cell switches. The cell then sees a
+    slower ramp at A, which slope turns into delay.
     """
     v_end = vdd * fighter / (drive + fighter)
     tau = drive * fighter / (drive + fighter) * c
     # a divider at or below vdd/2 never lets the edge through; the floor keeps the search finite there
     headroom = sp.Max(v_end - vdd / 2, vdd / 1000)
-    t_fight = tau * sp.log(v_end / headroom)
-    t_free = LN2 * drive * c
-    ramp_fight = vdd * tau / headroom
-    ramp_free = 2 * drive * c
-    return t_fight - t_free + slope * (ramp_fight - ramp_free), v_end
+    before = tau * sp.log(v_end / headroom) - LN2 * drive * c
+    after = slope * (vdd * tau / headroom - 2 * drive * c)
+    return before, after, v_end
 
 
 def fight_edges(cell, c):
-    """The fight formula for the rising and the falling edge at A, with the worst divider."""
+    """The fight of the rising and the falling edge at A, each as (before, after), with the worst divider."""
     rise, fall = hdc_edges(cell)
     tristate_n = resistance("n", cell["MN2"][0], cell["MN2"][1], stack=True)
     tristate_p = resistance("p", cell["MP2"][0], cell["MP2"][1], stack=True)
     length = cell["MN1"][1]
-    up, v_up = fight(rise.r, tristate_n, c, unit(f"slope_n_{tag(length)}"))
-    down, v_down = fight(fall.r, tristate_p, c, unit(f"slope_p_{tag(length)}"))
-    return up, down, sp.Min(v_up, v_down)
+    *up, v_up = fight(rise.r, tristate_n, c, unit(f"slope_n_{tag(length)}"))
+    *down, v_down = fight(fall.r, tristate_p, c, unit(f"slope_p_{tag(length)}"))
+    return tuple(up), tuple(down), sp.Min(v_up, v_down)
 
 
 def release(cell):
@@ -165,7 +159,8 @@ def fight_scale(cell):
     for name, unit_cell in FIGHT_CELLS.items():
         up, down, _ = fight_edges(unit_cell, hdc_output(unit_cell) + hdc_input(unit_cell))
         ratio_up, ratio_down = release(unit_cell)
-        points[name] = ((ratio_up, unit(f"fight_up_{name}") / up), (ratio_down, unit(f"fight_down_{name}") / down))
+        points[name] = ((ratio_up, unit(f"fight_up_{name}") / sum(up)),
+                        (ratio_down, unit(f"fight_down_{name}") / sum(down)))
     ratios = release(cell)
     scales = []
     for edge in range(2):
@@ -176,10 +171,12 @@ def fight_scale(cell):
 
 
 def hdc_step(cell, c):
-    """Period step of one enabled cell inside a chain of its own kind (both edges), and the worst divider."""
+    """Period step of one enabled cell inside a chain of its own kind, the worst divider, and each edge's
+    share of the step after A crosses vdd/2 (by which the enabled cell's own delay grows)."""
     up, down, divider = fight_edges(cell, c)
     scale_up, scale_down = fight_scale(cell)
-    return scale_up * up + scale_down * down, divider, (scale_up * up, scale_down * down)
+    step = scale_up * sum(up) + scale_down * sum(down)
+    return step, divider, (scale_up * up[1], scale_down * down[1])
 
 
 # SCHMITT-TRIGGER DELAY CELL
@@ -441,9 +438,9 @@ def bench(sizes, wired=False):
     node = hdc_own + hdc_in + pins
     h_rise, h_fall = chain_delay((rise, fall), node)
     out["hdc_f0_ps"] = (h_rise + h_fall) / 2
-    step, _, (up, down) = hdc_step(hdc, node)
+    step, _, (after_up, after_down) = hdc_step(hdc, node)
     out["hdc_step_ps"] = step
-    out["hdc_f1_ps"] = out["hdc_f0_ps"] + (after(hdc, node, "up") + after(hdc, node, "down")) / 2
+    out["hdc_f1_ps"] = out["hdc_f0_ps"] + (after_up + after_down) / 2
 
     # one varactor on a node driven by a hysteresis cell
     step_rise, step_fall = dcv_step(dcv, (rise, fall))
@@ -455,21 +452,6 @@ def bench(sizes, wired=False):
     out["stdc_vtn_v"] = unit(f"vt_n_{tag(stdc['MN1'][1])}")
     out["stdc_vtp_v"] = unit(f"vt_p_{tag(stdc['MP1'][1])}")
     return out
-
-
-def after(cell, c, edge):
-    """The part of one edge's fight that comes after A crosses vdd/2: the enabled cell sees a slower ramp."""
-    rise, fall = hdc_edges(cell)
-    scale_up, scale_down = fight_scale(cell)
-    if edge == "up":
-        drive, fighter = rise.r, resistance("n", cell["MN2"][0], cell["MN2"][1], stack=True)
-        slope, scale = unit(f"slope_n_{tag(cell['MN1'][1])}"), scale_up
-    else:
-        drive, fighter = fall.r, resistance("p", cell["MP2"][0], cell["MP2"][1], stack=True)
-        slope, scale = unit(f"slope_p_{tag(cell['MP1'][1])}"), scale_down
-    v_end = vdd * fighter / (drive + fighter)
-    tau = drive * fighter / (drive + fighter) * c
-    return scale * slope * (vdd * tau / (v_end - vdd / 2) - 2 * drive * c)
 
 
 # SEARCH

@@ -97,7 +97,9 @@ def run(build):
         simulated = units.run_deck(deck, spec.corners, build=build, names=("step_up", "step_down"))
         shape = cell(sizes)
         node = model.hdc_output(shape) + model.hdc_input(shape)
-        step, divider, (up, down) = model.hdc_step(shape, node)
+        up, down, divider = model.fight_edges(shape, node)
+        scale_up, scale_down = model.fight_scale(shape)
+        up, down = scale_up * sum(up), scale_down * sum(down)
         for corner, point in spec.corners.items():
             values = {sp.Symbol(name, real=True): value for name, value in measured[corner].figures.items()}
             values[model.vdd] = point.vdd
