@@ -5,5 +5,8 @@ Each landing records the time of one whole `.ci/run` on a clean clone with an em
 | landing | code commit | machine | cores | CI time | signoff verdict |
 |---|---|---|---|---|---|
 | delay cells through layout and sign-off | 72ae90d | chip kind, Debian 13 | 8 (`nproc`) | 39 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells |
+| sizing from the specification | 4e75229 | chip kind, Debian 13 | 8 (`nproc`) | 323 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells at the searched sizes |
 
 The run installs the Python dependencies into a new virtual environment, so its time includes their download.
+
+Since the sizing landing, `make test` also measures the unit figures (three corners in parallel, about 40 s), runs the search again on every core to hold the committed sizes (about 2.5 minutes on 8 cores, so roughly four times as long on 2), and runs the cell testbench on the schematic netlists at the three corners one after another (about 75 s).
