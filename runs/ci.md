@@ -9,4 +9,4 @@ Each landing records the time of one whole `.ci/run` on a clean clone with an em
 
 The run installs the Python dependencies into a new virtual environment, so its time includes their download.
 
-Since the sizing landing, `make test` also measures the unit figures (three corners in parallel, about 40 s), runs the search again on every core to hold the committed sizes (about 2.5 minutes on 8 cores, so roughly four times as long on 2), and runs the cell testbench on the schematic netlists at the three corners one after another (about 75 s).
+Since the sizing landing, `make test` also measures the unit figures (the three corners in parallel), runs the search again on every core to hold the committed sizes, and runs the cell testbench on the schematic netlists at the three corners one after another. The search takes most of the added time and scales with the number of cores.
