@@ -292,3 +292,9 @@ def test_prediction_of_the_extracted_cells_is_wired():
     context.model.bench = lambda sizes, wired=False: {"hdc_f0_ps": r_unit * load * (2 if wired else 1)}
     assert compare.predict(context, {}, "tt", extracted=True)["hdc_f0_ps"] == pytest.approx(20.0)
     assert compare.predict(context, {}, "tt")["hdc_f0_ps"] == pytest.approx(10.0)
+
+
+def test_comparison_of_nothing_fails():
+    with pytest.raises(compare.CompareError, match="predicts no figure"):
+        compare.compare({}, {"hdc_f0_ps": 40.0}, "tt", {})
+    assert not compare.Outcome([], {}, "").passed

@@ -356,3 +356,21 @@ def test_model_without_a_required_name_fails(tmp_path, name):
     path.write_text(text)
     with pytest.raises(SizeError, match=f"the model defines no {name}$"):
         size.load_model(design)
+
+
+@pytest.mark.parametrize("bounds, message", [
+    ({}, "exactly one of min and max"),
+    ({"min": 1.0, "max": 2.0}, "exactly one of min and max"),
+    ({"min": 0}, "other than zero"),
+    ({"max": float("nan")}, "other than zero"),
+    ({"min": True}, "other than zero"),
+])
+def test_constraint_without_a_usable_bound_is_refused(bounds, message):
+    with pytest.raises(ValueError, match=message):
+        size.Constraint("bad", "figure", **bounds)
+
+
+@pytest.mark.parametrize("bounds, value, sign", [({"min": 2.0}, 1.99, -1), ({"min": 2.0}, 2.01, 1),
+                                                 ({"max": 2.0}, 2.01, -1), ({"max": 2.0}, 1.99, 1)])
+def test_margin_changes_sign_just_past_the_bound(bounds, value, sign):
+    assert size.Constraint("edge", "figure", **bounds).margin(value) * sign > 0

@@ -367,8 +367,8 @@ def test_deck_value_at_every_corner(divider):
 
 def test_deck_results_are_cached(kit, divider, monkeypatch):
     path, build, result = divider
-    records = sorted(build.glob(f"units/{units.kit_version(kit)}/divider-*/*.json"))
-    assert [record.name for record in records] == ["ff.json", "ss.json", "tt.json"]
+    records = sorted(build.glob(f"units/{units.kit_version(kit)}/divider/*.json"))
+    assert [record.name.split("-")[0] for record in records] == ["ff", "ss", "tt"]
 
     monkeypatch.setattr(units, "simulate", refuse)
     assert units.run_deck(path, CORNERS, build=build, names=("divide",)) == result
@@ -392,7 +392,7 @@ def test_garbled_deck_record_runs_again(kit, divider, tmp_path, monkeypatch):
     path, build, result = divider
     copy = tmp_path / "build"
     shutil.copytree(build, copy)
-    record = next(copy.glob("units/*/divider-*/ss.json"))
+    record = next(copy.glob("units/*/divider/ss-*.json"))
     record.write_text('{"divide": 0.8')
     calls = []
 
@@ -406,6 +406,28 @@ def test_garbled_deck_record_runs_again(kit, divider, tmp_path, monkeypatch):
     assert calls == ["ss"]
     assert again == result
     assert json.loads(record.read_text()) == {"divide": 0.81}
+
+
+def test_deck_runs_again_when_a_corner_changes_under_its_name(kit, divider, monkeypatch):
+    path, build, _ = divider
+    calls = []
+
+    def simulate(folder, text, corner):
+        calls.append(corner)
+        assert ".param vdd=1.1\n" in text
+        return "divide = 0.55\n"
+
+    monkeypatch.setattr(units, "simulate", simulate)
+    changed = {"ss": spec.Corner("ss", "ss", 1.1, 125.0)}
+    assert units.run_deck(path, changed, build=build, names=("divide",)) == {"ss": {"divide": 0.55}}
+    assert calls == ["ss"]
+
+
+def test_deck_printing_a_figure_twice_fails(kit, tmp_path, monkeypatch):
+    path = write_deck(tmp_path, "* twice\n.end\n")
+    monkeypatch.setattr(units, "simulate", lambda folder, text, corner: "divide = 0.5\ndivide = 0.6\n")
+    with pytest.raises(UnitsError, match="divide is printed twice"):
+        units.run_deck(path, {"tt": TT}, build=tmp_path / "build", names=("divide",))
 
 
 def write_deck(folder, text):

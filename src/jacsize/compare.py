@@ -50,7 +50,7 @@ class Outcome:
 
     @property
     def passed(self):
-        return all(line.within or line.listed for line in self.lines)
+        return bool(self.lines) and all(line.within or line.listed for line in self.lines)
 
 
 def read_misses(path, netlists="schematic"):
@@ -96,6 +96,8 @@ def predict(context, sizes, corner, extracted=False):
 
 
 def compare(predicted, simulated, corner, misses):
+    if not predicted:
+        raise CompareError(f"{corner}: the model predicts no figure of the testbench")
     lines = []
     for name, value in predicted.items():
         if name not in simulated:

@@ -1,7 +1,5 @@
-import argparse
 import os
 import re
-import sys
 from pathlib import Path
 
 import jinja2
@@ -15,7 +13,7 @@ SIZES = "sizes.toml"
 SCHEMATIC = ".sch.j2"
 SYMBOL = "symbol.sym.j2"
 NOTE = "note"
-RERUN = "Edit those and rerun python -m jacsize.emit on the design folder instead of editing this file."
+RERUN = "Edit those and run jacsize emit on the design folder instead of editing this file."
 
 PIN_DIRECTIONS = {"ipin.sym": "in", "opin.sym": "out", "iopin.sym": "inout"}
 SUPPLY_SIDES = {"VDD": "top", "VSS": "bottom"}
@@ -212,26 +210,3 @@ def write(design: Path, sizes: Path | None = None) -> list[Path]:
             path.write_text(text, encoding="utf-8")
             written.append(path)
     return written
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m jacsize.emit",
-                                     description="Render the xschem views of a design's cells.")
-    parser.add_argument("design", type=Path)
-    parser.add_argument("--sizes", type=Path, help=f"sizes file (default: {SIZES} of the design)")
-    parser.add_argument("--check", action="store_true", help="list stale views instead of writing them")
-    args = parser.parse_args(argv)
-
-    try:
-        paths = stale(args.design, args.sizes) if args.check else write(args.design, args.sizes)
-    except EmitError as error:
-        print(f"emit: {error}", file=sys.stderr)
-        return 1
-
-    for path in paths:
-        print(f"{'stale' if args.check else 'wrote'} {path}")
-    return 1 if args.check and paths else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -40,6 +40,12 @@ class Constraint:
     """
 
     def __init__(self, name, figure, corners=None, min=None, max=None, unit="", row=None, hard=False):
+        if (min is None) == (max is None):
+            raise ValueError(f"constraint {name} needs exactly one of min and max")
+        bound = min if min is not None else max
+        if isinstance(bound, bool) or not isinstance(bound, (int, float)) or not math.isfinite(bound) or bound == 0:
+            raise ValueError(f"constraint {name}: the bound {bound!r} is not a finite number other than zero, "
+                             "so no margin can be taken against it")
         self.name, self.figure, self.corners = name, figure, corners
         self.min, self.max, self.unit, self.row, self.hard = min, max, unit, row, hard
 
@@ -259,7 +265,7 @@ def polish(evaluator, values):
                 if not bounds[name][0] - 1e-9 <= trial[name] <= bounds[name][1] + 1e-9:
                     continue
                 found = score(evaluator.margins(trial))
-                if found > (best[0], best[1] + 1e-9) or found[0] > best[0] + 1e-9:
+                if found > (best[0], best[1] + 1e-9):
                     values, best, improved = trial, found, True
     return values, best
 
@@ -295,8 +301,8 @@ def _explore(job):
 def search(context, seed=SEED, starts=STARTS, finalists=FINALISTS, progress=None, workers=None):
     """The sizes whose smallest margin over every constraint and corner is largest.
 
-    Every allowed combination of choices is screened from the centre of the box and one random start, and
-    the best few are searched again from more starts. Each result is rounded to the grid and polished
+    Every allowed combination of choices is screened from the centre of the box and SCREENING_STARTS random
+    starts, and the best few are searched again from more starts. Each result is rounded to the grid and polished
     there. Combinations run in parallel worker processes.
     """
     model = context.model

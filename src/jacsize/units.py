@@ -20,7 +20,6 @@ FAST_RAMP = 40e-12                    # s, full-swing input ramps of the delay r
 SLOW_RAMP = 120e-12
 STACKS = LENGTHS                      # um, lengths of the two-device stacks
 VARACTOR_LENGTHS = (0.4, 1.0)         # um, two gate lengths separate the area and the edge charge
-CAP_RAMP = 1e-9                       # s, gate and drain ramps of the charge runs
 # Two hysteresis cells of unit sizes, each measured in a chain of its own kind: inverter MP1-MN1 and
 # feedback tri-state MP2-MN2 (enable MP3-MN3 alike), (w, l). The first switches its output fast against
 # the edge at its input, the second slowly, and both leave the input near 0.7 vdd while they fight.
@@ -277,22 +276,28 @@ def expected_raw():
     return names
 
 
-def parse(text, corner):
-    """The name = value lines that the deck echoes, each exactly once."""
-    raw = {}
+def printed(text, where):
+    """The name = value lines of an ngspice log, each a finite number and printed once."""
+    values = {}
     for line in text.splitlines():
         match = re.fullmatch(r"\s*([a-z][a-z0-9_]*) = (\S+)\s*", line)
         if not match:
             continue
         name, value = match.groups()
-        if name in raw:
-            raise UnitsError(f"{corner}: {name} is printed twice")
+        if name in values:
+            raise UnitsError(f"{where}: {name} is printed twice")
         try:
-            raw[name] = float(value)
+            values[name] = float(value)
         except ValueError:
-            raise UnitsError(f"{corner}: {name} = {value!r} is not a number (a failed measure?)") from None
-        if not math.isfinite(raw[name]):
-            raise UnitsError(f"{corner}: {name} = {value} is not finite")
+            raise UnitsError(f"{where}: {name} = {value!r} is not a number (a failed measure?)") from None
+        if not math.isfinite(values[name]):
+            raise UnitsError(f"{where}: {name} = {value} is not finite")
+    return values
+
+
+def parse(text, corner):
+    """The figures that the deck echoes, every one of them."""
+    raw = printed(text, corner)
     missing = [name for name in expected_raw() if name not in raw]
     if missing:
         raise UnitsError(f"{corner}: the run printed no {', '.join(missing)}")
@@ -451,7 +456,7 @@ def run_deck(path, corners, build=Path("build"), names=()):
     """Run a deck of the design at every corner and return the name = value lines that it prints.
 
     The deck's title line comes first, then the corner lines; results are cached like the unit figures,
-    keyed by the deck's text as well.
+    keyed by the corner's whole deck as well.
     """
     path = Path(path)
     if not corners:
@@ -465,32 +470,24 @@ def run_deck(path, corners, build=Path("build"), names=()):
         raise UnitsError(f"{path}: the first line must be a title comment")
     root = kit_root()
     os.environ["PDK"] = KIT
-    digest = hashlib.sha256(text.encode()).hexdigest()[:12]
-    cache = Path(build) / "units" / kit_version(root) / f"{path.stem}-{digest}"
+    cache = Path(build) / "units" / kit_version(root) / path.stem
 
     def one(corner):
-        record = cache / f"{corner.name}.json"
+        deck_text = f"{title}\n{header(corner.process, corner.vdd, corner.temp)}{body}"
+        # the record is keyed by the whole deck of the corner, so a corner whose supply or temperature
+        # changes under the same name is run again
+        key = hashlib.sha256(deck_text.encode()).hexdigest()[:12]
+        record = cache / f"{corner.name}-{key}.json"
         if record.is_file():
             try:
                 values = json.loads(record.read_text())
-                if all(name in values for name in names):
+                if all(isinstance(values.get(name), float) for name in names):
                     return corner.name, values
-            except (ValueError, TypeError):
+            except (ValueError, TypeError, AttributeError):
                 pass
         folder = cache / corner.name
         prepare(folder, root)
-        log = simulate(folder, f"{title}\n{header(corner.process, corner.vdd, corner.temp)}{body}", corner.name)
-        values = {}
-        for line in log.splitlines():
-            match = re.fullmatch(r"\s*([a-z][a-z0-9_]*) = (\S+)\s*", line)
-            if match:
-                name, value = match.groups()
-                try:
-                    values[name] = float(value)
-                except ValueError:
-                    raise UnitsError(f"{path} at {corner.name}: {name} = {value!r} is not a number") from None
-                if not math.isfinite(values[name]):
-                    raise UnitsError(f"{path} at {corner.name}: {name} = {value} is not finite")
+        values = printed(simulate(folder, deck_text, corner.name), f"{path} at {corner.name}")
         missing = [name for name in names if name not in values]
         if missing:
             raise UnitsError(f"{path} at {corner.name}: the run printed no {', '.join(missing)}")

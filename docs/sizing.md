@@ -40,7 +40,7 @@ The stage cells are not drawn yet, so the model assumes their structure. The lat
 | FTS1 | seven hysteresis cells in a chain | step: one enabled cell, range: seven |
 | FTS2 | `fts2_buffers` hysteresis cells with F low, the seven varactor cells spread over their nodes | step: one varactor (the LSB), range: seven |
 
-Every node carries 1.6 fF of wiring for each cell pin on it, from the wiring that extraction finds on the delay cells' pins. The period is C1 t_rt plus, for the first two codes, the hand-over h and the exit latency of a half that starts to use the inner ring, plus the outer path at the codes of the other stages. The hand-over is held at 0.1 t_rt and the exit latency at zero until the CCDS bench measures them.
+Every node carries 1.6 fF of wiring for each cell pin on it. On the signal pins of the extracted delay cells at the committed sizes the wiring capacitors sum to 0.9 to 1.8 fF (A and Y of dco_hdc 1.8 and 1.7 fF, in the netlists that `signoff run signoff/dco.toml` extracts). The period is C1 t_rt plus, for the first two codes, the hand-over h and the exit latency of a half that starts to use the inner ring, plus the outer path at the codes of the other stages. The hand-over is held at 0.1 t_rt and the exit latency at zero until the CCDS bench measures them.
 
 ## Design window
 

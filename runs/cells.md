@@ -45,7 +45,7 @@ The thresholds are swept in DC because the trigger regenerates slowly near its t
 
 ## Observations
 
-- The extracted delays at tt are 1.02 to 1.12 times the schematic ones for the committed sizes, and the extracted varactor step is 0.94 times the schematic one. `signoff sim signoff/dco.toml cells --corner tt --schematic` gives stdc_rise_ps 155.7, stdc_fall_ps 113.3, hdc_f0_ps 46.2, hdc_step_ps 56.0 and dcv_step_ps 13.0 (the schematic comparison of "Predicted against simulated cell figures"), against 162.9, 115.4, 51.5, 59.8 and 12.2 in the table. The wiring that extraction adds is about 1.6 fF at each cell pin, which the sizing carries as its `wire_ff` target. The extracted comparison of the same note holds the predictions with that wiring to this table.
+- The extracted delays at tt are 1.02 to 1.12 times the schematic ones for the committed sizes, and the extracted varactor step is 0.94 times the schematic one. `signoff sim signoff/dco.toml cells --corner tt --schematic` gives stdc_rise_ps 155.7, stdc_fall_ps 113.3, hdc_f0_ps 46.2, hdc_step_ps 56.0 and dcv_step_ps 13.0 (the schematic comparison of "Predicted against simulated cell figures"), against 162.9, 115.4, 51.5, 59.8 and 12.2 in the table. The wiring capacitors on the signal pins of the extracted cells sum to 0.9 to 1.8 fF (the netlists of `signoff run signoff/dco.toml`), and the sizing carries 1.6 fF per pin as its `wire_ff` target. The extracted comparison of the same note holds the predictions with that wiring to this table.
 - hdc_step_ps is larger than twice the difference of hdc_f1_ps and hdc_f0_ps (59.8 ps against 33.0 ps at tt), because the enabled feedback also fights the driver's output and slows the driver's own edge.
 - The ratio of the hysteresis-cell step to the varactor step is 4.9 at tt, 5.1 at ss and 3.6 at ff in this table. The cascade rule allows at most 5.83 between these two stages. The stage cells and their own buffers will move both figures.
 - The dco_stdc keeps some memory in its inner nodes, so stdc_rise_ps depends on how long the input was held before the edge. The bench holds each level for 2 ns.

@@ -148,6 +148,6 @@ The hysteresis step has the least certain equation, because the feedback release
 ## Hand calculations and second simulations
 
 - The thresholds stdc_vtn_v and stdc_vtp_v in the tables above are unit figures of jacsize measured a second time by the testbench, with the same definition. They agree within 4 %.
-- The gate capacitance per area of the nmos unit figure is 9.57 fF/um2 at tt, 0.62 of the oxide capacitance 15.4 fF/um2 from the kit's toxo. Over a 0 to vdd swing the inversion charge sits above the threshold and behind the gate's depletion, which gives 0.45 to 0.85. The drive resistance of the 0.13 um nmos, 2335 ohm um, is 1.04 times 0.75 vdd / Idsat from a DC run. Both checks are tests (`tests/test_units.py`).
-- The counter flop's toggle at tt, from the transistor-level deck `designs/dco/benches/flop_toggle.sp`, is 51.5 fJ. A hand calculation from the kit's netlist of sg13g2_dfrbp_1 and the unit figures (C vdd^2 of the two clock buffer nodes, half of it for the eight data nodes and the next flop's clock pin) gives 41 fJ, which leaves out short-circuit current. `tests/test_counter_energy.py` runs both and holds the ratio between 0.6 and 1.2.
+- The gate capacitance per area of the nmos unit figure is 9.57 fF/um2 at tt (`jacsize units designs/dco`), 0.62 of the oxide capacitance 15.4 fF/um2 from the kit's toxo. Over a 0 to vdd swing the inversion charge sits above the threshold and behind the gate's depletion, which gives 0.45 to 0.85. The drive resistance of the 0.13 um nmos, 2335 ohm um, is 1.04 times 0.75 vdd / Idsat from a DC run. Both checks are tests (`tests/test_units.py`).
+- The counter flop's toggle at tt, from the transistor-level deck `designs/dco/benches/flop_toggle.sp`, is 51.5 fJ (102.9 fJ per count in the table of `jacsize predict designs/dco`). A hand calculation from the kit's netlist of sg13g2_dfrbp_1 and the unit figures (C vdd^2 of the two clock buffer nodes, half of it for the eight data nodes and the next flop's clock pin) gives about 41 fJ, which leaves out short-circuit current. `tests/test_counter_energy.py` makes both and holds their ratio between 0.6 and 1.2.
 - The Liberty's arcs for the same toggle (the Q and Q_N arcs from CLK and the clock fall) add up to 1.84 times the transistor-level figure: 189.8 fJ against 102.9 fJ per count of the ten-bit ripple counter at tt, as `jacsize predict designs/dco` prints them. The Q and Q_N arcs each carry the flop's internal energy, so their sum counts it twice. The search uses the transistor-level figure, and the counter's own transistor-level run will measure it again on the routed block.
