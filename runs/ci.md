@@ -5,7 +5,7 @@ Each landing records the time of one whole `.ci/run` on a clean clone with an em
 | landing | code commit | machine | cores | CI time | signoff verdict |
 |---|---|---|---|---|---|
 | delay cells through layout and sign-off | 72ae90d | chip kind, Debian 13 | 8 (`nproc`) | 39 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells |
-| sizing from the specification | 4e75229 | chip kind, Debian 13 | 8 (`nproc`) | 323 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells at the searched sizes |
+| sizing from the specification | 282ae72 | chip kind, Debian 13 | 8 (`nproc`) | 384 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells at the searched sizes |
 
 The run installs the Python dependencies into a new virtual environment, so its time includes their download.
 
