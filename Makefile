@@ -11,11 +11,13 @@ DESIGN := designs/dco
 CELLS := dco_stdc dco_hdc dco_dcv
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-TOOLS := ngspice xschem klayout magic netgen signoff
+TOOLS := ngspice xschem klayout magic netgen signoff yosys openroad sta iverilog vvp
+CONTROL := build/control
+CONTROL_FLOW := $(DESIGN)/control
 
 .DELETE_ON_ERROR:
 
-.PHONY: setup size predict dco views layout signoff figures prediction test clean
+.PHONY: setup size predict dco views layout control signoff figures prediction test clean
 
 # SET-UP
 setup: $(VENV)/.installed
@@ -55,8 +57,28 @@ layout: $(GDS)
 build/gds/%.gds: $(DESIGN)/layout/%.py $(DESIGN)/sizes.toml src/jacsize/layout.py | $(VENV)/.installed
 	$(PY) $< --sizes $(DESIGN)/sizes.toml --out $@
 
+# CONTROL UNIT
+# Yosys maps the RTL to kit cells and OpenROAD places and routes them with no repair step, so the routed
+# netlist must equal the synthesised one before the SPICE and the GDS are written from it.
+control: $(CONTROL)/dco_control.spice build/gds/dco_control.gds
+
+$(CONTROL)/dco_control_synth.v: $(DESIGN)/rtl/dco_control.v $(CONTROL_FLOW)/synth.tcl
+	@mkdir -p $(CONTROL)
+	TMPDIR=/tmp CONTROL_DIR=$(CONTROL) yosys -q -c $(CONTROL_FLOW)/synth.tcl -l $(CONTROL)/synth.log
+
+$(CONTROL)/dco_control.def: $(CONTROL)/dco_control_synth.v $(CONTROL_FLOW)/flow.tcl $(CONTROL_FLOW)/pdn.tcl | $(VENV)/.installed
+	CONTROL_DIR=$(CONTROL) openroad -exit -no_init -threads 4 -log $(CONTROL)/flow.log $(CONTROL_FLOW)/flow.tcl \
+	    > /dev/null || { tail -20 $(CONTROL)/flow.log; exit 1; }
+	$(JACSIZE) netlist-check $(CONTROL)/dco_control_synth.v $(CONTROL)/dco_control.v
+
+$(CONTROL)/dco_control.spice: $(CONTROL)/dco_control.def src/jacsize/netlist.py
+	$(JACSIZE) spice $(CONTROL)/dco_control.v --order $(CONTROL)/dco_control_synth.v --out $@
+
+build/gds/dco_control.gds: $(CONTROL)/dco_control.def src/jacsize/block.py src/jacsize/netlist.py
+	$(JACSIZE) block-gds $< --netlist $(CONTROL)/dco_control.v --out $@
+
 # SIGN-OFF
-signoff: views layout
+signoff: views layout control
 	signoff run signoff/dco.toml
 
 dco: setup predict signoff
@@ -72,13 +94,33 @@ prediction: views layout | $(VENV)/.installed
 
 # TESTS
 # The search runs again and must give the committed sizes and views; the cell predictions are then held
-# to the schematic testbench at every corner.
+# to the schematic testbench at every corner, and the control unit to its testbench and timing study.
 test: setup
 	$(PY) -m pytest -q
 	$(JACSIZE) size $(DESIGN) --check --quiet
 	$(MAKE) views
 	$(JACSIZE) compare $(DESIGN)
+	$(MAKE) control-logic control-check
 	$(MAKE) signoff
 
 clean:
 	rm -rf build
+
+# CONTROL CHECKS
+# The testbench on the RTL at the loop delays of every corner, STA of the routed block against its budgets,
+# and the testbench again on the routed netlist with the SDF of each corner. control-timing also
+# rewrites the timing block of runs/control.md.
+.PHONY: control-logic control-sdf control-check control-timing
+
+control-logic: | $(VENV)/.installed
+	$(JACSIZE) logic $(DESIGN)
+
+control-sdf: $(CONTROL)/dco_control.def | $(VENV)/.installed
+	$(JACSIZE) sdf $(DESIGN) --netlist $(CONTROL)/dco_control.v --out $(CONTROL)
+
+control-check: control control-sdf
+	$(JACSIZE) timing $(DESIGN) --netlist $(CONTROL)/dco_control.v
+	$(JACSIZE) logic $(DESIGN) --netlist $(CONTROL)/dco_control.v --sdf '$(CONTROL)/dco_control_{corner}.sdf'
+
+control-timing: $(CONTROL)/dco_control.def | $(VENV)/.installed
+	$(JACSIZE) timing $(DESIGN) --netlist $(CONTROL)/dco_control.v --report runs/control.md

@@ -1,8 +1,10 @@
 import argparse
+import os
+import shlex
 import sys
 from pathlib import Path
 
-from jacsize import cascade, compare, emit, size, units as kit_units
+from jacsize import block, cascade, compare, emit, logic, netlist, size, timing, units as kit_units
 
 
 def progress(message):
@@ -102,6 +104,84 @@ def run_units(args):
     return 0
 
 
+def run_netlist_check(args):
+    synthesised = netlist.read_verilog(args.synthesised)
+    routed = netlist.read_verilog(args.routed)
+    found = netlist.differences(synthesised, routed)
+    kept = sum(1 for one in routed.instances.values() if one.cell not in netlist.FILL_CELLS)
+    fill = len(routed.instances) - kept
+    if found:
+        print(f"{args.routed} differs from {args.synthesised} in {len(found)} places:")
+        print("\n".join(f"- {line}" for line in found[:50]))
+        return 1
+    print(f"{args.routed} equals {args.synthesised}: {kept} cells, besides {fill} fill cells")
+    return 0
+
+
+def run_spice(args):
+    routed = netlist.read_verilog(args.netlist)
+    order = netlist.read_verilog(args.order) if args.order else None
+    library = args.library or netlist.kit_spice(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    text = netlist.spice_text(routed, netlist.read_subcircuits(library), order, source=args.netlist)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(f"wrote {args.out}")
+    return 0
+
+
+def run_block_gds(args):
+    ports = netlist.read_verilog(args.netlist).port_nets()
+    found, grown = block.write(args.def_file, args.out, ports)
+    patches = ", ".join(f"{count} on {layer}" for layer, count in grown.items() if count) or "none"
+    print(f"wrote {args.out}: {len(found)} ports labelled, minimum-area patches {patches}")
+    return 0
+
+
+def run_timing(args):
+    outcome = timing.run(args.design, args.netlist, corners=args.corner, spef=args.spef, report=args.report,
+                         command=args.line, work=args.work)
+    print(outcome.text)
+    return 0 if outcome.passed else 1
+
+
+def run_sdf(args):
+    written, spef = timing.write_sdf(args.design, args.netlist, args.out, corners=args.corner, spef=args.spef,
+                                     work=args.work)
+    for path in written:
+        print(f"wrote {path}")
+    print(f"with the parasitics of {spef}" if spef else "without parasitics, as no SPEF lies beside the netlist")
+    return 0
+
+
+def run_logic(args):
+    loops = logic.read_loops(Path(args.design) / "control" / "loops.toml")
+    if args.netlist:
+        if not args.sdf or "{corner}" not in args.sdf:
+            raise logic.LogicError("a gate-level run needs the SDF of each corner, as --sdf PATH_WITH_{corner}")
+        sources, runs, kind = [args.netlist], logic.GATE_RUNS, "routed"
+    else:
+        sources, runs, kind = logic.rtl_sources(args.design), logic.RTL_RUNS, "RTL"
+    failed = 0
+    print("| netlist | corner | outer path | half periods | result |\n|---|---|---|---|---|")
+    for corner, outer in runs:
+        sdf = args.sdf.format(corner=corner) if args.netlist else None
+        result = logic.run_bench(args.design, sources, loops[corner], outer, args.work, sdf=sdf)
+        failed += not result.passed
+        print(f"| {kind}{f', SDF {sdf}' if sdf else ''} | {corner} | {outer} | {result.halves} | "
+              f"{'pass' if result.passed else 'FAIL'} |")
+        for line in result.failures[:10]:
+            print(f"  {line}")
+    if args.netlist:
+        slowed = logic.slowed_sdf(args.sdf.format(corner="tt"), Path(args.work) / "slowed.sdf")
+        result = logic.run_bench(args.design, sources, loops["tt"], "short", Path(args.work) / "slowed", sdf=slowed)
+        caught = not result.passed
+        failed += not caught
+        print(f"\nWith every cell delay of the typical SDF times {logic.SLOWED:g} the testbench "
+              + ("fails, so the annotation reaches the cells." if caught else
+                 "still passes: the SDF does not reach the cells."))
+    return 1 if failed else 0
+
+
 # ENTRY
 
 def main(argv=None):
@@ -137,10 +217,57 @@ def main(argv=None):
     command.add_argument("design")
     command.set_defaults(run=run_units)
 
+    command = commands.add_parser("netlist-check", help="fail unless a routed netlist equals the synthesised one")
+    command.add_argument("synthesised")
+    command.add_argument("routed")
+    command.set_defaults(run=run_netlist_check)
+
+    command = commands.add_parser("spice", help="write a gate-level netlist as a SPICE subcircuit of kit cells")
+    command.add_argument("netlist")
+    command.add_argument("--out", required=True)
+    command.add_argument("--order", help="netlist whose port order the subcircuit takes")
+    command.add_argument("--library", help="SPICE library of the cells (default: the kit's stdcells)")
+    command.set_defaults(run=run_spice)
+
+    command = commands.add_parser("block-gds", help="merge a routed DEF with the kit's stdcell GDS")
+    command.add_argument("def_file", metavar="def")
+    command.add_argument("--netlist", required=True, help="netlist whose ports must all be labelled")
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=run_block_gds)
+
+    command = commands.add_parser("timing", help="time the control block with OpenSTA against its budgets")
+    command.add_argument("design")
+    command.add_argument("--netlist", required=True, help="gate-level netlist of the block")
+    command.add_argument("--spef", help="parasitics (default: the SPEF beside the netlist, if there is one)")
+    command.add_argument("--corner", action="append")
+    command.add_argument("--report", help="markdown file whose timing block is rewritten")
+    command.add_argument("--work", default="build/timing", help="folder for the STA scripts and logs")
+    command.set_defaults(run=run_timing)
+
+    command = commands.add_parser("sdf", help="write an SDF per corner for gate-level simulation")
+    command.add_argument("design")
+    command.add_argument("--netlist", required=True)
+    command.add_argument("--spef", help="parasitics (default: the SPEF beside the netlist, if there is one)")
+    command.add_argument("--corner", action="append")
+    command.add_argument("--out", required=True, help="folder of the SDF files")
+    command.add_argument("--work", default="build/timing")
+    command.set_defaults(run=run_sdf)
+
+    command = commands.add_parser("logic", help="run the control unit's testbench on its RTL or routed netlist")
+    command.add_argument("design")
+    command.add_argument("--netlist", help="routed gate-level netlist (default: the RTL)")
+    command.add_argument("--sdf", help="SDF of each corner for the routed netlist, a path with {corner}")
+    command.add_argument("--work", default="build/logic", help="folder for the compiled testbench and its output")
+    command.set_defaults(run=run_logic)
+
+    program = sys.argv[0] if argv is None else "jacsize"
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
+    args.line = shlex.join([program, *argv])
     try:
         return args.run(args)
-    except (size.SizeError, emit.EmitError, compare.CompareError, kit_units.UnitsError) as error:
+    except (size.SizeError, emit.EmitError, compare.CompareError, kit_units.UnitsError,
+            netlist.NetlistError, block.BlockError, timing.TimingError, logic.LogicError) as error:
         print(f"jacsize {args.command}: {error}", file=sys.stderr)
         return 1
 

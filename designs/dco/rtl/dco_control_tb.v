@@ -1,0 +1,287 @@
+// Testbench of the DCO control unit on a delay model of the inner and outer loops.
+`timescale 1ns/1ps
+
+module dco_control_tb;
+
+    // LOOP DELAYS (ns)
+    parameter real T_MUX    = 0.090;
+    parameter real T_STDC   = 0.277;
+    parameter real T_DEMUX  = 0.108;
+    parameter real T_OUTER  = 0.860;
+    parameter real T_SELECT = 0.269;   // decision delay added to the selects of a zero-delay netlist
+    parameter      ORDER    = 0;       // 1: hold the selects to the hand-over order of a timed netlist
+    parameter      QUICK    = 0;       // 1: skip the large loads
+
+    reg        en;
+    reg  [9:0] c1;
+    reg  [4:0] c2;
+    reg  [6:0] f1, f2;
+    wire       mux_sel, demux_sel;
+    wire [4:0] c2q;
+    wire [6:0] f1q, f2q;
+
+    reg        m, s, x, inner, outer;
+    reg        mux_sel_loop, demux_sel_loop;
+
+    dco_control dut (
+        .EN(en), .C1(c1), .C2(c2), .F1(f1), .F2(f2), .RT(s), .ENTRY(x),
+        .MUX_SEL(mux_sel), .DEMUX_SEL(demux_sel), .C2Q(c2q), .F1Q(f1q), .F2Q(f2q)
+    );
+
+`ifdef SDF
+    initial $sdf_annotate(`SDF, dut);
+`endif
+
+    // LOOP MODEL
+    // Transport delays, so a short pulse on any node reaches the pass count. A deselected demux output
+    // follows the outer node, so it never moves while it is not chosen.
+    always @(mux_sel)   mux_sel_loop   <= #(T_SELECT) mux_sel;
+    always @(demux_sel) demux_sel_loop <= #(T_SELECT) demux_sel;
+
+    always @(mux_sel_loop or inner or x) m <= #(T_MUX) mux_sel_loop ? ~inner : ~x;
+    always @(m) s <= #(T_STDC) ~m;
+    always @(s or x or demux_sel_loop) begin
+        inner <= #(T_DEMUX) demux_sel_loop ? ~s : x;
+        outer <= #(T_DEMUX) demux_sel_loop ? x : ~s;
+    end
+    always @(outer or en) x <= #(T_OUTER) en & outer;
+
+    // REFERENCE
+    // C1 is sampled at the entry of half 0. Half 1 takes k1 from that sample at once, and the next half 0
+    // takes k0 from it.
+    integer    errors = 0;
+    integer    halves = 0;
+    integer    passes = 0;
+    integer    expected = 0;
+    integer    next_k0 = 0, next_k1 = 0;
+    integer    gated_clocks = 0, expected_clocks = 0;
+    reg  [9:0] c1_applied;
+    reg  [4:0] c2_applied;
+    reg  [6:0] f1_applied, f2_applied;
+    reg        running = 0;
+    real       last_entry = 0.0;
+    real       last_edge = 0.0;
+
+    task fail(input [8*80-1:0] what);
+        begin
+            errors = errors + 1;
+            $display("FAIL at %0.3f ns: %0s (C1 %0d, half %0d)", $realtime, what, c1, halves);
+            if (errors >= 20) finish_run;
+        end
+    endtask
+
+    task finish_run;
+        begin
+            if (errors == 0) $display("PASS dco_control_tb: %0d half periods checked", halves);
+            else $display("FAIL dco_control_tb: %0d errors in %0d half periods", errors, halves);
+            $finish;
+        end
+    endtask
+
+    function integer load0(input [9:0] code);
+        load0 = code[9:1];
+    endfunction
+
+    function integer load1(input [9:0] code);
+        load1 = code[9:1] + code[0];
+    endfunction
+
+    always @(negedge en) begin
+        running    = 0;
+        next_k0    = 0;
+        next_k1    = 0;
+        c1_applied = 10'd0;
+        c2_applied = 5'b00001;
+        f1_applied = 7'd0;
+        f2_applied = 7'd0;
+    end
+
+    always @(s) begin
+        passes    = passes + 1;
+        last_edge = $realtime;
+    end
+
+    always @(x) if (en) begin
+        last_edge = $realtime;
+        if (running) begin
+            halves = halves + 1;
+            if (passes != 2 * expected + 1) begin
+                $display("  half with k = %0d held %0d passes", expected, passes);
+                fail("wrong number of passes in a half period");
+            end
+        end
+        running    = 1;
+        passes     = 0;
+        last_entry = $realtime;
+        if (x) begin
+            expected = next_k0;
+            if (c1 != c1_applied) expected_clocks = expected_clocks + 1;
+            if (c2 != c2_applied) expected_clocks = expected_clocks + 1;
+            if (f1 != f1_applied || f2 != f2_applied) expected_clocks = expected_clocks + 1;
+            c1_applied = c1;
+            c2_applied = c2;
+            f1_applied = f1;
+            f2_applied = f2;
+            next_k1    = load1(c1);
+        end else begin
+            expected = next_k1;
+            next_k0  = load0(c1_applied);
+        end
+    end
+
+    // APPLIED CODES
+    // They may move only just after the entry of half 0, and to the sampled codes.
+    always @(c2q or f1q or f2q) if (en && $realtime > 0) begin
+        if (!x || $realtime - last_entry > 1.0)
+            fail("an applied code moved away from an entry");
+    end
+
+    always @(posedge dut.u_coarse_gate.GCLK) if (en) gated_clocks = gated_clocks + 1;
+    always @(posedge dut.u_fine_gate.GCLK) if (en) gated_clocks = gated_clocks + 1;
+    always @(posedge dut.u_c1_gate.GCLK) if (en) gated_clocks = gated_clocks + 1;
+
+    // HAND-OVER ORDER
+    // The mux takes the inner loop only once the entering edge has passed it, and the demux leaves the
+    // inner loop only once the last round trip has left it.
+    always @(posedge mux_sel_loop) if (ORDER && en && m !== ~x)
+        fail("mux turned inner before the entering edge passed it");
+    always @(negedge demux_sel_loop) if (ORDER && en && inner !== ~s)
+        fail("demux turned outer before the last round trip left it");
+
+    // STALL WATCH
+    // The longest half period is 1025 passes and an outer path.
+    real longest_half;
+    initial longest_half = 1.2 * (1025.0 * (T_MUX + T_STDC + T_DEMUX) + T_OUTER) + T_SELECT;
+    always #(50.0) if (en && running && $realtime - last_edge > longest_half) begin
+        fail("the ring stopped");
+        finish_run;
+    end
+
+    // STEPS
+    task wait_entries(input integer count);
+        integer left;
+        begin
+            left = count;
+            while (left > 0) begin
+                @(posedge x);
+                left = left - 1;
+            end
+        end
+    endtask
+
+    task settle(input [9:0] code);
+        begin
+            @(posedge x);
+            #(T_MUX + 0.01);
+            c1 = code;
+            wait_entries(3);
+        end
+    endtask
+
+    task check_applied;
+        begin
+            if (c2q !== c2_applied || f1q !== f1_applied || f2q !== f2_applied)
+                fail("applied codes differ from the sampled codes");
+        end
+    endtask
+
+    integer n, k, i;
+    integer loads [0:29];
+    integer load_count;
+
+    initial begin
+        en = 0;
+        c1 = 0;
+        c2 = 5'b00001;
+        f1 = 0;
+        f2 = 0;
+        m = 1; s = 0; x = 0; inner = 0; outer = 1;
+        mux_sel_loop = 0;
+        demux_sel_loop = 0;
+        #(5.0);
+        en = 1;
+        wait_entries(3);
+
+        // bypass and the first codes, with C1 = 1 entered in either half
+        settle(10'd0);
+        settle(10'd1);
+        settle(10'd2);
+        settle(10'd3);
+        @(negedge x);
+        #(T_MUX + 0.01);
+        c1 = 10'd1;
+        wait_entries(3);
+        settle(10'd4);
+        settle(10'd1023);
+
+        // loads 2^n - 1, 2^n and 2^n + 1 in both counters
+        load_count = 0;
+        for (n = 0; n <= 9; n = n + 1) begin
+            for (k = -1; k <= 1; k = k + 1) begin
+                if ((1 << n) + k >= 0 && (1 << n) + k <= 512 && (QUICK == 0 || (1 << n) + k <= 33)) begin
+                    loads[load_count] = (1 << n) + k;
+                    load_count = load_count + 1;
+                end
+            end
+        end
+        for (i = 0; i < load_count; i = i + 1) begin
+            if (2 * loads[i] <= 1023) settle(2 * loads[i]);
+            if (loads[i] >= 1) settle(2 * loads[i] - 1);
+        end
+
+        // codes moved on the running ring, in half 0 and in half 1
+        settle(10'd200);
+        @(posedge x);
+        #(20.0);
+        c1 = 10'd7;
+        c2 = 5'b00100;
+        f1 = 7'b0000111;
+        f2 = 7'b0011111;
+        @(posedge x);
+        #(1.5);
+        check_applied;
+        wait_entries(2);
+        settle(10'd200);
+        @(negedge x);
+        #(20.0);
+        c1 = 10'd9;
+        c2 = 5'b01000;
+        f1 = 7'b0111111;
+        f2 = 7'b0000001;
+        @(posedge x);
+        #(1.5);
+        check_applied;
+        wait_entries(2);
+
+        // codes that do not change clock no register
+        @(posedge x);
+        #(T_MUX + 0.01);
+        c1 = c1_applied;
+        wait_entries(3);
+
+        // EN low in the middle of a count
+        settle(10'd300);
+        @(posedge x);
+        #(40.0);
+        en = 0;
+        #(T_SELECT + 0.5);
+        if (mux_sel_loop !== 1'b0 || demux_sel_loop !== 1'b0) fail("selects not outer with EN low");
+        if (c2q !== 5'b00001 || f1q !== 7'd0 || f2q !== 7'd0) fail("applied codes not reset with EN low");
+        #(3.0 * (T_OUTER + T_MUX + T_STDC + T_DEMUX));
+        last_edge = $realtime;
+        #(20.0);
+        if ($realtime - last_edge < 19.9) fail("the ring moved with EN low");
+        if (s !== x) fail("RT and ENTRY differ with EN low");
+        en = 1;
+        wait_entries(3);
+        settle(10'd5);
+
+        if (gated_clocks != expected_clocks) begin
+            $display("  code clock pulses %0d, codes changed at %0d entries", gated_clocks, expected_clocks);
+            fail("the code registers were clocked without a changed code");
+        end
+        if (halves < 200) fail("too few half periods checked");
+        finish_run;
+    end
+
+endmodule

@@ -1,0 +1,124 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from jacsize import block
+
+CASES = Path(__file__).parent / "cases" / "netlist"
+RULES = {"Metal2": ("VERTICAL", 0.144, 0.21)}
+
+
+def island_layout(*boxes):
+    """A top cell with Metal2 boxes given in nm."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    metal = layout.layer(10, 0)
+    for box in boxes:
+        top.shapes(metal).insert(db.Box(*box))
+    return layout, top, metal
+
+
+def metal2(top, metal):
+    return sorted((box.left, box.bottom, box.right, box.top) for box in
+                  (polygon.bbox() for polygon in db.Region(top.shapes(metal)).merged().each()))
+
+
+# MERGING
+
+def test_block_takes_cells_from_the_kit_gds_and_labels_ports():
+    layout = block.merge(CASES / "tiny.def")
+    assert layout.top_cell().name == "tiny"
+    inverter = layout.cell("sg13g2_inv_1")
+    assert not inverter.shapes(layout.find_layer(1, 0)).is_empty()
+    assert block.labels(layout) == {"A": ["Metal3"], "Y[0]": ["Metal3"]}
+
+
+def test_written_gds_has_the_one_top_cell(tmp_path):
+    out = tmp_path / "tiny.gds"
+    found, grown = block.write(CASES / "tiny.def", out, ["A", "Y[0]"])
+    assert sorted(found) == ["A", "Y[0]"]
+    assert set(grown.values()) == {0}
+    layout = db.Layout()
+    layout.read(str(out))
+    assert [cell.name for cell in layout.top_cells()] == ["tiny"]
+
+
+def test_port_without_label_fails(tmp_path):
+    with pytest.raises(block.BlockError, match="without a label on metal in the top cell: VDD"):
+        block.write(CASES / "tiny.def", tmp_path / "tiny.gds", ["A", "Y[0]", "VDD"])
+    assert not (tmp_path / "tiny.gds").exists()
+
+
+@pytest.mark.parametrize("name, message", [
+    ("tiny_unknown_master.def", "no kit layout for sg13g2_inv_7"),
+    ("tiny_truncated.def", "not a whole DEF"),
+    ("missing.def", "no such DEF"),
+])
+def test_unusable_def_fails(name, message):
+    with pytest.raises(block.BlockError, match=message):
+        block.merge(CASES / name)
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(block.BlockError, match="PDK_ROOT is not set"):
+        block.kit_files()
+    with pytest.raises(block.BlockError, match="the kit has no"):
+        block.kit_files(tmp_path)
+
+
+# LAYER RULES
+
+def test_rules_come_from_the_kit_lef():
+    rules = block.layer_rules(block.kit_files()["lef"][0])
+    assert rules["Metal2"] == ("VERTICAL", 0.144, 0.21)
+    assert rules["Metal3"] == ("HORIZONTAL", 0.144, 0.21)
+
+
+def test_lef_without_an_area_fails(tmp_path):
+    path = tmp_path / "tech.lef"
+    path.write_text("LAYER Metal2\n  DIRECTION VERTICAL ;\n  SPACING 0.21 ;\nEND Metal2\n")
+    with pytest.raises(block.BlockError, match="Metal2 lacks"):
+        block.layer_rules(path, ["Metal2"])
+
+
+# MINIMUM AREA
+
+def test_via_pad_grows_on_both_ends():
+    layout, top, metal = island_layout((0, 0, 210, 290))
+    assert block.grow_small_islands(layout, RULES) == {"Metal2": 1}
+    assert metal2(top, metal) == [(0, -200, 210, 490)]
+
+
+def test_island_just_at_the_area_is_left_alone_and_just_under_it_grows():
+    layout, top, metal = island_layout((0, 0, 200, 720), (5000, 0, 5200, 715))
+    assert block.grow_small_islands(layout, RULES) == {"Metal2": 1}
+    assert metal2(top, metal) == [(0, 0, 200, 720), (5000, 0, 5200, 720)]
+
+
+def test_pad_with_a_neighbour_above_grows_down():
+    layout, top, metal = island_layout((0, 0, 210, 290), (0, 600, 210, 2000))
+    block.grow_small_islands(layout, RULES)
+    assert metal2(top, metal) == [(0, -400, 210, 290), (0, 600, 210, 2000)]
+
+
+def test_pads_close_on_one_track_grow_apart():
+    layout, top, metal = island_layout((0, 0, 210, 290), (0, 840, 210, 1130))
+    assert block.grow_small_islands(layout, RULES) == {"Metal2": 2}
+    assert metal2(top, metal) == [(0, -200, 210, 490), (0, 840, 210, 1530)]
+
+
+def test_pad_boxed_in_by_neighbours_fails():
+    layout, _, _ = island_layout((0, 0, 210, 290), (0, 600, 210, 2000), (0, -2000, 210, -300))
+    with pytest.raises(block.BlockError, match=r"Metal2 island at \(0.105, 0.145\)"):
+        block.grow_small_islands(layout, RULES)
+
+
+def test_kit_cell_metal_is_never_patched():
+    layout, top, metal = island_layout()
+    cell = layout.create_cell("sg13g2_kit")
+    cell.shapes(metal).insert(db.Box(0, 0, 210, 290))
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    assert block.grow_small_islands(layout, RULES, ["sg13g2_kit"]) == {"Metal2": 0}

@@ -1,0 +1,202 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from jacsize import logic
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "dco"
+BUGS = sorted((ROOT / "tests" / "cases" / "control_bugs").glob("*.patch"))
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
+
+LOOPS = """
+[corner.tt]
+t_rt = 0.95
+mux = 0.09
+demux = 0.108
+select = 0.269
+outer_short = 0.861
+outer_long = 1.704
+
+[corner.ss]
+t_rt = 1.532
+mux = 0.144
+demux = 0.177
+select = 0.404
+outer_short = 1.378
+outer_long = 2.665
+
+[corner.ff]
+t_rt = 0.626
+mux = 0.059
+demux = 0.066
+select = 0.187
+outer_short = 0.555
+outer_long = 1.065
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "loops.toml"
+    path.write_text(text)
+    return path
+
+
+# LOOP DELAYS
+
+def test_committed_loops_read():
+    loops = logic.read_loops(DESIGN / "control" / "loops.toml")
+    assert set(loops) == {"tt", "ss", "ff"}
+    assert loops["tt"].stdc == pytest.approx(0.475 - 0.090 - 0.108)
+    assert loops["ss"].outer("long") > loops["ss"].outer("short")
+
+
+def test_loops_missing_corner(tmp_path):
+    text = LOOPS.split("[corner.ff]")[0]
+    with pytest.raises(logic.LogicError, match="corner ff is missing"):
+        logic.read_loops(write(tmp_path, text))
+
+
+def test_loops_missing_file(tmp_path):
+    with pytest.raises(logic.LogicError, match="no such file"):
+        logic.read_loops(tmp_path / "absent.toml")
+
+
+def test_loops_garbled(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.read_loops(write(tmp_path, "[corner.tt\nt_rt = "))
+
+
+@pytest.mark.parametrize("value", ["0", "-0.1", "'fast'", "true"])
+def test_loops_refuse_a_bad_delay(tmp_path, value):
+    with pytest.raises(logic.LogicError, match="positive mux"):
+        logic.read_loops(write(tmp_path, LOOPS.replace("mux = 0.09\n", f"mux = {value}\n", 1)))
+
+
+def test_loops_unknown_key(tmp_path):
+    with pytest.raises(logic.LogicError, match="unknown keys"):
+        logic.read_loops(write(tmp_path, LOOPS.replace("mux = 0.09\n", "mux = 0.09\nmuxx = 1\n", 1)))
+
+
+def test_loops_stdc_just_inside_and_just_past(tmp_path):
+    inside = LOOPS.replace("demux = 0.108\n", "demux = 0.384\n", 1)
+    assert logic.read_loops(write(tmp_path, inside))["tt"].stdc == pytest.approx(0.001)
+    past = LOOPS.replace("demux = 0.108\n", "demux = 0.386\n", 1)
+    with pytest.raises(logic.LogicError, match="take the whole pass"):
+        logic.read_loops(write(tmp_path, past))
+
+
+def test_loops_long_outer_shorter_than_short(tmp_path):
+    text = LOOPS.replace("outer_long = 1.704", "outer_long = 0.860", 1)
+    with pytest.raises(logic.LogicError, match="long outer path is shorter"):
+        logic.read_loops(write(tmp_path, text))
+    equal = LOOPS.replace("outer_long = 1.704", "outer_long = 0.861", 1)
+    assert logic.read_loops(write(tmp_path, equal))["tt"].outer("long") == pytest.approx(0.861)
+
+
+def test_unknown_outer_path():
+    delays = logic.read_loops(DESIGN / "control" / "loops.toml")["tt"]
+    with pytest.raises(logic.LogicError, match="not one of"):
+        delays.outer("medium")
+
+
+# VERDICT
+
+def test_judge_pass():
+    result = logic.judge("PASS dco_control_tb: 566 half periods checked\n")
+    assert result.passed and result.halves == 566
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "dco_control_tb.v:274: $finish called\n",
+    "PASS dco_control_tb: many half periods checked\n",
+    "FAIL at 1.0 ns: the ring stopped\nPASS dco_control_tb: 566 half periods checked\n",
+    "PASS dco_control_tb: 566 half periods checked\nFAIL dco_control_tb: 1 errors in 566 half periods\n",
+    "PASS dco_control_tb: 566 half periods checked\nPASS dco_control_tb: 566 half periods checked\n",
+])
+def test_judge_fails_anything_else(output):
+    assert not logic.judge(output).passed
+
+
+# RUNS
+
+def test_missing_iverilog(monkeypatch, tmp_path):
+    delays = logic.read_loops(DESIGN / "control" / "loops.toml")["tt"]
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(logic.LogicError, match="iverilog is not on PATH"):
+        logic.run_bench(DESIGN, logic.rtl_sources(DESIGN), delays, "short", tmp_path)
+
+
+def test_missing_netlist(tmp_path):
+    delays = logic.read_loops(DESIGN / "control" / "loops.toml")["tt"]
+    with pytest.raises(logic.LogicError, match="no such file"):
+        logic.run_bench(DESIGN, [tmp_path / "absent.v"], delays, "short", tmp_path)
+
+
+@needs_icarus
+def test_rtl_passes(tmp_path):
+    delays = logic.read_loops(DESIGN / "control" / "loops.toml")["ss"]
+    result = logic.run_bench(DESIGN, logic.rtl_sources(DESIGN), delays, "short", tmp_path)
+    assert result.passed, result.output
+    assert result.halves >= 200
+
+
+@needs_icarus
+def test_a_broken_netlist_is_an_error(tmp_path):
+    broken = tmp_path / "dco_control.v"
+    broken.write_text("module dco_control(input EN);\n  wire x = ;\nendmodule\n")
+    delays = logic.read_loops(DESIGN / "control" / "loops.toml")["tt"]
+    with pytest.raises(logic.LogicError, match="iverilog failed"):
+        logic.run_bench(DESIGN, [broken], delays, "short", tmp_path / "work")
+
+
+@needs_icarus
+@pytest.mark.parametrize("patch", BUGS, ids=[path.stem for path in BUGS])
+def test_planted_bug_fails(tmp_path, patch):
+    copy = tmp_path / "copy"
+    shutil.copytree(DESIGN / "rtl", copy / "designs" / "dco" / "rtl")
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    delays = logic.read_loops(DESIGN / "control" / "loops.toml")["ss"]
+    sources = [copy / "designs" / "dco" / "rtl" / "dco_control.v"]
+    result = logic.run_bench(copy / "designs" / "dco", sources, delays, "short", tmp_path / "work", quick=True)
+    assert not result.passed, f"{patch.name} was not caught"
+
+
+# COMMAND
+
+@needs_icarus
+def test_command_runs_the_rtl_set(tmp_path, capsys):
+    from jacsize import cli
+    assert cli.main(["logic", str(DESIGN), "--work", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert printed.count("| pass |") == len(logic.RTL_RUNS)
+
+
+def test_command_refuses_a_netlist_without_sdf(tmp_path, capsys):
+    from jacsize import cli
+    netlist = tmp_path / "dco_control.v"
+    netlist.write_text("module dco_control; endmodule\n")
+    assert cli.main(["logic", str(DESIGN), "--netlist", str(netlist), "--work", str(tmp_path)]) == 1
+    assert "needs the SDF of each corner" in capsys.readouterr().err
+
+
+# SLOWED SDF
+
+def test_slowed_sdf_multiplies_cell_delays_only(tmp_path):
+    source = ROOT / "tests" / "cases" / "fold_wires.sdf"
+    text = logic.slowed_sdf(source, tmp_path / "slowed.sdf", 3.0).read_text()
+    assert "(IOPATH CLK Q (0.9000:0.9000:0.9000) (0.9000:0.9000:0.9000))" in text
+    assert "(INTERCONNECT RT u_gate/A (0.0100:0.0120:0.0140)" in text
+    assert "(VOLTAGE 1.200::1.200)" in text
+
+
+def test_slowed_sdf_refuses_a_file_without_delays(tmp_path):
+    source = tmp_path / "empty.sdf"
+    source.write_text("(DELAYFILE\n)\n")
+    with pytest.raises(logic.LogicError, match="no IOPATH"):
+        logic.slowed_sdf(source, tmp_path / "slowed.sdf")

@@ -1,0 +1,446 @@
+import dataclasses
+import json
+from pathlib import Path
+
+import pytest
+
+from jacsize import cli, timing
+from jacsize.timing import Check, Found, Row, TimingError
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+CONFIG = CASES / "timing_block.toml"
+NETLIST = CASES / "timing_block.v"
+RECORDED = CASES / "timing_block_tt.txt"
+DESIGN_CONFIG = ROOT / "designs" / "dco" / timing.CONFIG
+
+
+def config_from(tmp_path, text=None):
+    path = tmp_path / "timing.toml"
+    path.write_text(CONFIG.read_text() if text is None else text)
+    return timing.load(path)
+
+
+def edited(text, old, new):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+def recorded_reports(text=None):
+    return timing.parse(RECORDED.read_text() if text is None else text, "tt")
+
+
+def rows(config=None, text=None):
+    return timing.judge(config or timing.load(CONFIG), "tt", recorded_reports(text))
+
+
+def row(rows_, name):
+    return next(one for one in rows_ if one.check.name == name)
+
+
+# CONFIGURATION
+
+def test_design_budgets_load_with_their_derived_figures():
+    config = timing.load(DESIGN_CONFIG)
+    assert list(config.corners) == ["tt", "ss", "ff"]
+    figures = config.figures
+    assert figures["tt"]["one_pass"] == pytest.approx(475.0)
+    assert figures["ss"]["one_pass"] == pytest.approx(766.15)
+    assert figures["tt"]["outer"] == pytest.approx(2473 / 2 - 751.7 / 2)
+    assert figures["ff"]["shortest_half"] == pytest.approx(313.0 + 1596 / 2 - 485.5 / 2)
+    assert {check.kind for check in config.checks} == set(timing.KINDS)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("demux = { tt = 108.0, ss = 177.1, ff = 65.8 }", "demux = { tt = 108.0, ss = 177.1 }", "exactly the corners"),
+    ("demux = { tt = 108.0,", 'demux = { tt = "fast",', "finite number"),
+    ('one_pass = "round_trip / 2"', 'one_pass = "round_trip / 2 + hand_over"', "names hand_over"),
+    ('one_pass = "round_trip / 2"', 'one_pass = "round_trip ** 2"', "may only join"),
+    ('one_pass = "round_trip / 2"', 'one_pass = "round_trip / (demux - demux)"', "divides by zero"),
+    ('one_pass = "round_trip / 2"', 'one_pass = "round_trip /"', "cannot read"),
+    ('one_pass = "round_trip / 2"', 'lambda = "round_trip / 2"', "cannot name a figure"),
+    ('from_port = "ENTRY"\nto = ["SEL"]', 'from_port = "ENTRY"\nfrom_clock = "entry"\nto = ["SEL"]', "exactly one of"),
+    ('from_clock = "rt"', 'from_clock = "ring"', "which [clocks] lacks"),
+    ('through = ["u_flop/Q"]', 'through = ["q"]', "is not a pin"),
+    ('to = ["SEL"]', 'to = ["SEL OUT"]', "not a plain netlist name"),
+    ('paths = ["exit"]', 'paths = ["exits"]', "no path named exits"),
+    ('kind = "min"', 'kind = "hold"', "kind must be one of"),
+    ('limit = "demux"', 'limit = "demux - hold"', "names hold"),
+    ('clock_pins = ["u_flop/CLK"]', 'clock_pins = []', "needs recovery.clock_pins"),
+    ("SEL = 11.5", "SEL = -1.0", "load is negative"),
+    ("fall = { tt = 100.0,", "fall = { tt = 0.0,", "must be positive"),
+    ('top = "timing_block"', 'top = "timing_block"\nflow = "fast"', "unknown keys flow"),
+    ('name = "exit after the demux"', 'name = "exit within a pass"', "share a name"),
+    ("[clocks]", "[clock]", "needs clocks"),
+])
+def test_bad_configuration_is_refused(tmp_path, old, new, message):
+    with pytest.raises(TimingError, match=message.replace("[", r"\[").replace("]", r"\]")):
+        config_from(tmp_path, edited(CONFIG.read_text(), old, new))
+
+
+def test_garbled_configuration_is_refused(tmp_path):
+    with pytest.raises(TimingError, match="cannot read"):
+        config_from(tmp_path, CONFIG.read_text().replace("]", "", 1))
+
+
+def test_missing_configuration_is_refused(tmp_path):
+    with pytest.raises(TimingError, match="cannot read"):
+        timing.load(tmp_path / "none.toml")
+
+
+def test_limits_evaluate_in_order():
+    values = {"a": 10.0, "b": 4.0}
+    assert timing.evaluate("a - b / 2", values, "x") == 8.0
+    assert timing.evaluate("-a + 3 * b", values, "x") == 2.0
+    with pytest.raises(TimingError, match="may only join"):
+        timing.evaluate("max(a, b)", values, "x")
+
+
+# SCRIPT
+
+def test_script_checks_every_object_and_sets_the_corner():
+    config = timing.load(CONFIG)
+    text = timing.script(config, "ss", NETLIST, "kit.lib")
+    assert "set_input_transition -rise 0.286 [need ports {RT}]" in text
+    assert "set_input_transition -fall 0.167 [need ports {RT}]" in text
+    assert "set_load 0.0115 [need ports {SEL}]" in text
+    assert "-through [need pins {u_flop/Q}]" in text
+    assert "-from [drivers {q}]" in text
+    assert "read_spef" not in text
+    # the recovery set-up follows every other query and has the flop's clock pin as its own clock
+    recovery = text.index("# RECOVERY")
+    assert text.index("query release recovery") > recovery > text.index("query entry max")
+    assert "create_clock -name capture -period 0.01 [need pins {u_flop/CLK}]" in text
+    assert text.rstrip().endswith('puts "@@ end"')
+
+
+# PARSING
+
+def test_recorded_run_gives_every_check():
+    found = rows()
+    assert [one.check.name for one in found] == [check.name for check in timing.load(CONFIG).checks]
+    exit_ = row(found, "exit within a pass")
+    assert exit_.worst.endpoint == "SEL" and exit_.worst.delay == pytest.approx(460.4, abs=0.05)
+    assert exit_.met and exit_.slack == pytest.approx(475.0 - exit_.worst.delay)
+    late = row(found, "late count within a pass")
+    assert not late.met and late.slack < 0
+    release = row(found, "release before the first count")
+    assert release.worst.recovery == pytest.approx(125.4, abs=0.05)
+    assert release.worst.delay == pytest.approx(213.1 + 125.4, abs=0.1)
+
+
+def test_cut_run_is_refused():
+    with pytest.raises(TimingError, match="stopped before its end"):
+        recorded_reports(edited(RECORDED.read_text(), "@@ end\n", ""))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("@@ targets SEL\n", "", "is not understood"),
+    ('"checks": [\n{', '"checks": [\n{{', "is not JSON"),
+    ("@@ query exit min", "@@ query exit max", "reported twice"),
+    ("@@ query exit min", "@@ query exit min now", "is not understood"),
+    ("@@ query exit min", "@@ query exit hold", "is not understood"),
+    ("@@ end", "@@ end\nWarning: late", "follows the end"),
+    ('{"checks": [', '{"paths": [', "holds no list of checks"),
+])
+def test_garbled_run_is_refused(old, new, message):
+    with pytest.raises(TimingError, match=message):
+        recorded_reports(edited(RECORDED.read_text(), old, new))
+
+
+def test_stray_line_is_refused():
+    with pytest.raises(TimingError, match="line 1 is not understood"):
+        recorded_reports("Error: no design\n" + RECORDED.read_text())
+
+
+def test_empty_report_is_refused():
+    text = RECORDED.read_text()
+    start = text.index("@@ query entry max")
+    stop = text.index("@@ query release recovery")
+    empty = text[:start] + '@@ query entry max\n@@ targets SEL\n{"checks": [\n]\n}\n' + text[stop:]
+    with pytest.raises(TimingError, match="found no path for entry"):
+        rows(text=empty)
+
+
+def test_missing_query_is_refused():
+    text = RECORDED.read_text()
+    start = text.index("@@ query entry max")
+    stop = text.index("@@ query release recovery")
+    with pytest.raises(TimingError, match="reported nothing for entry"):
+        rows(text=text[:start] + text[stop:])
+
+
+def test_endpoint_without_a_path_is_refused():
+    text = edited(RECORDED.read_text(), "@@ targets u_flop/RESET_B", "@@ targets u_flop/RESET_B u_other/RESET_B")
+    with pytest.raises(TimingError, match="reaches no path to u_other/RESET_B"):
+        rows(text=text)
+
+
+def test_endpoint_not_asked_for_is_refused():
+    text = edited(RECORDED.read_text(), "@@ query entry max\n@@ targets SEL", "@@ query entry max\n@@ targets OUT")
+    with pytest.raises(TimingError, match="reaches SEL, which it did not ask for"):
+        rows(text=text)
+
+
+def test_path_off_its_via_pin_is_refused(tmp_path):
+    text = edited(CONFIG.read_text(), 'via = ["u_count_gate/Y"]', 'via = ["u_select/Y", "u_run/X"]')
+    config = config_from(tmp_path, text)
+    with pytest.raises(TimingError, match="exit to SEL does not pass u_run/X"):
+        rows(config)
+
+
+def test_path_from_another_origin_is_refused(tmp_path):
+    text = edited(CONFIG.read_text(), 'origin = "ENTRY"\nfrom_drivers', 'origin = "RT"\nfrom_drivers')
+    with pytest.raises(TimingError, match="late_count to SEL starts at ENTRY, not at RT"):
+        rows(config_from(tmp_path, text))
+
+
+def test_recovery_without_its_margin_is_refused():
+    text = RECORDED.read_text()
+    start = text.index("@@ query release recovery")
+    cut = text[start:].replace('  "margin":', '  "spare":', 1)
+    with pytest.raises(TimingError, match="release is garbled"):
+        rows(text=text[:start] + cut)
+
+
+def test_recovery_path_that_is_not_a_check_is_refused():
+    text = RECORDED.read_text()
+    start = text.index("@@ query release recovery")
+    cut = text[start:].replace('"type": "check"', '"type": "unconstrained"', 1)
+    with pytest.raises(TimingError, match="is not a recovery check"):
+        rows(text=text[:start] + cut)
+
+
+def test_garbled_arrival_is_refused():
+    text = edited(RECORDED.read_text(), '"arrival": 2.538e-10', '"arrival": "late"')
+    with pytest.raises(TimingError, match="exit is garbled"):
+        rows(text=text)
+
+
+def test_path_ending_elsewhere_is_refused():
+    text = RECORDED.read_text()
+    start = text.index("@@ query entry max")
+    cut = text[start:].replace('"endpoint": "SEL"', '"endpoint": "OUT"', 1)
+    with pytest.raises(TimingError, match="not at its endpoint OUT"):
+        rows(text=text[:start] + cut)
+
+
+# LIMITS
+
+def recorded_delay(name):
+    return row(rows(), name).worst.delay
+
+
+@pytest.mark.parametrize("name, kind", [("exit within a pass", "max"), ("exit after the demux", "min"),
+                                        ("release before the first count", "recovery")])
+@pytest.mark.parametrize("offset", [-0.1, 0.0, 0.1])
+def test_limits_just_inside_and_just_past(name, kind, offset):
+    delay = recorded_delay(name)
+    config = timing.load(CONFIG)
+    config.checks = [dataclasses.replace(check, limit=repr(delay + offset)) if check.name == name else check
+                     for check in config.checks]
+    found = row(rows(config), name)
+    assert found.check.kind == kind
+    inside = offset >= 0 if kind != "min" else offset <= 0
+    assert found.met == inside
+    assert found.slack == pytest.approx(-offset if kind == "min" else offset)
+
+
+@pytest.mark.parametrize("kind, expected", [("max", "b"), ("recovery", "b"), ("min", "a")])
+def test_worst_path_in_both_orders(kind, expected):
+    paths = [Found("a", "SEL", 100.0), Found("b", "SEL", 100.5)]
+    assert timing.worst(paths, kind).path == expected
+    assert timing.worst(paths[::-1], kind).path == expected
+
+
+def test_worst_of_nothing_is_refused():
+    with pytest.raises(TimingError, match="no path"):
+        timing.worst([], "max")
+
+
+def test_worst_endpoint_of_a_query_is_taken():
+    config = timing.load(CONFIG)
+    reports = recorded_reports()
+    targets, entries = reports[("exit", "max")]
+    late = json.loads(json.dumps(entries[0]))
+    late["endpoint"] = "OUT"
+    late["source_path"][-1]["pin"] = "OUT"
+    late["source_path"][-1]["arrival"] += 1e-12
+    for order in ([entries[0], late], [late, entries[0]]):
+        reports[("exit", "max")] = (["SEL", "OUT"], order)
+        found = row(timing.judge(config, "tt", reports), "exit within a pass")
+        assert found.worst.endpoint == "OUT"
+
+
+def test_outcome_fails_on_one_miss_or_no_rows():
+    check = Check("exit", "max", ["exit"], "one_pass")
+    good = Row(check, "tt", 475.0, Found("exit", "SEL", 474.9))
+    bad = Row(check, "ss", 475.0, Found("exit", "SEL", 475.1))
+    assert timing.Outcome([good], "", None).passed
+    assert not timing.Outcome([good, bad], "", None).passed
+    assert not timing.Outcome([], "", None).passed
+
+
+def test_table_marks_misses_and_names_the_command():
+    text = timing.table(timing.load(CONFIG), rows(), {"tt": "kit.lib"}, None, "jacsize timing x --netlist y")
+    assert "| late count within a pass | tt | late_count to SEL |" in text
+    assert text.count("| NO |") == 1
+    assert "Parasitics: none" in text
+    assert "Result: 1 of 5 checks missed." in text
+    assert text.rstrip().endswith("    jacsize timing x --netlist y")
+
+
+# REPORT
+
+def test_report_is_created_with_a_heading_and_rewritten(tmp_path):
+    path = tmp_path / "runs" / "control.md"
+    timing.write_block(path, "first")
+    assert path.read_text().startswith(timing.HEADING)
+    path.write_text(path.read_text() + "\nNotes of the lead.\n")
+    timing.write_block(path, "second")
+    text = path.read_text()
+    assert "second" in text and "first" not in text and text.endswith("Notes of the lead.\n")
+
+
+def test_report_with_a_broken_block_is_refused(tmp_path):
+    path = tmp_path / "control.md"
+    path.write_text(f"# Control unit\n\n{timing.END}\n{timing.BEGIN}\n")
+    with pytest.raises(TimingError, match="needs exactly one"):
+        timing.write_block(path, "table")
+
+
+# RUN
+
+def test_missing_tool_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(TimingError, match="sta is not on PATH"):
+        timing.run_sta("puts hello\n", tmp_path, "none")
+
+
+def test_missing_netlist_fails(tmp_path):
+    design = tmp_path / "design"
+    (design / "control").mkdir(parents=True)
+    (design / timing.CONFIG).write_text(CONFIG.read_text())
+    with pytest.raises(TimingError, match="no netlist"):
+        timing.run(design, tmp_path / "none.v", work=tmp_path)
+    with pytest.raises(TimingError, match="no SPEF"):
+        timing.run(design, NETLIST, spef=tmp_path / "none.spef", work=tmp_path)
+    with pytest.raises(TimingError, match="no corner hot"):
+        timing.run(design, NETLIST, corners=["hot"], work=tmp_path)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(TimingError, match="no Liberty file"):
+        timing.liberty_path(timing.load(CONFIG), "tt", pdk_root=tmp_path)
+
+
+def test_failing_script_fails(tmp_path):
+    with pytest.raises(TimingError, match="stopped with code"):
+        timing.run_sta("error broken\n", tmp_path, "broken")
+
+
+def test_unknown_pin_stops_the_run(tmp_path):
+    config = timing.load(CONFIG)
+    config.paths["exit"].through = ["u_flop/QQ"]
+    text = timing.script(config, "tt", NETLIST, timing.liberty_path(config, "tt"))
+    with pytest.raises(TimingError, match="no pins matches u_flop/QQ"):
+        timing.run_sta(text, tmp_path, "unknown")
+
+
+def test_block_run_repeats_the_recorded_one(tmp_path):
+    design = tmp_path / "design"
+    (design / "control").mkdir(parents=True)
+    (design / timing.CONFIG).write_text(CONFIG.read_text())
+    report = tmp_path / "control.md"
+    outcome = timing.run(design, NETLIST, corners=["tt"], report=report, command="jacsize timing", work=tmp_path)
+    assert not outcome.passed and outcome.parasitics is None
+    live = {one.check.name: round(one.worst.delay, 1) for one in outcome.rows}
+    assert live == {one.check.name: round(one.worst.delay, 1) for one in rows()}
+    assert outcome.text in report.read_text()
+
+
+def test_sdf_holds_typical_delays_and_reset_arcs(tmp_path):
+    design = tmp_path / "design"
+    (design / "control").mkdir(parents=True)
+    (design / timing.CONFIG).write_text(CONFIG.read_text())
+    written, spef = timing.write_sdf(design, NETLIST, tmp_path / "sdf", corners=["ff"], work=tmp_path)
+    assert spef is None and [path.name for path in written] == ["timing_block_ff.sdf"]
+    text = written[0].read_text()
+    assert '(VOLTAGE 1.320:1.320:1.320)' in text and 'INTERCONNECT' not in text
+    reset = next(line for line in text.splitlines() if "IOPATH RESET_B Q " in line)
+    assert "(0.0000:0.0000:0.0000)" not in reset
+
+
+def test_sdf_needs_a_file_written(tmp_path):
+    (tmp_path / "empty.sdf").write_text("")
+    with pytest.raises(TimingError, match="wrote no SDF"):
+        timing.sdf_written(tmp_path / "empty.sdf")
+
+
+def test_pdk_root_is_needed(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(TimingError, match="PDK_ROOT is not set"):
+        timing.liberty_path(timing.load(CONFIG), "tt")
+
+
+# COMMAND
+
+def test_command_prints_the_table_and_fails_on_a_miss(tmp_path, capsys):
+    design = tmp_path / "design"
+    (design / "control").mkdir(parents=True)
+    (design / timing.CONFIG).write_text(CONFIG.read_text())
+    report = tmp_path / "control.md"
+    argv = ["timing", str(design), "--netlist", str(NETLIST), "--corner", "tt", "--work", str(tmp_path),
+            "--report", str(report)]
+    assert cli.main(argv) == 1
+    printed = capsys.readouterr().out
+    assert "| late count within a pass | tt |" in printed and "Result: 1 of 5 checks missed." in printed
+    assert f"    jacsize timing {design} --netlist {NETLIST}" in report.read_text()
+
+
+def test_command_reports_an_error(tmp_path, capsys):
+    assert cli.main(["timing", str(tmp_path), "--netlist", str(NETLIST)]) == 1
+    assert "jacsize timing: cannot read" in capsys.readouterr().err
+
+
+# WIRES FOLDED FOR ICARUS
+
+FOLD_CASE = Path(__file__).parent / "cases" / "fold_wires.sdf"
+
+
+def iopaths(text, instance):
+    block = text.split(f"(INSTANCE {instance})")[1].split("(CELL")[0]
+    return [line.strip() for line in block.splitlines() if "IOPATH" in line]
+
+
+def test_fold_moves_each_wire_into_its_cell():
+    text = timing.fold_interconnect(FOLD_CASE.read_text())
+    assert "INTERCONNECT" not in text
+    assert '(CELLTYPE "block")' not in text
+    gate = iopaths(text, "u_gate")
+    # the larger of the wire's rise and fall, triplet by triplet, on both output edges, from pin A only
+    assert gate[0] == "(IOPATH A Y (0.1200:0.1210:0.1220) (0.2200:0.2210:0.2220)))"
+    assert gate[1] == "(IOPATH B Y (0.1000:0.1000:0.1000) (0.2000:0.2000:0.2000))"
+    flop = iopaths(text, "u_flop")
+    # a one-triplet wire into CLK, and the wire to an output port on the driver's IOPATH into Q
+    assert flop[0] == "(IOPATH CLK Q (0.3050:0.3070:0.3090) (0.3050:0.3070:0.3090))"
+    assert flop[1] == "(IOPATH RESET_B Q () (0.4040:0.4050:0.4060))"
+    assert "(VOLTAGE 1.200:1.200:1.200)" in text and '(PROCESS "1.000:1.000:1.000")' in text
+
+
+def test_fold_takes_the_larger_wire_in_either_order():
+    base = FOLD_CASE.read_text()
+    first = base.replace("(0.0100:0.0120:0.0140) (0.0200:0.0210:0.0220)", "(0.0200:0.0210:0.0220) (0.0100:0.0120:0.0140)")
+    assert iopaths(timing.fold_interconnect(first), "u_gate") == iopaths(timing.fold_interconnect(base), "u_gate")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("(INTERCONNECT RT u_gate/A (0.01:0.01))", "cannot read"),
+    ("(INTERCONNECT RT u_gate/A () ())", "no delay"),
+    ("(INTERCONNECT RT OUT (0.01:0.01:0.01))", "from port RT to port OUT"),
+    ("(INTERCONNECT RT u_gate/A (0.01:x:0.01))", "cannot read"),
+])
+def test_fold_refuses_a_bad_wire(line, message):
+    text = FOLD_CASE.read_text().replace("(INTERCONNECT u_gate/Y u_flop/CLK (0.0010:0.0020:0.0030))", line)
+    with pytest.raises(timing.TimingError, match=message):
+        timing.fold_interconnect(text)

@@ -2,22 +2,25 @@
 
 jacsize is a Python sizing tool for analog and mixed-signal blocks on IHP SG13G2. It reads a specification table, writes each block's figures as equations, picks device sizes, and emits xschem schematics, ngspice benches and CACE datasheets. Every release is proved on a real block that is laid out and signed off.
 
-The first block is a crystal-less reference clock for a body-area-network node, a cascaded all-digital DCO at 1.2 V. Its three delay cells are drawn so far:
+The first block is a crystal-less reference clock for a body-area-network node, a cascaded all-digital DCO at 1.2 V. Its three delay cells and its control unit are built so far:
 
 | cell | function | ports |
 |---|---|---|
 | dco_stdc | inverting Schmitt-trigger delay cell, six transistors | A Y VDD VSS |
 | dco_hdc | inverter with a feedback tri-state inverter, enabled by F | A Y F FN VDD VSS |
 | dco_dcv | varactor cell whose gate capacitance at N rises when F is high | N F VDD VSS |
+| dco_control | control unit of the cycle-controlled stage: code registers, two ripple counters and the mux and demux selects, a placed and routed block of the kit's standard cells | EN C1 C2 F1 F2 RT ENTRY MUX_SEL DEMUX_SEL C2Q F1Q F2Q VDD VSS |
 
 jacsize sizes them from the locked limits and the design targets of `designs/dco/spec.toml`, with the equations of `designs/dco/model.py` and unit device figures that it measures at each corner in ngspice. The search writes `designs/dco/sizes.toml`, and the schematics and symbols in `designs/dco/xschem/` are rendered from the templates in `designs/dco/templates/` with those sizes. The layout generators in `designs/dco/layout/` read the same file. "Sizing of the DCO" (`docs/sizing.md`) describes the equations, the search and its present result, `runs/prediction.md` holds the predictions against ngspice, and `runs/cells.md` the figures of the extracted cells.
+
+The control unit is Verilog in `designs/dco/rtl/`. Yosys maps it to sg13g2_stdcell with the typical Liberty and OpenROAD places and routes it with the scripts in `designs/dco/control/`, with no clock-tree synthesis or repair, and the build fails unless the routed netlist equals the synthesised one. Its LVS netlist is SPICE written from the routed netlist with the kit's subcircuits. "Control unit of the DCO" (`docs/control.md`) describes it, and `runs/control.md` holds its size, testbench runs, timing study and energy per count.
 
 ## Commands
 
     make dco     # builds the views and layouts of the DCO and runs its sign-off
     make test    # the unit tests and the whole sign-off, as CI runs them
 
-Both commands do their own set-up: they check the tools below and install the Python package with its dependencies into `build/venv`. `make dco` prints the predicted figures of the committed sizes and stops if they break the cascade rule. `make test` runs the unit tests, runs the search again and requires the committed sizes and schematics, holds the cell predictions to the schematic testbench at tt, ss and ff, and runs the whole sign-off. `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`.
+Both commands do their own set-up: they check the tools below and install the Python package with its dependencies into `build/venv`. `make dco` prints the predicted figures of the committed sizes and stops if they break the cascade rule. `make test` runs the unit tests, runs the search again and requires the committed sizes and schematics, holds the cell predictions to the schematic testbench at tt, ss and ff, runs the control unit's testbench on its RTL and on its routed netlist and holds the routed block to its timing budgets, and runs the whole sign-off. `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`.
 
 Other targets:
 
@@ -25,8 +28,11 @@ Other targets:
     make predict     # the predicted figures of the committed sizes
     make prediction  # rewrite the comparison tables in runs/prediction.md
     make figures     # rewrite the extracted cell figures in runs/cells.md
+    make control     # synthesise, place and route the control unit, and write its SPICE and GDS
+    make control-check    # its timing study and its testbench on the routed netlist, as in make test
+    make control-timing   # rewrite the timing table in runs/control.md
 
-The package also installs the command `jacsize` (`jacsize size|predict|emit|compare|units designs/dco`).
+The package also installs the command `jacsize` (`jacsize size|predict|emit|compare|units|logic|timing|sdf designs/dco`, and `jacsize netlist-check|spice|block-gds` for the control block's build).
 
 ## Tools the project needs
 
@@ -38,7 +44,10 @@ The package also installs the command `jacsize` (`jacsize size|predict|emit|comp
 | KLayout (Python module `klayout`) | layout generators with the SG13_dev PCells |
 | ngspice 45, Magic, Netgen | simulation and extraction, driven by `signoff` |
 | Python 3.11 or later, make | the package and its commands |
-| Liberty of the kit's sg13g2_stdcell | the counter flop's clock pin, clock-to-Q and its arcs' energy in the design window |
+| Liberty of the kit's sg13g2_stdcell | the counter flop's clock pin, clock-to-Q and its arcs' energy in the design window, synthesis and STA |
+| Yosys, OpenROAD | synthesis, placement and routing of the control unit |
+| OpenSTA (`sta`) | the control unit's timing study and its SDF |
+| Icarus Verilog (`iverilog`, `vvp`) | the control unit's testbench, with the kit's Verilog cell models |
 
 `signoff run signoff/dco.toml` judges what the build has produced. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is the state of the DCO until all its stages are built.
 
@@ -52,8 +61,10 @@ The design-review findings and their state are tracked in `docs/review.md`.
 
 ## Layout of the repository
 
-    src/jacsize/        the package: specification, unit figures, Liberty, search, templates, comparison, layout helpers
-    designs/dco/        design targets, equations, sizes, templates, schematics, layout generators and benches of the DCO
+    src/jacsize/        the package: specification, unit figures, Liberty, search, templates, comparison, layout helpers,
+                        gate-level netlists, the control block's GDS, STA, and the control unit's testbench runs
+    designs/dco/        design targets, equations, sizes, templates, schematics, layout generators and benches of the DCO,
+                        the control unit's RTL and testbench (rtl/) and its flow scripts and budgets (control/)
     signoff/            sign-off configuration, locked limits, pending list
     tests/              pytest, with own inputs in tests/cases
     docs/               design notes and the review table

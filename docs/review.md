@@ -4,43 +4,43 @@ This table follows the findings of "Design review of the plan" through the proje
 
 | finding | covered by | state |
 |---|---|---|
-| R1 ring stops when single passes are counted | transient of the closed ring at C1 = 0, 1, 2, 3 and the 10 MHz code, with the period growing by 2 t_rt per code | open, counter and CCDS milestone |
+| R1 ring stops when single passes are counted | logic: the control unit's testbench (`jacsize logic designs/dco`, RTL at ss, tt and ff loop delays and the routed netlist with the SDF of each corner), which counts the passes of every half period against 2k + 1 for C1 = 0 to 4, 1023 and loads 2^n - 1, 2^n and 2^n + 1; ring: transient of the closed ring at C1 = 0, 1, 2, 3 and the 10 MHz code | open: the logic part is met (each counter counts round trips on the one RT polarity that its half period gives, and the exit leaves on pass 2k + 1 in every case of the testbench, "Control unit of the DCO", section Half periods). The closed-ring transient is issue 8 (the CCDS stage) |
 | R2 power mis-multiplied, synchronous counter too costly | energy per round trip from the typical Liberty and from a transistor-level run, and the tile power bench | open, counter and CCDS milestone, power bench |
-| R3 no round-trip time fits both the LSB chain and the counter | the design window as equations in jacsize, STA of the counter block at ss with the period set to t_rt, and the margin bench at ss and ff | open, advanced: `designs/dco/model.py` writes the window (power row, select and count paths at ss, select hold at ff, the cascade per corner) and `jacsize size designs/dco` prints it at tt ("Sizing of the DCO", section Present result). It shows the window closed with the kit flop's measured toggle energy and the extracted wiring. STA waits for the counter block |
+| R3 no round-trip time fits both the LSB chain and the counter | the design window as equations in jacsize, STA of the counter block at ss with the period set to t_rt, and the margin bench at ss and ff | open, advanced: `designs/dco/model.py` writes the window (power row, select and count paths at ss, select hold at ff, the cascade per corner) and `jacsize size designs/dco` prints it at tt ("Sizing of the DCO", section Present result). It shows the window closed with the kit flop's measured toggle energy and the extracted wiring. The control unit's timing study (`jacsize timing designs/dco`, `runs/control.md`) holds the exit decision to one pass, stricter than the round trip of the window, and the entry, release, load and code paths to their budgets at the slow, typical and fast Liberty, and all 33 checks are met on the routed block. The margin bench at ss and ff is issue 8 |
 | R4 f_min at C1 = 1023 cannot run in CI | range bench at the slowest driven code, and C1 = 1023 on the extracted tile recorded in `runs/` | open, range bench |
 | R5 benches priced in periods | open-loop steps compared once with ring periods at tt, and the recorded bench times | open, steps bench |
 | R6 CI budget incomplete, ngspice threads | `[spice] init` sets `set num_threads=1` in `signoff/dco.toml`, and every deck that jacsize runs has it in its `.spiceinit`; CI's own run time is recorded per landing in `runs/ci.md` | open, advanced: the thread setting and the CI times are in place, the budget needs the benches |
 | R7 C1 = 0 and exit latency undefined | the steps bench at C1 = 0 to 1, 1 to 2 and 511 to 512 | open, counter and CCDS milestone |
 | R8 weak-HDC fault might not break row 3 | the fault entry in `signoff/dco.toml` and its predicted cover in `runs/` | open, the HDC fault (pending row jacsize:fault-hdc). The equations that will predict it exist in `designs/dco/model.py` |
 | R9 open-loop fault could pass a lone-maximum row | the patched copy shows spec:f_min failing, not a crash | open, the open-loop fault (pending row jacsize:fault-open-loop) |
-| R10 OpenROAD changes the counter after Yosys | tile LVS on the routed block's final netlist | open, tile milestone |
-| R11 rows signed off on a core that LVS never saw | every stage cell and the core listed in `signoff/dco.toml`, and the XSPICE counter against the transistor-level counter at each corner | open, advanced: the three delay cells are listed and pass drc, lvs and pex, and their figures in `runs/cells.md` come from the extracted netlists |
+| R10 OpenROAD changes the counter after Yosys | tile LVS on the routed block's final netlist | open, advanced: the control block is placed and routed with no clock-tree synthesis, repair or buffering and only sg13g2_fill_1 and sg13g2_fill_2 as fill, `jacsize netlist-check` fails the build unless the routed netlist equals the synthesised one in every cell that holds devices, and the block's LVS in `signoff run signoff/dco.toml` is against SPICE written from the routed netlist. Tile LVS waits for the tile |
+| R11 rows signed off on a core that LVS never saw | every stage cell and the core listed in `signoff/dco.toml`, and the XSPICE counter against the transistor-level counter at each corner | open, advanced: the three delay cells and the control block are listed and pass drc, lvs and pex, and their figures in `runs/cells.md` come from the extracted netlists |
 | R12 LSB target left 4 % at ss | the tt LSB target as an equation in jacsize, and every step figure compared once with a 1 ps step-ceiling run | open, advanced: the largest tt LSB that meets row 2 at every corner, with the step spread taken off, is an equation of the model, printed by `jacsize size designs/dco` (12.63 ps for the committed sizes, whose LSB is 12.56 ps at tt and 18.08 ps at ss). The 1 ps comparison waits for the steps bench |
 
 ## Second review
 
-The four cases below came from a second reading of the plan and the specification. No simulation stood behind them, and none of the parts they concern is built yet, so no run has shown them or ruled them out. Each is held as a rule for its part and stays on the pending list under the row named here.
+The four cases below came from a second reading of the plan and the specification. Each is held as a rule for its part and stays on the pending list under the row named here until the run that shows it on the built part exists.
 
-| case | part | rule for the part | pending row |
-|---|---|---|---|
-| S1 the cycle-stage step was taken as 2 t_rt, which hides the mux and demux hand-over and the exit latency | steps and deadzone benches | the CCDS step is the largest change of the closed-ring period between C1 = 0 and 1 and between 1 and 2, in each corner and sample, and cover_cts uses it; 511 to 512 is measured per corner outside CI | dco:spec:cover_cts, dco:spec:cover_cts_mc |
-| S2 codes that change on the running ring can add a pulse or a wrong count | control unit | the control unit registers C1, C2, F1 and F2 and applies them together at one point of the period where every coarse path has settled; the update timing is stated for users and a bench changes codes on the running ring | jacsize:counter |
-| S3 the bandgap core can stay with its diodes off | bandgap start-up | the start-up branch releases only once the diodes carry current, and the start-up bench runs over mismatch samples and fails unless the output settles at the intended operating point | bandgap:spec:startup |
-| S4 a counter that counts up to C1 can miss a rippling decode | counter | the counter loads C1 and counts down, its reload between exit and re-entry is budgeted at ss, and the transistor-level counter is tested at C1 = 2^n - 1, 2^n and 2^n + 1 | jacsize:counter |
+| case | part | rule for the part | covered by | state | pending row |
+|---|---|---|---|---|---|
+| S1 the cycle-stage step was taken as 2 t_rt, which hides the mux and demux hand-over and the exit latency | steps and deadzone benches | the CCDS step is the largest change of the closed-ring period between C1 = 0 and 1 and between 1 and 2, in each corner and sample, and cover_cts uses it; 511 to 512 is measured per corner outside CI | the ccds, steps and deadzone benches | open, issue 8 and the steps bench | dco:spec:cover_cts, dco:spec:cover_cts_mc |
+| S2 codes that change on the running ring can add a pulse or a wrong count | control unit | the control unit registers C1, C2, F1 and F2 and applies them together at one point of the period where every coarse path has settled; the update timing is stated for users and a bench changes codes on the running ring | the control unit's testbench (`jacsize logic designs/dco`), which changes all four codes in the middle of a half 0 and of a half 1 and checks every count and the applied codes, and its timing study (applied codes within one pass of the entry) | open, advanced: met in the control unit. The codes are registered at the entry of half 0 through clock gates, C2Q, F1Q and F2Q change within one pass of it, and C1 takes effect from the next half, so a running half keeps its count ("Control unit of the DCO", section Code registers). The ring-level bench is issue 8 | jacsize:counter |
+| S3 the bandgap core can stay with its diodes off | bandgap start-up | the start-up branch releases only once the diodes carry current, and the start-up bench runs over mismatch samples and fails unless the output settles at the intended operating point | the start-up bench | open, bandgap milestone | bandgap:spec:startup |
+| S4 a counter that counts up to C1 can miss a rippling decode | counter | the counter loads C1 and counts down, its reload between exit and re-entry is budgeted at ss, and the transistor-level counter is tested at C1 = 2^n - 1, 2^n and 2^n + 1 | the control unit's testbench at loads 2^n - 1, 2^n and 2^n + 1 for every n in both counters, on the RTL and on the routed netlist with the SDF of each corner; the timing study of the load and release paths; the transistor-level counter at those loads on dco_ccds | open, advanced: met in logic and in STA. Each counter is loaded and counts down, and the exit is armed at a count of one, a round trip ahead, and taken by a flop. The transistor-level runs are issue 8 | jacsize:counter |
 
 ## Measured design window
 
 | finding | covered by | state |
 |---|---|---|
-| W1 with C1 applied whole, no t_rt fits | the design window in jacsize, and the CCDS and power benches | open: the window is written with the split C1 and the hand-over, and for the committed sizes it is closed at tt (the power row needs t_rt of at least 905 ps, the cascade allows at most 752 ps at ff as its tt equivalent), with the kit flop's measured toggle (103 fJ per count at tt) and 1.6 fF of wiring per cell pin. The CCDS and power benches come with the counter and CCDS milestone |
-| W2 the hysteresis-to-varactor ratio leaves the window at a crossing | the crossings run of the steps bench | open, advanced: the search holds each link of the cascade at every corner with the cover margin, so no link is sized at tt alone. The crossings are not run |
+| W1 with C1 applied whole, no t_rt fits | the design window in jacsize, and the CCDS and power benches | open until issue 8 measures t_rt and the energy per round trip on the CCDS: the window is written with the split C1 and the hand-over, and for the committed sizes it is closed at tt (the power row needs t_rt of at least 905 ps, the cascade allows at most 752 ps at ff as its tt equivalent), with the kit flop's measured toggle (103 fJ per count at tt) and 1.6 fF of wiring per cell pin. The CCDS and power benches come with the counter and CCDS milestone |
+| W2 the hysteresis-to-varactor ratio leaves the window at a crossing | the crossings run of the steps bench | open until the steps bench and its crossings run (a later issue), advanced: the search holds each link of the cascade at every corner with the cover margin, so no link is sized at tt alone. The crossings are not run |
 
 ## Review of the split C1
 
 | finding | covered by | state |
 |---|---|---|
-| R13 C1 = 1 wrapped the counter | C1 = 1 in both phases at every corner in the ccds bench | open, control unit and CCDS issues |
-| R14 the reload could not land in time at ss | the control unit's timing study and the transistor-level counter at ss in CI | open, control unit issue |
-| R15 the window left out the hand-over and the per-half costs | the power bench and the design window in jacsize | open, advanced: the model carries h (0.1 t_rt until measured), the outer nodes and three flops toggling every half period in the power row, and clock-gated code registers (no cost per entry). The power bench is not built |
-| R16 single entry edges hid the closed-ring timing | the ccds bench closed through real cells | open, CCDS issue |
-| R17 d_cosim defaults hid the counter's timing | the XSPICE comparison and the transistor-level counter run in CI | open, CCDS issue |
+| R13 C1 = 1 wrapped the counter | C1 = 1 in both phases at every corner in the ccds bench, and the control unit's testbench | open, advanced: a half with load zero holds its counter in reset and its selects outer through a registered flag, and the testbench checks both halves of C1 = 1 (1 and 3 passes) with the code entered in either half, on the RTL and the routed netlist. The ccds bench at every corner is issue 8 |
+| R14 the reload could not land in time at ss | the control unit's timing study and the transistor-level counter at ss in CI | open, advanced: two counters serve the two halves, each held at its load through the other half and released at its own entry, so no load has to land between an exit and the next counted edge. The study holds the load paths to the shortest half period (a bypassed half) and the release to the first counted edge, met at every corner (`runs/control.md`). The transistor-level counter at ss in CI is issue 8 |
+| R15 the window left out the hand-over and the per-half costs | the power bench and the design window in jacsize | open until the power bench (a later issue), advanced: the model carries h (0.1 t_rt until measured), the outer nodes and three flops toggling every half period in the power row, and clock-gated code registers (no cost per entry). The power bench is not built |
+| R16 single entry edges hid the closed-ring timing | the ccds bench closed through real cells | open, issue 8 (the CCDS stage). The control unit's testbench already closes a delay model of both loops, with the outer path at the fastest codes of ss |
+| R17 d_cosim defaults hid the counter's timing | the XSPICE comparison and the transistor-level counter run in CI | open, issue 8. `jacsize sdf` writes an SDF per corner that Icarus applies whole (wire delays folded into the cells, every value typical), and the gate-level testbench fails with every delay tripled, which shows that the SDF reaches the cells |

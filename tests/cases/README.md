@@ -24,3 +24,16 @@
 | compare_schematic_tt.txt | the output of `signoff sim signoff/dco.toml cells --corner tt --schematic`, recorded unchanged while build/xschem held the schematic netlists of the three cells |
 | compare_misses.toml | written in the form of a design's prediction_misses.toml, with two schematic entries and one extracted entry |
 | counter_flop.spice | a made-up subcircuit named like the kit's sg13g2_dfrbp_1, four devices, written for the node-capacitance test of the counter flop's hand calculation |
+| timing_block.v | written by hand for the timing tests: kit cells in the shape of the control unit's counter bit, a delay cell, a count gate, a run gate, a flop, an XOR and a select gate |
+| timing_block.toml | written in the form of designs/dco/control/timing.toml for timing_block.v, with the design's round trip and demux figures, four paths and five checks of the three kinds |
+| timing_block_tt.txt | the output of `sta` on the script that `jacsize.timing.script` writes for timing_block.toml and timing_block.v at tt, without parasitics, recorded unchanged |
+| netlist/synthesised.v | written by hand in the form that Yosys's write_verilog gives after splitnets: a NAND, an inverter, a counter flop with an escaped generate name and a flop without Q_N, on a scalar and a bus input and two outputs |
+| netlist/routed.v | netlist/synthesised.v in the form that OpenROAD's write_verilog gives: ports reordered and VDD and VSS added, pins in another order, and one sg13g2_fill_1 and one sg13g2_fill_2 |
+| netlist/routed_buffered.v, routed_resized.v, routed_without_inverter.v, routed_swapped.v, routed_open_pin.v, routed_antenna.v | netlist/routed.v with a buffer inserted before the inverter, the inverter changed to sg13g2_inv_2, the inverter removed, the NAND's inputs swapped, the flop's Q_N left open, and the sg13g2_fill_1 replaced by an antenna diode on `_0_` |
+| netlist/routed_decap.v, routed_fill_4.v | netlist/routed.v with the sg13g2_fill_1 replaced by an sg13g2_decap_4 and by an sg13g2_fill_4 |
+| netlist/routed_unknown_cell.v, routed_unknown_pin.v, routed_constant.v | netlist/routed.v with the flop without Q_N renamed to the made-up sg13g2_dfxyz_1, given a SET_B pin, and with the NAND's B input tied to 1'b1 |
+| netlist/routed_truncated.v, routed_assign.v | the first 24 lines of netlist/routed.v, cut inside the counter flop, and netlist/routed.v with an assign statement |
+| netlist/tiny.def | written by hand in the DEF form that OpenROAD writes: one sg13g2_inv_1 and two Metal3 pins of the minimum area, one of them a bus bit |
+| netlist/tiny_unknown_master.def, tiny_truncated.def | netlist/tiny.def with the inverter's master renamed to the made-up sg13g2_inv_7, and its first 12 lines, cut inside the pins |
+| control_bugs/*.patch | written by control_bugs/make_patches.py from its list of planted bugs against designs/dco/rtl/dco_control.v; run it again after the RTL changes |
+| fold_wires.sdf | written by hand in the SDF form that OpenSTA's write_sdf -include_typ gives: a top cell of wires (from an input port, one with a single triplet, one to an output port), a NAND2 with a COND IOPATH and a flop with a reset arc |
