@@ -101,6 +101,7 @@ test: setup
 	$(MAKE) views
 	$(JACSIZE) compare $(DESIGN)
 	$(MAKE) control-logic control-check
+	$(JACSIZE) energy $(DESIGN) --control $(CONTROL)
 	$(MAKE) signoff
 
 clean:
@@ -124,3 +125,12 @@ control-check: control control-sdf
 
 control-timing: $(CONTROL)/dco_control.def | $(VENV)/.installed
 	$(JACSIZE) timing $(DESIGN) --netlist $(CONTROL)/dco_control.v --report runs/control.md
+
+# CONTROL ENERGY
+# Energy per count of the routed control block at tt: an ngspice run of its SPICE with the SPEF wiring,
+# OpenSTA's report_power on the activity of the same stimulus, and a hand calculation, which rewrites the
+# energy block of runs/control.md.
+.PHONY: control-energy
+
+control-energy: $(CONTROL)/dco_control.spice | $(VENV)/.installed
+	$(JACSIZE) energy $(DESIGN) --control $(CONTROL) --report runs/control.md

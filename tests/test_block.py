@@ -122,3 +122,26 @@ def test_kit_cell_metal_is_never_patched():
     cell.shapes(metal).insert(db.Box(0, 0, 210, 290))
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
     assert block.grow_small_islands(layout, RULES, ["sg13g2_kit"]) == {"Metal2": 0}
+
+
+def test_l_shaped_island_under_the_area_grows_past_its_box():
+    # 90000 nm2 of metal in a 200 x 800 nm box, which alone would meet the 144000 nm2
+    layout, top, metal = island_layout((0, 0, 100, 800), (0, 0, 200, 100))
+    assert block.grow_small_islands(layout, RULES) == {"Metal2": 1}
+    assert metal2(top, metal) == [(0, 0, 200, 805)]
+    assert block.short_islands(db.Region(top.shapes(metal)).merged(), 144000) == []
+
+
+def test_islands_are_measured_by_their_own_area():
+    l_shape = db.Region(db.Box(0, 0, 100, 800)) + db.Region(db.Box(0, 0, 200, 100))
+    at_the_area = db.Region(db.Box(5000, 0, 5200, 720))
+    short = block.short_islands((l_shape + at_the_area).merged(), 144000)
+    assert [island.area() for island in short] == [90000]
+    assert block.short_islands(db.Region(db.Box(5000, 0, 5200, 715)), 144000) != []
+
+
+def test_patched_island_still_short_fails(monkeypatch):
+    monkeypatch.setattr(block, "short_islands", lambda region, needed: list(region.each()))
+    layout, _, _ = island_layout((0, 0, 210, 290))
+    with pytest.raises(block.BlockError, match=r"Metal2 island at \(0.105, 0.145\) is still under 0.144 um2"):
+        block.grow_small_islands(layout, RULES)

@@ -20,6 +20,7 @@ demux = 0.108
 select = 0.269
 outer_short = 0.861
 outer_long = 1.704
+exit_setup = 0.12
 
 [corner.ss]
 t_rt = 1.532
@@ -28,6 +29,7 @@ demux = 0.177
 select = 0.404
 outer_short = 1.378
 outer_long = 2.665
+exit_setup = 0.21
 
 [corner.ff]
 t_rt = 0.626
@@ -36,6 +38,7 @@ demux = 0.066
 select = 0.187
 outer_short = 0.555
 outer_long = 1.065
+exit_setup = 0.08
 """
 
 
@@ -107,7 +110,16 @@ def test_unknown_outer_path():
 
 def test_judge_pass():
     result = logic.judge("PASS dco_control_tb: 566 half periods checked\n")
-    assert result.passed and result.halves == 566
+    assert result.passed and result.halves == 566 and result.setup_slack is None
+
+
+def test_judge_reads_the_least_slack():
+    result = logic.judge("SLACK exit set-up 0.210 ns\nSLACK exit set-up -0.015 ns\n"
+                         "PASS dco_control_tb: 566 half periods checked\n")
+    assert result.setup_slack == pytest.approx(-0.015)
+    result = logic.judge("SLACK exit set-up -0.015 ns\nSLACK exit set-up 0.210 ns\n"
+                         "PASS dco_control_tb: 566 half periods checked\n")
+    assert result.setup_slack == pytest.approx(-0.015)
 
 
 @pytest.mark.parametrize("output", [

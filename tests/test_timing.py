@@ -285,7 +285,7 @@ def test_table_marks_misses_and_names_the_command():
     text = timing.table(timing.load(CONFIG), rows(), {"tt": "kit.lib"}, None, "jacsize timing x --netlist y")
     assert "| late count within a pass | tt | late_count to SEL |" in text
     assert text.count("| NO |") == 1
-    assert "Parasitics: none" in text
+    assert "Parasitics: none. The study ran without parasitics" in text
     assert "Result: 1 of 5 checks missed." in text
     assert text.rstrip().endswith("    jacsize timing x --netlist y")
 
@@ -326,7 +326,31 @@ def test_missing_netlist_fails(tmp_path):
     with pytest.raises(TimingError, match="no SPEF"):
         timing.run(design, NETLIST, spef=tmp_path / "none.spef", work=tmp_path)
     with pytest.raises(TimingError, match="no corner hot"):
-        timing.run(design, NETLIST, corners=["hot"], work=tmp_path)
+        timing.run(design, NETLIST, corners=["hot"], work=tmp_path, without_parasitics=True)
+
+
+def test_missing_spef_beside_the_netlist_fails(tmp_path):
+    design = tmp_path / "design"
+    (design / "control").mkdir(parents=True)
+    (design / timing.CONFIG).write_text(CONFIG.read_text())
+    beside = str(NETLIST.with_suffix(".spef")).replace("[", r"\[")
+    with pytest.raises(TimingError, match=f"no SPEF {beside}; .* --no-spef"):
+        timing.run(design, NETLIST, corners=["tt"], work=tmp_path)
+    with pytest.raises(TimingError, match="no SPEF"):
+        timing.write_sdf(design, NETLIST, tmp_path / "sdf", corners=["tt"], work=tmp_path)
+    assert not (tmp_path / "sdf").exists()
+
+
+def test_parasitics_come_from_beside_the_netlist_or_are_left_out_on_request(tmp_path):
+    netlist = tmp_path / "block.v"
+    netlist.write_text("")
+    with pytest.raises(TimingError, match="no SPEF"):
+        timing.parasitics_for(netlist, None)
+    (tmp_path / "block.spef").write_text("")
+    assert timing.parasitics_for(netlist, None) == tmp_path / "block.spef"
+    assert timing.parasitics_for(netlist, None, without=True) is None
+    with pytest.raises(TimingError, match="is given for a run without parasitics"):
+        timing.parasitics_for(netlist, tmp_path / "block.spef", without=True)
 
 
 def test_missing_liberty_fails(tmp_path):
@@ -352,8 +376,10 @@ def test_block_run_repeats_the_recorded_one(tmp_path):
     (design / "control").mkdir(parents=True)
     (design / timing.CONFIG).write_text(CONFIG.read_text())
     report = tmp_path / "control.md"
-    outcome = timing.run(design, NETLIST, corners=["tt"], report=report, command="jacsize timing", work=tmp_path)
+    outcome = timing.run(design, NETLIST, corners=["tt"], report=report, command="jacsize timing", work=tmp_path,
+                         without_parasitics=True)
     assert not outcome.passed and outcome.parasitics is None
+    assert "without parasitics" in outcome.text
     live = {one.check.name: round(one.worst.delay, 1) for one in outcome.rows}
     assert live == {one.check.name: round(one.worst.delay, 1) for one in rows()}
     assert outcome.text in report.read_text()
@@ -363,8 +389,10 @@ def test_sdf_holds_typical_delays_and_reset_arcs(tmp_path):
     design = tmp_path / "design"
     (design / "control").mkdir(parents=True)
     (design / timing.CONFIG).write_text(CONFIG.read_text())
-    written, spef = timing.write_sdf(design, NETLIST, tmp_path / "sdf", corners=["ff"], work=tmp_path)
+    written, spef, dropped = timing.write_sdf(design, NETLIST, tmp_path / "sdf", corners=["ff"], work=tmp_path,
+                                              without_parasitics=True)
     assert spef is None and [path.name for path in written] == ["timing_block_ff.sdf"]
+    assert dropped == {written[0]: 1}
     text = written[0].read_text()
     assert '(VOLTAGE 1.320:1.320:1.320)' in text and 'INTERCONNECT' not in text
     reset = next(line for line in text.splitlines() if "IOPATH RESET_B Q " in line)
@@ -391,11 +419,27 @@ def test_command_prints_the_table_and_fails_on_a_miss(tmp_path, capsys):
     (design / timing.CONFIG).write_text(CONFIG.read_text())
     report = tmp_path / "control.md"
     argv = ["timing", str(design), "--netlist", str(NETLIST), "--corner", "tt", "--work", str(tmp_path),
-            "--report", str(report)]
+            "--report", str(report), "--no-spef"]
     assert cli.main(argv) == 1
     printed = capsys.readouterr().out
     assert "| late count within a pass | tt |" in printed and "Result: 1 of 5 checks missed." in printed
     assert f"    jacsize timing {design} --netlist {NETLIST}" in report.read_text()
+    assert "--no-spef" in report.read_text()
+
+
+def test_commands_without_a_spef_fail_unless_told(tmp_path, capsys):
+    design = tmp_path / "design"
+    (design / "control").mkdir(parents=True)
+    (design / timing.CONFIG).write_text(CONFIG.read_text())
+    common = [str(design), "--netlist", str(NETLIST), "--corner", "ff", "--work", str(tmp_path)]
+    assert cli.main(["timing", *common]) == 1
+    assert "no SPEF" in capsys.readouterr().err
+    assert cli.main(["sdf", *common, "--out", str(tmp_path / "sdf")]) == 1
+    assert "no SPEF" in capsys.readouterr().err
+    assert cli.main(["sdf", *common, "--out", str(tmp_path / "sdf"), "--no-spef"]) == 0
+    printed = capsys.readouterr().out
+    assert "leaving out 1 wires into pins that only have timing checks" in printed
+    assert "without parasitics (--no-spef)" in printed
 
 
 def test_command_reports_an_error(tmp_path, capsys):
@@ -406,6 +450,13 @@ def test_command_reports_an_error(tmp_path, capsys):
 # WIRES FOLDED FOR ICARUS
 
 FOLD_CASE = Path(__file__).parent / "cases" / "fold_wires.sdf"
+CHECKS_CASE = Path(__file__).parent / "cases" / "fold_checks.sdf"
+
+
+def folded(text):
+    text, dropped = timing.fold_interconnect(text)
+    assert dropped == 0
+    return text
 
 
 def iopaths(text, instance):
@@ -414,7 +465,7 @@ def iopaths(text, instance):
 
 
 def test_fold_moves_each_wire_into_its_cell():
-    text = timing.fold_interconnect(FOLD_CASE.read_text())
+    text = folded(FOLD_CASE.read_text())
     assert "INTERCONNECT" not in text
     assert '(CELLTYPE "block")' not in text
     gate = iopaths(text, "u_gate")
@@ -431,7 +482,7 @@ def test_fold_moves_each_wire_into_its_cell():
 def test_fold_takes_the_larger_wire_in_either_order():
     base = FOLD_CASE.read_text()
     first = base.replace("(0.0100:0.0120:0.0140) (0.0200:0.0210:0.0220)", "(0.0200:0.0210:0.0220) (0.0100:0.0120:0.0140)")
-    assert iopaths(timing.fold_interconnect(first), "u_gate") == iopaths(timing.fold_interconnect(base), "u_gate")
+    assert iopaths(folded(first), "u_gate") == iopaths(folded(base), "u_gate")
 
 
 @pytest.mark.parametrize("line, message", [
@@ -444,3 +495,27 @@ def test_fold_refuses_a_bad_wire(line, message):
     text = FOLD_CASE.read_text().replace("(INTERCONNECT u_gate/Y u_flop/CLK (0.0010:0.0020:0.0030))", line)
     with pytest.raises(timing.TimingError, match=message):
         timing.fold_interconnect(text)
+
+
+def test_fold_leaves_out_wires_into_check_only_pins():
+    text, dropped = timing.fold_interconnect(CHECKS_CASE.read_text())
+    assert dropped == 2
+    assert "INTERCONNECT" not in text
+    # the wires into D and GATE are left out, and the clock gate still takes the wire into its CLK
+    assert iopaths(text, "u_flop") == iopaths(folded(FOLD_CASE.read_text()), "u_flop")
+    assert iopaths(text, "u_clock_gate") == ["(IOPATH CLK GCLK (0.0920:0.0930:0.0940) (0.0720:0.0730:0.0740))"]
+    assert "(SETUP (posedge D) (posedge CLK) (0.1100:0.1100:0.1100))" in text
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("u_gate/Y u_flop/D", "u_gate/Y u_flip/D", "into u_flip/D, where the SDF has no cell u_flip"),
+    ("u_gate/Y u_flop/D", "u_gate/Y u_flop/E", "into u_flop/E, which has neither an IOPATH nor a timing check"),
+    ("u_flop/Q u_clock_gate/GATE", "u_flop/Q u_gate/D", "into u_gate/D, which has neither"),
+    ("(INTERCONNECT u_flop/Q OUT", "(INTERCONNECT u_flop/Q_N OUT", "from u_flop/Q_N to an output port"),
+    ("(INTERCONNECT u_flop/Q OUT", "(INTERCONNECT u_flip/Q OUT", "from u_flip/Q to an output port"),
+])
+def test_fold_refuses_a_wire_that_no_iopath_takes(old, new, message):
+    text = CHECKS_CASE.read_text()
+    assert old in text
+    with pytest.raises(timing.TimingError, match=message):
+        timing.fold_interconnect(text.replace(old, new, 1))

@@ -73,7 +73,9 @@ def grow_small_islands(layout, rules, kit_cells=()):
 
     The detailed router leaves the Metal2 and Metal3 pads of stacked vias under the kit's minimum area (M2.d,
     M3.d) without a patch. Each is grown on both ends, or else on one, and an island that cannot grow without
-    breaking the spacing stops the build. Metal that touches a kit cell's own metal stays as drawn.
+    breaking the spacing stops the build. Metal that touches a kit cell's own metal stays as drawn. The patch
+    covers the island's bounding box and reaches at least one grid step past it, and every patched island is
+    measured again afterwards.
     """
     top = layout.top_cell()
     dbu = layout.dbu
@@ -96,7 +98,7 @@ def grow_small_islands(layout, rules, kit_cells=()):
             across = box.width() if direction == "VERTICAL" else box.height()
             along = box.height() if direction == "VERTICAL" else box.width()
             extra = -(-needed // across) - along
-            extra = -(-extra // GRID) * GRID
+            extra = max(-(-extra // GRID) * GRID, GRID)
             others = (metal - db.Region(island).interacting(metal)) + patches
             patch = None
             half = extra // 2 // GRID * GRID
@@ -113,9 +115,20 @@ def grow_small_islands(layout, rules, kit_cells=()):
                 raise BlockError(f"{name} island at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) is under "
                                  f"{area} um2 and cannot grow along its track without breaking {spacing} um spacing")
             patches.insert(patch)
+
+        short = short_islands((routed + patches).merged().interacting(patches), needed)
+        if short:
+            centre = short[0].bbox().center()
+            raise BlockError(f"{name} island at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) is still under "
+                             f"{area} um2 after its patch")
         top.shapes(index).insert(patches)
         added[name] = patches.count()
     return added
+
+
+def short_islands(region, needed):
+    """The islands of a merged region whose own area, not their bounding box, is under needed (in dbu2)."""
+    return [island for island in region.each() if island.area() < needed]
 
 
 def merge(def_path, root=None):

@@ -4,7 +4,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from jacsize import block, cascade, compare, emit, logic, netlist, size, timing, units as kit_units
+from jacsize import block, cascade, compare, emit, energy, logic, netlist, size, timing, units as kit_units
 
 
 def progress(message):
@@ -121,8 +121,10 @@ def run_netlist_check(args):
 def run_spice(args):
     routed = netlist.read_verilog(args.netlist)
     order = netlist.read_verilog(args.order) if args.order else None
-    library = args.library or netlist.kit_spice(os.environ.get("PDK_ROOT") or "/opt/pdk")
-    text = netlist.spice_text(routed, netlist.read_subcircuits(library), order, source=args.netlist)
+    root = os.environ.get("PDK_ROOT") or "/opt/pdk"
+    library = args.library or netlist.kit_spice(root)
+    directions = netlist.pin_directions(netlist.kit_liberty(root))
+    text = netlist.spice_text(routed, netlist.read_subcircuits(library), directions, order, source=args.netlist)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     print(f"wrote {args.out}")
@@ -139,17 +141,17 @@ def run_block_gds(args):
 
 def run_timing(args):
     outcome = timing.run(args.design, args.netlist, corners=args.corner, spef=args.spef, report=args.report,
-                         command=args.line, work=args.work)
+                         command=args.line, work=args.work, without_parasitics=args.no_spef)
     print(outcome.text)
     return 0 if outcome.passed else 1
 
 
 def run_sdf(args):
-    written, spef = timing.write_sdf(args.design, args.netlist, args.out, corners=args.corner, spef=args.spef,
-                                     work=args.work)
+    written, spef, dropped = timing.write_sdf(args.design, args.netlist, args.out, corners=args.corner,
+                                              spef=args.spef, work=args.work, without_parasitics=args.no_spef)
     for path in written:
-        print(f"wrote {path}")
-    print(f"with the parasitics of {spef}" if spef else "without parasitics, as no SPEF lies beside the netlist")
+        print(f"wrote {path}, leaving out {dropped[path]} wires into pins that only have timing checks")
+    print(f"with the parasitics of {spef}" if spef else "without parasitics (--no-spef)")
     return 0
 
 
@@ -162,12 +164,14 @@ def run_logic(args):
     else:
         sources, runs, kind = logic.rtl_sources(args.design), logic.RTL_RUNS, "RTL"
     failed = 0
-    print("| netlist | corner | outer path | half periods | result |\n|---|---|---|---|---|")
+    print("| netlist | corner | outer path | half periods | least exit set-up slack ns | result |\n"
+          "|---|---|---|---|---|---|")
     for corner, outer in runs:
         sdf = args.sdf.format(corner=corner) if args.netlist else None
         result = logic.run_bench(args.design, sources, loops[corner], outer, args.work, sdf=sdf)
         failed += not result.passed
-        print(f"| {kind}{f', SDF {sdf}' if sdf else ''} | {corner} | {outer} | {result.halves} | "
+        slack = "" if result.setup_slack is None else f"{result.setup_slack:.3f}"
+        print(f"| {kind}{f', SDF {sdf}' if sdf else ''} | {corner} | {outer} | {result.halves} | {slack} | "
               f"{'pass' if result.passed else 'FAIL'} |")
         for line in result.failures[:10]:
             print(f"  {line}")
@@ -180,6 +184,12 @@ def run_logic(args):
               + ("fails, so the annotation reaches the cells." if caught else
                  "still passes: the SDF does not reach the cells."))
     return 1 if failed else 0
+
+
+def run_energy(args):
+    outcome = energy.run(args.design, args.control, report=args.report, command=args.line, build=Path(args.build))
+    print(outcome.text)
+    return 0 if outcome.passed else 1
 
 
 # ENTRY
@@ -238,7 +248,8 @@ def main(argv=None):
     command = commands.add_parser("timing", help="time the control block with OpenSTA against its budgets")
     command.add_argument("design")
     command.add_argument("--netlist", required=True, help="gate-level netlist of the block")
-    command.add_argument("--spef", help="parasitics (default: the SPEF beside the netlist, if there is one)")
+    command.add_argument("--spef", help="parasitics (default: the SPEF beside the netlist, which must exist)")
+    command.add_argument("--no-spef", action="store_true", help="run without parasitics")
     command.add_argument("--corner", action="append")
     command.add_argument("--report", help="markdown file whose timing block is rewritten")
     command.add_argument("--work", default="build/timing", help="folder for the STA scripts and logs")
@@ -247,7 +258,8 @@ def main(argv=None):
     command = commands.add_parser("sdf", help="write an SDF per corner for gate-level simulation")
     command.add_argument("design")
     command.add_argument("--netlist", required=True)
-    command.add_argument("--spef", help="parasitics (default: the SPEF beside the netlist, if there is one)")
+    command.add_argument("--spef", help="parasitics (default: the SPEF beside the netlist, which must exist)")
+    command.add_argument("--no-spef", action="store_true", help="run without parasitics")
     command.add_argument("--corner", action="append")
     command.add_argument("--out", required=True, help="folder of the SDF files")
     command.add_argument("--work", default="build/timing")
@@ -260,6 +272,13 @@ def main(argv=None):
     command.add_argument("--work", default="build/logic", help="folder for the compiled testbench and its output")
     command.set_defaults(run=run_logic)
 
+    command = commands.add_parser("energy", help="energy per count of the control unit against its Liberty")
+    command.add_argument("design")
+    command.add_argument("--control", default="build/control", help="folder of the routed netlist, SPICE and SPEF")
+    command.add_argument("--report", help="markdown file whose energy block is rewritten")
+    command.add_argument("--build", default="build")
+    command.set_defaults(run=run_energy)
+
     program = sys.argv[0] if argv is None else "jacsize"
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
@@ -267,7 +286,8 @@ def main(argv=None):
     try:
         return args.run(args)
     except (size.SizeError, emit.EmitError, compare.CompareError, kit_units.UnitsError,
-            netlist.NetlistError, block.BlockError, timing.TimingError, logic.LogicError) as error:
+            netlist.NetlistError, block.BlockError, timing.TimingError, logic.LogicError,
+            energy.EnergyError) as error:
         print(f"jacsize {args.command}: {error}", file=sys.stderr)
         return 1
 

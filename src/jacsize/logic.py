@@ -11,10 +11,11 @@ from pathlib import Path
 BENCH_TOP = "dco_control_tb"
 CORNERS = ("tt", "ss", "ff")
 OUTERS = ("short", "long")
-KEYS = ("t_rt", "mux", "demux", "select", "outer_short", "outer_long")
+KEYS = ("t_rt", "mux", "demux", "select", "outer_short", "outer_long", "exit_setup")
 
 PASS_LINE = re.compile(r"^PASS dco_control_tb: (\d+) half periods checked$")
 FAIL_LINE = re.compile(r"^FAIL\b")
+SLACK_LINE = re.compile(r"^SLACK exit set-up (-?[0-9.]+) ns$")
 
 
 class LogicError(Exception):
@@ -30,6 +31,7 @@ class LoopDelays:
     select: float
     outer_short: float
     outer_long: float
+    exit_setup: float
 
     @property
     def stdc(self):
@@ -47,6 +49,7 @@ class BenchResult:
     halves: int
     failures: list = field(default_factory=list)
     output: str = ""
+    setup_slack: float | None = None
 
 
 def kit_verilog():
@@ -108,7 +111,10 @@ def judge(output):
     if not passes and not failures:
         failures.append("the testbench printed no verdict")
     halves = int(passes[0].group(1)) if passes else 0
-    return BenchResult(passed=not failures and len(passes) == 1, halves=halves, failures=failures, output=output)
+    slacks = [SLACK_LINE.match(line) for line in lines]
+    slacks = [float(match.group(1)) for match in slacks if match]
+    return BenchResult(passed=not failures and len(passes) == 1, halves=halves, failures=failures, output=output,
+                       setup_slack=min(slacks) if slacks else None)
 
 
 # RUNS
@@ -120,6 +126,7 @@ def parameters(delays, outer, *, timed):
         "T_DEMUX": delays.demux,
         "T_OUTER": delays.outer(outer),
         "T_SELECT": 0.0 if timed else delays.select,
+        "T_EXIT_SETUP": delays.exit_setup,
         "ORDER": 1 if timed else 0,
     }
     return [f"-P{BENCH_TOP}.{name}={value:.4f}" if isinstance(value, float) else f"-P{BENCH_TOP}.{name}={value}"
@@ -168,7 +175,11 @@ def run_bench(design, sources, delays, outer, work, *, sdf=None, quick=False, ti
     refused = [line for line in (ran.stdout + ran.stderr).splitlines() if line.startswith("SDF ERROR")]
     if refused:
         raise LogicError(f"Icarus could not apply {len(refused)} SDF entries, the first: {refused[0]}")
-    return judge(ran.stdout)
+    result = judge(ran.stdout)
+    if sdf and result.passed and result.setup_slack is None:
+        result.passed = False
+        result.failures.append("a timed run printed no exit set-up slack")
+    return result
 
 
 TRIPLE = re.compile(r"\(([-0-9.]+):([-0-9.]+):([-0-9.]+)\)")

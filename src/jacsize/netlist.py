@@ -4,9 +4,12 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from jacsize import liberty
+
 FILL_CELLS = ("sg13g2_fill_1", "sg13g2_fill_2")
 SUPPLIES = ("VDD", "VSS")
 KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 SPICE_UNSAFE = re.compile(r"[\s=(){},]")
 
 TOKEN = re.compile(r"""
@@ -232,8 +235,9 @@ def _instance(reader, netlist):
 # COMPARISON
 
 def differences(synthesised, routed, ignored=FILL_CELLS):
-    """What differs between two netlists in their instances, leaving out only the cells named in ignored."""
-    found = []
+    """What differs between two netlists in their ports and instances, leaving out only the cells named in
+    ignored. Port order may differ, and the routed netlist may add the supplies as inout ports."""
+    found = port_differences(synthesised, routed)
     before = {name: one for name, one in synthesised.instances.items() if one.cell not in ignored}
     after = {name: one for name, one in routed.instances.items() if one.cell not in ignored}
 
@@ -251,6 +255,21 @@ def differences(synthesised, routed, ignored=FILL_CELLS):
         for pin in sorted(old_pins.keys() | new_pins.keys()):
             if old_pins.get(pin) != new_pins.get(pin):
                 found.append(f"{name}.{pin} moved from {old_pins.get(pin) or 'nothing'} to {new_pins.get(pin) or 'nothing'}")
+    return found
+
+
+def port_differences(synthesised, routed):
+    before = {net: port.direction for port in synthesised.ports for net in port.nets()}
+    after = {net: port.direction for port in routed.ports for net in port.nets()}
+    found = []
+    for net in sorted(before.keys() - after.keys()):
+        found.append(f"port {net} ({before[net]}) is missing from the routed netlist")
+    for net in sorted(after.keys() - before.keys()):
+        if net not in SUPPLIES or after[net] != "inout":
+            found.append(f"port {net} ({after[net]}) was added")
+    for net in sorted(before.keys() & after.keys()):
+        if before[net] != after[net]:
+            found.append(f"port {net} changed from {before[net]} to {after[net]}")
     return found
 
 
@@ -307,8 +326,34 @@ def kit_spice(root):
     return Path(root) / KIT_SPICE
 
 
-def spice_text(netlist, subcircuits, order=None, source=None):
-    """The netlist as one subcircuit of kit cells, supplies last; cells that hold no devices are left out."""
+def kit_liberty(root):
+    return Path(root) / KIT_LIBERTY
+
+
+def pin_directions(path):
+    """{cell: {pin: direction}} from a Liberty file, for the pins that a netlist may leave open."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such Liberty file")
+    try:
+        _, library = liberty.load(path)
+    except liberty.LibertyError as error:
+        raise NetlistError(str(error)) from error
+    found = {}
+    for cell in library.children("cell"):
+        pins = found.setdefault(cell.args[0] if cell.args else "", {})
+        for pin in cell.children("pin"):
+            direction = pin.attributes.get("direction", (None,))[0]
+            for name in pin.args:
+                pins[name] = direction
+    if not found:
+        raise NetlistError(f"{path}: no cells")
+    return found
+
+
+def spice_text(netlist, subcircuits, directions, order=None, source=None):
+    """The netlist as one subcircuit of kit cells, supplies last; cells that hold no devices are left out.
+    An open pin must be an output by the {cell: {pin: direction}} of directions."""
     supplies = list(SUPPLIES)
     ports = [net for net in (order or netlist).port_nets() if net not in supplies]
     own = [net for net in netlist.port_nets() if net not in supplies]
@@ -331,7 +376,7 @@ def spice_text(netlist, subcircuits, order=None, source=None):
         if subcircuit.devices == 0:
             left_out[instance.cell] = left_out.get(instance.cell, 0) + 1
             continue
-        nets = [_net(instance, pin) for pin in subcircuit.ports]
+        nets = [_net(instance, pin, directions) for pin in subcircuit.ports]
         lines += _wrapped(f"X{_safe(instance.name)}", nets + [instance.cell])
     lines.append(f".ends {netlist.name}")
     if left_out:
@@ -340,11 +385,17 @@ def spice_text(netlist, subcircuits, order=None, source=None):
     return "\n".join(lines) + "\n"
 
 
-def _net(instance, pin):
+def _net(instance, pin, directions):
     net = instance.pins.get(pin)
     if net is None:
         if pin in SUPPLIES:
             return pin
+        direction = directions.get(instance.cell, {}).get(pin)
+        if direction is None:
+            raise NetlistError(f"instance {instance.name}: pin {pin} is open, and {instance.cell} has no direction "
+                               "for it in the Liberty file")
+        if direction != "output":
+            raise NetlistError(f"instance {instance.name}: the {direction} pin {pin} of {instance.cell} is open")
         return _safe(f"{instance.name}_{pin}_open")
     if "'" in net:
         raise NetlistError(f"instance {instance.name}: pin {pin} is tied to the constant {net}, where a tie cell belongs")

@@ -563,23 +563,25 @@ def tail(text, lines=5):
     return " | ".join(text.strip().splitlines()[-lines:]) or "no output"
 
 
-def parasitics_for(netlist, spef):
-    """The SPEF to read: the one given, else the one beside the netlist, else none."""
-    if spef:
-        spef = Path(spef)
-        if not spef.is_file():
-            raise TimingError(f"no SPEF {spef}")
-        return spef
-    beside = Path(netlist).with_suffix(".spef")
-    return beside if beside.is_file() else None
+def parasitics_for(netlist, spef, without=False):
+    """The SPEF to read: the one given, else the one beside the netlist, or none only when asked for."""
+    if without:
+        if spef:
+            raise TimingError(f"a SPEF ({spef}) is given for a run without parasitics")
+        return None
+    spef = Path(spef) if spef else Path(netlist).with_suffix(".spef")
+    if not spef.is_file():
+        raise TimingError(f"no SPEF {spef}; give the parasitics with --spef, or run without them with --no-spef")
+    return spef
 
 
-def run(design, netlist, corners=None, spef=None, report=None, command="", work="build/timing", pdk_root=None):
+def run(design, netlist, corners=None, spef=None, report=None, command="", work="build/timing", pdk_root=None,
+        without_parasitics=False):
     config = load(Path(design) / CONFIG)
     netlist = Path(netlist)
     if not netlist.is_file():
         raise TimingError(f"no netlist {netlist}")
-    spef = parasitics_for(netlist, spef)
+    spef = parasitics_for(netlist, spef, without_parasitics)
     corners = corners or list(config.corners)
     unknown = [corner for corner in corners if corner not in config.corners]
     if unknown:
@@ -597,15 +599,17 @@ def run(design, netlist, corners=None, spef=None, report=None, command="", work=
     return Outcome(rows, text, str(spef) if spef else None)
 
 
-def write_sdf(design, netlist, out_dir, corners=None, spef=None, work="build/timing", pdk_root=None):
-    """One SDF per corner for gate-level simulation, with typical values so that Icarus reads delays."""
+def write_sdf(design, netlist, out_dir, corners=None, spef=None, work="build/timing", pdk_root=None,
+              without_parasitics=False):
+    """One SDF per corner for gate-level simulation, with typical values so that Icarus reads delays.
+    Returns the files, the SPEF and, per file, the number of wires into check-only pins that were left out."""
     config = load(Path(design) / CONFIG)
     netlist = Path(netlist)
     if not netlist.is_file():
         raise TimingError(f"no netlist {netlist}")
-    spef = parasitics_for(netlist, spef)
+    spef = parasitics_for(netlist, spef, without_parasitics)
     corners = corners or list(config.corners)
-    written = []
+    written, dropped = [], {}
     for corner in corners:
         if corner not in config.corners:
             raise TimingError(f"no corner {corner} in {config.path}")
@@ -622,15 +626,20 @@ def write_sdf(design, netlist, out_dir, corners=None, spef=None, work="build/tim
         if output.strip() != f"{MARK}end":
             raise TimingError(f"sta while writing {sdf}: {tail(output)}")
         sdf_written(sdf)
-        sdf.write_text(fold_interconnect(sdf.read_text(), str(sdf)))
+        folded, dropped[sdf] = fold_interconnect(sdf.read_text(), str(sdf))
+        sdf.write_text(folded)
         written.append(sdf)
-    return written, spef
+    return written, spef, dropped
 
 
 TRIPLE = re.compile(r"\(([-0-9.]*):([-0-9.]*):([-0-9.]*)\)")
 WIRE = re.compile(r"^\s*\(INTERCONNECT (\S+) (\S+) (\(\S*\))(?: (\(\S*\)))?\)\s*$")
 IOPATH = re.compile(r"^(\s*\(IOPATH )(\(\w+ \w+\)|\w+)( \w+ )(.*)\)\s*$")  # the rest may close a COND
 INSTANCE = re.compile(r"^\s*\(INSTANCE ?(\S*)\)\s*$")
+TIMINGCHECK = re.compile(r"^\s*\(TIMINGCHECK\s*$")
+CHECK_WORDS = {"SETUP", "HOLD", "SETUPHOLD", "RECOVERY", "REMOVAL", "RECREM", "SKEW", "WIDTH", "PERIOD", "NOCHANGE",
+               "COND", "posedge", "negedge"}
+CONSTANT = re.compile(r"\d*'[bB][01xXzZ]+")
 EMPTY_TOP = re.compile(r' \(CELL\n  \(CELLTYPE "[^"]*"\)\n  \(INSTANCE\)\n  \(DELAY\n   \(ABSOLUTE\n   \)\n  \)\n \)\n')
 HEADER = re.compile(r'^(\s*\((?:VOLTAGE|PROCESS|TEMPERATURE) "?)([-0-9.]+)::([-0-9.]+)("?\))\s*$')
 
@@ -648,7 +657,8 @@ def fold_interconnect(text, where="SDF"):
     """Move every wire delay into the IOPATHs of the cell it drives, for Icarus, which cannot annotate
     INTERCONNECT entries. The larger of the wire's rise and fall delay is added to both output edges of each
     IOPATH that starts at the wire's load pin (or, for a wire to an output port, that ends at its driver), so
-    the fold errs late by the rise-fall difference of a wire. The header's triplets get their typical value."""
+    the fold errs late by the rise-fall difference of a wire. The header's triplets get their typical value.
+    Returns the text and the number of wires left out because their load pin only has timing checks."""
     wires = {}
     outputs = {}
     kept = []
@@ -676,9 +686,11 @@ def fold_interconnect(text, where="SDF"):
             line = f"{header.group(1)}{header.group(2)}:{header.group(2)}:{header.group(3)}{header.group(4)}"
         kept.append(line)
 
+    dropped = unfolded_wires(kept, wires, outputs, where)
+
     instance = None
     lines = []
-    for number, line in enumerate(kept, 1):
+    for line in kept:
         found = INSTANCE.match(line)
         if found:
             instance = found.group(1)
@@ -695,10 +707,56 @@ def fold_interconnect(text, where="SDF"):
                 line = path.group(1) + path.group(2) + path.group(3) + TRIPLE.sub(later, path.group(4)) + ")"
         lines.append(line)
 
-    # A wire into a pin with no IOPATH (a flop's D input) times only a check, which simulation does not make.
     # The top cell held only wires, and Icarus refuses the empty block that they leave.
     text = "\n".join(lines) + "\n"
-    return EMPTY_TOP.sub("", text)
+    return EMPTY_TOP.sub("", text), dropped
+
+
+def sdf_pins(lines):
+    """{instance: (IOPATH inputs, IOPATH outputs, pins named in its TIMINGCHECK block)} of an SDF's cells."""
+    cells = {}
+    instance, checking = None, False
+    for line in lines:
+        found = INSTANCE.match(line)
+        if found:
+            instance, checking = found.group(1), False
+            cells.setdefault(instance, (set(), set(), set()))
+            continue
+        if instance is None:
+            continue
+        if TIMINGCHECK.match(line):
+            checking = True
+            continue
+        path = IOPATH.match(line)
+        if path:
+            cells[instance][0].add(path.group(2).strip("()").split()[-1])
+            cells[instance][1].add(path.group(3).strip())
+        elif checking:
+            words = re.findall(r"[A-Za-z_][\w\[\]]*", CONSTANT.sub(" ", TRIPLE.sub(" ", line)))
+            cells[instance][2].update(word for word in words if word not in CHECK_WORDS)
+    return cells
+
+
+def unfolded_wires(lines, wires, outputs, where):
+    """The number of wires whose load pin only has timing checks, which simulation does not make. Any other
+    wire that no IOPATH takes stops the fold, because a naming mismatch would otherwise lose every wire delay."""
+    cells = sdf_pins(lines)
+    dropped = 0
+    for load in sorted(wires):
+        instance, pin = load.rsplit("/", 1)
+        if instance not in cells:
+            raise TimingError(f"{where}: a wire into {load}, where the SDF has no cell {instance}")
+        inputs, _, checked = cells[instance]
+        if pin in inputs:
+            continue
+        if pin not in checked:
+            raise TimingError(f"{where}: a wire into {load}, which has neither an IOPATH nor a timing check")
+        dropped += 1
+    for source in sorted(outputs):
+        instance, pin = source.rsplit("/", 1)
+        if instance not in cells or pin not in cells[instance][1]:
+            raise TimingError(f"{where}: a wire from {source} to an output port, where no IOPATH ends at {source}")
+    return dropped
 
 
 def sdf_written(path):
@@ -732,7 +790,7 @@ def table(config, rows, libraries, spef, command):
     if spef:
         lines.append(f"Parasitics: `{spef}`, read at every corner.")
     else:
-        lines.append("Parasitics: none, so the delays hold no wiring.")
+        lines.append("Parasitics: none. The study ran without parasitics (--no-spef), so the delays hold no wiring.")
     missed = [row for row in rows if not row.met]
     lines.append(f"Result: {len(missed)} of {len(rows)} checks missed." if missed else
                  f"Result: all {len(rows)} checks met.")

@@ -17,7 +17,7 @@ module dco_control (
 );
 
     // RING INPUTS
-    // The selects have an inverter of ENTRY to themselves, so the entry path carries no other load.
+    // The selects have an inverter of ENTRY to themselves, so the inverted phase reaches them unloaded.
     wire entry_n, entry_n_select, rt_n;
 
     (* keep *) sg13g2_inv_1 u_entry_inverter (.A(ENTRY), .Y(entry_n));
@@ -29,8 +29,6 @@ module dco_control (
     // its codes has changed. The coarse code has the shortest deadline (the exit of a bypassed half reaches
     // the coarse stage one pass after the entry), so its five flops take the gate's output unbuffered.
     reg  [9:0] c1q;
-    reg  [9:0] load1;
-    reg        run1_ok;
     reg  [4:1] c2q_upper;
     wire       coarse_changed = C2 != C2Q;
     wire       fine_changed = (F1 != F1Q) || (F2 != F2Q);
@@ -65,16 +63,24 @@ module dco_control (
     end
 
     always @(posedge c1_clock or negedge EN) begin
-        if (!EN) begin
-            c1q     <= 10'd0;
-            load1   <= 10'd0;
-            run1_ok <= 1'b0;
-        end else begin
-            c1q     <= C1;
-            load1   <= {1'b0, C1[9:1]} + {9'd0, C1[0]};
-            run1_ok <= |C1;
-        end
+        if (!EN) c1q <= 10'd0;
+        else     c1q <= C1;
     end
+
+    // HALF 1 LOAD
+    // Formed from the registered C1, so it can never disagree with it, even where C1 moved inside the
+    // setup time of the entry. It settles during half 0, while counter 1 is held. A buffer per bit keeps
+    // the adder out of the counter's decode, which must settle within a round trip.
+    wire [9:0] load1_sum = {1'b0, c1q[9:1]} + {9'd0, c1q[0]};
+    wire [9:0] load1;
+    wire       run1_ok = EN & |c1q;
+
+    genvar b;
+    generate
+        for (b = 0; b < 10; b = b + 1) begin : g_load1
+            (* keep *) sg13g2_buf_1 u_buffer (.A(load1_sum[b]), .X(load1[b]));
+        end
+    endgenerate
 
     // HALF 0 LOAD
     // Taken from the applied C1 at the entry of half 1, while counter 0 is held, so it never moves under a
@@ -99,38 +105,41 @@ module dco_control (
 
     // COUNTERS
     // Counter 0 counts falling RT edges in half 0 and counter 1 rising RT edges in half 1, the round trips
-    // after the entering pass. Each is held at its load through the other half, and its gate is closed
-    // there, so the clock of an idle counter stays still. RT equals ENTRY when a counter is released, so the
-    // release never meets a clock edge.
-    wire run0_gated = EN & ENTRY & run0_ok;
-    wire run1_gated = EN & ~ENTRY & run1_ok;
-    wire run0, run1;
+    // after the entering pass. RT equals ENTRY when a counter is released, so the release never meets a clock
+    // edge. At the other half's entry RT has the opposite level and the closing gate gives one edge, so a
+    // counter is already held from its own exit on, and that edge moves none of its bits.
+    wire run0 = EN & ENTRY & run0_ok;
+    wire run1 = EN & ~ENTRY & run1_ok;
+    wire count0_run, count1_run;
     wire count0_clock, count1_clock;
     wire armed0, armed1;
+    wire exit0, exit1;
 
-    (* keep *) sg13g2_buf_4   u_run0_buffer (.A(run0_gated), .X(run0));
-    (* keep *) sg13g2_buf_4   u_run1_buffer (.A(run1_gated), .X(run1));
     (* keep *) sg13g2_nand2_1 u_count0_gate (.A(RT), .B(ENTRY), .Y(count0_clock));
     (* keep *) sg13g2_nand2_1 u_count1_gate (.A(rt_n), .B(entry_n), .Y(count1_clock));
 
-    dco_control_counter u_counter0 (.clock(count0_clock), .run(run0), .load({1'b0, load0}), .armed(armed0));
-    dco_control_counter u_counter1 (.clock(count1_clock), .run(run1), .load(load1), .armed(armed1));
+    wire count0_run_gated = run0 & ~exit0;
+    wire count1_run_gated = run1 & ~exit1;
+
+    (* keep *) sg13g2_buf_4   u_count0_run_buffer (.A(count0_run_gated), .X(count0_run));
+    (* keep *) sg13g2_buf_4   u_count1_run_buffer (.A(count1_run_gated), .X(count1_run));
+
+    dco_control_counter u_counter0 (.clock(count0_clock), .run(count0_run), .load({1'b0, load0}), .armed(armed0));
+    dco_control_counter u_counter1 (.clock(count1_clock), .run(count1_run), .load(load1), .armed(armed1));
 
     // EXIT
     // The exit is armed at a count of one, a round trip ahead, and taken by a flop on the next counted edge,
     // so the decision runs from that flop through one gate to each select.
-    wire exit0, exit1;
-
     (* keep *) sg13g2_dfrbpq_2 u_exit0 (.CLK(count0_clock), .D(armed0), .RESET_B(run0), .Q(exit0));
     (* keep *) sg13g2_dfrbpq_2 u_exit1 (.CLK(count1_clock), .D(armed1), .RESET_B(run1), .Q(exit1));
 
     // SELECTS
     // Both selects turn inner at ENTRY for a counted half, ahead of the first pass and after the entering
-    // edge has passed the mux, and turn outer when the running half's exit flop sets. EN low clears both
-    // load flags, so stop needs no term of its own.
+    // edge has passed the mux, and turn outer when the running half's exit flop sets or EN falls.
+    wire run0_selected = EN & run0_ok;
     wire stop;
 
-    (* keep *) sg13g2_a22oi_1 u_stop (.A1(ENTRY), .A2(run0_ok), .B1(entry_n_select), .B2(run1_ok), .Y(stop));
+    (* keep *) sg13g2_a22oi_1 u_stop (.A1(ENTRY), .A2(run0_selected), .B1(entry_n_select), .B2(run1_ok), .Y(stop));
 
     (* keep *) sg13g2_a221oi_1 u_demux_select (.A1(ENTRY), .A2(exit0), .B1(entry_n_select), .B2(exit1), .C1(stop), .Y(DEMUX_SEL));
     (* keep *) sg13g2_a221oi_1 u_mux_select (.A1(ENTRY), .A2(exit0), .B1(entry_n_select), .B2(exit1), .C1(stop), .Y(MUX_SEL));
@@ -158,6 +167,13 @@ module dco_control_counter (
         end
     endgenerate
 
-    assign armed = count == 10'd1;
+    // ARMED
+    // Near zero only bits 0 and 1 move, and a count of one is reached through the ripple into bit 1, so the
+    // decode takes the settled upper bits apart and ends in one gate after bit 1.
+    wire upper_zero = ~|count[9:2];
+    wire count1_n;
+
+    (* keep *) sg13g2_xnor2_1 u_count1_inverse (.A(q[1]), .B(load[1]), .Y(count1_n));
+    (* keep *) sg13g2_and3_1  u_armed (.A(upper_zero), .B(count[0]), .C(count1_n), .X(armed));
 
 endmodule

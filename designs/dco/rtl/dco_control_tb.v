@@ -9,6 +9,7 @@ module dco_control_tb;
     parameter real T_DEMUX  = 0.108;
     parameter real T_OUTER  = 0.860;
     parameter real T_SELECT = 0.269;   // decision delay added to the selects of a zero-delay netlist
+    parameter real T_EXIT_SETUP = 0.120;
     parameter      ORDER    = 0;       // 1: hold the selects to the hand-over order of a timed netlist
     parameter      QUICK    = 0;       // 1: skip the large loads
 
@@ -54,13 +55,17 @@ module dco_control_tb;
     integer    passes = 0;
     integer    expected = 0;
     integer    next_k0 = 0, next_k1 = 0;
-    integer    gated_clocks = 0, expected_clocks = 0;
+    integer    coarse_clocks = 0, fine_clocks = 0, c1_clocks = 0, load0_clocks = 0;
+    integer    coarse_expected = 0, fine_expected = 0, c1_expected = 0, load0_expected = 0;
+    integer    load0_applied = 0;
     reg  [9:0] c1_applied;
     reg  [4:0] c2_applied;
     reg  [6:0] f1_applied, f2_applied;
     reg        running = 0;
     real       last_entry = 0.0;
     real       last_edge = 0.0;
+    real       en_rise = 0.0;
+    real       setup_slack = 1.0e9;
 
     task fail(input [8*80-1:0] what);
         begin
@@ -72,6 +77,7 @@ module dco_control_tb;
 
     task finish_run;
         begin
+            if (ORDER) $display("SLACK exit set-up %0.3f ns", setup_slack);
             if (errors == 0) $display("PASS dco_control_tb: %0d half periods checked", halves);
             else $display("FAIL dco_control_tb: %0d errors in %0d half periods", errors, halves);
             $finish;
@@ -86,10 +92,13 @@ module dco_control_tb;
         load1 = code[9:1] + code[0];
     endfunction
 
+    always @(posedge en) en_rise = $realtime;
+
     always @(negedge en) begin
         running    = 0;
         next_k0    = 0;
         next_k1    = 0;
+        load0_applied = 0;
         c1_applied = 10'd0;
         c2_applied = 5'b00001;
         f1_applied = 7'd0;
@@ -115,9 +124,9 @@ module dco_control_tb;
         last_entry = $realtime;
         if (x) begin
             expected = next_k0;
-            if (c1 != c1_applied) expected_clocks = expected_clocks + 1;
-            if (c2 != c2_applied) expected_clocks = expected_clocks + 1;
-            if (f1 != f1_applied || f2 != f2_applied) expected_clocks = expected_clocks + 1;
+            if (c1 != c1_applied) c1_expected = c1_expected + 1;
+            if (c2 != c2_applied) coarse_expected = coarse_expected + 1;
+            if (f1 != f1_applied || f2 != f2_applied) fine_expected = fine_expected + 1;
             c1_applied = c1;
             c2_applied = c2;
             f1_applied = f1;
@@ -126,6 +135,8 @@ module dco_control_tb;
         end else begin
             expected = next_k1;
             next_k0  = load0(c1_applied);
+            if (next_k0 != load0_applied) load0_expected = load0_expected + 1;
+            load0_applied = next_k0;
         end
     end
 
@@ -136,9 +147,21 @@ module dco_control_tb;
             fail("an applied code moved away from an entry");
     end
 
-    always @(posedge dut.u_coarse_gate.GCLK) if (en) gated_clocks = gated_clocks + 1;
-    always @(posedge dut.u_fine_gate.GCLK) if (en) gated_clocks = gated_clocks + 1;
-    always @(posedge dut.u_c1_gate.GCLK) if (en) gated_clocks = gated_clocks + 1;
+    // GATED CLOCKS
+    // Every pulse counts, EN or not, against the entries at which the reference saw a change.
+    always @(posedge dut.u_coarse_gate.GCLK) if ($realtime > 0) coarse_clocks = coarse_clocks + 1;
+    always @(posedge dut.u_fine_gate.GCLK) if ($realtime > 0) fine_clocks = fine_clocks + 1;
+    always @(posedge dut.u_c1_gate.GCLK) if ($realtime > 0) c1_clocks = c1_clocks + 1;
+    always @(posedge dut.u_load0_gate.GCLK) if ($realtime > 0) load0_clocks = load0_clocks + 1;
+
+    task check_clocks(input integer seen, input integer wanted, input [8*16-1:0] group);
+        begin
+            if (seen != wanted) begin
+                $display("  %0s clock pulses %0d, changes at %0d entries", group, seen, wanted);
+                fail("a code register was clocked without a change, or not clocked on one");
+            end
+        end
+    endtask
 
     // HAND-OVER ORDER
     // The mux takes the inner loop only once the entering edge has passed it, and the demux leaves the
@@ -148,13 +171,35 @@ module dco_control_tb;
     always @(negedge demux_sel_loop) if (ORDER && en && inner !== ~s)
         fail("demux turned outer before the last round trip left it");
 
+    // EXIT SET-UP
+    // Icarus checks no set-up time, so a timed run fails an exit flop whose D moved within the set-up time
+    // of a counted edge while its counter runs.
+    real armed0_moved = -1.0e9, armed1_moved = -1.0e9;
+    always @(dut.u_exit0.D) armed0_moved = $realtime;
+    always @(dut.u_exit1.D) armed1_moved = $realtime;
+    always @(posedge dut.u_exit0.CLK) if (ORDER && en && dut.u_exit0.RESET_B === 1'b1 && x === 1'b1) begin
+        if ($realtime - armed0_moved - T_EXIT_SETUP < setup_slack) setup_slack = $realtime - armed0_moved - T_EXIT_SETUP;
+        if ($realtime - armed0_moved < T_EXIT_SETUP) fail("the exit of counter 0 was armed within the set-up time");
+    end
+    always @(posedge dut.u_exit1.CLK) if (ORDER && en && dut.u_exit1.RESET_B === 1'b1 && x === 1'b0) begin
+        if ($realtime - armed1_moved - T_EXIT_SETUP < setup_slack) setup_slack = $realtime - armed1_moved - T_EXIT_SETUP;
+        if ($realtime - armed1_moved < T_EXIT_SETUP) fail("the exit of counter 1 was armed within the set-up time");
+    end
+
     // STALL WATCH
-    // The longest half period is 1025 passes and an outer path.
+    // Every half period, the longest of 1025 passes and an outer path, must end in an entry, and the whole
+    // run has a bound in simulated time.
     real longest_half;
     initial longest_half = 1.2 * (1025.0 * (T_MUX + T_STDC + T_DEMUX) + T_OUTER) + T_SELECT;
-    always #(50.0) if (en && running && $realtime - last_edge > longest_half) begin
-        fail("the ring stopped");
-        finish_run;
+    always #(50.0) begin
+        if (en && $realtime - (running ? last_entry : en_rise) > longest_half) begin
+            fail("no entry within the longest half period");
+            finish_run;
+        end
+        if ($realtime > 400000.0 * (T_MUX + T_STDC + T_DEMUX)) begin
+            fail("the run passed its bound in simulated time");
+            finish_run;
+        end
     end
 
     // STEPS
@@ -169,19 +214,37 @@ module dco_control_tb;
         end
     endtask
 
+    task check_applied;
+        begin
+            if (c2q !== c2_applied || f1q !== f1_applied || f2q !== f2_applied)
+                fail("applied codes differ from the sampled codes");
+        end
+    endtask
+
     task settle(input [9:0] code);
         begin
             @(posedge x);
             #(T_MUX + 0.01);
             c1 = code;
             wait_entries(3);
+            #(1.5);
+            check_applied;
         end
     endtask
 
-    task check_applied;
+    task stop_and_restart;
         begin
-            if (c2q !== c2_applied || f1q !== f1_applied || f2q !== f2_applied)
-                fail("applied codes differ from the sampled codes");
+            en = 0;
+            #(T_SELECT + 0.5);
+            if (mux_sel_loop !== 1'b0 || demux_sel_loop !== 1'b0) fail("selects not outer with EN low");
+            if (c2q !== 5'b00001 || f1q !== 7'd0 || f2q !== 7'd0) fail("applied codes not reset with EN low");
+            #(3.0 * (T_OUTER + T_MUX + T_STDC + T_DEMUX));
+            last_edge = $realtime;
+            #(20.0);
+            if ($realtime - last_edge < 19.9) fail("the ring moved with EN low");
+            if (s !== x) fail("RT and ENTRY differ with EN low");
+            en = 1;
+            wait_entries(3);
         end
     endtask
 
@@ -253,33 +316,30 @@ module dco_control_tb;
         check_applied;
         wait_entries(2);
 
-        // codes that do not change clock no register
-        @(posedge x);
-        #(T_MUX + 0.01);
-        c1 = c1_applied;
-        wait_entries(3);
+        // a change of C1[0] alone leaves the half-0 load and the stage codes unclocked
+        settle(10'd8);
+        settle(10'd9);
+        settle(10'd9);
 
-        // EN low in the middle of a count
+        // EN low in the middle of a count of half 0 and of half 1, and at an entry
         settle(10'd300);
         @(posedge x);
         #(40.0);
-        en = 0;
-        #(T_SELECT + 0.5);
-        if (mux_sel_loop !== 1'b0 || demux_sel_loop !== 1'b0) fail("selects not outer with EN low");
-        if (c2q !== 5'b00001 || f1q !== 7'd0 || f2q !== 7'd0) fail("applied codes not reset with EN low");
-        #(3.0 * (T_OUTER + T_MUX + T_STDC + T_DEMUX));
-        last_edge = $realtime;
-        #(20.0);
-        if ($realtime - last_edge < 19.9) fail("the ring moved with EN low");
-        if (s !== x) fail("RT and ENTRY differ with EN low");
-        en = 1;
-        wait_entries(3);
+        stop_and_restart;
+        settle(10'd300);
+        @(negedge x);
+        #(40.0);
+        stop_and_restart;
+        settle(10'd7);
+        @(posedge x);
+        #(0.001);
+        stop_and_restart;
         settle(10'd5);
 
-        if (gated_clocks != expected_clocks) begin
-            $display("  code clock pulses %0d, codes changed at %0d entries", gated_clocks, expected_clocks);
-            fail("the code registers were clocked without a changed code");
-        end
+        check_clocks(coarse_clocks, coarse_expected, "coarse");
+        check_clocks(fine_clocks, fine_expected, "fine");
+        check_clocks(c1_clocks, c1_expected, "C1");
+        check_clocks(load0_clocks, load0_expected, "half-0 load");
         if (halves < 200) fail("too few half periods checked");
         finish_run;
     end

@@ -9,12 +9,17 @@ RTL = "designs/dco/rtl/dco_control.v"
 BUGS = {
     "half1_load_drops_c1_bit0": (
         "The load of half 1 leaves out C1[0], so odd codes lose a round trip per period.",
-        "load1   <= {1'b0, C1[9:1]} + {9'd0, C1[0]};",
-        "load1   <= {1'b0, C1[9:1]};",
+        "wire [9:0] load1_sum = {1'b0, c1q[9:1]} + {9'd0, c1q[0]};",
+        "wire [9:0] load1_sum = {1'b0, c1q[9:1]};",
     ),
     "codes_clocked_every_entry": (
         "The fine-code registers are clocked at every entry of half 0, changed codes or not.",
         ".GATE(fine_changed)",
+        ".GATE(1'b1)",
+    ),
+    "load0_clocked_every_entry": (
+        "The load of half 0 is clocked at every entry of half 1, changed or not.",
+        ".GATE(load0_changed)",
         ".GATE(1'b1)",
     ),
     "demux_exit_reads_counter1": (
@@ -27,10 +32,10 @@ BUGS = {
         "sg13g2_nand2_1 u_count0_gate (.A(RT), .B(ENTRY), .Y(count0_clock));",
         "sg13g2_and2_1  u_count0_gate (.A(RT), .B(ENTRY), .X(count0_clock));",
     ),
-    "exit_armed_ignoring_bit1": (
-        "The exit is armed without count bit 1, so it is armed at a count of three as well as one.",
-        "assign armed = count == 10'd1;",
-        "assign armed = count[9:2] == 8'd0 && count[0];",
+    "exit_armed_ignoring_bit2": (
+        "The exit is armed without count bit 2, so it is armed at a count of five as well as one.",
+        "wire upper_zero = ~|count[9:2];",
+        "wire upper_zero = ~|count[9:3];",
     ),
     "codes_kept_with_en_low": (
         "EN low leaves the upper bits of the applied coarse code as they were.",

@@ -1,0 +1,321 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from jacsize import energy, netlist
+
+CASES = Path(__file__).resolve().parent / "cases"
+BLOCK = CASES / "energy"
+FIGURES = {"c_gate_area_n": 0.0, "c_gate_edge_n": 1e-15, "c_drain_n": 1e-15,
+           "c_gate_area_p": 0.0, "c_gate_edge_p": 1e-15, "c_drain_p": 1e-15}
+PARAMS = {"counts": 32.0, "window_start": 10.0125e-9, "window_stop": 40.4125e-9}
+
+
+def printed(name="control_energy_tt.log"):
+    return energy.units.printed((CASES / name).read_text(), name)
+
+
+def five_femto(cell, pin):
+    return 5e-15
+
+
+# NODES AND DECK
+
+def test_port_nodes():
+    assert energy.node("C1[9]") == "c1_9"
+    assert energy.node("RT") == "rt"
+    assert energy.node("VSS") == "0"
+    assert energy.node("VDD") == "vdd"
+    with pytest.raises(energy.EnergyError, match="no node name"):
+        energy.node("C1[9")
+
+
+def test_spef_capacitance_by_netlist_name():
+    caps = energy.read_spef(BLOCK / "block.spef")
+    assert caps == pytest.approx({"A[0]": 1e-15, "RT": 2.5e-15, "a_n": 0.4e-15, "Y": 0.0})
+
+
+@pytest.mark.parametrize("name, message", [("block_no_unit.spef", "C_UNIT"),
+                                           ("block_garbled.spef", "capacitance"),
+                                           ("missing.spef", "cannot read")])
+def test_bad_spef_fails(name, message):
+    with pytest.raises(energy.EnergyError, match=message):
+        energy.read_spef(BLOCK / name)
+
+
+def test_deck_holds_the_block_with_its_wiring():
+    text = energy.deck_text(BLOCK / "bench.sp", BLOCK / "block.spice", BLOCK / "block.spef", ["A[1]", "A[0]", "RT"])
+    assert ".include" not in text
+    assert "Xdut a_1 a_0 rt y vdd 0 dco_control" in text
+    assert "RT 0 2.5e-15" in text and "a_n 0 4e-16" in text
+    assert "Y 0 0" not in text
+    assert text.index(".ends dco_control") < text.index("Xdut")
+
+
+def test_undriven_input_fails():
+    with pytest.raises(energy.EnergyError, match=r"no source drives A\[1\]"):
+        energy.deck_text(BLOCK / "bench_undriven.sp", BLOCK / "block.spice", BLOCK / "block.spef",
+                         ["A[1]", "A[0]", "RT"])
+
+
+def test_spef_net_outside_the_netlist_fails():
+    with pytest.raises(energy.EnergyError, match="nets not in"):
+        energy.deck_text(BLOCK / "bench.sp", BLOCK / "block.spice", BLOCK / "block_unknown_net.spef", ["RT"])
+
+
+def test_bench_without_the_include_fails(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text((BLOCK / "bench.sp").read_text().replace(".include dco_control.spice\n", ""))
+    with pytest.raises(energy.EnergyError, match="expected one line"):
+        energy.deck_text(bench, BLOCK / "block.spice", BLOCK / "block.spef", ["RT"])
+
+
+def test_bench_parameters_and_levels():
+    text = (BLOCK / "bench.sp").read_text()
+    params = energy.parameters(text, "bench.sp")
+    assert params["one_pass"] == pytest.approx(0.5e-9)
+    assert params["window_stop"] == pytest.approx(6.25e-9)
+    assert energy.levels(text, ["A[1]", "A[0]", "RT"], "bench.sp") == {"A[1]": 0, "A[0]": 1}
+
+
+def test_unreadable_parameter_fails():
+    with pytest.raises(energy.EnergyError, match="cannot evaluate"):
+        energy.parameters(".param a=1n b={a*later}\n", "deck")
+    with pytest.raises(energy.EnergyError, match="not a number"):
+        energy.parameters(".param a=1x\n", "deck")
+
+
+def test_testbench_drives_the_levels_and_dumps_the_window():
+    routed = netlist.read_verilog(BLOCK / "block.v")
+    params = {"t_enable": 1e-9, "t_apply": 3e-9, "t_load": 7e-9, "t_half0": 11e-9, "t_rt": 1e-9,
+              "one_pass": 0.5e-9, "pulses": 2, "window_start": 12e-9, "window_stop": 14e-9}
+    text = energy.testbench(routed, params, {"A[1]": 1, "A[0]": 0}, "out.vcd")
+    assert "reg  [1:0] A = 2'd2;" in text
+    assert "#(3.500000) ENTRY = 1'b1;\n        #(0.500000) RT = 1'b1;" in text
+    assert "#(12.000000);" in text and "#(2.000000);" in text
+    with pytest.raises(energy.EnergyError, match=r"no level on A\[0\]"):
+        energy.testbench(routed, params, {"A[1]": 1}, "out.vcd")
+    routed.ports = [port for port in routed.ports if port.name != "ENTRY"]
+    with pytest.raises(energy.EnergyError, match="no input ENTRY"):
+        energy.testbench(routed, params, {"A[1]": 1, "A[0]": 0}, "out.vcd")
+
+
+# GATE-LEVEL ACTIVITY
+
+def test_vcd_transitions_of_the_block_scope():
+    counts, span = energy.read_vcd(BLOCK / "window.vcd", "control_energy_tb.dut")
+    # moves to and from x or z are not transitions, and the cell's own nets lie in a deeper scope
+    assert counts == {"RT": 3, "A[1]": 1, "A[0]": 2, "u_counter0.q[0]": 1}
+    assert span == pytest.approx(4e-9)
+
+
+@pytest.mark.parametrize("name, message", [("window_one_stamp.vcd", "fewer than two"),
+                                           ("window_other_scope.vcd", "no signal in scope")])
+def test_bad_vcd_fails(name, message):
+    with pytest.raises(energy.EnergyError, match=message):
+        energy.read_vcd(BLOCK / name, "control_energy_tb.dut")
+
+
+def test_first_flop_is_the_one_clocked_most():
+    one = netlist.Instance("bit0", "sg13g2_dfrbp_1", {"CLK": "count", "Q": "q0"})
+    two = netlist.Instance("bit1", "sg13g2_dfrbp_1", {"CLK": "q0", "Q": "q1"})
+    exit_flop = netlist.Instance("exit", "sg13g2_dfrbpq_1", {"CLK": "count", "Q": "e"})
+    for order in ((one, two, exit_flop), (exit_flop, two, one)):
+        routed = netlist.Netlist("b", [], {instance.name: instance for instance in order})
+        assert energy.first_flop(routed, {"count": 8, "q0": 4}).name == "bit0"
+        assert energy.first_flop(routed, {"count": 3, "q0": 4}).name == "bit1"
+    routed = netlist.Netlist("b", [], {"bit0": one, "bit1": two})
+    with pytest.raises(energy.EnergyError, match="clocked equally often"):
+        energy.first_flop(routed, {"count": 4, "q0": 4})
+    with pytest.raises(energy.EnergyError, match="was clocked"):
+        energy.first_flop(routed, {})
+
+
+# FIGURES
+
+FLOP = "u_counter0_g_bit_0__u_flop"
+
+
+def power_log():
+    return (CASES / "control_energy_power.log").read_text()
+
+
+def test_power_report_of_a_run():
+    power = energy.read_power(power_log(), FLOP)
+    total = power["as run", None]
+    assert total.total == pytest.approx(total.internal + total.switching + total.leakage, rel=1e-6)
+    # every hold takes energy out of the flop and none adds any
+    figures = [power[stage, FLOP].internal for stage in energy.STAGES]
+    assert figures == sorted(figures, reverse=True) and figures[-1] > 0
+    assert power["Q_N held", None].internal < total.internal
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("Total  ", "Totals ", 1), r"0 Total rows of report_power \(as run\)"),
+    (lambda text: text.replace(f" {FLOP}", " other", 1), r"0 power rows .* \(as run\)"),
+    (lambda text: text.split("stage Q held")[0], "no report Q held"),
+])
+def test_bad_power_report_fails(edit, message):
+    with pytest.raises(energy.EnergyError, match=message):
+        energy.read_power(edit(power_log()), FLOP)
+
+
+@pytest.mark.parametrize("column, factor", [(1, 2.0), (3, -1.0)])
+def test_power_report_that_does_not_add_up_fails(column, factor):
+    text = power_log()
+    line = next(line for line in text.splitlines() if line.startswith("Total "))
+    words = line.split()
+    words[column] = f"{factor * float(words[column]):.8e}"
+    with pytest.raises(energy.EnergyError, match=r"\(as run, design\) does not add up"):
+        energy.read_power(text.replace(line, " ".join(words), 1), FLOP)
+
+
+def test_garbled_power_figure_fails():
+    text = power_log()
+    line = next(line for line in text.splitlines() if line.startswith("Total "))
+    with pytest.raises(energy.EnergyError, match="not a number"):
+        energy.read_power(text.replace(line, line.replace("e-0", "x-0", 1), 1), FLOP)
+
+
+def test_transistor_figures_of_a_run():
+    values = printed()
+    figures = energy.transistor_figures(values, PARAMS)
+    leakage = -values["quiet_charge"] * 1.2 / values["quiet"]
+    assert figures["leakage_power"] == pytest.approx(leakage)
+    assert figures["dynamic"] == pytest.approx((-values["window_charge"] * 1.2 - leakage * values["window"]) / 32)
+    assert 0 < figures["leakage"] < 0.01 * figures["dynamic"]
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"counts": 64.0}, "counted"),
+    ({"window": 1e-9}, "window"),
+    ({"supply": 1.08}, "supply"),
+    ({"quiet_charge": 1e-15}, "positive"),
+])
+def test_implausible_run_fails(change, message):
+    values = printed() | change
+    with pytest.raises(energy.EnergyError, match=message):
+        energy.transistor_figures(values, PARAMS)
+
+
+def test_run_without_a_printed_figure_fails():
+    text = (CASES / "control_energy_tt.log").read_text()
+    garbled = text.replace("ring_charge = ", "ring_charge =\n")
+    values = energy.units.printed(garbled, "garbled")
+    with pytest.raises(energy.EnergyError, match="printed no ring_charge"):
+        energy.transistor_figures(values, PARAMS)
+
+
+# TOLERANCE
+
+def test_tolerance_in_both_directions():
+    limit = energy.TOLERANCE
+    assert energy.within(limit * 0.999) and energy.within(1 / (limit * 0.999))
+    assert not energy.within(limit * 1.001) and not energy.within(1 / (limit * 1.001))
+    assert not energy.within(2.0) and not energy.within(0.5)
+    assert limit < 2
+
+
+def test_ratio_of_nothing_fails():
+    with pytest.raises(energy.EnergyError, match="positive"):
+        energy.ratio(0.0, 1e-13, "test")
+    with pytest.raises(energy.EnergyError, match="positive"):
+        energy.ratio(1e-13, float("nan"), "test")
+
+
+# HAND CALCULATION
+
+def test_hand_energy_of_a_small_block():
+    routed = netlist.read_verilog(BLOCK / "block.v")
+    library = (BLOCK / "cells.spice").read_text()
+    wires = energy.read_spef(BLOCK / "block.spef")
+    moves = {"A[0]": 2, "A[1]": 0, "RT": 8, "a_n": 2, "Y": 8}
+    term = energy.hand_energy(routed, library, five_femto, wires, moves, 4, FIGURES, 1.0)
+    # a_n: 3 fF of junctions, 5 fF of the NAND's B pin and 0.4 fF of wire twice; Y: 3 fF eight times;
+    # the NAND's stack node (2 fF) with its output
+    assert term.drains == pytest.approx((3e-15 * 2 + 3e-15 * 8) / 2 / 4)
+    assert term.pins == pytest.approx(5e-15 * 2 / 2 / 4)
+    assert term.wire == pytest.approx(0.4e-15 * 2 / 2 / 4)
+    assert term.internal == pytest.approx(2e-15 * 8 / 2 / 4)
+    assert energy.input_capacitance(routed, five_femto, wires, "RT") == pytest.approx(7.5e-15)
+
+
+def test_hand_energy_without_activity_fails():
+    routed = netlist.read_verilog(BLOCK / "block.v")
+    library = (BLOCK / "cells.spice").read_text()
+    with pytest.raises(energy.EnergyError, match="no activity for net a_n"):
+        energy.hand_energy(routed, library, five_femto, {}, {"Y": 8}, 4, FIGURES, 1.0)
+
+
+def test_clock_nodes_follow_the_clock_through_inverters():
+    ports, devices = energy.cell_devices((BLOCK / "cells.spice").read_text(), "latch_clocked")
+    assert energy.clock_nodes(ports, devices) == {"ck_n", "ck"}
+    ports, devices = energy.cell_devices((BLOCK / "cells.spice").read_text(), "sg13g2_nand2_1")
+    assert energy.clock_nodes(ports, devices) == set()
+
+
+def test_kit_flop_clock_nodes():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    text = netlist.kit_spice(root).read_text()
+    ports, devices = energy.cell_devices(text, "sg13g2_dfrbp_1")
+    assert energy.clock_nodes(ports, devices) == {"clkneg", "clkpos"}
+
+
+def test_unreadable_cell_fails():
+    with pytest.raises(energy.EnergyError, match="device line"):
+        energy.cell_devices((BLOCK / "cells.spice").read_text(), "sg13g2_broken_1")
+    with pytest.raises(energy.EnergyError, match="expected one .subckt"):
+        energy.cell_devices((BLOCK / "cells.spice").read_text(), "sg13g2_xor2_1")
+
+
+# REPORT
+
+def test_block_rewrites_only_its_own_part(tmp_path):
+    path = tmp_path / "control.md"
+    path.write_text("# Control unit\n\n<!-- timing: begin -->\nkept\n<!-- timing: end -->\n")
+    energy.write_block(path, "first")
+    energy.write_block(path, "second")
+    text = path.read_text()
+    assert "kept" in text and "second" in text and "first" not in text
+    assert text.count(energy.MARK_BEGIN) == 1
+    path.write_text(text + energy.MARK_BEGIN)
+    with pytest.raises(energy.EnergyError, match="exactly one"):
+        energy.write_block(path, "third")
+
+
+def test_views_of_different_runs_fail(tmp_path):
+    routed = netlist.read_verilog(BLOCK / "block.v")
+    energy.check_views(routed, BLOCK / "block.spice")
+    spice = tmp_path / "block.spice"
+    spice.write_text((BLOCK / "block.spice").read_text().replace("Xu_nand", "Xu_nand_2"))
+    with pytest.raises(energy.EnergyError, match=r"missing \['u_nand'\], extra \['u_nand_2'\]"):
+        energy.check_views(routed, spice)
+
+
+def test_missing_routed_files_fail(tmp_path):
+    (tmp_path / "dco_control.v").write_text("")
+    with pytest.raises(energy.EnergyError, match="make control"):
+        energy.paths(tmp_path)
+
+
+def test_table_names_the_command_and_the_verdict():
+    result = {"spice": {"dynamic": 180e-15, "leakage": 0.2e-15, "ring_charge": 13e-15, "ring_energy": 16e-15},
+              "sta": {"internal": 300e-15, "switching": 50e-15, "leakage": 0.1e-15, "dynamic": 350e-15,
+                      "internal_held": 250e-15},
+              "hand": energy.HandTerm(10e-15, 30e-15, 14e-15, 110e-15), "ring_hand": 14e-15,
+              "flop": {"name": "bit0", "transistor": 51e-15, "q": 35e-15, "q_n": 33e-15, "clk": 45e-15,
+                       "d": 7e-15, "switching": 8e-15, "sum": 128e-15},
+              "ratios": {"Liberty": 290 / 180, "hand": 164 / 180}, "seconds": 147.6,
+              "params": {"counts": 32.0, "settle": 4.0, "t_rt": 0.95e-9}, "load_slope": 0.755}
+    files = {"verilog": Path("build/control/dco_control.v")}
+    text = energy.table(result, False, "make control-energy", files)
+    assert "| OpenSTA internal energy, Q_N arcs of the counter flops held | 250.0 | | | 250.0 | 1.61 |" in text
+    assert "| OpenSTA report_power as run, typical Liberty | 300.0 | 50.0 | 0.1 | 350.0 | 1.94 |" in text
+    assert "Result: the Liberty figure (1.61) lies outside." in text and text.endswith("    make control-energy")
+    assert "took 148 s" in text
+    assert "Result: both comparisons pass." in energy.table(result, True, "x", files)
+    both = energy.outside({"Liberty": 2.0, "hand": 0.5})
+    assert both == "the Liberty figure (2.00) and the hand figure (0.50) lie outside."

@@ -20,7 +20,7 @@ The control unit is Verilog in `designs/dco/rtl/`. Yosys maps it to sg13g2_stdce
     make dco     # builds the views and layouts of the DCO and runs its sign-off
     make test    # the unit tests and the whole sign-off, as CI runs them
 
-Both commands do their own set-up: they check the tools below and install the Python package with its dependencies into `build/venv`. `make dco` prints the predicted figures of the committed sizes and stops if they break the cascade rule. `make test` runs the unit tests, runs the search again and requires the committed sizes and schematics, holds the cell predictions to the schematic testbench at tt, ss and ff, runs the control unit's testbench on its RTL and on its routed netlist and holds the routed block to its timing budgets, and runs the whole sign-off. `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`.
+Both commands do their own set-up: they check the tools below and install the Python package with its dependencies into `build/venv`. `make dco` prints the predicted figures of the committed sizes and stops if they break the cascade rule. `make test` runs the unit tests, runs the search again and requires the committed sizes and schematics, holds the cell predictions to the schematic testbench at tt, ss and ff, runs the control unit's testbench on its RTL and on its routed netlist, holds the routed block to its timing budgets and its energy per count to the hand and Liberty figures, and runs the whole sign-off. `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`.
 
 Other targets:
 
@@ -31,8 +31,9 @@ Other targets:
     make control     # synthesise, place and route the control unit, and write its SPICE and GDS
     make control-check    # its timing study and its testbench on the routed netlist, as in make test
     make control-timing   # rewrite the timing table in runs/control.md
+    make control-energy   # rewrite the energy per count in runs/control.md (about 2.5 minutes of ngspice)
 
-The package also installs the command `jacsize` (`jacsize size|predict|emit|compare|units|logic|timing|sdf designs/dco`, and `jacsize netlist-check|spice|block-gds` for the control block's build).
+The package also installs the command `jacsize` (`jacsize size|predict|emit|compare|units|logic|timing|sdf|energy designs/dco`, and `jacsize netlist-check|spice|block-gds` for the control block's build).
 
 ## Tools the project needs
 

@@ -5,7 +5,7 @@ This table follows the findings of "Design review of the plan" through the proje
 | finding | covered by | state |
 |---|---|---|
 | R1 ring stops when single passes are counted | logic: the control unit's testbench (`jacsize logic designs/dco`, RTL at ss, tt and ff loop delays and the routed netlist with the SDF of each corner), which counts the passes of every half period against 2k + 1 for C1 = 0 to 4, 1023 and loads 2^n - 1, 2^n and 2^n + 1; ring: transient of the closed ring at C1 = 0, 1, 2, 3 and the 10 MHz code | open: the logic part is met (each counter counts round trips on the one RT polarity that its half period gives, and the exit leaves on pass 2k + 1 in every case of the testbench, "Control unit of the DCO", section Half periods). The closed-ring transient is issue 8 (the CCDS stage) |
-| R2 power mis-multiplied, synchronous counter too costly | energy per round trip from the typical Liberty and from a transistor-level run, and the tile power bench | open, counter and CCDS milestone, power bench |
+| R2 power mis-multiplied, synchronous counter too costly | energy per round trip from the typical Liberty and from a transistor-level run, and the tile power bench | open, advanced: the counters are ripple counters with only bit 0 on the ring, and the routed control unit costs 181 fJ per count at tt in a transistor-level run of its netlist with the SPEF wiring, against 174 fJ by hand and 250 fJ from the Liberty's internal energy with each clock-to-output event counted once (`runs/control.md`, `make control-energy`). OpenSTA's report as run gives 363 fJ, because it counts the Q and Q_N arcs and the output load twice. The energy per round trip of the ring and the tile power bench are issue 8 and later |
 | R3 no round-trip time fits both the LSB chain and the counter | the design window as equations in jacsize, STA of the counter block at ss with the period set to t_rt, and the margin bench at ss and ff | open, advanced: `designs/dco/model.py` writes the window (power row, select and count paths at ss, select hold at ff, the cascade per corner) and `jacsize size designs/dco` prints it at tt ("Sizing of the DCO", section Present result). It shows the window closed with the kit flop's measured toggle energy and the extracted wiring. The control unit's timing study (`jacsize timing designs/dco`, `runs/control.md`) holds the exit decision to one pass, stricter than the round trip of the window, and the entry, release, load and code paths to their budgets at the slow, typical and fast Liberty, and all 33 checks are met on the routed block. The margin bench at ss and ff is issue 8 |
 | R4 f_min at C1 = 1023 cannot run in CI | range bench at the slowest driven code, and C1 = 1023 on the extracted tile recorded in `runs/` | open, range bench |
 | R5 benches priced in periods | open-loop steps compared once with ring periods at tt, and the recorded bench times | open, steps bench |
@@ -32,7 +32,7 @@ The four cases below came from a second reading of the plan and the specificatio
 
 | finding | covered by | state |
 |---|---|---|
-| W1 with C1 applied whole, no t_rt fits | the design window in jacsize, and the CCDS and power benches | open until issue 8 measures t_rt and the energy per round trip on the CCDS: the window is written with the split C1 and the hand-over, and for the committed sizes it is closed at tt (the power row needs t_rt of at least 905 ps, the cascade allows at most 752 ps at ff as its tt equivalent), with the kit flop's measured toggle (103 fJ per count at tt) and 1.6 fF of wiring per cell pin. The CCDS and power benches come with the counter and CCDS milestone |
+| W1 with C1 applied whole, no t_rt fits | the design window in jacsize, and the CCDS and power benches | open until issue 8 measures t_rt and the energy per round trip on the CCDS: the window is written with the split C1 and the hand-over, and for the committed sizes it is closed at tt (the power row needs t_rt of at least 905 ps, the cascade allows at most 752 ps at ff as its tt equivalent), with the kit flop's measured toggle (103 fJ per count at tt) and 1.6 fF of wiring per cell pin. The CCDS and power benches come with the counter and CCDS milestone. The routed control unit measures 181 fJ per count at tt (`runs/control.md`), 1.8 times the 100 fJ of the plan's window and of the model's one flop toggle, which moves the power row's floor on t_rt further up |
 | W2 the hysteresis-to-varactor ratio leaves the window at a crossing | the crossings run of the steps bench | open until the steps bench and its crossings run (a later issue), advanced: the search holds each link of the cascade at every corner with the cover margin, so no link is sized at tt alone. The crossings are not run |
 
 ## Review of the split C1
@@ -41,6 +41,6 @@ The four cases below came from a second reading of the plan and the specificatio
 |---|---|---|
 | R13 C1 = 1 wrapped the counter | C1 = 1 in both phases at every corner in the ccds bench, and the control unit's testbench | open, advanced: a half with load zero holds its counter in reset and its selects outer through a registered flag, and the testbench checks both halves of C1 = 1 (1 and 3 passes) with the code entered in either half, on the RTL and the routed netlist. The ccds bench at every corner is issue 8 |
 | R14 the reload could not land in time at ss | the control unit's timing study and the transistor-level counter at ss in CI | open, advanced: two counters serve the two halves, each held at its load through the other half and released at its own entry, so no load has to land between an exit and the next counted edge. The study holds the load paths to the shortest half period (a bypassed half) and the release to the first counted edge, met at every corner (`runs/control.md`). The transistor-level counter at ss in CI is issue 8 |
-| R15 the window left out the hand-over and the per-half costs | the power bench and the design window in jacsize | open until the power bench (a later issue), advanced: the model carries h (0.1 t_rt until measured), the outer nodes and three flops toggling every half period in the power row, and clock-gated code registers (no cost per entry). The power bench is not built |
+| R15 the window left out the hand-over and the per-half costs | the power bench and the design window in jacsize | open until the power bench (a later issue), advanced: the model carries h (0.1 t_rt until measured), the outer nodes and three flops toggling every half period in the power row, and clock-gated code registers (no clock energy at an entry with unchanged codes; the control unit's closing count gate still gives each idle counter's bit 0 and exit flop one clock edge per half period, which the power row does not yet hold). The power bench is not built |
 | R16 single entry edges hid the closed-ring timing | the ccds bench closed through real cells | open, issue 8 (the CCDS stage). The control unit's testbench already closes a delay model of both loops, with the outer path at the fastest codes of ss |
 | R17 d_cosim defaults hid the counter's timing | the XSPICE comparison and the transistor-level counter run in CI | open, issue 8. `jacsize sdf` writes an SDF per corner that Icarus applies whole (wire delays folded into the cells, every value typical), and the gate-level testbench fails with every delay tripled, which shows that the SDF reaches the cells |

@@ -37,3 +37,13 @@
 | netlist/tiny_unknown_master.def, tiny_truncated.def | netlist/tiny.def with the inverter's master renamed to the made-up sg13g2_inv_7, and its first 12 lines, cut inside the pins |
 | control_bugs/*.patch | written by control_bugs/make_patches.py from its list of planted bugs against designs/dco/rtl/dco_control.v; run it again after the RTL changes |
 | fold_wires.sdf | written by hand in the SDF form that OpenSTA's write_sdf -include_typ gives: a top cell of wires (from an input port, one with a single triplet, one to an output port), a NAND2 with a COND IOPATH and a flop with a reset arc |
+| energy/block.v, energy/block.spice, energy/block.spef | written by hand for the energy tests in the forms that OpenROAD's write_verilog, `jacsize spice` and OpenROAD's write_spef give: a block named dco_control with an inverter and a NAND2, a two-bit bus input, RT and ENTRY |
+| energy/block_no_unit.spef, block_garbled.spef, block_unknown_net.spef | energy/block.spef without its `*C_UNIT` line, with the capacitance of net `*3` garbled to `0.00x4`, and with net `*4` renamed to `b_n`, which the netlist does not hold |
+| energy/bench.sp, energy/bench_undriven.sp | written by hand in the form of designs/dco/benches/control_energy.sp, with expressions over earlier parameters, and the same without the source of `a_1` |
+| energy/cells.spice | made-up cells in the form of the kit's stdcell SPICE: an inverter, a NAND2 with a stack node, a latch whose clock passes two inverters, and a cell whose device has no width |
+| energy/window.vcd, window_one_stamp.vcd, window_other_scope.vcd | written by hand in the VCD form that Icarus gives: a testbench scope, the block's scope with a scalar, a bus and an escaped name moving through x and z, and a cell scope below it; the same cut after its first time stamp; and a VCD of another scope |
+| fold_checks.sdf | fold_wires.sdf with a TIMINGCHECK block on the flop, an sg13g2_lgcp_1 clock gate with its own checks, and wires into the flop's D, the gate's CLK and the gate's GATE |
+| netlist/routed_open_input.v, routed_unlisted_input.v | netlist/routed.v with the NAND's B input left open as `.B()`, and with the inverter's A pin left out of its connection list |
+| netlist/routed_port_inout.v, routed_supply_input.v, routed_port_renamed.v | netlist/routed.v with the output Y declared inout, with VDD declared input, and with the port Y renamed to Z on the inverter's output |
+| control_energy_tt.log | the name = value lines of the ngspice log of `designs/dco/benches/control_energy.sp` on the routed block at tt, as `python -m jacsize.energy designs/dco --control build/control` ran it |
+| control_energy_power.log | the output of `sta` on the power script of the same run, recorded unchanged |
