@@ -296,10 +296,10 @@ def test_report_is_created_with_a_heading_and_rewritten(tmp_path):
     path = tmp_path / "runs" / "control.md"
     timing.write_block(path, "first")
     assert path.read_text().startswith(timing.HEADING)
-    path.write_text(path.read_text() + "\nNotes of the lead.\n")
+    path.write_text(path.read_text() + "\nA paragraph outside the block.\n")
     timing.write_block(path, "second")
     text = path.read_text()
-    assert "second" in text and "first" not in text and text.endswith("Notes of the lead.\n")
+    assert "second" in text and "first" not in text and text.endswith("A paragraph outside the block.\n")
 
 
 def test_report_with_a_broken_block_is_refused(tmp_path):

@@ -6,7 +6,10 @@ Each landing records the time of one whole `.ci/run` on a clean clone with an em
 |---|---|---|---|---|---|
 | delay cells through layout and sign-off | 72ae90d | chip kind, Debian 13 | 8 (`nproc`) | 39 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells |
 | sizing from the specification | 282ae72 | chip kind, Debian 13 | 8 (`nproc`) | 384 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells at the searched sizes |
+| control unit, placed and routed block | 64f74b2 | chip kind, Debian 13 | 8 (`nproc`) | 462 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells and dco_control |
 
 The run installs the Python dependencies into a new virtual environment, so its time includes their download.
 
 Since the sizing landing, `make test` also measures the unit figures (the three corners in parallel), runs the search again on every core to hold the committed sizes, and runs the cell testbench on the schematic netlists at the three corners one after another. The search takes most of the added time and scales with the number of cores.
+
+Since the control-unit landing, `make test` also runs the control unit's testbench on its RTL, synthesises, places and routes the block (about 30 s), runs its timing study and the testbench on the routed netlist at three corners, and runs the transistor-level energy bench (147 s on one core in that CI run).

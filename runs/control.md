@@ -11,7 +11,7 @@ These are the figures of the DCO's control unit ("Control unit of the DCO", `doc
 | cell area | 4844 um2 |
 | block (die) | 87.2 um by 87.2 um, 7602 um2, with 74 % of the core taken by cells |
 
-The cell counts and the cell area come from `make control` (Yosys's statistics in `build/control/synth_stat.txt` and the routed DEF), and the block's size from the routed DEF, which `signoff run signoff/dco.toml` reports as the figure dco_control.area_um2 when it passes drc, lvs and pex for the block. The routed netlist equals the synthesised one in every cell that holds devices (`jacsize netlist-check`, run by `make control`).
+The cell counts and the cell area come from `make control` (Yosys's statistics in `build/control/synth_stat.txt` and the routed DEF), and the block's size from the routed DEF, which `signoff run signoff/dco.toml` reports as the figure dco_control.area_um2 when it passes drc, lvs and pex for the block. The routed netlist equals the synthesised one in every cell that holds devices (`jacsize netlist-check`, run by `make control`). The build in a clean clone (the CI run of commit 64f74b2) gave the same DEF and routed netlist byte for byte as the build in the working checkout, with OpenROAD on four threads.
 
 ## Testbench
 
