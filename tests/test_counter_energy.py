@@ -1,10 +1,9 @@
 import os
-import re
 from pathlib import Path
 
 import pytest
 
-from jacsize import spec, units
+from jacsize import energy, spec, units
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -16,22 +15,9 @@ NEXT_CLOCK_PIN = 2.8e-15      # F, the Liberty's CLK capacitance of the flop tha
 
 def node_capacitance(netlist, figures):
     """Gate and drain capacitance on every node of the kit's flop, from the unit figures."""
-    text = netlist.read_text()
-    start = text.index(f".subckt {FLOP} ")
-    body = text[start:text.index(".ends", start)]
-    caps = {}
-    for line in body.splitlines()[1:]:
-        fields = line.split()
-        if not fields or not fields[0].startswith("X"):
-            continue
-        drain, gate, source, _, model = fields[1:6]
-        match = re.search(r"\bw=([\d.]+)(n|u)", line)
-        width = float(match.group(1)) * (1e-3 if match.group(2) == "n" else 1.0)
-        kind = "n" if "nmos" in model else "p"
-        caps[gate] = caps.get(gate, 0.0) + width * (figures[f"c_gate_area_{kind}"] * 0.13 + figures[f"c_gate_edge_{kind}"])
-        for node in (drain, source):
-            caps[node] = caps.get(node, 0.0) + width * figures[f"c_drain_{kind}"]
-    return caps
+    library = energy.parse_spice(Path(netlist).read_text(), netlist)
+    _, devices = energy.cell_devices(library, FLOP)
+    return energy.node_capacitance(devices, figures)
 
 
 def hand_energy(caps, vdd):
@@ -76,5 +62,5 @@ def test_missing_node_fails():
 def test_netlist_without_the_flop_fails(tmp_path):
     netlist = tmp_path / "other.spice"
     netlist.write_text(".subckt other A Y\n.ends\n")
-    with pytest.raises(ValueError):
+    with pytest.raises(energy.EnergyError, match="no .subckt sg13g2_dfrbp_1"):
         node_capacitance(netlist, {})

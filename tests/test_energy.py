@@ -226,9 +226,13 @@ def test_ratio_of_nothing_fails():
 
 # HAND CALCULATION
 
+def cells():
+    return energy.parse_spice((BLOCK / "cells.spice").read_text(), "cells.spice")
+
+
 def test_hand_energy_of_a_small_block():
     routed = netlist.read_verilog(BLOCK / "block.v")
-    library = (BLOCK / "cells.spice").read_text()
+    library = cells()
     wires = energy.read_spef(BLOCK / "block.spef")
     moves = {"A[0]": 2, "A[1]": 0, "RT": 8, "a_n": 2, "Y": 8}
     term = energy.hand_energy(routed, library, five_femto, wires, moves, 4, FIGURES, 1.0)
@@ -243,15 +247,15 @@ def test_hand_energy_of_a_small_block():
 
 def test_hand_energy_without_activity_fails():
     routed = netlist.read_verilog(BLOCK / "block.v")
-    library = (BLOCK / "cells.spice").read_text()
+    library = cells()
     with pytest.raises(energy.EnergyError, match="no activity for net a_n"):
         energy.hand_energy(routed, library, five_femto, {}, {"Y": 8}, 4, FIGURES, 1.0)
 
 
 def test_clock_nodes_follow_the_clock_through_inverters():
-    ports, devices = energy.cell_devices((BLOCK / "cells.spice").read_text(), "latch_clocked")
+    ports, devices = energy.cell_devices(cells(), "latch_clocked")
     assert energy.clock_nodes(ports, devices) == {"ck_n", "ck"}
-    ports, devices = energy.cell_devices((BLOCK / "cells.spice").read_text(), "sg13g2_nand2_1")
+    ports, devices = energy.cell_devices(cells(), "sg13g2_nand2_1")
     assert energy.clock_nodes(ports, devices) == set()
 
 
@@ -259,16 +263,16 @@ def test_kit_flop_clock_nodes():
     root = os.environ.get("PDK_ROOT")
     if not root:
         pytest.fail("PDK_ROOT is not set")
-    text = netlist.kit_spice(root).read_text()
-    ports, devices = energy.cell_devices(text, "sg13g2_dfrbp_1")
+    library = energy.parse_spice(netlist.kit_spice(root).read_text(), "kit")
+    ports, devices = energy.cell_devices(library, "sg13g2_dfrbp_1")
     assert energy.clock_nodes(ports, devices) == {"clkneg", "clkpos"}
 
 
 def test_unreadable_cell_fails():
     with pytest.raises(energy.EnergyError, match="device line"):
-        energy.cell_devices((BLOCK / "cells.spice").read_text(), "sg13g2_broken_1")
-    with pytest.raises(energy.EnergyError, match="expected one .subckt"):
-        energy.cell_devices((BLOCK / "cells.spice").read_text(), "sg13g2_xor2_1")
+        energy.cell_devices(cells(), "sg13g2_broken_1")
+    with pytest.raises(energy.EnergyError, match="no .subckt sg13g2_xor2_1"):
+        energy.cell_devices(cells(), "sg13g2_xor2_1")
 
 
 # REPORT

@@ -358,6 +358,11 @@ def divider(tmp_path_factory):
     return path, folder / "build", result
 
 
+def without_time(result):
+    return {corner: {name: value for name, value in values.items() if name != units.RUN_SECONDS}
+            for corner, values in result.items()}
+
+
 def test_deck_value_at_every_corner(divider):
     _, _, result = divider
     assert list(result) == ["tt", "ss", "ff"]
@@ -372,6 +377,19 @@ def test_deck_results_are_cached(kit, divider, monkeypatch):
 
     monkeypatch.setattr(units, "simulate", refuse)
     assert units.run_deck(path, CORNERS, build=build, names=("divide",)) == result
+
+
+def test_deck_records_its_run_time(divider):
+    _, _, result = divider
+    assert all(values[units.RUN_SECONDS] >= 0 for values in result.values())
+
+
+def test_deck_that_prints_the_run_time_key_fails(kit, tmp_path, monkeypatch):
+    path = tmp_path / "timed.sp"
+    path.write_text(DIVIDER)
+    monkeypatch.setattr(units, "simulate", lambda folder, text, corner: "divide = 0.9\nrun_seconds = 1\n")
+    with pytest.raises(UnitsError, match="prints run_seconds"):
+        units.run_deck(path, {"tt": TT}, build=tmp_path / "build", names=("divide",))
 
 
 def test_cached_deck_without_a_required_figure_runs_again(kit, divider, monkeypatch):
@@ -404,8 +422,8 @@ def test_garbled_deck_record_runs_again(kit, divider, tmp_path, monkeypatch):
     monkeypatch.setattr(units, "simulate", simulate)
     again = units.run_deck(path, CORNERS, build=copy, names=("divide",))
     assert calls == ["ss"]
-    assert again == result
-    assert json.loads(record.read_text()) == {"divide": 0.81}
+    assert without_time(again) == without_time(result)
+    assert without_time({"ss": json.loads(record.read_text())}) == {"ss": {"divide": 0.81}}
 
 
 def test_deck_runs_again_when_a_corner_changes_under_its_name(kit, divider, monkeypatch):
@@ -419,7 +437,7 @@ def test_deck_runs_again_when_a_corner_changes_under_its_name(kit, divider, monk
 
     monkeypatch.setattr(units, "simulate", simulate)
     changed = {"ss": spec.Corner("ss", "ss", 1.1, 125.0)}
-    assert units.run_deck(path, changed, build=build, names=("divide",)) == {"ss": {"divide": 0.55}}
+    assert without_time(units.run_deck(path, changed, build=build, names=("divide",))) == {"ss": {"divide": 0.55}}
     assert calls == ["ss"]
 
 

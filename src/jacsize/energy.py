@@ -1,15 +1,13 @@
 """Energy per count of the control unit: transistor-level run, OpenSTA's Liberty figure and a hand calculation."""
 
-import hashlib
 import math
 import re
 import shutil
 import subprocess
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from jacsize import liberty, logic, netlist, spec, units
+from jacsize import liberty, logic, netlist, spec, timing, units
 
 TOP = "dco_control"
 BENCH = Path("benches") / "control_energy.sp"
@@ -24,7 +22,6 @@ PRINTED = ("window_charge", "quiet_charge", "ring_charge", "ring_net_charge", "s
 # A factor of 1.6 passes those and still fails a figure that is doubled or halved.
 TOLERANCE = 1.6
 TIMEOUT_S = 900
-CACHED_S = 5.0                         # s, a deck that returns sooner came from the cache
 MARK_BEGIN = "<!-- energy: begin -->"
 MARK_END = "<!-- energy: end -->"
 
@@ -46,26 +43,22 @@ def node(port):
     return name.lower() + ("" if index is None else f"_{index}")
 
 
-def subcircuit(text, name, where):
-    """The ports and the body lines of one subcircuit, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    starts = [i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
-    if len(starts) != 1:
-        raise EnergyError(f"{where}: expected one .subckt {name}, found {len(starts)}")
-    start = starts[0]
-    ends = [i for i in range(start + 1, len(lines)) if lines[i].split()[:1] == [".ends"]]
-    if not ends:
-        raise EnergyError(f"{where}: .subckt {name} has no .ends")
-    ports = lines[start].split()[2:]
-    missing = [supply for supply in SUPPLIES if supply not in ports]
+def subcircuit(library, name, where):
+    """The ports and body lines of one subcircuit of a parsed SPICE file, which must have both supplies."""
+    found = library.get(name)
+    if found is None:
+        raise EnergyError(f"{where}: no .subckt {name}")
+    missing = [supply for supply in SUPPLIES if supply not in found.ports]
     if missing:
         raise EnergyError(f"{where}: {name} has no port {', '.join(missing)}")
-    return ports, lines[start + 1:ends[0]]
+    return found.ports, found.lines
+
+
+def parse_spice(text, where):
+    try:
+        return netlist.parse_subcircuits(text, where)
+    except netlist.NetlistError as error:
+        raise EnergyError(str(error)) from None
 
 
 def read_spef(path):
@@ -111,7 +104,7 @@ def block_text(spice_path, spef_path):
         text = spice_path.read_text()
     except OSError as error:
         raise EnergyError(f"cannot read the routed netlist {spice_path}: {error}") from None
-    ports, body = subcircuit(text, TOP, spice_path)
+    ports, body = subcircuit(parse_spice(text, spice_path), TOP, spice_path)
     nets = set(ports)
     for line in body:
         words = line.split()
@@ -154,24 +147,15 @@ def deck_text(bench_path, spice_path, spef_path, inputs):
 
 
 def run_spice(design, spice_path, spef_path, inputs, build):
-    """Run the composed deck at tt through units.run_deck and return what it printed and its wall time."""
+    """Run the composed deck at tt through units.run_deck; its values and the ngspice run's wall time."""
     composed = Path(build) / "energy" / "control_energy.sp"
     composed.parent.mkdir(parents=True, exist_ok=True)
     composed.write_text(deck_text(Path(design) / BENCH, spice_path, spef_path, inputs))
-    began = time.monotonic()
     try:
         values = units.run_deck(composed, {CORNER.name: CORNER}, build=build, names=PRINTED)[CORNER.name]
     except units.UnitsError as error:
         raise EnergyError(str(error)) from None
-    seconds = time.monotonic() - began
-    # run_deck answers from its cache when the deck is unchanged, so the time of the real run is kept
-    record = composed.with_suffix(".seconds")
-    key = hashlib.sha256(composed.read_bytes()).hexdigest()[:12]
-    if seconds > CACHED_S:
-        record.write_text(f"{key} {seconds:.1f}\n")
-        return values, seconds
-    words = record.read_text().split() if record.is_file() else []
-    return values, float(words[1]) if len(words) == 2 and words[0] == key else None
+    return values, values.get(units.RUN_SECONDS)
 
 
 # BENCH PARAMETERS
@@ -422,25 +406,10 @@ def sta_script(routed_path, liberty_path, spef_path, vcd, params, flop, held):
 
 
 def run_sta(text, work):
-    if shutil.which("sta") is None:
-        raise EnergyError("sta is not on PATH")
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    path = work / "control_energy_power.tcl"
-    path.write_text(text)
     try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(path)],
-                              capture_output=True, text=True, timeout=TIMEOUT_S)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise EnergyError(f"sta on {path} failed: {error}") from None
-    output = done.stdout + done.stderr
-    (work / "control_energy_power.log").write_text(output)
-    if done.returncode != 0:
-        raise EnergyError(f"sta on {path} stopped with code {done.returncode}: {output.strip()[-500:]}")
-    noise = [line for line in output.splitlines() if line.startswith(("Error", "Warning"))]
-    if noise:
-        raise EnergyError(f"sta on {path}: " + "; ".join(noise[:5]))
-    return output
+        return timing.run_sta(text, work, "control_energy_power")
+    except timing.TimingError as error:
+        raise EnergyError(str(error)) from None
 
 
 @dataclass(frozen=True)
@@ -491,9 +460,9 @@ class Device:
     length: float       # um
 
 
-def cell_devices(text, cell):
-    """The transistors of one kit cell and its ports."""
-    ports, body = subcircuit(text, cell, f"the kit's SPICE library, cell {cell}")
+def cell_devices(library, cell):
+    """The transistors of one kit cell (from parse_spice) and its ports."""
+    ports, body = subcircuit(library, cell, f"the kit's SPICE library, cell {cell}")
     devices = []
     for line in body:
         words = line.split()
@@ -557,7 +526,7 @@ class HandTerm:
         return self.wire + self.pins + self.drains + self.internal
 
 
-def hand_energy(routed, library_text, pin_caps, wire_caps, transitions, counts, figures, vdd):
+def hand_energy(routed, library, pin_caps, wire_caps, transitions, counts, figures, vdd):
     """C V^2 / 2 for every transition of the run: nets (wire, input pins, output junctions) and cell nodes.
 
     A cell's inner nodes are taken to switch once for each transition of its output, and a flop's clock
@@ -567,7 +536,7 @@ def hand_energy(routed, library_text, pin_caps, wire_caps, transitions, counts, 
     for instance in routed.instances.values():
         if instance.cell in netlist.FILL_CELLS or instance.cell in cells:
             continue
-        ports, devices = cell_devices(library_text, instance.cell)
+        ports, devices = cell_devices(library, instance.cell)
         cells[instance.cell] = (ports, devices, node_capacitance(devices, figures))
 
     def moves(net):
@@ -701,7 +670,7 @@ def snapshot(files, folder):
 
 def check_views(routed, spice_path):
     """Every cell of the routed Verilog that holds devices must be an instance of the SPICE subcircuit."""
-    _, body = subcircuit(Path(spice_path).read_text(), TOP, spice_path)
+    _, body = subcircuit(parse_spice(Path(spice_path).read_text(), spice_path), TOP, spice_path)
     instances = {line.split()[0][1:] for line in body if line[:1].upper() == "X"}
     cells = {name for name, instance in routed.instances.items() if instance.cell not in netlist.FILL_CELLS}
     lost, extra = sorted(cells - instances), sorted(instances - cells)
@@ -770,7 +739,7 @@ def run(design, control, report=None, command="", build=Path("build")):
     try:
         library = liberty.Library(liberty_path)
         figures = units.load({CORNER.name: CORNER}, build=build)[CORNER.name].figures
-        kit_text = netlist.kit_spice(root.parent).read_text()
+        kit_cells = parse_spice(netlist.kit_spice(root.parent).read_text(), "the kit's SPICE library")
         # the Q arc's growth with load, between the first two load points of its table
         slope = ((library.energy("sg13g2_dfrbp_1", "Q", "rise_power", 0.1e-9, 23.4e-15, related_pin="CLK")
                   - library.energy("sg13g2_dfrbp_1", "Q", "rise_power", 0.1e-9, 1e-15, related_pin="CLK"))
@@ -785,7 +754,7 @@ def run(design, control, report=None, command="", build=Path("build")):
         except liberty.LibertyError as error:
             raise EnergyError(str(error)) from None
 
-    hand = hand_energy(routed, kit_text, pin_caps, wire_caps, transitions, counts, figures, CORNER.vdd)
+    hand = hand_energy(routed, kit_cells, pin_caps, wire_caps, transitions, counts, figures, CORNER.vdd)
     ring_hand = input_capacitance(routed, pin_caps, wire_caps, "RT") * CORNER.vdd ** 2
 
     # one counter flop

@@ -280,6 +280,7 @@ class Subcircuit:
     name: str
     ports: list
     devices: int
+    lines: list = field(default_factory=list)     # body lines, continuations joined
 
 
 def read_subcircuits(path):
@@ -287,8 +288,13 @@ def read_subcircuits(path):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such SPICE library")
+    return parse_subcircuits(path.read_text(errors="replace"), path)
+
+
+def parse_subcircuits(text, where):
+    """{name: Subcircuit} from the text of a SPICE file, with its continuation lines joined."""
     lines = []
-    for raw in path.read_text(errors="replace").splitlines():
+    for raw in text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
@@ -303,22 +309,26 @@ def read_subcircuits(path):
         keyword = words[0].lower()
         if keyword == ".subckt":
             if current is not None:
-                raise NetlistError(f"{path}: subcircuit {current.name} has no .ends before {words[1:2]}")
+                raise NetlistError(f"{where}: subcircuit {current.name} has no .ends before {words[1:2]}")
             if len(words) < 2:
-                raise NetlistError(f"{path}: a .subckt line without a name")
+                raise NetlistError(f"{where}: a .subckt line without a name")
             ports = [word for word in words[2:] if "=" not in word]
             current = Subcircuit(words[1], ports, 0)
         elif keyword == ".ends":
             if current is None:
-                raise NetlistError(f"{path}: .ends outside a subcircuit")
+                raise NetlistError(f"{where}: .ends outside a subcircuit")
+            if current.name in found:
+                raise NetlistError(f"{where}: subcircuit {current.name} is given twice")
             found[current.name] = current
             current = None
-        elif current is not None and not keyword.startswith("."):
-            current.devices += 1
+        elif current is not None:
+            current.lines.append(line)
+            if not keyword.startswith("."):
+                current.devices += 1
     if current is not None:
-        raise NetlistError(f"{path}: subcircuit {current.name} has no .ends")
+        raise NetlistError(f"{where}: subcircuit {current.name} has no .ends")
     if not found:
-        raise NetlistError(f"{path}: no subcircuits")
+        raise NetlistError(f"{where}: no subcircuits")
     return found
 
 

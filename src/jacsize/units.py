@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -452,11 +453,15 @@ def header(process, vdd, temp):
     ])
 
 
+RUN_SECONDS = "run_seconds"
+
+
 def run_deck(path, corners, build=Path("build"), names=()):
     """Run a deck of the design at every corner and return the name = value lines that it prints.
 
     The deck's title line comes first, then the corner lines; results are cached like the unit figures,
-    keyed by the corner's whole deck as well.
+    keyed by the corner's whole deck as well. Each corner's values also hold RUN_SECONDS, the wall time of
+    the ngspice run that made them, which a cached answer carries unchanged.
     """
     path = Path(path)
     if not corners:
@@ -487,10 +492,14 @@ def run_deck(path, corners, build=Path("build"), names=()):
                 pass
         folder = cache / corner.name
         prepare(folder, root)
+        began = time.monotonic()
         values = printed(simulate(folder, deck_text, corner.name), f"{path} at {corner.name}")
         missing = [name for name in names if name not in values]
         if missing:
             raise UnitsError(f"{path} at {corner.name}: the run printed no {', '.join(missing)}")
+        if RUN_SECONDS in values:
+            raise UnitsError(f"{path} at {corner.name}: the deck prints {RUN_SECONDS}, which the record keeps")
+        values[RUN_SECONDS] = round(time.monotonic() - began, 1)
         record.write_text(json.dumps(values, indent=1, sort_keys=True))
         return corner.name, values
 

@@ -42,7 +42,7 @@ Each counter is a ten-bit ripple down-counter of sg13g2_dfrbp_1 in which only bi
 
 The exit is armed one count before zero. The decode count == 1 (the settled upper bits, count bit 0 and an XNOR of flop bit 1 with its load bit, into one AND) settles a whole round trip ahead, and an exit flop (sg13g2_dfrbpq_2) on the same gated clock takes it at the next counted edge. The selects fall from that flop through one AOI gate, so the decision path is the clock gate, one clock-to-Q and one gate. The counted edge is the demux input's own edge, so the next pass reaches the demux one pass later, and that pass, not a round trip, is the budget that the timing study holds the path to.
 
-The kit's only flop with set and reset, sg13g2_sdfbbp_1, is slower than sg13g2_dfrbp_1 (clock to Q 0.48 to 0.65 ns at ss, "jacsize architecture", section Counter), and a single counter reloaded between an exit and the next counted edge would change its load at the same edge that releases it. Two counters, each loaded through a whole half period while the other runs, avoid both. The counters use sg13g2_dfrbp_1, because its Q_N feeds D, where the smaller sg13g2_dfrbpq_1 would need an inverter and end up larger. The code registers are sg13g2_dfrbpq_1, the smallest flop with a reset, as the mapping chooses. Only the two exit flops are sg13g2_dfrbpq_2, whose stronger Q gives the exit path 7 to 9 % margin against one pass at the three corners (`runs/control.md`).
+The kit's only flop with set and reset, sg13g2_sdfbbp_1, is slower than sg13g2_dfrbp_1 (clock to Q 0.48 to 0.65 ns at ss, "jacsize architecture", section Counter), and a single counter reloaded between an exit and the next counted edge would change its load at the same edge that releases it. Two counters, each loaded through a whole half period while the other runs, avoid both. The counters use sg13g2_dfrbp_1, because its Q_N feeds D, where the smaller sg13g2_dfrbpq_1 would need an inverter and end up larger. The code registers are sg13g2_dfrbpq_1, the smallest flop with a reset, as the mapping chooses. Only the two exit flops are sg13g2_dfrbpq_2, whose stronger Q gives the exit path 7.5 to 10 % margin against one pass at the three corners (timing block of `runs/control.md`).
 
 ## Selects
 

@@ -132,7 +132,7 @@ The Liberty figure counts three things twice:
 - OpenSTA sums every internal_power group of an input pin, the flop's CLK group without a when condition at full weight and the conditional groups at the product of the pin duties taken as independent, so the unconditional group's energy comes on top of the conditional groups' share.
 
 Every figure that is checked must lie within a factor of 1.6 of the transistor-level one. Result: both comparisons pass.
-The ngspice run took 148 s on one core.
+The ngspice run took 138 s on one core.
 
 Inputs: `build/control/dco_control.v`, `build/control/dco_control.spice`, `build/control/dco_control.spef`, Liberty `sg13g2_stdcell_typ_1p20V_25C.lib`.
 
