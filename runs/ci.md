@@ -7,6 +7,7 @@ Each landing records the time of one whole `.ci/run` on a clean clone with an em
 | delay cells through layout and sign-off | 72ae90d | chip kind, Debian 13 | 8 (`nproc`) | 39 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells |
 | sizing from the specification | 282ae72 | chip kind, Debian 13 | 8 (`nproc`) | 384 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells at the searched sizes |
 | control unit, placed and routed block | 64f74b2 | chip kind, Debian 13 | 8 (`nproc`) | 462 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells and dco_control |
+| design note of the CCDS cells (issue of the CCDS stage still open) | 887b86c | chip kind, Debian 13 | 8 (`nproc`) | 439 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells and dco_control; 673 pytest cases pass |
 
 The run installs the Python dependencies into a new virtual environment, so its time includes their download.
 
