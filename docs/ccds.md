@@ -39,4 +39,4 @@ The control unit runs in the benches through d_cosim with the Icarus back end. S
 
 - adc_bridge outputs an unknown state between in_low and in_high. Icarus sees a 0 to X and an X to 1 transition as two positive edges, so a clock through a bridge with a gap between the two thresholds counts twice. Both thresholds are set to vdd/2.
 - A small toggle module without a timescale printed nothing through d_cosim, and with a timescale of 1 ns / 1 ps it toggled at every clock edge. The cause was not traced further. The kit's cell models carry their own timescale (1 ns / 10 ps), and the wrapper gets one as well.
-- signoff's decks define `.param vdd` per corner (1.2, 1.08 and 1.32 V), and an `.if (vdd < 1.14)` / `.elseif (vdd > 1.26)` / `.else` block in a deck run by `signoff sim` picked the ss, ff and tt branch, and `$ROOT` in a d_cosim `sim_args` path reached a compiled .vvp file. The corner's .vvp file (with the corner's SDF) is chosen that way.
+- signoff's decks define `.param vdd` per corner (1.2, 1.08 and 1.32 V). In a deck run by `signoff sim` at ss and at ff, an `.if (vdd < 1.14)` / `.elseif (vdd > 1.26)` / `.else` block of element lines took the ss and the ff branch, and `$ROOT` in a d_cosim `sim_args` path reached a compiled .vvp file. A later helper run of the draft generator took each of the three branches, and found that a `.param` line inside such a block does not follow the branch (the last one wins), while `.model` and element lines do. The corner's .vvp file (with the corner's SDF) is chosen by `.model` lines in the block.
