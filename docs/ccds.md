@@ -24,10 +24,10 @@ At an entry both tri-state inverters may conduct for a moment while the select t
 The contract leaves the demux no choice of gate type.
 
 - The inner output must follow ENTRY while it is deselected. A NAND2 or any gate that forces the deselected output to a fixed level adds a pulse at every other entry, because MUX_SEL and DEMUX_SEL turn together and the mux reads the inner output while the demux is still turning it. The inner output is therefore an inverter of RT that is never gated. Between half periods it carries the complement of RT, and when ENTRY toggles at the next entry that complement is the new ENTRY level, which is exactly what the mux needs. It toggles on every bypass pass as well, which costs one small node per pass.
-- The outer output must hold its level while the inner ring runs and follow RT otherwise. That is a latch: a tri-state inverter of RT that is enabled while DEMUX_SEL is low, and a keeper (an inverter of the output and a tri-state inverter back onto it) that is enabled while DEMUX_SEL is high. The keeper is needed because a half period at C1 = 1023 lasts about 0.5 us at tt, too long for a floating node at ss and 125 C.
+- The outer output must hold its level while the inner ring runs and follow RT otherwise. That is a latch: a tri-state inverter of RT that is enabled while DEMUX_SEL is low, and a keeper (an inverter of the output and a tri-state inverter back onto it) that is enabled while DEMUX_SEL is high. The keeper is needed because a half period at C1 = 1023 holds 512 round trips, about 0.49 us at the aimed t_rt of 0.95 ns at tt (a hand calculation, not a run), too long for a floating node at ss and 125 C.
 - EN low must hold ENTRY and RT low. The outer path is non-inverting, so ENTRY and RT can only rest low together if the demux's outer output is forced low. A pull-down on that output, gated by the complement of EN, and a third series device in the pull-up of the outer tri-state inverter, gated by the same signal, do this. With EN low the control unit holds DEMUX_SEL low, so the keeper is off and does not fight the pull-down.
 
-The outer pull-up is a stack of three devices, so it is drawn wider than the pull-down to keep the bypass pass short (row 1 counts one bypass pass in f_max).
+The outer pull-up is a stack of three devices, so it is to be sized wider than the pull-down to keep the bypass pass short (row 1 counts one bypass pass in f_max).
 
 ## Hand-over
 
@@ -39,4 +39,4 @@ The control unit runs in the benches through d_cosim with the Icarus back end. S
 
 - adc_bridge outputs an unknown state between in_low and in_high. Icarus sees a 0 to X and an X to 1 transition as two positive edges, so a clock through a bridge with a gap between the two thresholds counts twice. Both thresholds are set to vdd/2.
 - A small toggle module without a timescale printed nothing through d_cosim, and with a timescale of 1 ns / 1 ps it toggled at every clock edge. The cause was not traced further. The kit's cell models carry their own timescale (1 ns / 10 ps), and the wrapper gets one as well.
-- signoff's decks define `.param vdd` per corner (1.2, 1.08 and 1.32 V). In a deck run by `signoff sim` at ss and at ff, an `.if (vdd < 1.14)` / `.elseif (vdd > 1.26)` / `.else` block of element lines took the ss and the ff branch, and `$ROOT` in a d_cosim `sim_args` path reached a compiled .vvp file. A later helper run of the draft generator took each of the three branches, and found that a `.param` line inside such a block does not follow the branch (the last one wins), while `.model` and element lines do. The corner's .vvp file (with the corner's SDF) is chosen by `.model` lines in the block.
+- signoff's decks define `.param vdd` per corner (1.2, 1.08 and 1.32 V). In a deck run by `signoff sim` at ss and at ff, an `.if (vdd < 1.14)` / `.elseif (vdd > 1.26)` / `.else` block of element lines took the ss and the ff branch, and `$ROOT` in a d_cosim `sim_args` path reached a compiled .vvp file. A helper's run of the draft generator (branch wip-xspice, e526333, not on main and not rerun here) reported each of the three branches taken, and that a `.param` line inside such a block does not follow the branch (the last one wins), while `.model` and element lines do. The corner's .vvp file (with the corner's SDF) is chosen by `.model` lines in the block.
