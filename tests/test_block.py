@@ -110,8 +110,20 @@ def test_pads_close_on_one_track_grow_apart():
     assert metal2(top, metal) == [(0, -200, 210, 490), (0, 840, 210, 1530)]
 
 
-def test_pad_boxed_in_by_neighbours_fails():
-    layout, _, _ = island_layout((0, 0, 210, 290), (0, 600, 210, 2000), (0, -2000, 210, -300))
+def test_pad_boxed_in_on_its_track_grows_across_it():
+    layout, top, metal = island_layout((0, 0, 210, 290), (0, 600, 210, 2000), (0, -2000, 210, -300))
+    assert block.grow_small_islands(layout, RULES) == {"Metal2": 1}
+    assert (0, 600, 210, 2000) in metal2(top, metal) and (0, -2000, 210, -300) in metal2(top, metal)
+    grown = [box for box in metal2(top, metal) if box[1] < 300 < box[3]]
+    assert len(grown) == 1
+    left, bottom, right, top_edge = grown[0]
+    assert bottom >= -300 + 210 and top_edge <= 600 - 210
+    assert (right - left) * (top_edge - bottom) >= 144000
+
+
+def test_pad_boxed_in_on_every_side_fails():
+    layout, _, _ = island_layout((0, 0, 210, 290), (0, 600, 210, 2000), (0, -2000, 210, -300),
+                                 (440, -2000, 650, 2000), (-440, -2000, -230, 2000))
     with pytest.raises(block.BlockError, match=r"Metal2 island at \(0.105, 0.145\)"):
         block.grow_small_islands(layout, RULES)
 
@@ -145,3 +157,14 @@ def test_patched_island_still_short_fails(monkeypatch):
     layout, _, _ = island_layout((0, 0, 210, 290))
     with pytest.raises(block.BlockError, match=r"Metal2 island at \(0.105, 0.145\) is still under 0.144 um2"):
         block.grow_small_islands(layout, RULES)
+
+
+def test_pad_grows_past_a_neighbour_at_the_rule_distance_on_a_diagonal():
+    # the neighbour's corner lies 150 nm across and 180 nm along from the pad's corner, 234 nm apart
+    layout, top, metal = island_layout((0, 0, 210, 290), (0, 600, 210, 2000), (0, -2000, 210, -300),
+                                       (360, 470, 570, 2000))
+    assert block.grow_small_islands(layout, RULES) == {"Metal2": 1}
+    shapes = db.Region(top.begin_shapes_rec(metal)).merged()
+    grown = [polygon for polygon in shapes.each() if polygon.bbox().contains(db.Point(105, 145))]
+    assert len(grown) == 1 and grown[0].area() >= 144000
+    assert db.Region(grown[0]).separation_check(shapes - db.Region(grown[0]), 210).is_empty()

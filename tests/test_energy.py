@@ -88,14 +88,18 @@ def test_unreadable_parameter_fails():
 
 def test_testbench_drives_the_levels_and_dumps_the_window():
     routed = netlist.read_verilog(BLOCK / "block.v")
-    params = {"t_enable": 1e-9, "t_apply": 3e-9, "t_load": 7e-9, "t_half0": 11e-9, "t_rt": 1e-9,
-              "one_pass": 0.5e-9, "pulses": 2, "window_start": 12e-9, "window_stop": 14e-9}
+    params = {"t_enable": 1e-9, "t_apply": 3e-9, "t_load": 7e-9, "t_half0": 11e-9, "t_half1": 15e-9,
+              "t_lead": 1.5e-9, "t_rt": 1e-9, "one_pass": 0.5e-9, "pulses": 2, "window_start": 12e-9,
+              "window_stop": 14e-9}
     text = energy.testbench(routed, params, {"A[1]": 1, "A[0]": 0}, "out.vcd")
     assert "reg  [1:0] A = 2'd2;" in text
-    assert "#(3.500000) ENTRY = 1'b1;\n        #(0.500000) RT = 1'b1;" in text
+    assert "#(0.500000) LEAD = 1'b1;\n        #(1.500000) ENTRY = 1'b1;\n        #(0.500000) RT = 1'b1;" in text
+    assert "#(0.500000) RT = 1'b0;\n        #(0.500000) RT = 1'b1;\n        #(0.500000) RT = 1'b0;" in text
     assert "#(12.000000);" in text and "#(2.000000);" in text
     with pytest.raises(energy.EnergyError, match=r"no level on A\[0\]"):
         energy.testbench(routed, params, {"A[1]": 1}, "out.vcd")
+    with pytest.raises(energy.EnergyError, match="does not lie inside"):
+        energy.testbench(routed, {**params, "t_lead": 4e-9}, {"A[1]": 1, "A[0]": 0}, "out.vcd")
     routed.ports = [port for port in routed.ports if port.name != "ENTRY"]
     with pytest.raises(energy.EnergyError, match="no input ENTRY"):
         energy.testbench(routed, params, {"A[1]": 1, "A[0]": 0}, "out.vcd")
@@ -118,8 +122,8 @@ def test_bad_vcd_fails(name, message):
 
 
 def test_first_flop_is_the_one_clocked_most():
-    one = netlist.Instance("bit0", "sg13g2_dfrbp_1", {"CLK": "count", "Q": "q0"})
-    two = netlist.Instance("bit1", "sg13g2_dfrbp_1", {"CLK": "q0", "Q": "q1"})
+    one = netlist.Instance("bit0", energy.COUNTER_FLOP, {"CLK": "count", "Q": "q0"})
+    two = netlist.Instance("bit1", energy.COUNTER_FLOP, {"CLK": "q0", "Q": "q1"})
     exit_flop = netlist.Instance("exit", "sg13g2_dfrbpq_1", {"CLK": "count", "Q": "e"})
     for order in ((one, two, exit_flop), (exit_flop, two, one)):
         routed = netlist.Netlist("b", [], {instance.name: instance for instance in order})
@@ -242,6 +246,10 @@ def test_hand_energy_of_a_small_block():
     assert term.pins == pytest.approx(5e-15 * 2 / 2 / 4)
     assert term.wire == pytest.approx(0.4e-15 * 2 / 2 / 4)
     assert term.internal == pytest.approx(2e-15 * 8 / 2 / 4)
+    # each cell carries its own nodes and the nets that it drives
+    assert term.cells["u_inv"] == pytest.approx((3e-15 + 5e-15 + 0.4e-15) * 2 / 2 / 4)
+    assert term.cells["u_nand"] == pytest.approx((3e-15 + 2e-15) * 8 / 2 / 4)
+    assert sum(term.cells.values()) == pytest.approx(term.total)
     assert energy.input_capacitance(routed, five_femto, wires, "RT") == pytest.approx(7.5e-15)
 
 
@@ -306,7 +314,9 @@ def test_missing_routed_files_fail(tmp_path):
 
 
 def test_table_names_the_command_and_the_verdict():
-    result = {"spice": {"dynamic": 180e-15, "leakage": 0.2e-15, "ring_charge": 13e-15, "ring_energy": 16e-15},
+    result = {"spice": {"dynamic": 180e-15, "leakage": 0.2e-15, "ring_charge": 13e-15, "ring_energy": 16e-15,
+                        "parts": {"bit 0": 60e-15, "the rest": 120.2e-15}},
+              "hand_parts": {"bit 0": 64e-15, "the rest": 100e-15}, "members": {"bit 0": 1, "the rest": 30},
               "sta": {"internal": 300e-15, "switching": 50e-15, "leakage": 0.1e-15, "dynamic": 350e-15,
                       "internal_held": 250e-15},
               "hand": energy.HandTerm(10e-15, 30e-15, 14e-15, 110e-15), "ring_hand": 14e-15,
@@ -320,6 +330,72 @@ def test_table_names_the_command_and_the_verdict():
     assert "| OpenSTA report_power as run, typical Liberty | 300.0 | 50.0 | 0.1 | 350.0 | 1.94 |" in text
     assert "Result: the Liberty figure (1.61) lies outside." in text and text.endswith("    make control-energy")
     assert "took 148 s" in text
+    assert "| bit 0 | 1 | 60.0 | 64.0 |" in text and "| the whole block | 31 | 180.2 | 164.0 |" in text
     assert "Result: both comparisons pass." in energy.table(result, True, "x", files)
     both = energy.outside({"Liberty": 2.0, "hand": 0.5})
     assert both == "the Liberty figure (2.00) and the hand figure (0.50) lie outside."
+
+
+# PARTS
+
+PARTS_TEXT = """
+[[part]]
+name = "bit 0"
+supply = "vdd_bit0"
+cells = ["u_bit_0"]
+
+[[part]]
+name = "the rest"
+supply = "vdd_rest"
+cells = ["u_*"]
+"""
+
+
+def test_parts_take_each_cell_by_its_first_match(tmp_path):
+    path = tmp_path / "parts.toml"
+    path.write_text(PARTS_TEXT)
+    parts = energy.read_parts(path)
+    assert [part.name for part in parts] == ["bit 0", "the rest"]
+    assert energy.part_of(parts, "u_bit_0").name == "bit 0"
+    assert energy.part_of(parts, "u_bit_1").name == "the rest"
+    with pytest.raises(energy.EnergyError, match="cell fill belongs to no part"):
+        energy.part_of(parts, "fill")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('supply = "vdd_rest"', 'supply = "vdd_bit0"', "share a supply"),
+    ('supply = "vdd_rest"', 'supply = "VDD"', "supply node named vdd_"),
+    ('cells = ["u_*"]', "cells = []", "list of cell patterns"),
+    ('cells = ["u_*"]', 'cell = ["u_*"]', "exactly name, supply and cells"),
+    ('cells = ["u_bit_0"]', 'cells = ["u_bit_0"', "cannot read"),
+])
+def test_bad_parts_are_refused(tmp_path, old, new, message):
+    path = tmp_path / "parts.toml"
+    path.write_text(PARTS_TEXT.replace(old, new, 1))
+    with pytest.raises(energy.EnergyError, match=message):
+        energy.read_parts(path)
+
+
+def test_block_with_parts_draws_each_cell_on_its_part_supply(tmp_path):
+    path = tmp_path / "parts.toml"
+    path.write_text(PARTS_TEXT.replace('"u_bit_0"', '"u_inv"'))
+    text, ports = energy.block_text(BLOCK / "block.spice", BLOCK / "block.spef", energy.read_parts(path))
+    assert ports[-2:] == ["vdd_bit0", "vdd_rest"]
+    instance = next(line for line in text.splitlines() if line.startswith("Xu_inv"))
+    assert " vdd_bit0 " in f" {instance} " and " VDD " not in f" {instance} "
+    assert text.splitlines()[-1].endswith(" vdd_bit0 vdd_rest dco_control")
+
+
+def test_parts_must_add_up_to_the_block():
+    params = {"counts": 2.0, "window_start": 0.0, "window_stop": 2e-9}
+    values = {"window_charge": -20e-15, "quiet_charge": -1e-18, "ring_charge": 2e-15, "ring_net_charge": 0.0,
+              "supply": 1.2, "window": 2e-9, "quiet": 1e-9, "counts": 2.0,
+              "charge_vdd_bit0": 12e-15, "charge_vdd_rest": 8e-15}
+    parts = [energy.Part("bit 0", "vdd_bit0", ("u_bit_0",)), energy.Part("the rest", "vdd_rest", ("*",))]
+    figures = energy.transistor_figures(values, params, parts)
+    assert figures["parts"]["bit 0"] == pytest.approx(12e-15 * 1.2 / 2)
+    with pytest.raises(energy.EnergyError, match="the parts draw"):
+        energy.transistor_figures({**values, "charge_vdd_rest": 6e-15}, params, parts)
+    with pytest.raises(energy.EnergyError, match="printed no charge_vdd_rest"):
+        energy.transistor_figures({key: value for key, value in values.items() if key != "charge_vdd_rest"},
+                                  params, parts)

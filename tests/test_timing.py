@@ -44,10 +44,12 @@ def test_design_budgets_load_with_their_derived_figures():
     config = timing.load(DESIGN_CONFIG)
     assert list(config.corners) == ["tt", "ss", "ff"]
     figures = config.figures
-    assert figures["tt"]["one_pass"] == pytest.approx(475.0)
-    assert figures["ss"]["one_pass"] == pytest.approx(766.15)
-    assert figures["tt"]["outer"] == pytest.approx(2473 / 2 - 751.7 / 2)
-    assert figures["ff"]["shortest_half"] == pytest.approx(313.0 + 1596 / 2 - 485.5 / 2)
+    assert figures["tt"]["one_pass"] == pytest.approx(400.0)
+    assert figures["ss"]["one_pass"] == pytest.approx(636.45)
+    assert figures["ss"]["bypass_pass"] == pytest.approx(400.0)
+    assert figures["tt"]["inner_return"] == pytest.approx(400.0 - 60.5 - 118.7 - 72.2)
+    assert figures["ff"]["shortest_half"] == pytest.approx(39.6 + 78.8 + 44.0 + 479.7)
+    assert figures["ss"]["first_after_lead"] == pytest.approx(919.3 + 96.1 + 185.4)
     assert {check.kind for check in config.checks} == set(timing.KINDS)
 
 
@@ -62,6 +64,8 @@ def test_design_budgets_load_with_their_derived_figures():
     ('from_port = "ENTRY"\nto = ["SEL"]', 'from_port = "ENTRY"\nfrom_clock = "entry"\nto = ["SEL"]', "exactly one of"),
     ('from_clock = "rt"', 'from_clock = "ring"', "which [clocks] lacks"),
     ('through = ["u_flop/Q"]', 'through = ["q"]', "is not a pin"),
+    ('through = ["u_flop/Q"]', 'then = ["u_flop/Q"]', "needs a through to follow"),
+    ('through = ["u_flop/Q"]', 'through = ["u_flop/Q"]\nthen = ["q"]', "then: q is not a pin"),
     ('to = ["SEL"]', 'to = ["SEL OUT"]', "not a plain netlist name"),
     ('paths = ["exit"]', 'paths = ["exits"]', "no path named exits"),
     ('kind = "min"', 'kind = "hold"', "kind must be one of"),
@@ -97,6 +101,24 @@ def test_limits_evaluate_in_order():
 
 
 # SCRIPT
+
+def test_script_passes_then_after_through(tmp_path):
+    text = edited(CONFIG.read_text(), 'through = ["u_flop/Q"]', 'through = ["u_flop/Q"]\nthen = ["u_select/A"]')
+    script = timing.script(config_from(tmp_path, text), "tt", NETLIST, "kit.lib")
+    assert "-through [need pins {u_flop/Q}] -through [need pins {u_select/A}] -to $to" in script
+
+
+def test_script_runs_one_query_alone():
+    config = timing.load(CONFIG)
+    text = timing.script(config, "tt", NETLIST, "kit.lib", only=("entry", "max"))
+    assert text.count("@@ query") == 1 and "query entry max" in text and "# RECOVERY" not in text
+    alone = timing.script(config, "tt", NETLIST, "kit.lib", only=("release", "recovery"))
+    assert alone.count("@@ query") == 1 and "# RECOVERY" in alone
+    # a launch clock keeps the name that [clocks] gives its port
+    assert "create_clock -name entry -period 0.01" in alone.split("# RECOVERY")[1]
+    with pytest.raises(TimingError, match="no query entry \\(min\\)"):
+        timing.script(config, "tt", NETLIST, "kit.lib", only=("entry", "min"))
+
 
 def test_script_checks_every_object_and_sets_the_corner():
     config = timing.load(CONFIG)
@@ -201,6 +223,33 @@ def test_recovery_without_its_margin_is_refused():
     cut = text[start:].replace('  "margin":', '  "spare":', 1)
     with pytest.raises(TimingError, match="release is garbled"):
         rows(text=text[:start] + cut)
+
+
+def test_recovery_check_of_another_group_is_left_out():
+    reports = recorded_reports()
+    targets, entries = reports[("release", "recovery")]
+    partner = json.loads(json.dumps(entries[0]))
+    partner["path_group"] = "entry"
+    partner["margin"] = entries[0]["margin"] * 4
+    for order in ([entries[0], partner], [partner, entries[0]]):
+        reports[("release", "recovery")] = (targets, order)
+        found = row(timing.judge(timing.load(CONFIG), "tt", reports), "release before the first count")
+        assert found.worst.recovery == pytest.approx(float(entries[0]["margin"]) / timing.PS)
+    reports[("release", "recovery")] = (targets, [partner])
+    with pytest.raises(TimingError, match="found no path for release"):
+        timing.judge(timing.load(CONFIG), "tt", reports)
+
+
+def test_endpoint_named_twice_on_one_path_is_taken_once():
+    reports = recorded_reports()
+    targets, entries = reports[("entry", "max")]
+    twice = json.loads(json.dumps(entries[0]))
+    reports[("entry", "max")] = (targets, [entries[0], twice])
+    assert row(timing.judge(timing.load(CONFIG), "tt", reports), "entry within a pass").worst.endpoint == "SEL"
+    twice["source_path"][-1]["arrival"] += 1e-12
+    reports[("entry", "max")] = (targets, [entries[0], twice])
+    with pytest.raises(TimingError, match="reaches SEL twice"):
+        timing.judge(timing.load(CONFIG), "tt", reports)
 
 
 def test_recovery_path_that_is_not_a_check_is_refused():

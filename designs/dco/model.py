@@ -312,6 +312,7 @@ def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
 
     # FTS1
     fixed_fts1 = FTS1_CELLS * hdc_pass
+    out["t_fts1"] = fixed_fts1 / 2
 
     # FTS2: the varactors spread over the nodes of a buffer chain of hysteresis cells with F low
     rise, fall = hdc_edges(hdc)
@@ -322,6 +323,7 @@ def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
         count = FTS2_CELLS // fts2_buffers + (1 if index < FTS2_CELLS % fts2_buffers else 0)
         node = hdc_own + hdc_in + count * dcv_load(dcv) + (2 + count) * wire
         fixed_fts2 += sum(chain_delay((rise, fall), node))
+    out["t_fts2"] = fixed_fts2 / 2
 
     # CTS: path j holds j segments of cts_cells hysteresis cells, cts_enabled of them with F high, and
     # one selector
@@ -711,6 +713,8 @@ REPORT = [
     ("cover_fts1", "cover_fts1", "", 1.0),
     ("cover_fts2", "cover_fts2", "", 1.0),
     ("t_hdc", "hysteresis cell delay, F low", "ps", 1e-12),
+    ("t_fts1", "FTS1 chain at F1 = 0, mean of both edges", "ps", 1e-12),
+    ("t_fts2", "FTS2 chain at F2 = 0, mean of both edges", "ps", 1e-12),
     ("period_min", "period at the fastest codes", "ps", 1e-12),
     ("f_max", "f_max", "MHz", 1e6),
     ("energy_ring", "ring energy per round trip", "fJ", 1e-15),

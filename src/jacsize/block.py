@@ -111,9 +111,12 @@ def grow_small_islands(layout, rules, kit_cells=()):
                     patch = candidate
                     break
             if patch is None:
+                patch = grow_across(box, direction, needed, gap, others)
+            if patch is None:
                 centre = box.center()
                 raise BlockError(f"{name} island at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) is under "
-                                 f"{area} um2 and cannot grow along its track without breaking {spacing} um spacing")
+                                 f"{area} um2 and cannot grow along its track or across it without breaking "
+                                 f"{spacing} um spacing")
             patches.insert(patch)
 
         short = short_islands((routed + patches).merged().interacting(patches), needed)
@@ -124,6 +127,41 @@ def grow_small_islands(layout, rules, kit_cells=()):
         top.shapes(index).insert(patches)
         added[name] = patches.count()
     return added
+
+
+def grow_across(box, direction, needed, gap, others):
+    """A patch for an island hemmed in on its track: as long as spacing allows along the track, then as
+    wide as it must be, centred or against one side. None where no such box keeps the spacing.
+
+    Spacing is measured here as the rule measures it, corner to corner in a straight line, because a router's
+    jog often passes a pad's corner at a diagonal that the square test along the track refuses.
+    """
+
+    def clear(candidate):
+        region = db.Region(candidate)
+        return (region & others).is_empty() and region.separation_check(others, gap + 1).is_empty()
+
+    def shaped(before, after, left, right):
+        if direction == "VERTICAL":
+            return db.Box(box.left - left, box.bottom - before, box.right + right, box.top + after)
+        return db.Box(box.left - before, box.bottom - left, box.right + after, box.top + right)
+
+    # Each end grows in grid steps while the box keeps its spacing, up to the length the area asks for.
+    ends = [0, 0]
+    across = box.width() if direction == "VERTICAL" else box.height()
+    for end in (0, 1):
+        while (across * ((box.height() if direction == "VERTICAL" else box.width()) + sum(ends) + GRID) <= needed
+               and clear(shaped(ends[0] + GRID * (end == 0), ends[1] + GRID * (end == 1), 0, 0))):
+            ends[end] += GRID
+    length = (box.height() if direction == "VERTICAL" else box.width()) + sum(ends)
+    widen = -(-needed // length) - across
+    widen = max(-(-widen // GRID) * GRID, 0)
+    half = widen // 2 // GRID * GRID
+    for left, right in ((half, widen - half), (0, widen), (widen, 0)):
+        candidate = shaped(ends[0], ends[1], left, right)
+        if clear(candidate):
+            return candidate
+    return None
 
 
 def short_islands(region, needed):

@@ -164,7 +164,7 @@ def run_logic(args):
     else:
         sources, runs, kind = logic.rtl_sources(args.design), logic.RTL_RUNS, "RTL"
     failed = 0
-    print("| netlist | corner | outer path | half periods | least exit set-up slack ns | result |\n"
+    print("| netlist | corner | outer path | half periods | least prime set-up slack ns | result |\n"
           "|---|---|---|---|---|---|")
     for corner, outer in runs:
         sdf = args.sdf.format(corner=corner) if args.netlist else None

@@ -1,9 +1,11 @@
 """Energy per count of the control unit: transistor-level run, OpenSTA's Liberty figure and a hand calculation."""
 
+import fnmatch
 import math
 import re
 import shutil
 import subprocess
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -11,6 +13,9 @@ from jacsize import liberty, logic, netlist, spec, timing, units
 
 TOP = "dco_control"
 BENCH = Path("benches") / "control_energy.sp"
+TOGGLE_BENCH = Path("benches") / "counter_toggle.sp"
+PARTS = Path("control") / "parts.toml"
+COUNTER_FLOP = "sg13g2_sdfbbp_1"
 CORNER = spec.Corner("tt", "tt", 1.2, 27.0)
 LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 SUPPLIES = {"VDD": "vdd", "VSS": "0"}
@@ -22,12 +27,62 @@ PRINTED = ("window_charge", "quiet_charge", "ring_charge", "ring_net_charge", "s
 # A factor of 1.6 passes those and still fails a figure that is doubled or halved.
 TOLERANCE = 1.6
 TIMEOUT_S = 900
+# The parts' supplies must carry the block's whole charge; they differ only by the solver's tolerance.
+PART_TOLERANCE = 0.01
 MARK_BEGIN = "<!-- energy: begin -->"
 MARK_END = "<!-- energy: end -->"
 
 
 class EnergyError(Exception):
     pass
+
+
+# PARTS
+
+@dataclass(frozen=True)
+class Part:
+    name: str
+    supply: str         # the deck's node that the part's cells draw on
+    cells: tuple        # instance name patterns
+
+    @property
+    def charge(self):
+        return f"charge_{self.supply}"
+
+
+def read_parts(path):
+    """The parts of the block, in order; a cell belongs to the first part with a pattern matching its name."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise EnergyError(f"cannot read {path}: {error}") from None
+    tables = data.get("part")
+    if set(data) != {"part"} or not isinstance(tables, list) or not tables:
+        raise EnergyError(f"{path}: needs [[part]] tables and nothing else")
+    parts = []
+    for index, table in enumerate(tables, 1):
+        if not isinstance(table, dict) or set(table) != {"name", "supply", "cells"}:
+            raise EnergyError(f"{path}: part {index} needs exactly name, supply and cells")
+        name, supply, cells = table["name"], table["supply"], table["cells"]
+        if not isinstance(name, str) or not name or not isinstance(supply, str) \
+                or not re.fullmatch(r"vdd_[a-z0-9_]+", supply):
+            raise EnergyError(f"{path}: part {index} needs a name and a supply node named vdd_...")
+        if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) and cell for cell in cells):
+            raise EnergyError(f"{path}: part {name} needs a list of cell patterns")
+        parts.append(Part(name, supply, tuple(cells)))
+    for key in ("name", "supply"):
+        values = [getattr(part, key) for part in parts]
+        if len(set(values)) != len(values):
+            raise EnergyError(f"{path}: two parts share a {key}")
+    return parts
+
+
+def part_of(parts, instance):
+    for part in parts:
+        if any(fnmatch.fnmatchcase(instance, pattern) for pattern in part.cells):
+            return part
+    raise EnergyError(f"cell {instance} belongs to no part")
 
 
 # SPICE DECK
@@ -97,8 +152,11 @@ def read_spef(path):
     return caps
 
 
-def block_text(spice_path, spef_path):
-    """The routed subcircuit with one capacitor per net of the SPEF, and its instance on the deck's nodes."""
+def block_text(spice_path, spef_path, parts=()):
+    """The routed subcircuit with one capacitor per net of the SPEF, and its instance on the deck's nodes.
+
+    With parts, every cell draws on its part's supply node instead of VDD, and those nodes become ports.
+    """
     spice_path = Path(spice_path)
     try:
         text = spice_path.read_text()
@@ -106,6 +164,19 @@ def block_text(spice_path, spef_path):
         raise EnergyError(f"cannot read the routed netlist {spice_path}: {error}") from None
     ports, body = subcircuit(parse_spice(text, spice_path), TOP, spice_path)
     nets = set(ports)
+    if parts:
+        split = []
+        for line in body:
+            words = line.split()
+            if words and words[0][:1].upper() == "X":
+                supply = part_of(parts, words[0][1:]).supply
+                if words[1:-1].count("VDD") != 1:
+                    raise EnergyError(f"{spice_path}: cell {words[0][1:]} is not on VDD once")
+                line = " ".join(supply if word == "VDD" and 0 < index < len(words) - 1 else word
+                                for index, word in enumerate(words))
+            split.append(line)
+        body = split
+        ports = list(ports) + [part.supply for part in parts]
     for line in body:
         words = line.split()
         if words and words[0][:1].upper() == "X":
@@ -124,8 +195,9 @@ def block_text(spice_path, spef_path):
     return "\n".join(lines) + "\n", ports
 
 
-def deck_text(bench_path, spice_path, spef_path, inputs):
-    """The bench with the routed block in place of its include line; every input port must be driven."""
+def deck_text(bench_path, spice_path, spef_path, inputs, parts=()):
+    """The bench with the routed block in place of its include line; every input port and part supply must
+    be driven."""
     bench_path = Path(bench_path)
     try:
         bench = bench_path.read_text()
@@ -134,10 +206,10 @@ def deck_text(bench_path, spice_path, spef_path, inputs):
     include = re.compile(rf"^\.include\s+{TOP}\.spice\s*$", re.M | re.I)
     if len(include.findall(bench)) != 1:
         raise EnergyError(f"{bench_path}: expected one line '.include {TOP}.spice'")
-    block, ports = block_text(spice_path, spef_path)
+    block, ports = block_text(spice_path, spef_path, parts)
     driven = {word.lower() for line in bench.splitlines() if line[:1].upper() == "V" and len(line.split()) > 3
               for word in line.split()[1:3]}
-    undriven = [port for port in inputs if node(port) not in driven]
+    undriven = [port for port in list(inputs) + [part.supply for part in parts] if node(port) not in driven]
     if undriven:
         raise EnergyError(f"{bench_path}: no source drives {', '.join(undriven)}")
     missing = [port for port in inputs if port not in ports]
@@ -146,13 +218,14 @@ def deck_text(bench_path, spice_path, spef_path, inputs):
     return include.sub(lambda _: block.rstrip("\n"), bench)
 
 
-def run_spice(design, spice_path, spef_path, inputs, build):
+def run_spice(design, spice_path, spef_path, inputs, build, parts=()):
     """Run the composed deck at tt through units.run_deck; its values and the ngspice run's wall time."""
     composed = Path(build) / "energy" / "control_energy.sp"
     composed.parent.mkdir(parents=True, exist_ok=True)
-    composed.write_text(deck_text(Path(design) / BENCH, spice_path, spef_path, inputs))
+    composed.write_text(deck_text(Path(design) / BENCH, spice_path, spef_path, inputs, parts))
+    names = PRINTED + tuple(part.charge for part in parts)
     try:
-        values = units.run_deck(composed, {CORNER.name: CORNER}, build=build, names=PRINTED)[CORNER.name]
+        values = units.run_deck(composed, {CORNER.name: CORNER}, build=build, names=names)[CORNER.name]
     except units.UnitsError as error:
         raise EnergyError(str(error)) from None
     return values, values.get(units.RUN_SECONDS)
@@ -212,21 +285,29 @@ def levels(text, ports, where):
 # GATE-LEVEL RUN
 
 def bench_events(params):
-    """EN, ENTRY and RT edges of the deck at their 50 % times in ns, with the level after each."""
-    needed = ("t_enable", "t_apply", "t_load", "t_half0", "t_rt", "one_pass", "pulses")
+    """EN, ENTRY, LEAD and RT edges of the deck at their 50 % times in ns, with the level after each.
+
+    ENTRY rises, falls, rises and falls, LEAD leads each of its edges, RT follows each a pass late, and in
+    the last half RT falls a pass after the entry and then once per round trip.
+    """
+    needed = ("t_enable", "t_apply", "t_load", "t_half0", "t_half1", "t_lead", "t_rt", "one_pass", "pulses")
     missing = [name for name in needed if name not in params]
     if missing:
         raise EnergyError(f"the bench sets no {', '.join(missing)}")
     pulses = params["pulses"]
     if pulses != int(pulses) or pulses < 1:
         raise EnergyError(f"pulses = {pulses:g} is not a whole number of round trips")
+    if not 0 < params["t_lead"] < params["t_load"] - params["t_apply"]:
+        raise EnergyError(f"t_lead = {params['t_lead']:g} s does not lie inside a setting-up half")
     ns = 1e9
-    events = [(params["t_enable"], "EN", 1),
-              (params["t_apply"], "ENTRY", 1), (params["t_load"], "ENTRY", 0), (params["t_half0"], "ENTRY", 1),
-              (params["t_apply"] + params["one_pass"], "RT", 1), (params["t_load"] + params["one_pass"], "RT", 0)]
+    entries = [(params["t_apply"], 1), (params["t_load"], 0), (params["t_half0"], 1), (params["t_half1"], 0)]
+    events = [(params["t_enable"], "EN", 1)]
+    events += [(at, "ENTRY", level) for at, level in entries]
+    events += [(at - params["t_lead"], "LEAD", level) for at, level in entries]
+    events += [(at + params["one_pass"], "RT", level) for at, level in entries[:3]]
     for trip in range(int(pulses)):
-        rise = params["t_half0"] + params["one_pass"] + trip * params["t_rt"]
-        events += [(rise, "RT", 1), (rise + params["one_pass"], "RT", 0)]
+        fall = params["t_half1"] + params["one_pass"] + trip * params["t_rt"]
+        events += [(fall, "RT", 0), (fall + params["one_pass"], "RT", 1)]
     return sorted((at * ns, signal, level) for at, signal, level in events)
 
 
@@ -520,6 +601,7 @@ class HandTerm:
     pins: float = 0.0
     drains: float = 0.0
     internal: float = 0.0
+    cells: dict = field(default_factory=dict)   # J per count of each cell, the nets that it drives included
 
     @property
     def total(self):
@@ -546,7 +628,7 @@ def hand_energy(routed, library, pin_caps, wire_caps, transitions, counts, figur
 
     term = HandTerm()
     half = vdd ** 2 / 2 / counts
-    loads, drains = {}, {}
+    loads, drains, drivers = {}, {}, {}
     for instance in routed.instances.values():
         if instance.cell not in cells:
             continue
@@ -559,23 +641,30 @@ def hand_energy(routed, library, pin_caps, wire_caps, transitions, counts, figur
                 continue
             if port in outputs:
                 drains[net] = drains.get(net, 0.0) + caps.get(port, 0.0)
+                drivers[net] = instance.name
             else:
                 loads[net] = loads.get(net, 0.0) + pin_caps(instance.cell, port)
         switching = max((moves(instance.pins[port]) for port in outputs if instance.pins.get(port)), default=0)
         clocked = clock_nodes(ports, devices)
+        own = 0.0
         for name, farads in caps.items():
             if name in ports:
                 continue
             if name in clocked:
-                term.internal += farads * moves(instance.pins["CLK"]) * half
+                own += farads * moves(instance.pins["CLK"]) * half
             else:
-                term.internal += farads * switching * half
+                own += farads * switching * half
+        term.internal += own
+        term.cells[instance.name] = term.cells.get(instance.name, 0.0) + own
     # nets driven from outside the block draw on the driver's supply, not on VDD
     for net in drains:
         count = moves(net)
-        term.wire += wire_caps.get(net, 0.0) * count * half
-        term.pins += loads.get(net, 0.0) * count * half
-        term.drains += drains.get(net, 0.0) * count * half
+        net_terms = (wire_caps.get(net, 0.0) * count * half, loads.get(net, 0.0) * count * half,
+                     drains.get(net, 0.0) * count * half)
+        term.wire += net_terms[0]
+        term.pins += net_terms[1]
+        term.drains += net_terms[2]
+        term.cells[drivers[net]] = term.cells.get(drivers[net], 0.0) + sum(net_terms)
     return term
 
 
@@ -607,7 +696,7 @@ def ratio(figure, reference, name):
     return figure / reference
 
 
-def first_flop(routed, transitions, cell="sg13g2_dfrbp_1"):
+def first_flop(routed, transitions, cell=COUNTER_FLOP):
     """The counter flop whose clock moves most, which is bit 0 of the running counter."""
     flops = [instance for instance in routed.instances.values() if instance.cell == cell]
     if not flops:
@@ -621,9 +710,13 @@ def first_flop(routed, transitions, cell="sg13g2_dfrbp_1"):
     return ranked[0]
 
 
-def transistor_figures(values, params):
-    """Energy per count from the run's printed charges, leakage from its quiet window taken out."""
-    missing = [name for name in PRINTED if name not in values]
+def transistor_figures(values, params, parts=()):
+    """Energy per count from the run's printed charges, leakage from its quiet window taken out.
+
+    Each part's figure is the charge of its own supply over the window, leakage included, and the parts
+    must add up to the whole block's supply charge.
+    """
+    missing = [name for name in PRINTED + tuple(part.charge for part in parts) if name not in values]
     if missing:
         raise EnergyError(f"the run printed no {', '.join(missing)}")
     counts = params["counts"]
@@ -643,8 +736,12 @@ def transistor_figures(values, params):
     if not leakage > 0 or not dynamic > 0:
         raise EnergyError(f"the run gives leakage {leakage:g} W and dynamic energy {dynamic:g} J, "
                           "both must be positive")
+    split = {part.name: values[part.charge] * supply / counts for part in parts}
+    if parts and not math.isclose(sum(split.values()), total, rel_tol=PART_TOLERANCE):
+        raise EnergyError(f"the parts draw {sum(split.values()):g} J per count, the block {total:g} J")
     return {"dynamic": dynamic, "leakage": leakage * values["window"] / counts, "leakage_power": leakage,
-            "ring_charge": values["ring_charge"] / counts, "ring_energy": values["ring_charge"] * supply / counts}
+            "ring_charge": values["ring_charge"] / counts, "ring_energy": values["ring_charge"] * supply / counts,
+            "parts": split}
 
 
 def paths(control):
@@ -704,10 +801,18 @@ def run(design, control, report=None, command="", build=Path("build")):
     params = parameters(bench_text, design / BENCH)
     static = levels(bench_text, [net for port in routed.ports for net in port.nets()], design / BENCH)
     counts = params["counts"]
+    parts = read_parts(design / PARTS)
+    members = {part.name: [] for part in parts}
+    for instance in routed.instances.values():
+        if instance.cell not in netlist.FILL_CELLS:
+            members[part_of(parts, instance.name).name].append(instance.name)
+    empty = [name for name, cells in members.items() if not cells]
+    if empty:
+        raise EnergyError(f"{design / PARTS}: no cell of the block belongs to {', '.join(empty)}")
 
     # transistor level
-    values, seconds = run_spice(design, files["spice"], files["spef"], inputs, build)
-    spice = transistor_figures(values, params)
+    values, seconds = run_spice(design, files["spice"], files["spef"], inputs, build, parts)
+    spice = transistor_figures(values, params, parts)
 
     # activity of the same stimulus
     work = build / "energy"
@@ -741,8 +846,8 @@ def run(design, control, report=None, command="", build=Path("build")):
         figures = units.load({CORNER.name: CORNER}, build=build)[CORNER.name].figures
         kit_cells = parse_spice(netlist.kit_spice(root.parent).read_text(), "the kit's SPICE library")
         # the Q arc's growth with load, between the first two load points of its table
-        slope = ((library.energy("sg13g2_dfrbp_1", "Q", "rise_power", 0.1e-9, 23.4e-15, related_pin="CLK")
-                  - library.energy("sg13g2_dfrbp_1", "Q", "rise_power", 0.1e-9, 1e-15, related_pin="CLK"))
+        slope = ((library.energy(COUNTER_FLOP, "Q", "rise_power", 0.1e-9, 23.4e-15, related_pin="CLK")
+                  - library.energy(COUNTER_FLOP, "Q", "rise_power", 0.1e-9, 1e-15, related_pin="CLK"))
                  / 22.4e-15)
     except (liberty.LibertyError, units.UnitsError, OSError) as error:
         raise EnergyError(str(error)) from None
@@ -759,7 +864,7 @@ def run(design, control, report=None, command="", build=Path("build")):
 
     # one counter flop
     try:
-        toggle = units.run_deck(design / "benches" / "flop_toggle.sp", {CORNER.name: CORNER}, build=build,
+        toggle = units.run_deck(design / TOGGLE_BENCH, {CORNER.name: CORNER}, build=build,
                                 names=("flop_energy",))[CORNER.name]["flop_energy"]
     except units.UnitsError as error:
         raise EnergyError(str(error)) from None
@@ -779,8 +884,10 @@ def run(design, control, report=None, command="", build=Path("build")):
     ratios = {"Liberty": ratio(sta["internal_held"], spice["dynamic"], "Liberty against transistor level"),
               "hand": ratio(hand.total, spice["dynamic"], "hand against transistor level")}
     passed = all(within(value) for value in ratios.values())
+    hand_parts = {part.name: sum(hand.cells.get(name, 0.0) for name in members[part.name]) for part in parts}
     result = {"spice": spice, "sta": sta, "hand": hand, "ring_hand": ring_hand, "flop": flop, "ratios": ratios,
-              "seconds": seconds, "params": params, "load_slope": slope}
+              "seconds": seconds, "params": params, "load_slope": slope, "hand_parts": hand_parts,
+              "members": {name: len(cells) for name, cells in members.items()}}
     text = table(result, passed, command, named)
     if report:
         write_block(report, text)
@@ -804,7 +911,7 @@ def table(result, passed, command, files):
     counts = int(params["counts"])
     raw = sta["dynamic"] / spice["dynamic"]
     lines = [
-        f"Energy per count of counter 0 at tt (1.2 V, 27 C in ngspice, the 25 C Liberty in OpenSTA), over {counts} "
+        f"Energy per count of the counter at tt (1.2 V, 27 C in ngspice, the 25 C Liberty in OpenSTA), over {counts} "
         f"round trips of {params['t_rt'] * 1e12:.0f} ps after {int(params['settle'])} that let the release settle, "
         "in fJ.",
         "",
@@ -829,14 +936,25 @@ def table(result, passed, command, files):
         f"{fj(hand.drains)} fJ of output junctions on the nets, and {fj(hand.internal)} fJ on the cells' own "
         "nodes (unit figures of the kit's devices). It leaves out short-circuit current.",
         "",
-        f"The ring drives {spice['ring_charge'] * 1e15:.2f} fC into RT per round trip, {fj(spice['ring_energy'])} "
-        f"fJ from its own supply, against {fj(result['ring_hand'])} fJ for the RT wire and input pins by hand. "
-        "This is not part of the figures above.",
+        "By part, each on a supply of its own in ngspice, leakage included, and by hand, each cell with the nets "
+        "that it drives:",
+        "",
+        "| part | cells | ngspice | hand |",
+        "|---|---|---|---|",
+        *[f"| {name} | {result['members'][name]} | {fj(value)} | {fj(result['hand_parts'][name])} |"
+          for name, value in spice["parts"].items()],
+        f"| the whole block | {sum(result['members'].values())} | {fj(sum(spice['parts'].values()))} | "
+        f"{fj(hand.total)} |",
+        "",
+        f"RT reaches the counter's first flop and the armed gate with no gate of its own between, so the "
+        f"steering of RT is the charge that the ring drives into RT: {spice['ring_charge'] * 1e15:.2f} fC per "
+        f"round trip, {fj(spice['ring_energy'])} fJ from the ring's supply, against {fj(result['ring_hand'])} fJ "
+        "for the RT wire and input pins by hand. This is not part of the figures above.",
         "",
         f"One toggle of the counter's first flop ({flop['name']}) in OpenSTA, split by pin, against the kit "
         "flop's toggle in ngspice, in fJ:",
         "",
-        "| Q arcs | Q_N arcs | CLK pin | D pin | switching | sum | ngspice, `designs/dco/benches/flop_toggle.sp` |",
+        f"| Q arcs | Q_N arcs | CLK pin | D pin | switching | sum | ngspice, `designs/dco/{TOGGLE_BENCH.as_posix()}` |",
         "|---|---|---|---|---|---|---|",
         f"| {fj(flop['q'])} | {fj(flop['q_n'])} | {fj(flop['clk'])} | {fj(flop['d'])} | {fj(flop['switching'])} | "
         f"{fj(flop['sum'])} | {fj(flop['transistor'])} |",

@@ -11,11 +11,11 @@ from pathlib import Path
 BENCH_TOP = "dco_control_tb"
 CORNERS = ("tt", "ss", "ff")
 OUTERS = ("short", "long")
-KEYS = ("t_rt", "mux", "demux", "select", "outer_short", "outer_long", "exit_setup")
+KEYS = ("t_rt", "mux", "stdc", "demux", "select", "outer_short", "outer_long", "lead", "prime")
 
 PASS_LINE = re.compile(r"^PASS dco_control_tb: (\d+) half periods checked$")
 FAIL_LINE = re.compile(r"^FAIL\b")
-SLACK_LINE = re.compile(r"^SLACK exit set-up (-?[0-9.]+) ns$")
+SLACK_LINE = re.compile(r"^SLACK prime set-up (-?[0-9.]+) ns$")
 
 
 class LogicError(Exception):
@@ -27,15 +27,18 @@ class LoopDelays:
     corner: str
     t_rt: float
     mux: float
+    stdc: float
     demux: float
     select: float
     outer_short: float
     outer_long: float
-    exit_setup: float
+    lead: float
+    prime: float
 
     @property
-    def stdc(self):
-        return self.t_rt / 2 - self.mux - self.demux
+    def ret(self):
+        """The inner return, what the mux, the STDC and the demux leave of one pass."""
+        return self.t_rt / 2 - self.mux - self.stdc - self.demux
 
     def outer(self, which):
         if which not in OUTERS:
@@ -90,10 +93,14 @@ def read_loops(path):
                 raise LogicError(f"{path}: corner {corner} needs a positive {key} in ns, not {value!r}")
             values[key] = float(value)
         delays = LoopDelays(corner, **values)
-        if delays.stdc <= 0:
-            raise LogicError(f"{path}: corner {corner}: mux and demux take the whole pass of {delays.t_rt / 2} ns")
+        if delays.ret <= 0:
+            raise LogicError(f"{path}: corner {corner}: mux, STDC and demux take the whole pass of {delays.t_rt / 2} ns"
+                             ", which leaves no inner return")
         if delays.outer_long < delays.outer_short:
             raise LogicError(f"{path}: corner {corner}: the long outer path is shorter than the short one")
+        if delays.lead >= delays.outer_short:
+            raise LogicError(f"{path}: corner {corner}: LEAD must lie inside the outer path, but its lead of "
+                             f"{delays.lead} ns is not under the short outer path")
         loops[corner] = delays
     return loops
 
@@ -124,9 +131,11 @@ def parameters(delays, outer, *, timed):
         "T_MUX": delays.mux,
         "T_STDC": delays.stdc,
         "T_DEMUX": delays.demux,
+        "T_RETURN": delays.ret,
         "T_OUTER": delays.outer(outer),
+        "T_LEAD": delays.lead,
         "T_SELECT": 0.0 if timed else delays.select,
-        "T_EXIT_SETUP": delays.exit_setup,
+        "T_PRIME": delays.prime,
         "ORDER": 1 if timed else 0,
     }
     return [f"-P{BENCH_TOP}.{name}={value:.4f}" if isinstance(value, float) else f"-P{BENCH_TOP}.{name}={value}"
@@ -178,7 +187,7 @@ def run_bench(design, sources, delays, outer, work, *, sdf=None, quick=False, ti
     result = judge(ran.stdout)
     if sdf and result.passed and result.setup_slack is None:
         result.passed = False
-        result.failures.append("a timed run printed no exit set-up slack")
+        result.failures.append("a timed run printed no prime set-up slack")
     return result
 
 

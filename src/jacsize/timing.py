@@ -23,6 +23,7 @@ BEGIN = "<!-- timing: begin -->"
 END = "<!-- timing: end -->"
 HEADING = "# Control unit\n"
 MARK = "@@ "
+RECOVERY_GROUP = "asynchronous"
 
 # Every clock gets a 10 ps period with its falling edge at 5 ps. Only arrivals are read, and STA prints them
 # to four significant digits, so edges near zero keep the figures to 0.1 ps below 1 ns and to 1 ps above.
@@ -45,6 +46,7 @@ class PathSpec:
     from_port: str | None = None
     from_drivers: list[str] = field(default_factory=list)
     through: list[str] = field(default_factory=list)
+    then: list[str] = field(default_factory=list)     # pins passed after one of through
     via: list[str] = field(default_factory=list)
     edge: str | None = None
 
@@ -182,7 +184,7 @@ def per_corner(value, corners, where):
 
 def read_path(name, table):
     where = f"paths.{name}"
-    require_keys(table, ("origin", "to"), ("from_clock", "from_port", "from_drivers", "through", "via", "edge"),
+    require_keys(table, ("origin", "to"), ("from_clock", "from_port", "from_drivers", "through", "then", "via", "edge"),
                  where)
     starts = [key for key in ("from_clock", "from_port", "from_drivers") if key in table]
     if len(starts) != 1:
@@ -195,15 +197,19 @@ def read_path(name, table):
     if "from_drivers" in table:
         spec.from_drivers = name_list(table["from_drivers"], f"{where}.from_drivers")
     spec.through = name_list(table.get("through", []), f"{where}.through", allow_empty=True)
+    spec.then = name_list(table.get("then", []), f"{where}.then", allow_empty=True)
+    if spec.then and not spec.through:
+        raise TimingError(f"{where}.then needs a through to follow")
     spec.via = name_list(table.get("via", []), f"{where}.via", allow_empty=True)
     if "edge" in table:
         if table["edge"] not in ("rise", "fall"):
             raise TimingError(f"{where}.edge must be rise or fall, not {table['edge']!r}")
         spec.edge = table["edge"]
     # OpenSTA 3.1.0 crashes on a path search from a clock through a net, so every through must be a pin.
-    for pin in spec.through:
-        if "/" not in pin:
-            raise TimingError(f"{where}.through: {pin} is not a pin (instance/pin)")
+    for key in ("through", "then"):
+        for pin in getattr(spec, key):
+            if "/" not in pin:
+                raise TimingError(f"{where}.{key}: {pin} is not a pin (instance/pin)")
     return spec
 
 
@@ -338,6 +344,7 @@ def report_command(spec, kind):
              f"-from {objects('ports', [spec.from_port])}" if spec.from_port else
              f"-from [drivers {' '.join(tcl(name) for name in spec.from_drivers)}]")
     through = f" -through {objects('pins', spec.through)}" if spec.through else ""
+    through += f" -through {objects('pins', spec.then)}" if spec.then else ""
     unconstrained = "" if kind == "recovery" else " -unconstrained"
     delay = "min" if kind == "min" else "max"
     to = f"-{spec.edge}_to" if spec.edge else "-to"
@@ -365,8 +372,13 @@ def reset_arcs(enabled):
             f'if {{[sta::preset_clr_arcs_enabled] != {value}}} {{ error "reset arcs are not set to {value}" }}']
 
 
-def script(config, corner, netlist, liberty, spef=None):
+def script(config, corner, netlist, liberty, spef=None, only=None):
+    """The STA script of one corner; only names one (path, kind) query to run alone."""
     main, recovery = queries(config)
+    if only is not None:
+        if only not in main + recovery:
+            raise TimingError(f"no query {only[0]} ({only[1]}) in {config.path}")
+        main, recovery = [query for query in main if query == only], [query for query in recovery if query == only]
     lines = [
         "# SET-UP",
         "# Reset arcs stay off, so no path runs from a counter's reset to its count.",
@@ -404,8 +416,10 @@ def script(config, corner, netlist, liberty, spef=None):
         lines += query_lines(config.paths[name], kind)
 
     if recovery:
+        # A launch clock keeps the name that [clocks] gives its port, so a path through a latch can start at it.
         origins = {config.paths[name].origin for name, _ in recovery}
-        launch = {f"launch_{port}": port for port in sorted(origins)}
+        named = {port: name for name, port in config.clocks.items()}
+        launch = {named.get(port, f"launch_{port}"): port for port in sorted(origins)}
         lines += ["", "# RECOVERY", "delete_clock [all_clocks]",
                   f"create_clock -name capture -period {PERIOD_NS} {objects('pins', config.recovery_pins)}",
                   *clock_lines(launch)]
@@ -502,12 +516,24 @@ def found_paths(config, reports, check, where):
         if (name, kind) not in reports:
             raise TimingError(f"{where}: STA reported nothing for {name} ({kind})")
         targets, entries = reports[(name, kind)]
+        # A flop with both set and reset also checks one against the other, which STA reports in the group
+        # of the launching clock. Only the recovery checks against the flop's clock are judged here.
+        if kind == "recovery":
+            entries = [entry for entry in entries if isinstance(entry, dict)
+                       and entry.get("path_group") == RECOVERY_GROUP]
         if not entries:
             raise TimingError(f"{where}: STA found no path for {name} ({kind})")
         paths = [read_entry(spec, check.kind, entry, where) for entry in entries]
+        # A set or reset pin is the endpoint of a recovery check and of the check against its partner pin, so
+        # an unconstrained report can name it twice, each time with the same path.
+        by_end = {}
+        for path in paths:
+            same = by_end.setdefault(path.endpoint, path)
+            if not math.isclose(same.delay, path.delay, rel_tol=0, abs_tol=0.01):
+                raise TimingError(f"{where}: {name} reaches {path.endpoint} twice, in {same.delay:.2f} and "
+                                  f"{path.delay:.2f} ps")
+        paths = list(by_end.values())
         ends = [path.endpoint for path in paths]
-        if len(set(ends)) != len(ends):
-            raise TimingError(f"{where}: {name} reaches an endpoint twice")
         if set(ends) != set(targets):
             lost = sorted(set(targets) - set(ends))
             extra = sorted(set(ends) - set(targets))
@@ -587,12 +613,19 @@ def run(design, netlist, corners=None, spef=None, report=None, command="", work=
     if unknown:
         raise TimingError(f"no corner {', '.join(unknown)} in {config.path}")
 
+    # OpenSTA 3.1.0 can return no path for a query from one clock after a query from another clock in the
+    # same session once latches lie on the paths, so every query runs in a session of its own.
     rows, libraries = [], {}
+    main, recovery = queries(config)
     for corner in corners:
         liberty = liberty_path(config, corner, pdk_root)
         libraries[corner] = liberty.name
-        output = run_sta(script(config, corner, netlist, liberty, spef), work, f"{config.top}_{corner}")
-        rows += judge(config, corner, parse(output, f"sta at {corner}"))
+        reports = {}
+        for name, kind in main + recovery:
+            output = run_sta(script(config, corner, netlist, liberty, spef, only=(name, kind)), work,
+                             f"{config.top}_{corner}_{name}_{kind}")
+            reports.update(parse(output, f"sta at {corner} ({name}, {kind})"))
+        rows += judge(config, corner, reports)
     text = table(config, rows, libraries, spef, command)
     if report:
         write_block(report, text)

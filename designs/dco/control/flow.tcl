@@ -13,7 +13,7 @@ read_verilog $out/dco_control_synth.v
 link_design dco_control
 
 # FLOORPLAN
-initialize_floorplan -utilization 70 -aspect_ratio 1.0 -core_space 2.0 -site CoreSite
+initialize_floorplan -utilization 66 -aspect_ratio 1.0 -core_space 2.0 -site CoreSite
 make_tracks
 source $here/pdn.tcl
 

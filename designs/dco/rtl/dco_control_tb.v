@@ -7,9 +7,11 @@ module dco_control_tb;
     parameter real T_MUX    = 0.090;
     parameter real T_STDC   = 0.277;
     parameter real T_DEMUX  = 0.108;
+    parameter real T_RETURN = 0.149;
     parameter real T_OUTER  = 0.860;
+    parameter real T_LEAD   = 0.572;   // both fine stages, between LEAD and ENTRY
     parameter real T_SELECT = 0.269;   // decision delay added to the selects of a zero-delay netlist
-    parameter real T_EXIT_SETUP = 0.120;
+    parameter real T_PRIME  = 0.300;   // decode to prime latch, which must settle before a counted edge
     parameter      ORDER    = 0;       // 1: hold the selects to the hand-over order of a timed netlist
     parameter      QUICK    = 0;       // 1: skip the large loads
 
@@ -21,11 +23,11 @@ module dco_control_tb;
     wire [4:0] c2q;
     wire [6:0] f1q, f2q;
 
-    reg        m, s, x, inner, outer;
+    reg        m, s, x, lead, inner, back, outer;
     reg        mux_sel_loop, demux_sel_loop;
 
     dco_control dut (
-        .EN(en), .C1(c1), .C2(c2), .F1(f1), .F2(f2), .RT(s), .ENTRY(x),
+        .EN(en), .C1(c1), .C2(c2), .F1(f1), .F2(f2), .RT(s), .LEAD(lead), .ENTRY(x),
         .MUX_SEL(mux_sel), .DEMUX_SEL(demux_sel), .C2Q(c2q), .F1Q(f1q), .F2Q(f2q)
     );
 
@@ -34,32 +36,36 @@ module dco_control_tb;
 `endif
 
     // LOOP MODEL
-    // Transport delays, so a short pulse on any node reaches the pass count. A deselected demux output
-    // follows the outer node, so it never moves while it is not chosen.
+    // Transport delays, so a short pulse on any node reaches the pass count. The demux's inner output is an
+    // inverter of RT that is never gated, and its outer output holds its level while the inner loop is
+    // selected. The inner return brings the inner output back to the mux.
     always @(mux_sel)   mux_sel_loop   <= #(T_SELECT) mux_sel;
     always @(demux_sel) demux_sel_loop <= #(T_SELECT) demux_sel;
 
-    always @(mux_sel_loop or inner or x) m <= #(T_MUX) mux_sel_loop ? ~inner : ~x;
+    always @(mux_sel_loop or back or x) m <= #(T_MUX) mux_sel_loop ? ~back : ~x;
     always @(m) s <= #(T_STDC) ~m;
-    always @(s or x or demux_sel_loop) begin
-        inner <= #(T_DEMUX) demux_sel_loop ? ~s : x;
-        outer <= #(T_DEMUX) demux_sel_loop ? x : ~s;
-    end
-    always @(outer or en) x <= #(T_OUTER) en & outer;
+    always @(s) inner <= #(T_DEMUX) ~s;
+    always @(s or demux_sel_loop) if (!demux_sel_loop) outer <= #(T_DEMUX) ~s;
+    always @(inner) back <= #(T_RETURN) inner;
+    always @(outer or en) lead <= #(T_OUTER - T_LEAD) en & outer;
+    always @(lead) x <= #(T_LEAD) lead;
 
     // REFERENCE
-    // C1 is sampled at the entry of half 0. Half 1 takes k1 from that sample at once, and the next half 0
-    // takes k0 from it.
+    // C1 is sampled at the entry of half 0. The half-0 load register takes it at the next entry of half 0 and
+    // the half-1 load register at the next entry of half 1, once after every update of C1, and a half runs on
+    // the load that its register held through the half before it, so the second period after the sample runs
+    // on it in both halves. A load register holds {flag, the counter's start}.
     integer    errors = 0;
     integer    halves = 0;
     integer    passes = 0;
     integer    expected = 0;
-    integer    next_k0 = 0, next_k1 = 0;
-    integer    coarse_clocks = 0, fine_clocks = 0, c1_clocks = 0, load0_clocks = 0;
-    integer    coarse_expected = 0, fine_expected = 0, c1_expected = 0, load0_expected = 0;
-    integer    load0_applied = 0;
+    integer    coarse_clocks = 0, hold_clocks = 0, fine_clocks = 0, c1_clocks = 0, load0_clocks = 0, load1_clocks = 0;
+    integer    coarse_expected = 0, hold_expected = 0, fine_expected = 0, c1_expected = 0, load0_expected = 0;
+    integer    load1_expected = 0;
+    reg [10:0] load0_register = 0, load1_register = 0;
+    integer    c1_updates = 0, load0_seen = 0, load1_seen = 0;
     reg  [9:0] c1_applied;
-    reg  [4:0] c2_applied;
+    reg  [4:0] c2_applied, c2_staged, c2_held;
     reg  [6:0] f1_applied, f2_applied;
     reg        running = 0;
     real       last_entry = 0.0;
@@ -77,37 +83,52 @@ module dco_control_tb;
 
     task finish_run;
         begin
-            if (ORDER) $display("SLACK exit set-up %0.3f ns", setup_slack);
+            if (ORDER) $display("SLACK prime set-up %0.3f ns", setup_slack);
             if (errors == 0) $display("PASS dco_control_tb: %0d half periods checked", halves);
             else $display("FAIL dco_control_tb: %0d errors in %0d half periods", errors, halves);
             $finish;
         end
     endtask
 
-    function integer load0(input [9:0] code);
-        load0 = code[9:1];
+    function [10:0] load0(input [9:0] code);
+        load0 = {code[9:1] != 0, 10'(code[9:1] + 2)};
     endfunction
 
-    function integer load1(input [9:0] code);
-        load1 = code[9:1] + code[0];
+    function [10:0] load1(input [9:0] code);
+        load1 = {code != 0, 10'(code[9:1] + code[0] + 1)};
+    endfunction
+
+    function integer count_of(input [10:0] register, input integer offset);
+        count_of = register[10] ? register[9:0] - offset : 0;
     endfunction
 
     always @(posedge en) en_rise = $realtime;
 
     always @(negedge en) begin
         running    = 0;
-        next_k0    = 0;
-        next_k1    = 0;
-        load0_applied = 0;
+        load0_register = 0;
+        load1_register = 0;
+        c1_updates = 0;
+        load0_seen = 0;
+        load1_seen = 0;
         c1_applied = 10'd0;
         c2_applied = 5'b00001;
+        c2_staged  = 5'b00001;
+        c2_held    = 5'b00001;
         f1_applied = 7'd0;
         f2_applied = 7'd0;
     end
 
+    // Every pass of a half but the last must find the demux inner, and the last must find it outer.
     always @(s) begin
         passes    = passes + 1;
         last_edge = $realtime;
+        if (en && running && $realtime > last_entry) begin
+            if (passes < 2 * expected + 1 && demux_sel_loop !== 1'b1)
+                fail("a pass of a counted half found the demux outer");
+            if (passes == 2 * expected + 1 && demux_sel_loop !== 1'b0)
+                fail("the exit pass found the demux inner");
+        end
     end
 
     always @(x) if (en) begin
@@ -123,20 +144,32 @@ module dco_control_tb;
         passes     = 0;
         last_entry = $realtime;
         if (x) begin
-            expected = next_k0;
-            if (c1 != c1_applied) c1_expected = c1_expected + 1;
-            if (c2 != c2_applied) coarse_expected = coarse_expected + 1;
+            expected = count_of(load0_register, 2);
+            if (c1_updates != load0_seen) begin
+                load0_expected = load0_expected + 1;
+                load0_seen = c1_updates;
+                load0_register = load0(c1_applied);
+            end
+            if (c1 != c1_applied) begin
+                c1_expected = c1_expected + 1;
+                c1_updates = c1_updates + 1;
+            end
+            if (c2_staged != c2_held) hold_expected = hold_expected + 1;
             if (f1 != f1_applied || f2 != f2_applied) fine_expected = fine_expected + 1;
             c1_applied = c1;
-            c2_applied = c2;
+            c2_applied = c2_staged;
+            c2_held    = c2_staged;
             f1_applied = f1;
             f2_applied = f2;
-            next_k1    = load1(c1);
         end else begin
-            expected = next_k1;
-            next_k0  = load0(c1_applied);
-            if (next_k0 != load0_applied) load0_expected = load0_expected + 1;
-            load0_applied = next_k0;
+            expected = count_of(load1_register, 1);
+            if (c2 != c2_staged) coarse_expected = coarse_expected + 1;
+            c2_staged = c2;
+            if (c1_updates != load1_seen) begin
+                load1_expected = load1_expected + 1;
+                load1_seen = c1_updates;
+                load1_register = load1(c1_applied);
+            end
         end
     end
 
@@ -150,9 +183,11 @@ module dco_control_tb;
     // GATED CLOCKS
     // Every pulse counts, EN or not, against the entries at which the reference saw a change.
     always @(posedge dut.u_coarse_gate.GCLK) if ($realtime > 0) coarse_clocks = coarse_clocks + 1;
+    always @(posedge dut.u_coarse_hold_gate.GCLK) if ($realtime > 0) hold_clocks = hold_clocks + 1;
     always @(posedge dut.u_fine_gate.GCLK) if ($realtime > 0) fine_clocks = fine_clocks + 1;
     always @(posedge dut.u_c1_gate.GCLK) if ($realtime > 0) c1_clocks = c1_clocks + 1;
     always @(posedge dut.u_load0_gate.GCLK) if ($realtime > 0) load0_clocks = load0_clocks + 1;
+    always @(posedge dut.u_load1_gate.GCLK) if ($realtime > 0) load1_clocks = load1_clocks + 1;
 
     task check_clocks(input integer seen, input integer wanted, input [8*16-1:0] group);
         begin
@@ -164,39 +199,39 @@ module dco_control_tb;
     endtask
 
     // HAND-OVER ORDER
-    // The mux takes the inner loop only once the entering edge has passed it, and the demux leaves the
-    // inner loop only once the last round trip has left it.
-    always @(posedge mux_sel_loop) if (ORDER && en && m !== ~x)
+    // The mux takes the inner loop only once the entering edge has passed it and leaves it only once the
+    // last round trip has passed it. The demux leaves the inner loop only once the last round trip has left
+    // it, and turns inner for the next half only once the exit pass has left it.
+    always @(posedge mux_sel_loop) if (en && m !== ~x)
         fail("mux turned inner before the entering edge passed it");
-    always @(negedge demux_sel_loop) if (ORDER && en && inner !== ~s)
+    always @(negedge mux_sel_loop) if (en && m !== ~back)
+        fail("mux turned outer before the last round trip passed it");
+    always @(negedge demux_sel_loop) if (en && inner !== ~s)
         fail("demux turned outer before the last round trip left it");
+    always @(posedge demux_sel_loop) if (en && outer !== ~s)
+        fail("demux turned inner before the exit pass left it");
 
-    // EXIT SET-UP
-    // Icarus checks no set-up time, so a timed run fails an exit flop whose D moved within the set-up time
-    // of a counted edge while its counter runs.
-    real armed0_moved = -1.0e9, armed1_moved = -1.0e9;
-    always @(dut.u_exit0.D) armed0_moved = $realtime;
-    always @(dut.u_exit1.D) armed1_moved = $realtime;
-    always @(posedge dut.u_exit0.CLK) if (ORDER && en && dut.u_exit0.RESET_B === 1'b1 && x === 1'b1) begin
-        if ($realtime - armed0_moved - T_EXIT_SETUP < setup_slack) setup_slack = $realtime - armed0_moved - T_EXIT_SETUP;
-        if ($realtime - armed0_moved < T_EXIT_SETUP) fail("the exit of counter 0 was armed within the set-up time");
-    end
-    always @(posedge dut.u_exit1.CLK) if (ORDER && en && dut.u_exit1.RESET_B === 1'b1 && x === 1'b0) begin
-        if ($realtime - armed1_moved - T_EXIT_SETUP < setup_slack) setup_slack = $realtime - armed1_moved - T_EXIT_SETUP;
-        if ($realtime - armed1_moved < T_EXIT_SETUP) fail("the exit of counter 1 was armed within the set-up time");
+    // PRIME SET-UP
+    // Icarus checks no set-up time, so a timed run fails a count decode that moved within the time the
+    // prime latch needs before a rising RT of a counting half 1.
+    real bit0_moved = -1.0e9;
+    always @(dut.u_armed.B) bit0_moved = $realtime;
+    always @(posedge dut.u_armed.A) if (ORDER && en && dut.u_live1.Q === 1'b1 && x === 1'b0) begin
+        if ($realtime - bit0_moved - T_PRIME < setup_slack) setup_slack = $realtime - bit0_moved - T_PRIME;
+        if ($realtime - bit0_moved < T_PRIME) fail("the count decode moved within the prime time");
     end
 
     // STALL WATCH
     // Every half period, the longest of 1025 passes and an outer path, must end in an entry, and the whole
     // run has a bound in simulated time.
     real longest_half;
-    initial longest_half = 1.2 * (1025.0 * (T_MUX + T_STDC + T_DEMUX) + T_OUTER) + T_SELECT;
+    initial longest_half = 1.2 * (1025.0 * (T_MUX + T_STDC + T_DEMUX + T_RETURN) + T_OUTER) + T_SELECT;
     always #(50.0) begin
         if (en && $realtime - (running ? last_entry : en_rise) > longest_half) begin
             fail("no entry within the longest half period");
             finish_run;
         end
-        if ($realtime > 400000.0 * (T_MUX + T_STDC + T_DEMUX)) begin
+        if ($realtime > 400000.0 * (T_MUX + T_STDC + T_DEMUX + T_RETURN)) begin
             fail("the run passed its bound in simulated time");
             finish_run;
         end
@@ -232,13 +267,14 @@ module dco_control_tb;
         end
     endtask
 
-    task stop_and_restart;
+    task stop_and_restart(input [9:0] code);
         begin
             en = 0;
-            #(T_SELECT + 0.5);
+            c1 = code;
+            #(T_SELECT + 2.0);
             if (mux_sel_loop !== 1'b0 || demux_sel_loop !== 1'b0) fail("selects not outer with EN low");
             if (c2q !== 5'b00001 || f1q !== 7'd0 || f2q !== 7'd0) fail("applied codes not reset with EN low");
-            #(3.0 * (T_OUTER + T_MUX + T_STDC + T_DEMUX));
+            #(3.0 * (T_OUTER + T_MUX + T_STDC + T_DEMUX + T_RETURN));
             last_edge = $realtime;
             #(20.0);
             if ($realtime - last_edge < 19.9) fail("the ring moved with EN low");
@@ -258,7 +294,7 @@ module dco_control_tb;
         c2 = 5'b00001;
         f1 = 0;
         f2 = 0;
-        m = 1; s = 0; x = 0; inner = 0; outer = 1;
+        m = 1; s = 0; x = 0; lead = 0; inner = 1; back = 1; outer = 1;
         mux_sel_loop = 0;
         demux_sel_loop = 0;
         #(5.0);
@@ -276,6 +312,34 @@ module dco_control_tb;
         wait_entries(3);
         settle(10'd4);
         settle(10'd1023);
+
+        // C1 stepped from 0 and from 1 on the running ring in either half, and EN raised with C1 = 1 and 2
+        settle(10'd0);
+        settle(10'd2);
+        settle(10'd0);
+        settle(10'd3);
+        settle(10'd1);
+        settle(10'd2);
+        settle(10'd1);
+        settle(10'd4);
+        settle(10'd0);
+        @(negedge x);
+        #(T_MUX + 0.01);
+        c1 = 10'd2;
+        wait_entries(3);
+        settle(10'd1);
+        @(negedge x);
+        #(T_MUX + 0.01);
+        c1 = 10'd3;
+        wait_entries(3);
+        @(posedge x);
+        #(1.0);
+        stop_and_restart(10'd1);
+        settle(10'd1);
+        @(posedge x);
+        #(1.0);
+        stop_and_restart(10'd2);
+        settle(10'd2);
 
         // loads 2^n - 1, 2^n and 2^n + 1 in both counters
         load_count = 0;
@@ -316,7 +380,7 @@ module dco_control_tb;
         check_applied;
         wait_entries(2);
 
-        // a change of C1[0] alone leaves the half-0 load and the stage codes unclocked
+        // a change of C1[0] alone leaves the stage codes unclocked
         settle(10'd8);
         settle(10'd9);
         settle(10'd9);
@@ -325,21 +389,23 @@ module dco_control_tb;
         settle(10'd300);
         @(posedge x);
         #(40.0);
-        stop_and_restart;
+        stop_and_restart(c1);
         settle(10'd300);
         @(negedge x);
         #(40.0);
-        stop_and_restart;
+        stop_and_restart(c1);
         settle(10'd7);
         @(posedge x);
         #(0.001);
-        stop_and_restart;
+        stop_and_restart(c1);
         settle(10'd5);
 
         check_clocks(coarse_clocks, coarse_expected, "coarse");
+        check_clocks(hold_clocks, hold_expected, "coarse hold");
         check_clocks(fine_clocks, fine_expected, "fine");
         check_clocks(c1_clocks, c1_expected, "C1");
         check_clocks(load0_clocks, load0_expected, "half-0 load");
+        check_clocks(load1_clocks, load1_expected, "half-1 load");
         if (halves < 200) fail("too few half periods checked");
         finish_run;
     end

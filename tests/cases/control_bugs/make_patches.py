@@ -9,8 +9,8 @@ RTL = "designs/dco/rtl/dco_control.v"
 BUGS = {
     "half1_load_drops_c1_bit0": (
         "The load of half 1 leaves out C1[0], so odd codes lose a round trip per period.",
-        "wire [9:0] load1_sum = {1'b0, c1q[9:1]} + {9'd0, c1q[0]};",
-        "wire [9:0] load1_sum = {1'b0, c1q[9:1]};",
+        "wire [9:0]  load1_next = load1_sum[10:1];",
+        "wire [9:0]  load1_next = c1p[10:1] - 10'd1;",
     ),
     "codes_clocked_every_entry": (
         "The fine-code registers are clocked at every entry of half 0, changed codes or not.",
@@ -18,29 +18,46 @@ BUGS = {
         ".GATE(1'b1)",
     ),
     "load0_clocked_every_entry": (
-        "The load of half 0 is clocked at every entry of half 1, changed or not.",
+        "The load of half 0 is clocked at every entry of half 1, whether C1 was updated or not.",
         ".GATE(load0_changed)",
         ".GATE(1'b1)",
     ),
-    "demux_exit_reads_counter1": (
-        "The demux leaves half 0 on the exit flop of counter 1 instead of counter 0.",
-        "u_demux_select (.A1(ENTRY), .A2(exit0)",
-        "u_demux_select (.A1(ENTRY), .A2(exit1)",
+    "selects_ignore_exit0": (
+        "The demux select ignores the exit of half 0, so it turns outer only when the live latch has cleared.",
+        "u_demux_select (.A1(armed), .A2(ENTRY)",
+        "u_demux_select (.A1(1'b0), .A2(ENTRY)",
     ),
-    "counter0_counts_rising_rt": (
-        "Counter 0 counts rising RT edges, which in half 0 include the entering pass.",
-        "sg13g2_nand2_1 u_count0_gate (.A(RT), .B(ENTRY), .Y(count0_clock));",
-        "sg13g2_and2_1  u_count0_gate (.A(RT), .B(ENTRY), .X(count0_clock));",
+    "counter_counts_falling_rt": (
+        "The counter counts falling RT edges, so each half counts the passes of the other polarity.",
+        "dco_control_counter u_counter (.clock(RT),",
+        "dco_control_counter u_counter (.clock(~RT),",
     ),
     "exit_armed_ignoring_bit2": (
-        "The exit is armed without count bit 2, so it is armed at a count of five as well as one.",
-        "wire upper_zero = ~|count[9:2];",
-        "wire upper_zero = ~|count[9:3];",
+        "The exit is armed without count bit 2, so it is armed at a count of six as well as two.",
+        "u_upper_low (.A(q[2])",
+        "u_upper_low (.A(1'b0)",
     ),
     "codes_kept_with_en_low": (
         "EN low leaves the upper bits of the applied coarse code as they were.",
-        "        if (!EN) c2q_upper <= 4'd0;",
-        "        if (!EN) c2q_upper <= c2q_upper;",
+        "        if (!EN) coarse_held_upper <= 4'd0;",
+        "        if (!EN) coarse_held_upper <= coarse_held_upper;",
+    ),
+    "live0_cleared_by_exit1": (
+        "The live latch of half 0 is cleared by the exit of half 1, so half 0 never leaves its count.",
+        "u_live0 (.D(flag0), .GATE(turn1), .RESET_B(clear0)",
+        "u_live0 (.D(flag0), .GATE(turn1), .RESET_B(clear1)",
+    ),
+    "demux_select_at_entry": (
+        "The demux select turns inner at the entry of a counted half, as the mux select does, so pass 1 can reach\n"
+        "the demux before it turns.",
+        ".C1(dead),",
+        ".C1(mux_dead),",
+    ),
+    "armed_ignoring_rt": (
+        "The armed gate ignores RT, so half 0 leaves at the count to 2, a pass early, and half 1 primes in the\n"
+        "high phase of RT and leaves a round trip early.",
+        "u_armed (.A(RT),",
+        "u_armed (.A(1'b0),",
     ),
 }
 

@@ -1,7 +1,8 @@
-module dco_control (A, EN, ENTRY, RT, Y, VDD, VSS);
+module dco_control (A, EN, ENTRY, LEAD, RT, Y, VDD, VSS);
  input [1:0] A;
  input EN;
  input ENTRY;
+ input LEAD;
  input RT;
  output Y;
  inout VDD;

@@ -44,57 +44,85 @@ The study holds each path of the unit to the budget that the ring gives it at th
 <!-- timing: begin -->
 | check | corner | worst path | delay ps | limit ps | slack ps | met |
 |---|---|---|---|---|---|---|
-| exit decision within a pass | tt | exit_count1_demux to DEMUX_SEL | 429.2 | at most 475.0 | +45.8 | yes |
-| exit decision within a round trip | tt | exit_count1_mux to MUX_SEL | 446.2 | at most 950.0 | +503.8 | yes |
-| exit hold at the demux | tt | exit_count0_demux to DEMUX_SEL | 374.9 | at least 108.0 | +266.9 | yes |
-| exit hold at the mux | tt | exit_count0_mux to MUX_SEL | 392.5 | at least 198.4 | +194.1 | yes |
-| entry, demux inner before pass 1 | tt | entry_demux to DEMUX_SEL | 314.5 | at most 367.0 | +52.5 | yes |
-| entry, mux after the entering edge | tt | entry_mux to MUX_SEL | 207.9 | at least 90.4 | +117.5 | yes |
-| entry, mux inner within a pass | tt | entry_mux to MUX_SEL | 344.2 | at most 475.0 | +130.8 | yes |
-| counter release before the first count | tt | release to u_counter0_g_bit_2__u_flop/RESET_B | 510.2 (recovery 136.8) | at most 842.0 | +331.8 | yes |
-| load of counter 1 within the shortest half | tt | load_counter1 to DEMUX_SEL | 1269.0 | at most 1335.7 | +66.7 | yes |
-| load of counter 0 within the shortest half | tt | load_counter0 to DEMUX_SEL | 844.3 | at most 1335.7 | +491.4 | yes |
-| applied codes within a pass | tt | fine_codes to F2Q[1] | 438.7 | at most 475.0 | +36.3 | yes |
-| exit decision within a pass | ss | exit_count1_demux to DEMUX_SEL | 687.2 | at most 766.1 | +79.0 | yes |
-| exit decision within a round trip | ss | exit_count1_mux to MUX_SEL | 714.9 | at most 1532.3 | +817.4 | yes |
-| exit hold at the demux | ss | exit_count0_demux to DEMUX_SEL | 604.8 | at least 177.1 | +427.7 | yes |
-| exit hold at the mux | ss | exit_count0_mux to MUX_SEL | 633.6 | at least 320.8 | +312.8 | yes |
-| entry, demux inner before pass 1 | ss | entry_demux to DEMUX_SEL | 493.5 | at most 589.0 | +95.5 | yes |
-| entry, mux after the entering edge | ss | entry_mux to MUX_SEL | 324.7 | at least 143.7 | +181.0 | yes |
-| entry, mux inner within a pass | ss | entry_mux to MUX_SEL | 539.8 | at most 766.1 | +226.3 | yes |
-| counter release before the first count | ss | release to u_counter0_g_bit_0__u_flop/RESET_B | 817.5 (recovery 236.0) | at most 1355.2 | +537.7 | yes |
-| load of counter 1 within the shortest half | ss | load_counter1 to DEMUX_SEL | 1996.0 | at most 2143.7 | +147.6 | yes |
-| load of counter 0 within the shortest half | ss | load_counter0 to DEMUX_SEL | 1320.0 | at most 2143.7 | +823.7 | yes |
-| applied codes within a pass | ss | fine_codes to F2Q[1] | 687.6 | at most 766.1 | +78.5 | yes |
-| exit decision within a pass | ff | exit_count1_demux to DEMUX_SEL | 285.7 | at most 313.0 | +27.3 | yes |
-| exit decision within a round trip | ff | exit_count1_mux to MUX_SEL | 297.4 | at most 626.0 | +328.6 | yes |
-| exit hold at the demux | ff | exit_count0_demux to DEMUX_SEL | 246.1 | at least 65.8 | +180.3 | yes |
-| exit hold at the mux | ff | exit_count0_mux to MUX_SEL | 258.2 | at least 125.0 | +133.2 | yes |
-| entry, demux inner before pass 1 | ff | entry_demux to DEMUX_SEL | 207.4 | at most 247.2 | +39.8 | yes |
-| entry, mux after the entering edge | ff | entry_mux to MUX_SEL | 132.8 | at least 59.2 | +73.6 | yes |
-| entry, mux inner within a pass | ff | entry_mux to MUX_SEL | 226.5 | at most 313.0 | +86.5 | yes |
-| counter release before the first count | ff | release to u_counter0_g_bit_7__u_flop/RESET_B | 335.7 (recovery 85.4) | at most 560.2 | +224.5 | yes |
-| load of counter 1 within the shortest half | ff | load_counter1 to DEMUX_SEL | 842.1 | at most 868.2 | +26.1 | yes |
-| load of counter 0 within the shortest half | ff | load_counter0 to DEMUX_SEL | 559.0 | at most 868.2 | +309.2 | yes |
-| applied codes within a pass | ff | fine_codes to F1Q[6] | 291.7 | at most 313.0 | +21.3 | yes |
+| exit decision within a pass | tt | exit_half0_demux to DEMUX_SEL | 350.1 | at most 400.0 | +49.9 | yes |
+| exit hold at the demux | tt | exit_half1_demux to DEMUX_SEL | 293.6 | at least 72.2 | +221.4 | yes |
+| exit at the mux before the exit pass returns | tt | exit_half0_mux to MUX_SEL | 540.2 | at most 620.8 | +80.6 | yes |
+| exit hold at the mux | tt | exit_half1_mux to MUX_SEL | 456.2 | at least 281.3 | +174.9 | yes |
+| live latch of half 0 cleared within a pass | tt | clear_half0 to u_live0/RESET_B | 258.7 | at most 280.0 | +21.3 | yes |
+| demux inner before pass 1 of the next half | tt | turn_half0_demux to DEMUX_SEL | 570.6 | at most 751.3 | +180.7 | yes |
+| entry, mux after the entering edge | tt | entry_mux to MUX_SEL | 169.5 | at least 60.5 | +109.0 | yes |
+| entry, mux inner before pass 1 returns | tt | entry_mux to MUX_SEL | 200.8 | at most 400.0 | +199.2 | yes |
+| counter release before the first count | tt | release to u_counter_g_bit_0__u_flop/RESET_B | 586.6 (recovery 29.8) | at most 751.3 | +164.7 | yes |
+| decode and exit of half 0 within a round trip | tt | decode_exit to DEMUX_SEL | 675.5 | at most 800.0 | +124.5 | yes |
+| decode of half 1 within a round trip | tt | decode to u_armed/B | 392.7 | at most 450.0 | +57.3 | yes |
+| prime to the demux within a round trip | tt | prime_half1 to DEMUX_SEL | 531.3 | at most 800.0 | +268.7 | yes |
+| load within the shortest half | tt | load_half1 to u_counter_g_bit_0__u_flop/SET_B | 831.0 | at most 994.8 | +163.8 | yes |
+| load choice before the release | tt | load_select to u_counter_g_bit_0__u_flop/SET_B | 284.0 | at most 422.7 | +138.7 | yes |
+| half-0 load within a period | tt | c1_to_load0 to u_load0_g_bit_10__u_flop/D | 969.8 | at most 1989.6 | +1019.8 | yes |
+| half-1 load sum within a period | tt | c1_to_load1 to u_load1_g_bit_9__u_flop/D | 1694.0 | at most 1989.6 | +295.6 | yes |
+| coarse code within the bypass pass | tt | coarse_codes to C2Q[4] | 177.4 | at most 251.4 | +74.0 | yes |
+| fine codes within the shortest half | tt | fine_codes to F2Q[5] | 467.4 | at most 994.8 | +527.4 | yes |
+| exit decision within a pass | ss | exit_half0_demux to DEMUX_SEL | 553.7 | at most 636.5 | +82.8 | yes |
+| exit hold at the demux | ss | exit_half1_demux to DEMUX_SEL | 471.6 | at least 118.5 | +353.1 | yes |
+| exit at the mux before the exit pass returns | ss | exit_half0_mux to MUX_SEL | 866.8 | at most 991.4 | +124.6 | yes |
+| exit hold at the mux | ss | exit_half1_mux to MUX_SEL | 737.0 | at least 451.1 | +285.9 | yes |
+| live latch of half 0 cleared within a pass | ss | clear_half0 to u_live0/RESET_B | 412.2 | at most 476.5 | +64.2 | yes |
+| demux inner before pass 1 of the next half | ss | turn_half0_demux to DEMUX_SEL | 898.9 | at most 1200.8 | +301.9 | yes |
+| entry, mux after the entering edge | ss | entry_mux to MUX_SEL | 267.3 | at least 96.1 | +171.2 | yes |
+| entry, mux inner before pass 1 returns | ss | entry_mux to MUX_SEL | 315.1 | at most 636.5 | +321.4 | yes |
+| counter release before the first count | ss | release to u_counter_g_bit_0__u_flop/RESET_B | 923.1 (recovery 40.9) | at most 1200.8 | +277.7 | yes |
+| decode and exit of half 0 within a round trip | ss | decode_exit to DEMUX_SEL | 1065.0 | at most 1272.9 | +207.9 | yes |
+| decode of half 1 within a round trip | ss | decode to u_armed/B | 625.2 | at most 752.9 | +127.7 | yes |
+| prime to the demux within a round trip | ss | prime_half1 to DEMUX_SEL | 843.3 | at most 1272.9 | +429.6 | yes |
+| load within the shortest half | ss | load_half1 to u_counter_g_bit_0__u_flop/SET_B | 1281.0 | at most 1590.0 | +309.0 | yes |
+| load choice before the release | ss | load_select to u_counter_g_bit_0__u_flop/SET_B | 429.2 | at most 670.7 | +241.5 | yes |
+| half-0 load within a period | ss | c1_to_load0 to u_load0_g_bit_10__u_flop/D | 1512.0 | at most 3180.0 | +1668.0 | yes |
+| half-1 load sum within a period | ss | c1_to_load1 to u_load1_g_bit_9__u_flop/D | 2628.0 | at most 3180.0 | +552.0 | yes |
+| coarse code within the bypass pass | ss | coarse_codes to C2Q[4] | 280.6 | at most 400.0 | +119.4 | yes |
+| fine codes within the shortest half | ss | fine_codes to F2Q[5] | 710.7 | at most 1590.0 | +879.3 | yes |
+| exit decision within a pass | ff | exit_half0_demux to DEMUX_SEL | 231.8 | at most 258.4 | +26.6 | yes |
+| exit hold at the demux | ff | exit_half1_demux to DEMUX_SEL | 196.9 | at least 44.0 | +152.9 | yes |
+| exit at the mux before the exit pass returns | ff | exit_half0_mux to MUX_SEL | 355.4 | at most 398.3 | +42.9 | yes |
+| exit hold at the mux | ff | exit_half1_mux to MUX_SEL | 302.4 | at least 179.6 | +122.9 | yes |
+| live latch of half 0 cleared within a pass | ff | clear_half0 to u_live0/RESET_B | 166.0 | at most 168.4 | +2.4 | yes |
+| demux inner before pass 1 of the next half | ff | turn_half0_demux to DEMUX_SEL | 375.5 | at most 484.1 | +108.6 | yes |
+| entry, mux after the entering edge | ff | entry_mux to MUX_SEL | 113.2 | at least 39.6 | +73.6 | yes |
+| entry, mux inner before pass 1 returns | ff | entry_mux to MUX_SEL | 135.3 | at most 258.4 | +123.1 | yes |
+| counter release before the first count | ff | release to u_counter_g_bit_0__u_flop/RESET_B | 393.3 (recovery 22.7) | at most 484.1 | +90.8 | yes |
+| decode and exit of half 0 within a round trip | ff | decode_exit to DEMUX_SEL | 451.6 | at most 516.7 | +65.1 | yes |
+| decode of half 1 within a round trip | ff | decode to u_armed/B | 258.3 | at most 276.7 | +18.4 | yes |
+| prime to the demux within a round trip | ff | prime_half1 to DEMUX_SEL | 351.4 | at most 516.7 | +165.3 | yes |
+| load within the shortest half | ff | load_half1 to u_counter_g_bit_9__u_flop/SET_B | 559.7 | at most 642.1 | +82.4 | yes |
+| load choice before the release | ff | load_select to u_counter_g_bit_0__u_flop/SET_B | 195.2 | at most 276.4 | +81.2 | yes |
+| half-0 load within a period | ff | c1_to_load0 to u_load0_g_bit_10__u_flop/D | 652.2 | at most 1284.2 | +632.0 | yes |
+| half-1 load sum within a period | ff | c1_to_load1 to u_load1_g_bit_9__u_flop/D | 1127.0 | at most 1284.2 | +157.2 | yes |
+| coarse code within the bypass pass | ff | coarse_codes to C2Q[4] | 115.5 | at most 162.4 | +46.9 | yes |
+| fine codes within the shortest half | ff | fine_codes to F2Q[5] | 319.5 | at most 642.1 | +322.6 | yes |
 
 Limits, with figures from `designs/dco/control/timing.toml`:
 
 - exit decision within a pass: max path, limit one_pass
-- exit decision within a round trip: max path, limit round_trip
 - exit hold at the demux: min path, limit demux
-- exit hold at the mux: min path, limit demux + mux
-- entry, demux inner before pass 1: max path, limit one_pass - demux
+- exit at the mux before the exit pass returns: max path, limit one_pass + demux + inner_return
+- exit hold at the mux: min path, limit demux + inner_return + mux
+- live latch of half 0 cleared within a pass: max path, limit one_pass - clear
+- demux inner before pass 1 of the next half: max path, limit first_after_lead
 - entry, mux after the entering edge: min path, limit mux
-- entry, mux inner within a pass: max path, limit one_pass
-- counter release before the first count: recovery path, limit round_trip - demux
-- load of counter 1 within the shortest half: max path, limit shortest_half
-- load of counter 0 within the shortest half: max path, limit shortest_half
-- applied codes within a pass: max path, limit one_pass
+- entry, mux inner before pass 1 returns: max path, limit one_pass
+- counter release before the first count: recovery path, limit first_after_lead
+- decode and exit of half 0 within a round trip: max path, limit round_trip
+- decode of half 1 within a round trip: max path, limit round_trip - prime
+- prime to the demux within a round trip: max path, limit round_trip
+- load within the shortest half: max path, limit shortest_half
+- load choice before the release: max path, limit load_window
+- half-0 load within a period: max path, limit period_fastest
+- half-1 load sum within a period: max path, limit period_fastest
+- coarse code within the bypass pass: max path, limit bypass_pass
+- fine codes within the shortest half: max path, limit shortest_half
 
 Liberty: tt `sg13g2_stdcell_typ_1p20V_25C.lib`, ss `sg13g2_stdcell_slow_1p08V_125C.lib`, ff `sg13g2_stdcell_fast_1p32V_m40C.lib`.
 Parasitics: `build/control/dco_control.spef`, read at every corner.
-Result: all 33 checks met.
+Result: all 54 checks met.
 
 Command, run from the repository root:
 
@@ -102,37 +130,48 @@ Command, run from the repository root:
 <!-- timing: end -->
 
 <!-- energy: begin -->
-Energy per count of counter 0 at tt (1.2 V, 27 C in ngspice, the 25 C Liberty in OpenSTA), over 32 round trips of 950 ps after 4 that let the release settle, in fJ.
+Energy per count of the counter at tt (1.2 V, 27 C in ngspice, the 25 C Liberty in OpenSTA), over 32 round trips of 800 ps after 4 that let the release settle, in fJ.
 
 | source | internal | switching | leakage | dynamic | dynamic over transistor level |
 |---|---|---|---|---|---|
-| ngspice, routed netlist with the SPEF wiring | | | 0.2 | 180.7 | 1 |
-| OpenSTA internal energy, Q_N arcs of the counter flops held | 250.1 | | | 250.1 | 1.38 |
-| hand, C V^2 of the nets and the cells' nodes | 117.2 | 56.3 | | 173.5 | 0.96 |
-| OpenSTA report_power as run, typical Liberty | 314.7 | 48.4 | 0.1 | 363.0 | 2.01 |
+| ngspice, routed netlist with the SPEF wiring | | | 0.4 | 124.4 | 1 |
+| OpenSTA internal energy, Q_N arcs of the counter flops held | 128.8 | | | 128.8 | 1.03 |
+| hand, C V^2 of the nets and the cells' nodes | 109.4 | 22.9 | | 132.2 | 1.06 |
+| OpenSTA report_power as run, typical Liberty | 160.9 | 19.5 | 0.1 | 180.4 | 1.45 |
 
 The transistor-level leakage is the supply current of a quiet window after the ring stops, and it is left out of the dynamic figure. The Liberty's internal energy is checked with the Q_N arcs of the counter flops held, so each clock-to-output event counts once, and without OpenSTA's switching power, which the internal tables already hold. The last row, OpenSTA's report as run, is not checked, because it counts both of these twice (below).
 
-The hand figure is 11.1 fJ of SPEF wiring, 31.4 fJ of Liberty input pins and 13.8 fJ of output junctions on the nets, and 117.2 fJ on the cells' own nodes (unit figures of the kit's devices). It leaves out short-circuit current.
+The hand figure is 7.5 fJ of SPEF wiring, 11.0 fJ of Liberty input pins and 4.3 fJ of output junctions on the nets, and 109.4 fJ on the cells' own nodes (unit figures of the kit's devices). It leaves out short-circuit current.
 
-The ring drives 13.67 fC into RT per round trip, 16.4 fJ from its own supply, against 13.8 fJ for the RT wire and input pins by hand. This is not part of the figures above.
+By part, each on a supply of its own in ngspice, leakage included, and by hand, each cell with the nets that it drives:
 
-One toggle of the counter's first flop (u_counter0_g_bit_0__u_flop) in OpenSTA, split by pin, against the kit flop's toggle in ngspice, in fJ:
+| part | cells | ngspice | hand |
+|---|---|---|---|
+| bit 0 | 1 | 62.1 | 67.9 |
+| the other bits | 9 | 62.2 | 64.4 |
+| the load | 67 | 0.1 | 0.0 |
+| the decode and the exit | 23 | 0.2 | 0.0 |
+| the code registers and the rest | 156 | 0.2 | 0.0 |
+| the whole block | 256 | 124.9 | 132.2 |
 
-| Q arcs | Q_N arcs | CLK pin | D pin | switching | sum | ngspice, `designs/dco/benches/flop_toggle.sp` |
+RT reaches the counter's first flop and the armed gate with no gate of its own between, so the steering of RT is the charge that the ring drives into RT: 11.21 fC per round trip, 13.5 fJ from the ring's supply, against 12.5 fJ for the RT wire and input pins by hand. This is not part of the figures above.
+
+One toggle of the counter's first flop (u_counter_g_bit_0__u_flop) in OpenSTA, split by pin, against the kit flop's toggle in ngspice, in fJ:
+
+| Q arcs | Q_N arcs | CLK pin | D pin | switching | sum | ngspice, `designs/dco/benches/counter_toggle.sp` |
 |---|---|---|---|---|---|---|
-| 34.7 | 32.6 | 45.3 | 7.1 | 8.1 | 127.9 | 51.5 |
+| 16.3 | 16.3 | 31.7 | 16.9 | 10.8 | 92.0 | 55.4 |
 
 The pins are split by holding Q_N (of every counter flop), then D and then Q still, each step taking out that pin's own internal energy. The CLK pin is what is left. The ngspice toggle has Q loaded by one CLK pin and no wiring.
 
 The Liberty figure counts three things twice:
 
 - The Q and the Q_N arcs each carry the energy of the whole clock-to-output event, as the split shows.
-- The internal tables already hold the output load's CV^2/2. The Q arc grows by 0.755 pJ per pF of load (100 ps clock, 1 to 23.4 fF) against V^2/2 = 0.720 pJ per pF, and OpenSTA adds the load again as switching power.
+- The internal tables already hold the output load's CV^2/2. The Q arc grows by 0.016 pJ per pF of load (100 ps clock, 1 to 23.4 fF) against V^2/2 = 0.720 pJ per pF, and OpenSTA adds the load again as switching power.
 - OpenSTA sums every internal_power group of an input pin, the flop's CLK group without a when condition at full weight and the conditional groups at the product of the pin duties taken as independent, so the unconditional group's energy comes on top of the conditional groups' share.
 
 Every figure that is checked must lie within a factor of 1.6 of the transistor-level one. Result: both comparisons pass.
-The ngspice run took 138 s on one core.
+The ngspice run took 162 s on one core.
 
 Inputs: `build/control/dco_control.v`, `build/control/dco_control.spice`, `build/control/dco_control.spef`, Liberty `sg13g2_stdcell_typ_1p20V_25C.lib`.
 
