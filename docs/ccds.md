@@ -13,6 +13,8 @@ The CCDS holds a mux, the Schmitt-trigger delay cell dco_stdc and a demux. While
 | EN | in | low holds EXIT, ENTRY and RT low |
 | VDD, VSS | supply | |
 
+The inner loop returns from the demux's inner output to the mux's inner input through an inner return of the stage's own cells with an even number of inversions, which is not drawn yet. The control unit also takes LEAD, the outer loop at the input of FTS1, which the core routes to it beside ENTRY. It turns the demux inner for the next half from LEAD, while the last exit edge travels the fine stages, so the demux's outer output must hold that edge's level while the demux is inner (below).
+
 ## Mux
 
 The mux is two tri-state inverters on one output, which drives the STDC input, and an inverter that makes the complement of MUX_SEL. The inner tri-state inverter is enabled while MUX_SEL is high and the outer one while it is low. The signal device of each stack sits at the rail and the enable device at the output. The mux and the STDC each invert once, so RT follows ENTRY between half periods, as the control unit requires.

@@ -6,40 +6,42 @@ These are the figures of the DCO's control unit ("Control unit of the DCO", `doc
 
 | figure | value |
 |---|---|
-| cells that hold devices | 210, of which 61 flops (21 sg13g2_dfrbp_1, 38 sg13g2_dfrbpq_1, 2 sg13g2_dfrbpq_2) and 4 clock gates |
-| fill | 58 sg13g2_fill_1 and 442 sg13g2_fill_2 |
-| cell area | 4844 um2 |
-| block (die) | 87.2 um by 87.2 um, 7602 um2, with 74 % of the core taken by cells |
+| cells that hold devices | 256, of which 70 flops (10 sg13g2_sdfbbp_1, 4 sg13g2_dfrbp_1, 56 sg13g2_dfrbpq_1), 3 latches (sg13g2_dlhrq_1) and 6 clock gates |
+| fill | 88 sg13g2_fill_1 and 692 sg13g2_fill_2 |
+| cell area | 5733 um2 |
+| block (die) | 97.2 um by 97.2 um, 9449 um2, at a placement utilisation of 66 % |
 
-The cell counts and the cell area come from `make control` (Yosys's statistics in `build/control/synth_stat.txt` and the routed DEF), and the block's size from the routed DEF, which `signoff run signoff/dco.toml` reports as the figure dco_control.area_um2 when it passes drc, lvs and pex for the block. The routed netlist equals the synthesised one in every cell that holds devices (`jacsize netlist-check`, run by `make control`). The build in a clean clone (the CI run of commit 64f74b2) gave the same DEF and routed netlist byte for byte as the build in the working checkout, with OpenROAD on four threads.
+The cell counts and the cell area come from `make control` (Yosys's statistics in `build/control/synth_stat.txt` and the routed DEF), and the block's size from the routed DEF, which `signoff run signoff/dco.toml` reports as the figure dco_control.area_um2 (9518 um2 with the block's outline) when it passes drc, lvs and pex for the block. The routed netlist equals the synthesised one in every cell that holds devices (`jacsize netlist-check`, run by `make control`). The earlier unit of two counters took 4844 um2 of cells in a 7602 um2 block. The single counter is smaller, and the load registers, the staged coarse code and the live latches make up the rest.
 
 ## Testbench
 
-Every half period is checked against 2k + 1 passes, with the loads, code changes and EN cases of `designs/dco/rtl/dco_control_tb.v`. On the routed netlist the testbench also fails an exit flop whose D moves within its set-up time before a counted edge, and prints the least slack it saw. That slack is the margin of the count near zero (bits 0 and 1 and the decode of a count of one within a round trip), which the timing study does not trace, because STA times no path through the ripple clock of bit 1.
+Every half period is checked against 2k + 1 passes, with the loads, code changes and EN cases of `designs/dco/rtl/dco_control_tb.v`, and every pass of a half but the last must find the demux inner while the last finds it outer. The cases added for the opened window are C1 stepped from 0 and from 1 to 2, 3 and 4 on the running ring in either half, EN raised with C1 = 1 and with C1 = 2, and the latched exit at C1 = 1, 2, 3 and 1023. The loop model has the inner return and the LEAD tap, and its mux, STDC and demux delays are the budget figures of `designs/dco/control/loops.toml`, so pass 1 reaches the demux after the shortest t_mux + t_stdc of each corner. On the routed netlist the testbench also fails a count decode that moves within the prime latch's time before a rising RT of a counting half 1 and prints the least slack it saw.
 
 `build/venv/bin/jacsize logic designs/dco`
 
-| netlist | corner | outer path | half periods | least exit set-up slack ns | result |
+| netlist | corner | outer path | half periods | least prime set-up slack ns | result |
 |---|---|---|---|---|---|
-| RTL | ss | short | 609 |  | pass |
-| RTL | ss | long | 609 |  | pass |
-| RTL | tt | short | 609 |  | pass |
-| RTL | ff | short | 611 |  | pass |
+| RTL | ss | short | 729 |  | pass |
+| RTL | ss | long | 729 |  | pass |
+| RTL | tt | short | 734 |  | pass |
+| RTL | ff | short | 744 |  | pass |
 
 `build/venv/bin/jacsize logic designs/dco --netlist build/control/dco_control.v --sdf 'build/control/dco_control_{corner}.sdf'`
 
-| netlist | corner | outer path | half periods | least exit set-up slack ns | result |
+| netlist | corner | outer path | half periods | least prime set-up slack ns | result |
 |---|---|---|---|---|---|
-| routed, SDF build/control/dco_control_tt.sdf | tt | short | 609 | 0.060 | pass |
-| routed, SDF build/control/dco_control_tt.sdf | tt | long | 609 | 0.060 | pass |
-| routed, SDF build/control/dco_control_ss.sdf | ss | short | 609 | 0.082 | pass |
-| routed, SDF build/control/dco_control_ff.sdf | ff | short | 611 | 0.046 | pass |
+| routed, SDF build/control/dco_control_tt.sdf | tt | short | 734 | 0.243 | pass |
+| routed, SDF build/control/dco_control_tt.sdf | tt | long | 729 | 0.243 | pass |
+| routed, SDF build/control/dco_control_ss.sdf | ss | short | 729 | 0.416 | pass |
+| routed, SDF build/control/dco_control_ff.sdf | ff | short | 744 | 0.134 | pass |
 
 With every cell delay of the typical SDF times 3 the testbench fails, so the annotation reaches the cells.
 
+Each planted bug of `tests/cases/control_bugs/` fails the RTL testbench at ss (`tests/test_logic.py`), among them `demux_select_at_entry`, which raises DEMUX_SEL at the entry as the earlier unit did. One is a listed miss in `tests/cases/control_bugs/misses.toml`: `selects_ignore_exit0` drops the exit gate of half 0 from the demux select, whose live latch still turns it outer a reset delay later, and a zero-delay run with one lumped select delay cannot see the lost margin.
+
 ## Timing
 
-The study holds each path of the unit to the budget that the ring gives it at the slow, typical and fast Liberty. The exit decision is held to one pass, because the counted RT edge is the demux's own input edge, and to the round trip of the design window as well.
+The study holds each path of the unit to the budget that the ring gives it at the slow, typical and fast Liberty. The budgets are the targets of "jacsize architecture" (section Opening the window), scaled to ss and ff by the committed prediction, and `designs/dco/control/timing.toml` names the source of each. Every query runs in an STA session of its own.
 
 <!-- timing: begin -->
 | check | corner | worst path | delay ps | limit ps | slack ps | met |
@@ -128,6 +130,18 @@ Command, run from the repository root:
 
     build/venv/bin/jacsize timing designs/dco --netlist build/control/dco_control.v --report runs/control.md
 <!-- timing: end -->
+
+## Energy per count
+
+The count path was rebuilt for the 120 fJ per count of the plan. Each arrangement tried was routed and run with `build/venv/bin/jacsize energy designs/dco --control build/control` at tt, with the same round trip of 800 ps except the first, and the last is the one kept:
+
+| arrangement | energy per count, ngspice | run |
+|---|---|---|
+| two counters of sg13g2_dfrbp_1, count = q ^ load with an XOR in every ripple link, exit flop sg13g2_dfrbpq_2 on the count clock, each counter clocked through a NAND2 of RT | 180.7 fJ | this file at commit 8876787, t_rt 950 ps |
+| two counters of sg13g2_sdfbbp_1 loaded by set and reset, no XOR, exit through a prime latch and a live latch, each counter clocked through a NAND2 or OR2 of RT and ENTRY with four gate pins on that clock | 155.4 fJ | a scratch build of this change, not kept |
+| one counter of sg13g2_sdfbbp_1 clocked by RT itself, loaded by set and reset with the load of the half to come, the armed NOR2 of RT and the count the only other gate on RT, the demux turned inner from LEAD | 124.4 fJ | the energy block below |
+
+The target is not reached: the kept arrangement is 4.4 fJ over it. Its whole figure is the ten flops' own ripple (bit 0 62.1 fJ, the other bits 62.2 fJ). The ngspice toggle of one sg13g2_sdfbbp_1 with one clock pin on Q is 55.4 fJ (`designs/dco/benches/counter_toggle.sp`), and a down count toggles about two flops per count, so the flops alone need about 111 fJ. The rest is the wiring of the ripple nets (7.5 fJ by hand) and the decode's pin on bit 0. The load, the decode and the exit, and the code registers draw leakage only while the counter counts. No gate steers RT any more: the ring charges bit 0's clock pin and the armed gate's input, 13.5 fJ per round trip from its own supply, which belongs to the ring's energy per round trip.
 
 <!-- energy: begin -->
 Energy per count of the counter at tt (1.2 V, 27 C in ngspice, the 25 C Liberty in OpenSTA), over 32 round trips of 800 ps after 4 that let the release settle, in fJ.
