@@ -9,7 +9,7 @@ The first block is a crystal-less reference clock for a body-area-network node, 
 | dco_stdc | inverting Schmitt-trigger delay cell, six transistors | A Y VDD VSS |
 | dco_hdc | inverter with a feedback tri-state inverter, enabled by F | A Y F FN VDD VSS |
 | dco_dcv | varactor cell whose gate capacitance at N rises when F is high | N F VDD VSS |
-| dco_control | control unit of the cycle-controlled stage: code registers, two ripple counters and the mux and demux selects, a placed and routed block of the kit's standard cells | EN C1 C2 F1 F2 RT ENTRY MUX_SEL DEMUX_SEL C2Q F1Q F2Q VDD VSS |
+| dco_control | control unit of the cycle-controlled stage: code registers, one ripple counter clocked by the round trip with latched exits, and the mux and demux selects, a placed and routed block of the kit's standard cells | EN C1 C2 F1 F2 RT LEAD ENTRY MUX_SEL DEMUX_SEL C2Q F1Q F2Q VDD VSS |
 
 jacsize sizes them from the locked limits and the design targets of `designs/dco/spec.toml`, with the equations of `designs/dco/model.py` and unit device figures that it measures at each corner in ngspice. The search writes `designs/dco/sizes.toml`, and the schematics and symbols in `designs/dco/xschem/` are rendered from the templates in `designs/dco/templates/` with those sizes. The layout generators in `designs/dco/layout/` read the same file. "Sizing of the DCO" (`docs/sizing.md`) describes the equations, the search and its present result, `runs/prediction.md` holds the predictions against ngspice, and `runs/cells.md` the figures of the extracted cells.
 
@@ -31,7 +31,7 @@ Other targets:
     make control     # synthesise, place and route the control unit, and write its SPICE and GDS
     make control-check    # its timing study and its testbench on the routed netlist, as in make test
     make control-timing   # rewrite the timing table in runs/control.md
-    make control-energy   # rewrite the energy per count in runs/control.md (about 2.5 minutes of ngspice)
+    make control-energy   # rewrite the energy per count in runs/control.md (about 3 minutes of ngspice)
 
 The package also installs the command `jacsize` (`jacsize size|predict|emit|compare|units|logic|timing|sdf|energy designs/dco`, and `jacsize netlist-check|spice|block-gds` for the control block's build).
 

@@ -41,7 +41,7 @@ The four cases below came from a second reading of the plan and the specificatio
 |---|---|---|
 | R13 C1 = 1 wrapped the counter | C1 = 1 in both phases at every corner in the ccds bench, and the control unit's testbench | open, advanced: a half with load zero has its flag low, so its live latch stays low, the counter stays held and the selects stay outer, and the testbench checks both halves of C1 = 1 (1 and 3 passes) with the code entered in either half and with EN raised at C1 = 1, on the RTL and the routed netlist. The ccds bench at every corner is a later issue |
 | R14 the reload could not land in time at ss | the control unit's timing study and the transistor-level counter at ss in CI | open, advanced: each load register changes only while the counter runs the other half or is held with the other load, and the one counter is held with the coming half's load from an exit until LEAD, the fine stages ahead of the next entry. The study holds the load registers to the shortest half, the load choice of a counter held through a bypassed half to the shortest half less the lead, and the release to the first count, met at every corner (`runs/control.md`). The transistor-level counter at ss in CI is a later issue |
-| R15 the window left out the hand-over and the per-half costs | the power bench and the design window in jacsize | open until the power bench (a later issue), advanced: the model carries h (0.1 t_rt until measured), the outer nodes and three flops toggling every half period in the power row, and clock-gated code registers (no clock energy at an entry with unchanged codes; the control unit's closing count gate still gives each idle counter's bit 0 and exit flop one clock edge per half period, which the power row does not yet hold). The power bench is not built |
+| R15 the window left out the hand-over and the per-half costs | the power bench and the design window in jacsize | open until the power bench (a later issue), advanced: the model carries h (0.1 t_rt until measured), the outer nodes and three flops toggling every half period in the power row, and clock-gated code registers (no clock energy at an entry with unchanged codes; RT drives bit 0 of the counter and the armed gate without a gate, so the held counter still takes the RT edges of each half's passes outside its count, which the power row does not yet hold). The power bench is not built |
 | R16 single entry edges hid the closed-ring timing | the ccds bench closed through real cells | open, issue 8 (the CCDS stage). The control unit's testbench already closes a delay model of both loops, with the outer path at the fastest codes of ss |
 | R17 d_cosim defaults hid the counter's timing | the XSPICE comparison and the transistor-level counter run in CI | open, issue 8. `jacsize sdf` writes an SDF per corner that Icarus applies whole (wire delays folded into the cells, every value typical), and the gate-level testbench fails with every delay tripled, which shows that the SDF reaches the cells |
 

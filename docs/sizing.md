@@ -71,4 +71,4 @@ The width ratios hold the hysteresis cell where its equations were compared with
 
 ## Present result
 
-The run of `jacsize size designs/dco` behind the committed sizes.toml meets every hard constraint and leaves two rows short: power at tt (239 uW) and f_max at ss (253 MHz against the 315 MHz aim). The window at tt is closed. The power row needs a round trip of at least 905 ps, while the cascade allows at most 752 to 782 ps. The trigger's own pass sits in both the round trip and the period at the fastest codes, so a longer round trip for power also lowers f_max. The counter's energy (103 fJ per count at tt) is two thirds of the energy per round trip. The closed window is kept under the rows that it concerns, dco:spec:power_10mhz and dco:spec:f_max, in the pending list.
+The run of `jacsize size designs/dco` behind the committed sizes.toml meets every hard constraint and leaves two rows short: power at tt (239 uW) and f_max at ss (253 MHz against the 315 MHz aim). The window at tt is closed. The power row needs a round trip of at least 905 ps, while the cascade allows at most 752 to 782 ps. The trigger's own pass sits in both the round trip and the period at the fastest codes, so a longer round trip for power also lowers f_max. The counter's energy (103 fJ per count at tt, the toggle of sg13g2_dfrbp_1 summed over the ripple bits) is two thirds of the energy per round trip. The model still takes that flop and the decision time of a select flop: the rebuilt control unit counts with sg13g2_sdfbbp_1 and measures 124.4 fJ per count at tt on its routed netlist (the results note "Control unit", section Energy per count), and takes its exits through latches, and the sizing of the opened window has not yet read either. The closed window is kept under the rows that it concerns, dco:spec:power_10mhz and dco:spec:f_max, in the pending list.

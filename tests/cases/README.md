@@ -36,8 +36,9 @@
 | netlist/tiny.def | written by hand in the DEF form that OpenROAD writes: one sg13g2_inv_1 and two Metal3 pins of the minimum area, one of them a bus bit |
 | netlist/tiny_unknown_master.def, tiny_truncated.def | netlist/tiny.def with the inverter's master renamed to the made-up sg13g2_inv_7, and its first 12 lines, cut inside the pins |
 | control_bugs/*.patch | written by control_bugs/make_patches.py from its list of planted bugs against designs/dco/rtl/dco_control.v; run it again after the RTL changes |
+| control_bugs/misses.toml | written by hand: the planted bugs that the testbench does not catch, each with its reason, which the tests expect to pass the testbench until it catches them |
 | fold_wires.sdf | written by hand in the SDF form that OpenSTA's write_sdf -include_typ gives: a top cell of wires (from an input port, one with a single triplet, one to an output port), a NAND2 with a COND IOPATH and a flop with a reset arc |
-| energy/block.v, energy/block.spice, energy/block.spef | written by hand for the energy tests in the forms that OpenROAD's write_verilog, `jacsize spice` and OpenROAD's write_spef give: a block named dco_control with an inverter and a NAND2, a two-bit bus input, RT and ENTRY |
+| energy/block.v, energy/block.spice, energy/block.spef | written by hand for the energy tests in the forms that OpenROAD's write_verilog, `jacsize spice` and OpenROAD's write_spef give: a block named dco_control with an inverter and a NAND2, a two-bit bus input and RT, and in block.v also the unconnected inputs EN, ENTRY and LEAD |
 | energy/block_no_unit.spef, block_garbled.spef, block_unknown_net.spef | energy/block.spef without its `*C_UNIT` line, with the capacitance of net `*3` garbled to `0.00x4`, and with net `*4` renamed to `b_n`, which the netlist does not hold |
 | energy/bench.sp, energy/bench_undriven.sp | written by hand in the form of designs/dco/benches/control_energy.sp, with expressions over earlier parameters, and the same without the source of `a_1` |
 | energy/cells.spice | made-up cells in the form of the kit's stdcell SPICE: an inverter, a NAND2 with a stack node, a latch whose clock passes two inverters, and a cell whose device has no width |
