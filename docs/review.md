@@ -50,7 +50,7 @@ The four cases below came from a second reading of the plan and the specificatio
 | finding | covered by | state |
 |---|---|---|
 | R18 pass 1 reaches the demux before DEMUX_SEL turns | the control unit's timing study with budgets from the prediction, and the ccds bench at C1 = 1, 2 and 3 at every corner | open, advanced: DEMUX_SEL turns inner for the coming half from LEAD, the outer loop at the input of FTS1, while the last exit edge travels the fine stages, through the live latch that LEAD opens. The study holds that path to the lead plus t_mux + t_stdc, which is t_mux + t_stdc after ENTRY, and it is met at tt, ss and ff (570.6, 898.9 and 375.5 ps against 751.3, 1200.8 and 484.1 ps; `runs/control.md`). The testbench requires every pass of a counted half but the last to find the demux inner, with pass 1 reaching the demux after the budget's t_mux + t_stdc of each corner, and a planted bug that raises DEMUX_SEL at the entry, as the earlier unit did, fails it. The budgets are the plan's targets until the sizing of the opened window gives its prediction, and the ccds bench is a later issue |
-| R19 counter 1's flag misses the shortest half | the timing study, and the testbench and ccds bench with C1 stepped on the running ring at the fastest outer path | open, advanced: C1 is registered at the entry of half 0, the half-0 load a period later and the half-1 load, from a decrement, a half after that, so each load register is fed by a value that has had at least a whole period to settle and changes only while its load is not in use. The study holds both to the period at the fastest codes and the load registers to the shortest half, a bypassed half at the f_max target (1590 ps at ss), all met (`runs/control.md`). The testbench covers EN raised with C1 = 1 and 2 and C1 stepped from 0 and from 1 to 2, 3 and 4 in either half at the short outer path of every corner, on the RTL and the routed netlist. The ccds bench is a later issue |
+| R19 counter 1's flag misses the shortest half | the timing study, and the testbench and ccds bench with C1 stepped on the running ring at the fastest outer path | open, advanced: C1 is registered at the entry of half 0, the half-0 load a period later and the half-1 load, from a decrement, a half after that, so each load register is fed by a value that has had at least a whole period to settle and changes only while its load is not in use. The study holds both to the period at the fastest codes and the load registers to the shortest half, a bypassed half at the f_max target (1590 ps at ss), all met (`runs/control.md`). The testbench covers EN raised with C1 = 1 and 2 and C1 stepped on the running ring from 0 to 2 and 3 and from 1 to 2, 3 and 4 during half 0 and from 0 to 2 and from 1 to 3 during half 1 at the short outer path of every corner, on the RTL and the routed netlist. The ccds bench is a later issue |
 | R20 the ring's energy share was below what the ring uses today | the search's printed window, and the energy per round trip of the ccds bench | open, the sizing of the opened window. The rebuilt control unit puts no gate of its own on RT besides bit 0: RT drives bit 0's clock pin and the armed NOR2, 11.2 fC per round trip at tt (13.5 fJ from the ring's supply, 9.4 fF with its wire by hand; `runs/control.md`) |
 | R21 the exit budget shrinks while the exit path grows | the timing study at the sized t_rt at every corner | open, advanced: the exit is taken by the armed NOR2 of RT and the count and, in half 1, a prime latch, not by a flop on the ring clock, and the study holds it to half a round trip at the target t_rt at every corner, met with 49.9, 82.8 and 26.6 ps to spare at tt, ss and ff (`runs/control.md`). The sized t_rt is the next issue's, which rewrites the budgets and reruns the study |
 | R22 the cover margin taken at ss is not there at ff | the search's covers at every corner, and the steps bench at ff | open, the sizing of the opened window |

@@ -15,7 +15,7 @@ The cell counts and the cell area come from `make control` (Yosys's statistics i
 
 ## Testbench
 
-Every half period is checked against 2k + 1 passes, with the loads, code changes and EN cases of `designs/dco/rtl/dco_control_tb.v`, and every pass of a half but the last must find the demux inner while the last finds it outer. The cases added for the opened window are C1 stepped from 0 and from 1 to 2, 3 and 4 on the running ring in either half, EN raised with C1 = 1 and with C1 = 2, and the latched exit at C1 = 1, 2, 3 and 1023. The loop model has the inner return and the LEAD tap, and its mux, STDC and demux delays are the budget figures of `designs/dco/control/loops.toml`, so pass 1 reaches the demux after the shortest t_mux + t_stdc of each corner. On the routed netlist the testbench also fails a count decode that moves within the prime latch's time before a rising RT of a counting half 1 and prints the least slack it saw.
+Every half period is checked against 2k + 1 passes, with the loads, code changes and EN cases of `designs/dco/rtl/dco_control_tb.v`, and every pass of a half but the last must find the demux inner while the last finds it outer. The cases added for the opened window are C1 stepped on the running ring from 0 to 2 and 3 and from 1 to 2, 3 and 4 during half 0 and from 0 to 2 and from 1 to 3 during half 1, EN raised with C1 = 1 and with C1 = 2, and the latched exit at C1 = 1, 2, 3 and 1023. The loop model has the inner return and the LEAD tap, and its mux, STDC and demux delays are the budget figures of `designs/dco/control/loops.toml`, so pass 1 reaches the demux after the shortest t_mux + t_stdc of each corner. On the routed netlist the testbench also fails a count decode that moves within the prime latch's time before a rising RT of a counting half 1 and prints the least slack it saw.
 
 `build/venv/bin/jacsize logic designs/dco`
 
