@@ -8,9 +8,12 @@ Each landing records the time of one whole `.ci/run` on a clean clone with an em
 | sizing from the specification | 282ae72 | chip kind, Debian 13 | 8 (`nproc`) | 384 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells at the searched sizes |
 | control unit, placed and routed block | 64f74b2 | chip kind, Debian 13 | 8 (`nproc`) | 462 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells and dco_control |
 | design note of the CCDS cells (issue of the CCDS stage still open) | 887b86c | chip kind, Debian 13 | 8 (`nproc`) | 439 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells and dco_control; 673 pytest cases pass |
+| control unit for the opened window | 0d202cc | chip kind, Debian 13 | 8 (`nproc`) | 408 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells and dco_control; 693 pytest cases pass, 1 listed miss |
 
 The run installs the Python dependencies into a new virtual environment, so its time includes their download.
 
 Since the sizing landing, `make test` also measures the unit figures (the three corners in parallel), runs the search again on every core to hold the committed sizes, and runs the cell testbench on the schematic netlists at the three corners one after another. The search takes most of the added time and scales with the number of cores.
 
 Since the control-unit landing, `make test` also runs the control unit's testbench on its RTL, synthesises, places and routes the block (about 30 s), runs its timing study and the testbench on the routed netlist at three corners, and runs the transistor-level energy bench (147 s on one core in that CI run).
+
+Since the landing of the control unit for the opened window, the timing study runs every query in an STA session of its own, and the energy bench counts in half 1 with a supply per part (158 s on one core in that CI run).
