@@ -1,3 +1,4 @@
+import math
 import os
 from pathlib import Path
 
@@ -228,6 +229,36 @@ def test_ratio_of_nothing_fails():
         energy.ratio(1e-13, float("nan"), "test")
 
 
+def test_part_just_inside_and_just_past_the_tolerance_either_way():
+    limit = energy.TOLERANCE
+    ratios = energy.part_ratios({"high": 10e-15, "low": 10e-15}, {"high": 10e-15 * limit * 0.999,
+                                                                  "low": 10e-15 / (limit * 0.999)})
+    assert all(energy.within(value) for value in ratios.values())
+    ratios = energy.part_ratios({"high": 10e-15, "low": 10e-15}, {"high": 10e-15 * limit * 1.001,
+                                                                  "low": 10e-15 / (limit * 1.001)})
+    assert not any(energy.within(value) for value in ratios.values())
+
+
+def test_part_under_the_floor_only_when_both_are():
+    floor = energy.PART_FLOOR
+    ratios = energy.part_ratios({"a": 0.2e-15, "b": floor * 1.01, "c": 0.0},
+                                {"a": 0.0, "b": 0.0, "c": floor * 1.01})
+    assert ratios["a"] is None
+    assert ratios["b"] == 0.0 and not energy.within(ratios["b"])
+    assert ratios["c"] == math.inf and not energy.within(ratios["c"])
+
+
+def test_parts_that_differ_or_are_garbled_fail():
+    with pytest.raises(energy.EnergyError, match="are not the parts"):
+        energy.part_ratios({"a": 1e-15, "b": 1e-15}, {"a": 1e-15})
+    with pytest.raises(energy.EnergyError, match="are not the parts"):
+        energy.part_ratios({"a": 1e-15, "b": 1e-15}, {"b": 1e-15, "a": 1e-15})
+    with pytest.raises(energy.EnergyError, match="cannot compare"):
+        energy.part_ratios({"a": float("nan")}, {"a": 1e-15})
+    with pytest.raises(energy.EnergyError, match="cannot compare"):
+        energy.part_ratios({"a": 1e-15}, {"a": -1e-15})
+
+
 # HAND CALCULATION
 
 def cells():
@@ -317,6 +348,7 @@ def test_table_names_the_command_and_the_verdict():
     result = {"spice": {"dynamic": 180e-15, "leakage": 0.2e-15, "ring_charge": 13e-15, "ring_energy": 16e-15,
                         "parts": {"bit 0": 60e-15, "the rest": 120.2e-15}},
               "hand_parts": {"bit 0": 64e-15, "the rest": 100e-15}, "members": {"bit 0": 1, "the rest": 30},
+              "part_ratios": {"bit 0": 64 / 60, "the rest": None},
               "sta": {"internal": 300e-15, "switching": 50e-15, "leakage": 0.1e-15, "dynamic": 350e-15,
                       "internal_held": 250e-15},
               "hand": energy.HandTerm(10e-15, 30e-15, 14e-15, 110e-15), "ring_hand": 14e-15,
@@ -330,8 +362,9 @@ def test_table_names_the_command_and_the_verdict():
     assert "| OpenSTA report_power as run, typical Liberty | 300.0 | 50.0 | 0.1 | 350.0 | 1.94 |" in text
     assert "Result: the Liberty figure (1.61) lies outside." in text and text.endswith("    make control-energy")
     assert "took 148 s" in text
-    assert "| bit 0 | 1 | 60.0 | 64.0 |" in text and "| the whole block | 31 | 180.2 | 164.0 |" in text
-    assert "Result: both comparisons pass." in energy.table(result, True, "x", files)
+    assert "| bit 0 | 1 | 60.0 | 64.0 | 1.07 |" in text and "| the rest | 30 | 120.2 | 100.0 | not compared |" in text
+    assert "| the whole block | 31 | 180.2 | 164.0 | |" in text
+    assert "Result: every comparison passes." in energy.table(result, True, "x", files)
     both = energy.outside({"Liberty": 2.0, "hand": 0.5})
     assert both == "the Liberty figure (2.00) and the hand figure (0.50) lie outside."
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from jacsize import logic
+from jacsize import logic, timing
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "dco"
@@ -64,6 +64,17 @@ def test_committed_loops_read():
     assert set(loops) == {"tt", "ss", "ff"}
     assert loops["tt"].ret == pytest.approx(0.400 - 0.0605 - 0.1187 - 0.0722)
     assert loops["ss"].outer("long") > loops["ss"].outer("short")
+
+
+def test_committed_loops_are_the_timing_study_figures():
+    # The testbench and the timing study take the same budgets; loops.toml is in ns to 0.1 ps, timing.toml in ps.
+    loops = logic.read_loops(DESIGN / "control" / "loops.toml")
+    figures = timing.load(DESIGN / "control" / "timing.toml").figures
+    pairs = {"t_rt": "round_trip", "mux": "mux", "stdc": "stdc", "demux": "demux", "outer_short": "outer",
+             "lead": "lead", "prime": "prime"}
+    for corner, delays in loops.items():
+        for key, name in pairs.items():
+            assert getattr(delays, key) * 1000 == pytest.approx(figures[corner][name], abs=0.11), (corner, key)
 
 
 def test_loops_missing_corner(tmp_path):

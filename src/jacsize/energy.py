@@ -29,6 +29,9 @@ TOLERANCE = 1.6
 TIMEOUT_S = 900
 # The parts' supplies must carry the block's whole charge; they differ only by the solver's tolerance.
 PART_TOLERANCE = 0.01
+# A part that draws under 1 fJ per count both in ngspice and by hand only leaks while the counter counts,
+# and the ratio of two such figures says nothing, so it is not compared. Every other part is held to TOLERANCE.
+PART_FLOOR = 1e-15
 MARK_BEGIN = "<!-- energy: begin -->"
 MARK_END = "<!-- energy: end -->"
 
@@ -696,6 +699,23 @@ def ratio(figure, reference, name):
     return figure / reference
 
 
+def part_ratios(spice_parts, hand_parts):
+    """The hand figure over the ngspice one for each part, None for a part under PART_FLOOR in both."""
+    if list(spice_parts) != list(hand_parts):
+        raise EnergyError(f"the parts by hand ({', '.join(hand_parts)}) are not the parts in ngspice "
+                          f"({', '.join(spice_parts)})")
+    ratios = {}
+    for name, value in spice_parts.items():
+        hand = hand_parts[name]
+        if not (math.isfinite(value) and math.isfinite(hand)) or value < 0 or hand < 0:
+            raise EnergyError(f"part {name}: cannot compare {hand!r} by hand with {value!r} in ngspice")
+        if max(value, hand) < PART_FLOOR:
+            ratios[name] = None
+        else:
+            ratios[name] = hand / value if value > 0 else math.inf
+    return ratios
+
+
 def first_flop(routed, transitions, cell=COUNTER_FLOP):
     """The counter flop whose clock moves most, which is bit 0 of the running counter."""
     flops = [instance for instance in routed.instances.values() if instance.cell == cell]
@@ -883,10 +903,13 @@ def run(design, control, report=None, command="", build=Path("build")):
     # because the raw report counts it on both outputs and adds the load that the tables already hold.
     ratios = {"Liberty": ratio(sta["internal_held"], spice["dynamic"], "Liberty against transistor level"),
               "hand": ratio(hand.total, spice["dynamic"], "hand against transistor level")}
-    passed = all(within(value) for value in ratios.values())
     hand_parts = {part.name: sum(hand.cells.get(name, 0.0) for name in members[part.name]) for part in parts}
+    by_part = part_ratios(spice["parts"], hand_parts)
+    ratios.update({f"hand for {name}": value for name, value in by_part.items() if value is not None})
+    passed = all(within(value) for value in ratios.values())
     result = {"spice": spice, "sta": sta, "hand": hand, "ring_hand": ring_hand, "flop": flop, "ratios": ratios,
               "seconds": seconds, "params": params, "load_slope": slope, "hand_parts": hand_parts,
+              "part_ratios": by_part,
               "members": {name: len(cells) for name, cells in members.items()}}
     text = table(result, passed, command, named)
     if report:
@@ -898,6 +921,10 @@ def run(design, control, report=None, command="", build=Path("build")):
 
 def fj(value):
     return f"{value * 1e15:.1f}"
+
+
+def part_ratio(value):
+    return "not compared" if value is None else f"{value:.2f}"
 
 
 def outside(ratios):
@@ -937,14 +964,16 @@ def table(result, passed, command, files):
         "nodes (unit figures of the kit's devices). It leaves out short-circuit current.",
         "",
         "By part, each on a supply of its own in ngspice, leakage included, and by hand, each cell with the nets "
-        "that it drives:",
+        f"that it drives. A part under {PART_FLOOR * 1e15:g} fJ in both only leaks while the counter counts and is "
+        "not compared:",
         "",
-        "| part | cells | ngspice | hand |",
-        "|---|---|---|---|",
-        *[f"| {name} | {result['members'][name]} | {fj(value)} | {fj(result['hand_parts'][name])} |"
+        "| part | cells | ngspice | hand | hand over ngspice |",
+        "|---|---|---|---|---|",
+        *[f"| {name} | {result['members'][name]} | {fj(value)} | {fj(result['hand_parts'][name])} | "
+          f"{part_ratio(result['part_ratios'][name])} |"
           for name, value in spice["parts"].items()],
         f"| the whole block | {sum(result['members'].values())} | {fj(sum(spice['parts'].values()))} | "
-        f"{fj(hand.total)} |",
+        f"{fj(hand.total)} | |",
         "",
         f"RT reaches the counter's first flop and the armed gate with no gate of its own between, so the "
         f"steering of RT is the charge that the ring drives into RT: {spice['ring_charge'] * 1e15:.2f} fC per "
@@ -973,8 +1002,9 @@ def table(result, passed, command, files):
         "condition at full weight and the conditional groups at the product of the pin duties taken as "
         "independent, so the unconditional group's energy comes on top of the conditional groups' share.",
         "",
-        f"Every figure that is checked must lie within a factor of {TOLERANCE:g} of the transistor-level one. "
-        + ("Result: both comparisons pass." if passed else "Result: " + outside(ratios)),
+        f"Every figure that is checked, the parts' hand figures included, must lie within a factor of "
+        f"{TOLERANCE:g} of the transistor-level one. "
+        + ("Result: every comparison passes." if passed else "Result: " + outside(ratios)),
         (f"The ngspice run took {result['seconds']:.0f} s on one core." if result["seconds"] is not None
          else "The ngspice figures came from the cache of an earlier run, whose time was not recorded."),
         "",

@@ -157,16 +157,16 @@ The transistor-level leakage is the supply current of a quiet window after the r
 
 The hand figure is 7.5 fJ of SPEF wiring, 11.0 fJ of Liberty input pins and 4.3 fJ of output junctions on the nets, and 109.4 fJ on the cells' own nodes (unit figures of the kit's devices). It leaves out short-circuit current.
 
-By part, each on a supply of its own in ngspice, leakage included, and by hand, each cell with the nets that it drives:
+By part, each on a supply of its own in ngspice, leakage included, and by hand, each cell with the nets that it drives. A part under 1 fJ in both only leaks while the counter counts and is not compared:
 
-| part | cells | ngspice | hand |
-|---|---|---|---|
-| bit 0 | 1 | 62.1 | 67.9 |
-| the other bits | 9 | 62.2 | 64.4 |
-| the load | 67 | 0.1 | 0.0 |
-| the decode and the exit | 23 | 0.2 | 0.0 |
-| the code registers and the rest | 156 | 0.2 | 0.0 |
-| the whole block | 256 | 124.9 | 132.2 |
+| part | cells | ngspice | hand | hand over ngspice |
+|---|---|---|---|---|
+| bit 0 | 1 | 62.1 | 67.9 | 1.09 |
+| the other bits | 9 | 62.2 | 64.4 | 1.03 |
+| the load | 67 | 0.1 | 0.0 | not compared |
+| the decode and the exit | 23 | 0.2 | 0.0 | not compared |
+| the code registers and the rest | 156 | 0.2 | 0.0 | not compared |
+| the whole block | 256 | 124.9 | 132.2 | |
 
 RT reaches the counter's first flop and the armed gate with no gate of its own between, so the steering of RT is the charge that the ring drives into RT: 11.21 fC per round trip, 13.5 fJ from the ring's supply, against 12.5 fJ for the RT wire and input pins by hand. This is not part of the figures above.
 
@@ -184,7 +184,7 @@ The Liberty figure counts three things twice:
 - The internal tables already hold the output load's CV^2/2. The Q arc grows by 0.016 pJ per pF of load (100 ps clock, 1 to 23.4 fF) against V^2/2 = 0.720 pJ per pF, and OpenSTA adds the load again as switching power.
 - OpenSTA sums every internal_power group of an input pin, the flop's CLK group without a when condition at full weight and the conditional groups at the product of the pin duties taken as independent, so the unconditional group's energy comes on top of the conditional groups' share.
 
-Every figure that is checked must lie within a factor of 1.6 of the transistor-level one. Result: both comparisons pass.
+Every figure that is checked, the parts' hand figures included, must lie within a factor of 1.6 of the transistor-level one. Result: every comparison passes.
 The ngspice run took 162 s on one core.
 
 Inputs: `build/control/dco_control.v`, `build/control/dco_control.spice`, `build/control/dco_control.spef`, Liberty `sg13g2_stdcell_typ_1p20V_25C.lib`.
