@@ -8,7 +8,7 @@ Each landing records the time of one whole `.ci/run` on a clean clone with an em
 | sizing from the specification | 282ae72 | chip kind, Debian 13 | 8 (`nproc`) | 384 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells at the searched sizes |
 | control unit, placed and routed block | 64f74b2 | chip kind, Debian 13 | 8 (`nproc`) | 462 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells and dco_control |
 | design note of the CCDS cells (issue of the CCDS stage still open) | 887b86c | chip kind, Debian 13 | 8 (`nproc`) | 439 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells and dco_control; 673 pytest cases pass |
-| control unit for the opened window | 0d202cc | chip kind, Debian 13 | 8 (`nproc`) | 408 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells and dco_control; 693 pytest cases pass, 1 listed miss |
+| control unit for the opened window | 6e39b1c | chip kind, Debian 13 | 8 (`nproc`) | 385 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells and dco_control; 697 pytest cases pass, 1 listed miss |
 
 The run installs the Python dependencies into a new virtual environment, so its time includes their download.
 

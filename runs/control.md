@@ -11,7 +11,7 @@ These are the figures of the DCO's control unit ("Control unit of the DCO", `doc
 | cell area | 5733 um2 |
 | block (die) | 97.2 um by 97.2 um, 9449 um2, at a placement utilisation of 66 % |
 
-The cell counts and the cell area come from `make control` (Yosys's statistics in `build/control/synth_stat.txt` and the routed DEF), and the block's size from the routed DEF, which `signoff run signoff/dco.toml` reports as the figure dco_control.area_um2 (9448.8 um2 in the CI run of commit 0d202cc, which passed drc, lvs and pex for the block). The routed netlist equals the synthesised one in every cell that holds devices (`jacsize netlist-check`, run by `make control`). The earlier unit of two counters took 4844 um2 of cells in a 7602 um2 block. The single counter is smaller, and the load registers, the staged coarse code and the live latches make up the rest.
+The cell counts and the cell area come from `make control` (Yosys's statistics in `build/control/synth_stat.txt` and the routed DEF), and the block's size from the routed DEF, which `signoff run signoff/dco.toml` reports as the figure dco_control.area_um2 (9448.8 um2 in the CI runs of commits 0d202cc and 6e39b1c, which passed drc, lvs and pex for the block). The routed netlist equals the synthesised one in every cell that holds devices (`jacsize netlist-check`, run by `make control`). The earlier unit of two counters took 4844 um2 of cells in a 7602 um2 block. The single counter is smaller, and the load registers, the staged coarse code and the live latches make up the rest.
 
 ## Testbench
 
