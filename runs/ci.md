@@ -16,4 +16,4 @@ Since the sizing landing, `make test` also measures the unit figures (the three 
 
 Since the control-unit landing, `make test` also runs the control unit's testbench on its RTL, synthesises, places and routes the block (about 30 s), runs its timing study and the testbench on the routed netlist at three corners, and runs the transistor-level energy bench (147 s on one core in that CI run).
 
-Since the landing of the control unit for the opened window, the timing study runs every query in an STA session of its own, and the energy bench counts in half 1 with a supply per part (158 s on one core in that CI run).
+Since the landing of the control unit for the opened window, the timing study runs every query in an STA session of its own, and the energy bench counts in half 1 with a supply per part (147 s on one core in that CI run).
