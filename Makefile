@@ -92,14 +92,32 @@ prediction: views layout | $(VENV)/.installed
 	$(JACSIZE) compare $(DESIGN) --extracted --report runs/prediction.md
 	$(PY) $(DESIGN)/benches/hdc_sweep.py --report runs/prediction.md
 
+# MISMATCH
+# The predicted spreads of the cell testbench against 40 mismatch samples of the extracted cells, at the
+# committed sizes and, in a copy of the repository under build, at the sizes of runs/mismatch_sizes.toml.
+MISMATCH_COPY := build/mismatch-larger
+
+.PHONY: mismatch
+mismatch: views layout | $(VENV)/.installed
+	$(JACSIZE) compare $(DESIGN) --samples 40 --report runs/mismatch.md
+	rm -rf $(MISMATCH_COPY) && mkdir -p $(MISMATCH_COPY)/build
+	rsync -a --exclude /build --exclude /.git ./ $(MISMATCH_COPY)/
+	ln -s $(CURDIR)/$(VENV) $(MISMATCH_COPY)/$(VENV)
+	cp runs/mismatch_sizes.toml $(MISMATCH_COPY)/$(DESIGN)/sizes.toml
+	$(MAKE) -C $(MISMATCH_COPY) views layout
+	$(JACSIZE) compare $(DESIGN) --samples 40 --sizes runs/mismatch_sizes.toml --root $(MISMATCH_COPY) \
+	    --label larger --report runs/mismatch.md
+
 # TESTS
 # The search runs again and must give the committed sizes and views; the cell predictions are then held
-# to the schematic testbench at every corner, and the control unit to its testbench and timing study.
+# to the schematic testbench at every corner and their spreads to 40 mismatch samples at tt, and the
+# control unit to its testbench and timing study.
 test: setup
 	$(PY) -m pytest -q
 	$(JACSIZE) size $(DESIGN) --check --quiet
-	$(MAKE) views
+	$(MAKE) views layout
 	$(JACSIZE) compare $(DESIGN)
+	$(JACSIZE) compare $(DESIGN) --samples 40
 	$(MAKE) control-logic control-check
 	$(JACSIZE) energy $(DESIGN) --control $(CONTROL)
 	$(MAKE) signoff

@@ -132,7 +132,7 @@ def test_missing_misses_file_gives_none(tmp_path):
     ('corner = "ss"', 'corner = ""', ENTRY),
     ('corner = "ss"', "corner = 1", ENTRY),
     ('netlists = "schematic"', "", ENTRY),
-    ('netlists = "schematic"', 'netlists = "layout"', "netlists must be schematic or extracted, got 'layout'"),
+    ('netlists = "schematic"', 'netlists = "layout"', "netlists must be schematic, extracted or mismatch, got 'layout'"),
     ("[[miss]]", "[[misses]]", "unknown keys misses"),
     ("[[miss]]", 'owner = "dco"\n\n[[miss]]', "unknown keys owner"),
 ])
@@ -298,3 +298,94 @@ def test_comparison_of_nothing_fails():
     with pytest.raises(compare.CompareError, match="predicts no figure"):
         compare.compare({}, {"hdc_f0_ps": 40.0}, "tt", {})
     assert not compare.Outcome([], {}, "").passed
+
+
+# MISMATCH
+
+SAMPLES = CASES / "figures_mismatch_tt.txt"
+
+
+def measured_spreads(text=None):
+    spreads, _ = figures.parse_samples(text if text is not None else SAMPLES.read_text(), "tt")
+    return spreads
+
+
+def predicted_spreads(factors=None):
+    return {name: sigma * (factors or {}).get(name, 1.0) for name, (_, _, sigma) in measured_spreads().items()}
+
+
+def test_recorded_mismatch_run_is_of_the_extracted_cells():
+    spreads, netlists = figures.parse_samples(SAMPLES.read_text(), "tt")
+    assert netlists == "Extracted netlists"
+    assert spreads["hdc_step_ps"] == (41.229, 77.805, 8.87)
+    assert set(spreads) == set(figures.FIGURES)
+
+
+@pytest.mark.parametrize("factor, within", [(1.349, True), (1.351, False), (0.651, True), (0.649, False)])
+def test_spread_just_inside_and_past_the_tolerance(factor, within):
+    lines = compare.compare_spreads(predicted_spreads({"dcv_step_ps": factor}), measured_spreads(), "tt", {})
+    line = next(line for line in lines if line.figure == "dcv_step_ps")
+    assert line.within == within
+    assert compare.Outcome(lines, {}, "").passed == within
+
+
+def test_spread_miss_in_either_order_fails():
+    lines = compare.compare_spreads(predicted_spreads({"stdc_rise_ps": 2.0}), measured_spreads(), "tt", {})
+    assert not compare.Outcome(lines, {}, "").passed
+    assert not compare.Outcome(lines[::-1], {}, "").passed
+
+
+def test_listed_spread_miss_passes_and_is_printed():
+    misses = {("hdc_step_ps", "tt"): "the step's equation"}
+    lines = compare.compare_spreads(predicted_spreads({"hdc_step_ps": 3.0}), measured_spreads(), "tt", misses)
+    assert compare.Outcome(lines, {}, "").passed
+    text = compare.spread_table(lines, "tt", ["signoff", "sim"], "Extracted netlists", "sizes.toml", "here")
+    assert "| hdc_step_ps | ps | 26.61 | 8.87 | 41.23 | 77.81 | +200.0% | no, listed miss |" in text
+    assert "- hdc_step_ps at tt: the step's equation" in text
+
+
+def test_spread_of_a_figure_the_run_lacks_fails():
+    prediction = predicted_spreads()
+    measured = measured_spreads()
+    del measured["stdc_vtn_v"]
+    with pytest.raises(CompareError, match="the mismatch run printed no stdc_vtn_v"):
+        compare.compare_spreads(prediction, measured, "tt", {})
+
+
+def test_zero_measured_spread_is_a_miss():
+    measured = measured_spreads()
+    measured["hdc_f0_ps"] = (51.0, 51.0, 0.0)
+    lines = compare.compare_spreads(predicted_spreads(), measured, "tt", {})
+    assert not next(line for line in lines if line.figure == "hdc_f0_ps").within
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("hdc_f0_ps=49.504..53.114(sigma 0.883), ", "", "missing figures: hdc_f0_ps"),
+    ("(sigma 0.883)", "(sigma nan)", "is not a spread"),
+    ("(sigma 0.883)", "(sigma -0.883)", "is not a spread"),
+    ("hdc_f0_ps=49.504..53.114", "hdc_f0_ps=53.114..49.504", "is not a spread"),
+    ("(sigma 0.883)", "(sigma none)", "holds a word where a number belongs"),
+    ("hdc_f0_ps=49.504..53.114", "hdc_f0_ps=49.504", "cannot read"),
+    ("hdc_f0_ps=", "hdc_made_up_ps=", "not a known figure"),
+    ("stdc_rise_ps=", "stdc_fall_ps=", "printed twice"),
+    ("Not a sign-off. Extracted netlists; runs in build/signoff/dco.sim.cells/spec", "", "did not say which netlists"),
+    ("cells tt mismatch:", "cells tt:", "unexpected output"),
+    ("cells tt mismatch:", "cells ss mismatch:", "unexpected output"),
+])
+def test_garbled_mismatch_run_fails(old, new, message):
+    with pytest.raises(figures.FigureError, match=message):
+        measured_spreads(edited(SAMPLES.read_text(), old, new))
+
+
+def test_second_mismatch_line_fails():
+    text = SAMPLES.read_text()
+    first = text.splitlines()[0]
+    with pytest.raises(figures.FigureError, match="a second mismatch line"):
+        measured_spreads(first + "\n" + text)
+
+
+def test_misses_of_the_mismatch_run_are_read_apart(tmp_path):
+    path = tmp_path / "prediction_misses.toml"
+    path.write_text('[[miss]]\nfigure = "dcv_step_ps"\ncorner = "tt"\nnetlists = "mismatch"\nreason = "r"\n')
+    assert compare.read_misses(path, "mismatch") == {("dcv_step_ps", "tt"): "r"}
+    assert compare.read_misses(path, "extracted") == {}

@@ -80,6 +80,20 @@ def test_tap_contacts_lie_inside_the_active_area():
     assert min(enclosure(psd, activ)) == pytest.approx(layout.PSD_AROUND_ACTIV)
 
 
+@pytest.mark.parametrize("x0", [0.0, 0.005, 0.0125, 0.0275])
+@pytest.mark.parametrize("width", [3.915, 3.92, 3.925, 4.005])
+def test_tap_contacts_keep_their_spacing_on_the_grid(x0, width):
+    cell = CellLayout("tap")
+    activ = cell.tap("ntap", x0, x0 + width, 0.35)
+    contacts = sorted(boxes(cell, "Cont"), key=lambda contact: contact.left)
+    assert len(contacts) >= 10
+    for left, right in zip(contacts, contacts[1:]):
+        assert right.left - left.right >= layout.CONT_SPACE - 1e-9
+    for contact in contacts:
+        assert min(enclosure(activ, contact)) >= layout.CONT_IN_ACTIV - 1e-9
+        assert round(contact.left / layout.GRID, 6).is_integer()
+
+
 def test_unknown_tap_kind_is_refused():
     with pytest.raises(LayoutError, match="tap kind"):
         CellLayout("tap").tap("ztap", 0, 1, 0)

@@ -1,11 +1,13 @@
 import copy
+import re
 from functools import cache
 from pathlib import Path
 
+import numpy as np
 import pytest
 import sympy as sp
 
-from jacsize import size, spec, units
+from jacsize import mismatch, size, spec, units
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -32,7 +34,7 @@ SETTINGS = {
     MODEL.exit_latency: 0,
     MODEL.frequency: 1e7,
 }
-LSB_BOUND = 20e-12 / (1 + SPEC.target("lsb_spread"))
+LSB_BOUND = 20e-12
 POWER_BOUND = 200e-6
 
 
@@ -47,15 +49,22 @@ def tt(handover=0.1):
     """Every figure at tt from the recorded unit figures, with the settings above and the hand-over given."""
     raw = units.parse((CASES / "units_tt.log").read_text(), "tt")
     values = {sp.Symbol(name, real=True): value for name, value in units.derive(raw, 1.2, "tt").items()}
+    values.update({sp.Symbol(name, real=True): value
+                   for name, value in units.read_pelgrom(CASES / "pelgrom_tt.json").figures.items()})
     values.update(SETTINGS)
     values[MODEL.handover] = handover
-    return {name: float(sp.sympify(expression).xreplace(values)) for name, expression in expressions().items()}
+    names = list(expressions())
+    free = sorted(set().union(*(sp.sympify(expressions()[name]).free_symbols for name in names)), key=str)
+    function = sp.lambdify(free, [expressions()[name] for name in names], modules="math", cse=True)
+    return dict(zip(names, (float(value) for value in function(*(values[symbol] for symbol in free)))))
 
 
 def test_spec_holds_the_bounds_used_here():
     assert SPEC.row("lsb").max == 20
     assert SPEC.row("power_10mhz").max == 200 and SPEC.row("power_10mhz").unit == "uW"
-    assert SPEC.row("cover_cts").min == 1.2 and SPEC.target("cover_margin") == 1.1
+    assert SPEC.row("cover_cts").min == 1.2
+    for stage in ("cts", "fts1", "fts2"):
+        assert SPEC.row(f"cover_{stage}_mc").min == 1.2 and SPEC.row(f"cover_{stage}_mc").samples == 40
 
 
 # CASCADE
@@ -108,7 +117,15 @@ def test_longest_round_trip_is_covered_exactly():
     figures = tt()
     longest = MODEL.window({"tt": figures}, SPEC)["t_rt_longest"]["tt"]
     step = figures["step_ccds"] * longest / figures["t_rt"]
-    assert figures["range_cts"] / step == pytest.approx(1.2 * 1.1, rel=1e-12)
+    scale = longest / figures["t_rt"]
+    assert min(figures["range_cts"] / step, figures["cover_cts_mc"] / scale) == pytest.approx(1.2, rel=1e-12)
+
+
+@pytest.mark.parametrize("nominal, sampled", [(1.5, 1.3), (1.3, 1.5)])
+def test_longest_round_trip_takes_the_lesser_cover(nominal, sampled):
+    figures = dict(tt(), cover_cts=nominal, cover_cts_mc=sampled)
+    longest = MODEL.window({"tt": figures}, SPEC)["t_rt_longest"]["tt"]
+    assert longest == pytest.approx(figures["t_rt"] * 1.3 / 1.2, rel=1e-12)
 
 
 @pytest.mark.parametrize("ratios, worst", [
@@ -133,14 +150,18 @@ def test_constraints_follow_the_spec():
     assert rules["power"].max == pytest.approx(POWER_BOUND) and rules["power"].corners == ("tt",)
     assert rules["f_max"].min == pytest.approx(300e6 * 1.05)
     for stage in ("cts", "fts1", "fts2"):
-        assert rules[f"cover_{stage}"].min == pytest.approx(1.32)
+        assert rules[f"cover_{stage}"].min == pytest.approx(1.2) and rules[f"cover_{stage}"].hard
+        sampled = rules[f"cover_{stage}_mc"]
+        assert sampled.min == pytest.approx(1.2) and sampled.hard and sampled.corners is None
 
 
 @pytest.mark.parametrize("name, value, met", [
     ("power", POWER_BOUND, True),
     ("power", POWER_BOUND * 1.001, False),
-    ("cover_cts", 1.32, True),
-    ("cover_cts", 1.3199, False),
+    ("cover_cts", 1.2, True),
+    ("cover_cts", 1.1999, False),
+    ("cover_fts2_mc", 1.2, True),
+    ("cover_fts2_mc", 1.1999, False),
 ])
 def test_margin_at_and_past_a_bound(name, value, met):
     rule = next(rule for rule in MODEL.constraints(SPEC) if rule.name == name)
@@ -176,3 +197,100 @@ def broken(edit):
 def test_values_of_refuses_sizes_the_search_cannot_give(edit, message):
     with pytest.raises(ValueError, match=message):
         MODEL.values_of(broken(edit))
+
+
+# MISMATCH
+
+def unit_values():
+    raw = units.parse((CASES / "units_tt.log").read_text(), "tt")
+    values = {sp.Symbol(name, real=True): value for name, value in units.derive(raw, 1.2, "tt").items()}
+    values.update({sp.Symbol(name, real=True): value
+                   for name, value in units.read_pelgrom(CASES / "pelgrom_tt.json").figures.items()})
+    values.update(SETTINGS)
+    return values
+
+
+def sizes():
+    return MODEL.sizes_of(VALUES, CHOICES)
+
+
+def test_every_device_draws_its_own_shifts():
+    cell, draws = MODEL.drawn(sizes()["dco_hdc"], "x")
+    assert len(draws) == len(set(draws)) == 2 * 6
+    assert set(cell[MODEL.SHIFTS]) == {"MP1", "MP2", "MP3", "MN1", "MN2", "MN3"}
+    assert [name for name, _ in MODEL.devices(cell)] == [name for name in sizes()["dco_hdc"]]
+
+
+def test_drawn_cells_at_zero_draws_are_the_nominal_cells():
+    hdc, dcv, stdc = sizes()["dco_hdc"], sizes()["dco_dcv"], sizes()["dco_stdc"]
+    node = MODEL.hdc_input(hdc) + MODEL.hdc_output(hdc)
+    cell, draws = MODEL.drawn(hdc, "cell")
+    before, more = MODEL.drawn(hdc, "before")
+    trigger, trigger_draws = MODEL.drawn(stdc, "trigger")
+    load, load_draws = MODEL.drawn(dcv, "load")
+    zero = {draw: 0 for draw in draws + more + trigger_draws + load_draws}
+    pairs = [
+        (MODEL.hdc_step(cell, node, before)[0], MODEL.hdc_step(hdc, node)[0]),
+        (sum(MODEL.chain_delay(MODEL.hdc_edges(cell), node, MODEL.hdc_edges(before))),
+         sum(MODEL.chain_delay(MODEL.hdc_edges(hdc), node))),
+        (sum(MODEL.dcv_step(load, MODEL.hdc_edges(cell))), sum(MODEL.dcv_step(dcv, MODEL.hdc_edges(hdc)))),
+        (sum(MODEL.stdc_delay(trigger, node, 5e-11, 5e-11)[:2]), sum(MODEL.stdc_delay(stdc, node, 5e-11, 5e-11)[:2])),
+    ]
+    values = unit_values()
+    for drawn_figure, nominal in pairs:
+        found = float(sp.sympify(drawn_figure).xreplace(zero).xreplace(values))
+        assert found == pytest.approx(float(sp.sympify(nominal).xreplace(values)), rel=1e-12)
+
+
+@pytest.mark.parametrize("figure", ["hdc_step", "dcv_step", "trigger"])
+def test_first_order_spread_against_a_seeded_draw(figure):
+    hdc, dcv, stdc = sizes()["dco_hdc"], sizes()["dco_dcv"], sizes()["dco_stdc"]
+    node = MODEL.hdc_input(hdc) + MODEL.hdc_output(hdc) + 2 * MODEL.wire
+    cell, draws = MODEL.drawn(hdc, "cell")
+    before, more = MODEL.drawn(hdc, "before")
+    draws += more
+    if figure == "hdc_step":
+        expression = MODEL.hdc_step(cell, node, before)[0]
+    elif figure == "dcv_step":
+        load, more = MODEL.drawn(dcv, "load")
+        draws += more
+        expression = sum(MODEL.dcv_step(load, MODEL.hdc_edges(cell)))
+    else:
+        trigger, more = MODEL.drawn(stdc, "trigger")
+        draws += more
+        rise, fall = MODEL.hdc_edges(before)
+        expression = sum(MODEL.stdc_delay(trigger, node, rise.ramp(node), fall.ramp(node))[:2])
+    values = unit_values()
+    expression = sp.sympify(expression).xreplace(values)
+    predicted = float(sp.sympify(MODEL.spread(expression, draws)).xreplace(values))
+    function = sp.lambdify(draws, expression, modules="numpy")
+    samples = np.random.default_rng(3).standard_normal((len(draws), 4000))
+    found = np.asarray(function(*samples), dtype=float)
+    assert predicted == pytest.approx(found.std(), rel=0.1)
+
+
+def test_the_testbench_step_holds_both_chains():
+    values = unit_values()
+    bench = MODEL.bench_spread(sizes())
+    figures = tt()
+    assert float(sp.sympify(bench["dcv_step_ps"]).xreplace(values)) > 2 * figures["sd_lsb"]
+
+
+def test_covers_in_the_worst_sample_follow_the_spreads():
+    figures = tt()
+    for name, span, step, cells in (("cts", "range_cts", "step_ccds", 1), ("fts1", "range_fts1", "step_cts", 4),
+                                    ("fts2", "range_fts2", "step_fts1", 7)):
+        expected = mismatch.worst_cover(figures[span], figures[f"sd_{span}"], figures[step], figures[f"sd_{step}"],
+                                        cells)
+        assert figures[f"cover_{name}_mc"] == pytest.approx(expected, rel=1e-9)
+        assert figures[f"cover_{name}_mc"] < figures[f"cover_{name}"]
+
+
+def test_bare_threshold_devices_match_the_testbench():
+    deck = (ROOT / "designs" / "dco" / "benches" / "cells.sp").read_text()
+    found = {}
+    for name, kind in (("stdc_vtn_v", "nmos"), ("stdc_vtp_v", "pmos")):
+        w, l = re.search(rf"^XM{kind[0].upper()}T \S+ \S+ \S+ \S+ sg13_lv_{kind} w=([\d.]+)u l=([\d.]+)u", deck,
+                         re.M).groups()
+        found[name] = (kind[0], float(w), float(l))
+    assert found == MODEL.BENCH_DEVICES

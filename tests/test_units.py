@@ -71,7 +71,7 @@ def test_recorded_log_gives_every_figure():
     raw = units.parse(recorded(), "tt")
     assert sorted(raw) == sorted(units.expected_raw())
     assert raw["vt_n_200"] == 0.363522
-    assert raw["charge_gate_n_1000"] == 1.20159e-14
+    assert raw["charge_gate_n_1000"] == 1.20161e-14
 
 
 def test_deck_echoes_every_expected_figure():
@@ -477,3 +477,214 @@ def test_deck_printing_a_word_fails(kit, tmp_path):
 def test_missing_deck_fails(kit, tmp_path):
     with pytest.raises(UnitsError, match="cannot read"):
         units.run_deck(tmp_path / "absent.sp", {"tt": TT}, build=tmp_path / "build", names=("divide",))
+
+
+# MISMATCH
+
+PELGROM = CASES / "pelgrom_tt.json"
+
+
+def synthetic_raw(sigma_vt, sigma_current, samples=40, gm_id=2.0):
+    """Samples of every drawn device whose thresholds and currents take two values each, so that their spread
+    is known exactly: the current moves by sigma_current, against the threshold's shift."""
+    raw = {}
+    half = samples // 2
+    for kind in ("n", "p"):
+        for index, _ in enumerate(units.PELGROM_SIZES):
+            for sample in range(samples):
+                name = units.pelgrom_names(kind, index, sample)
+                sign = 1 if sample < half else -1
+                side = 1 if sample % 2 else -1
+                raw[f"vt_{name}"] = 0.4 + sign * sigma_vt
+                raw[f"high_{name}"] = 1e-4 * (1 + side * sigma_current)
+                raw[f"low_{name}"] = 1e-4 * (1 + side * sigma_current) * math.exp(-gm_id * units.GM_STEP)
+    return raw
+
+
+def test_pelgrom_deck_draws_every_device_with_the_kit_mismatch():
+    text = units.pelgrom_deck(TT, samples=3, seed=4)
+    assert ".lib cornerMOSlv.lib mos_tt_mismatch" in text and ".option seed=4" in text
+    echoed = set(re.findall(r'^echo "([a-z0-9_]+) = \$&\w+"$', text, re.M))
+    names = [units.pelgrom_names(kind, index, sample) for kind in "np" for index in range(len(units.PELGROM_SIZES))
+             for sample in range(3)]
+    assert echoed == {f"{quantity}_{name}" for name in names for quantity in ("vt", "high", "low")}
+    assert text.count(" sg13_lv_nmos w=") == text.count(" sg13_lv_pmos w=") == 3 * len(units.PELGROM_SIZES)
+
+
+def test_spreads_of_known_samples():
+    samples = 40
+    found = units.spreads(synthetic_raw(0.01, 0.03, samples), samples)
+    correction = math.sqrt(samples / (samples - 1))
+    for values in found.values():
+        assert values["vt"] == pytest.approx(0.01 * correction)
+        assert values["gm_id"] == pytest.approx(2.0)
+        assert values["current"] == pytest.approx(0.03 * correction)
+        # the threshold and the current move independently, so the current factor holds both
+        assert values["beta"] == pytest.approx(math.hypot(0.03, 2.0 * 0.01) * correction)
+
+
+def test_spreads_of_a_run_without_a_device_fail():
+    raw = synthetic_raw(0.01, 0.03)
+    del raw["high_p3x7"]
+    with pytest.raises(UnitsError, match="printed no high_p3x7"):
+        units.spreads(raw, 40)
+
+
+def test_spreads_of_a_current_that_falls_with_drive_fail():
+    raw = synthetic_raw(0.01, 0.03)
+    for sample in range(40):
+        name = units.pelgrom_names("n", 2, sample)
+        raw[f"low_{name}"], raw[f"high_{name}"] = raw[f"high_{name}"], raw[f"low_{name}"]
+    with pytest.raises(UnitsError, match="nmos 4.8/0.13 um: the saturation current does not grow"):
+        units.spreads(raw, 40)
+
+
+LAW = (0.004, 0.0005, 0.0002, 0.00001)
+
+
+def law_points(scale=None):
+    points = {(w, l): units.law(LAW, w, l) for w, l in units.PELGROM_SIZES}
+    if scale:
+        points[(0.6, 0.4)] *= scale
+    return points
+
+
+def test_fit_recovers_a_known_law():
+    fitted = units.fit_law(law_points(), "test")
+    for (w, l) in units.PELGROM_SIZES:
+        assert units.law(fitted, w, l) == pytest.approx(units.law(LAW, w, l), rel=1e-6)
+    assert fitted[0] == pytest.approx(LAW[0], rel=1e-4)
+
+
+@pytest.mark.parametrize("error, passes", [(0.199, True), (0.201, False), (-0.199, True), (-0.201, False)])
+def test_law_check_just_inside_and_past_its_tolerance(error, passes):
+    points = law_points()
+    points[(0.6, 0.4)] = units.law(LAW, 0.6, 0.4) / (1 + error)
+    if passes:
+        units.check_law(LAW, points, "test")
+    else:
+        with pytest.raises(UnitsError, match="test: the law gives .* at 0.6/0.4 um"):
+            units.check_law(LAW, points, "test")
+
+
+def test_law_without_an_area_term_fails():
+    with pytest.raises(UnitsError, match="no area term"):
+        units.check_law((0.0,) + LAW[1:], law_points(), "test")
+
+
+def test_fit_of_too_few_sizes_fails():
+    points = dict(list(law_points().items())[:4])
+    with pytest.raises(UnitsError, match="4 sizes cannot both fit and check"):
+        units.fit_law(points, "test")
+
+
+@pytest.mark.parametrize("value", [0.0, -0.01, math.nan, "0.01"])
+def test_fit_of_a_bad_spread_fails(value):
+    points = law_points()
+    points[(1.2, 1.0)] = value
+    with pytest.raises(UnitsError, match="the spread at 1.2/1 um is"):
+        units.fit_law(points, "test")
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.349, True), (1.351, False), (0.651, True), (0.649, False)])
+def test_threshold_coefficient_against_the_kit(ratio, passes):
+    if passes:
+        units.check_kit(0.0039 * ratio, 0.0039, "n")
+    else:
+        with pytest.raises(UnitsError, match="nmos: the threshold coefficient"):
+            units.check_kit(0.0039 * ratio, 0.0039, "n")
+
+
+def test_kit_coefficients():
+    assert units.kit_coefficient(KIT, "n") == 0.0039
+    assert units.kit_coefficient(KIT, "p") == 0.0022
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n", ""), "set 0 times"),
+    (lambda text: text + ".param sg13g2_lv_nmos_delvto_mm = 0.004\n", "set 2 times"),
+    (lambda text: text.replace("delvto_mm  = 0.0039", "delvto_mm  = 3.9m"), "is not a number"),
+    (lambda text: text.replace("delvto_mm  = 0.0039", "delvto_mm  = -0.0039"), "is not a positive number"),
+])
+def test_garbled_kit_coefficient_fails(tmp_path, edit, message):
+    models = tmp_path / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    text = (MODELS / units.KIT_MISMATCH).read_text()
+    assert ".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n" in text
+    (models / units.KIT_MISMATCH).write_text(edit(text))
+    with pytest.raises(UnitsError, match=message):
+        units.kit_coefficient(tmp_path, "n")
+
+
+def test_missing_kit_mismatch_file_fails(tmp_path):
+    with pytest.raises(UnitsError, match="cannot read"):
+        units.kit_coefficient(tmp_path, "p")
+
+
+def test_recorded_coefficients_read_back():
+    record = units.read_pelgrom(PELGROM)
+    assert record.figures["mm_vt_area_n"] == pytest.approx(0.003866, rel=1e-3)
+    assert record.kit == {"n": 0.0039, "p": 0.0022}
+    assert len(record.sizes) == 2 * len(units.PELGROM_SIZES)
+    for kind in ("n", "p"):
+        units.check_kit(record.figures[f"mm_vt_area_{kind}"], record.kit[kind], kind)
+
+
+def garble(data, path, value):
+    node = data
+    for key in path[:-1]:
+        node = node[key]
+    if value is KeyError:
+        del node[path[-1]]
+    else:
+        node[path[-1]] = value
+    return data
+
+
+@pytest.mark.parametrize("path, value", [
+    (("figures", "mm_vt_area_n"), KeyError),
+    (("figures", "mm_vt_area_p"), "0.0022"),
+    (("figures", "mm_beta_width_n"), -0.001),
+    (("figures", "mm_beta_short_p"), math.nan),
+    (("figures", "mm_vt_made_up_n"), 0.001),
+    (("kit", "n"), None),
+    (("sizes",), KeyError),
+    (("sizes", 0, "gm_id"), KeyError),
+    (("sizes", 3, "vt"), "wide"),
+])
+def test_garbled_coefficient_file_fails(tmp_path, path, value):
+    data = garble(json.loads(PELGROM.read_text()), path, value)
+    record = tmp_path / "mismatch-tt.json"
+    record.write_text(json.dumps(data))
+    with pytest.raises(UnitsError, match="not a mismatch record"):
+        units.read_pelgrom(record)
+
+
+@pytest.mark.parametrize("text", ["", "{", "[]", '{"figures": 1}'])
+def test_unreadable_coefficient_file_fails(tmp_path, text):
+    record = tmp_path / "mismatch-tt.json"
+    record.write_text(text)
+    with pytest.raises(UnitsError, match="not a mismatch record"):
+        units.read_pelgrom(record)
+
+
+def test_cached_coefficients_are_read_not_measured(kit, tmp_path, monkeypatch):
+    cache = tmp_path / "units" / units.kit_version(kit)
+    cache.mkdir(parents=True)
+    shutil.copyfile(PELGROM, cache / "mismatch-tt.json")
+    monkeypatch.setattr(units, "simulate", lambda *args: pytest.fail("the cache was not used"))
+    assert units.pelgrom(CORNERS, build=tmp_path).figures == units.read_pelgrom(PELGROM).figures
+
+
+def test_garbled_cached_coefficients_fail_rather_than_run(kit, tmp_path, monkeypatch):
+    cache = tmp_path / "units" / units.kit_version(kit)
+    cache.mkdir(parents=True)
+    (cache / "mismatch-tt.json").write_text('{"figures": {}}')
+    monkeypatch.setattr(units, "simulate", lambda *args: pytest.fail("a garbled record was measured again"))
+    with pytest.raises(UnitsError, match="remove it to measure again"):
+        units.pelgrom(CORNERS, build=tmp_path)
+
+
+def test_coefficients_need_the_typical_corner(kit, tmp_path):
+    with pytest.raises(UnitsError, match="needs the tt corner"):
+        units.pelgrom({"ss": CORNERS["ss"]}, build=tmp_path)

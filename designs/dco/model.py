@@ -2,7 +2,7 @@
 
 import sympy as sp
 
-from jacsize import cascade
+from jacsize import cascade, mismatch
 from jacsize.size import UNIT_SCALES, Constraint
 from jacsize.units import FIGHT_CELLS
 
@@ -72,9 +72,66 @@ class Edge:
         return unit(f"ramp_{self.kind}_{tag(self.length)}") * self.r * c
 
 
-def inverter(p, n):
-    """Rising and falling output edges of an inverter of devices p and n, each (w, l)."""
-    return Edge("p", resistance("p", *p), p[1]), Edge("n", resistance("n", *n), n[1])
+# MISMATCH
+
+SHIFTS = "shifts"       # key under which a drawn copy of a cell holds each device's shifts
+DRAW = "z_"             # prefix of the standard normal draw symbols
+
+
+def devices(cell):
+    return [(name, size) for name, size in cell.items() if name != SHIFTS]
+
+
+def sigma_vt(kind, w, l):
+    """Standard deviation of a device's threshold (V), from the Pelgrom coefficients."""
+    return sp.sqrt(unit(f"mm_vt_area_{kind}") ** 2 / (w * l) + unit(f"mm_vt_width_{kind}") ** 2 / w ** 2
+                   + unit(f"mm_vt_length_{kind}") ** 2 / l ** 2 + unit(f"mm_vt_short_{kind}") ** 2 / l ** 4)
+
+
+def sigma_beta(kind, w, l):
+    """Relative standard deviation of a device's current factor at full drive."""
+    return sp.sqrt(unit(f"mm_beta_area_{kind}") ** 2 / (w * l) + unit(f"mm_beta_width_{kind}") ** 2 / w ** 2
+                   + unit(f"mm_beta_length_{kind}") ** 2 / l ** 2 + unit(f"mm_beta_short_{kind}") ** 2 / l ** 4)
+
+
+def drawn(cell, instance):
+    """A copy of a cell whose every device is shifted by draws of its own: the threshold (|Vt| up) and the
+    current factor, each a standard normal symbol times the device's spread. Returns the copy and the draws."""
+    shifts, draws = {}, []
+    for name, (w, l) in devices(cell):
+        kind = name[1].lower()
+        z_vt = sp.Symbol(f"{DRAW}{instance}_{name}_vt", real=True)
+        z_beta = sp.Symbol(f"{DRAW}{instance}_{name}_beta", real=True)
+        shifts[name] = (sigma_vt(kind, w, l) * z_vt, sigma_beta(kind, w, l) * z_beta)
+        draws += [z_vt, z_beta]
+    return dict(cell, **{SHIFTS: shifts}), draws
+
+
+def shift(cell, name):
+    """Threshold and current-factor shift of a device, zero in a cell that is not drawn."""
+    return cell.get(SHIFTS, {}).get(name, (0, 0))
+
+
+def drive(cell, names, kind, length):
+    """Factor on the resistance of the named devices in series: each moves by gm/Id times its threshold shift
+    less its current-factor shift, and a stack takes the mean."""
+    total = 0
+    for name in names:
+        vt, beta = shift(cell, name)
+        total += unit(f"gm_id_{kind}_{tag(length)}") * vt - beta
+    return 1 + total / len(names)
+
+
+def switching_shift(cell):
+    """Shift of an inverter's switching level from its MN1 and MP1 thresholds, each weighted by one half."""
+    return (shift(cell, "MN1")[0] - shift(cell, "MP1")[0]) / 2
+
+
+def spread(expression, draws):
+    """First-order standard deviation of an expression over the named independent standard normal draws, with
+    every draw in it held at zero."""
+    zero = {symbol: 0 for symbol in sp.sympify(expression).free_symbols if symbol.name.startswith(DRAW)}
+    return sp.sqrt(sum(sp.diff(expression, draw).xreplace(zero) ** 2 for draw in draws))
 
 
 # HYSTERESIS DELAY CELL
@@ -98,55 +155,67 @@ def hdc_output(cell):
 
 
 def hdc_edges(cell):
-    return inverter(cell["MP1"], cell["MN1"])
+    """Rising and falling output edges of the cell's inverter MP1-MN1."""
+    (wp, lp), (wn, ln) = cell["MP1"], cell["MN1"]
+    return (Edge("p", resistance("p", wp, lp) * drive(cell, ("MP1",), "p", lp), lp),
+            Edge("n", resistance("n", wn, ln) * drive(cell, ("MN1",), "n", ln), ln))
 
 
-def chain_delay(edges, c):
-    """Rising and falling delays of a stage in a chain of its own kind, each input ramp from the same stage."""
+def chain_delay(edges, c, driver=None):
+    """Rising and falling delays of a stage in a chain of its own kind, each input ramp from the stage before
+    (from the same edges unless the driver's are given)."""
     rise, fall = edges
-    t_rise = rise.delay(c, fall.ramp(c))
-    t_fall = fall.delay(c, rise.ramp(c))
+    driver_rise, driver_fall = driver or edges
+    t_rise = rise.delay(c, driver_fall.ramp(c))
+    t_fall = fall.delay(c, driver_rise.ramp(c))
     return t_rise, t_fall
 
 
-def fight(drive, fighter, c, slope):
-    """Extra delay of one edge at A while the enabled feedback pulls against it: before A crosses vdd/2,
-    after it, and the level that the divider pulls A to.
+def fight(drive, fighter, c, slope, switch=None):
+    """Extra delay of one edge at A while the enabled feedback pulls against it: before A crosses the cell's
+    switching level (vdd/2 unless given, counted from the rail that the edge leaves), after it, and the level
+    that the divider pulls A to.
 
     The driver (resistance drive) and the feedback tri-state (resistance fighter) form a divider, so A
     moves towards v_end with the parallel time constant until the cell switches. The cell then sees a
     slower ramp at A, which slope turns into delay.
     """
+    switch = vdd / 2 if switch is None else switch
     v_end = vdd * fighter / (drive + fighter)
     tau = drive * fighter / (drive + fighter) * c
-    # a divider at or below vdd/2 never lets the edge through; the floor keeps the search finite there
-    headroom = sp.Max(v_end - vdd / 2, vdd / 1000)
-    before = tau * sp.log(v_end / headroom) - LN2 * drive * c
-    after = slope * (vdd * tau / headroom - 2 * drive * c)
+    # a divider at or below the switching level never lets the edge through; the floor keeps the search
+    # finite there
+    headroom = sp.Max(v_end - switch, vdd / 1000)
+    before = tau * sp.log(v_end / headroom) - drive * c * sp.log(vdd / (vdd - switch))
+    after = slope * (vdd * tau / headroom - vdd * drive * c / (vdd - switch))
     return before, after, v_end
 
 
-def fight_edges(cell, c):
-    """The fight of the rising and the falling edge at A, each as (before, after), with the worst divider."""
-    rise, fall = hdc_edges(cell)
-    tristate_n = resistance("n", cell["MN2"][0], cell["MN2"][1], stack=True)
-    tristate_p = resistance("p", cell["MP2"][0], cell["MP2"][1], stack=True)
+def fight_edges(cell, c, driver=None):
+    """The fight of the rising and the falling edge at A, each as (before, after), with the worst divider.
+    The driver is the cell before (a cell of the same sizes unless given)."""
+    rise, fall = hdc_edges(driver or cell)
+    (wn, ln), (wp, lp) = cell["MN2"], cell["MP2"]
+    tristate_n = resistance("n", wn, ln, stack=True) * drive(cell, ("MN2", "MN3"), "n", ln)
+    tristate_p = resistance("p", wp, lp, stack=True) * drive(cell, ("MP2", "MP3"), "p", lp)
     length = cell["MN1"][1]
-    *up, v_up = fight(rise.r, tristate_n, c, unit(f"slope_n_{tag(length)}"))
-    *down, v_down = fight(fall.r, tristate_p, c, unit(f"slope_p_{tag(length)}"))
+    level = switching_shift(cell)
+    *up, v_up = fight(rise.r, tristate_n, c, unit(f"slope_n_{tag(length)}"), vdd / 2 + level)
+    *down, v_down = fight(fall.r, tristate_p, c, unit(f"slope_p_{tag(length)}"), vdd / 2 - level)
     return tuple(up), tuple(down), sp.Min(v_up, v_down)
 
 
-def release(cell):
+def release(cell, driver=None):
     """Resistance of the cell's own pull against that of its driver, for the rising and falling edge at A.
 
     A cell that switches its output fast against the edge at its input releases its feedback early.
     """
     rise, fall = hdc_edges(cell)
-    return fall.r / rise.r, rise.r / fall.r
+    driver_rise, driver_fall = hdc_edges(driver or cell)
+    return fall.r / driver_rise.r, rise.r / driver_fall.r
 
 
-def fight_scale(cell):
+def fight_scale(cell, driver=None):
     """Measured over predicted step for the rising and the falling edge at A.
 
     The formula follows A to vdd/2 and turns the slower ramp there into delay. How long the feedback
@@ -161,7 +230,7 @@ def fight_scale(cell):
         ratio_up, ratio_down = release(unit_cell)
         points[name] = ((ratio_up, unit(f"fight_up_{name}") / sum(up)),
                         (ratio_down, unit(f"fight_down_{name}") / sum(down)))
-    ratios = release(cell)
+    ratios = release(cell, driver)
     scales = []
     for edge in range(2):
         (x0, k0), (x1, k1) = points["fast"][edge], points["slow"][edge]
@@ -170,11 +239,11 @@ def fight_scale(cell):
     return tuple(scales)
 
 
-def hdc_step(cell, c):
+def hdc_step(cell, c, driver=None):
     """Period step of one enabled cell inside a chain of its own kind, the worst divider, and each edge's
     share of the step after A crosses vdd/2 (by which the enabled cell's own delay grows)."""
-    up, down, divider = fight_edges(cell, c)
-    scale_up, scale_down = fight_scale(cell)
+    up, down, divider = fight_edges(cell, c, driver)
+    scale_up, scale_down = fight_scale(cell, driver)
     step = scale_up * sum(up) + scale_down * sum(down)
     return step, divider, (scale_up * up[1], scale_down * down[1])
 
@@ -199,10 +268,14 @@ def stdc_thresholds(cell):
     """
     (wn1, ln1), (wn3, ln3) = cell["MN1"], cell["MN3"]
     (wp1, lp1), (wp3, lp3) = cell["MP1"], cell["MP3"]
-    ratio_n = sp.sqrt((wn1 / ln1) / (wn3 / ln3))
-    ratio_p = sp.sqrt((wp1 / lp1) / (wp3 / lp3))
-    up = (vdd + ratio_n * unit(f"vt_n_{tag(ln1)}")) / (1 + ratio_n)
-    down = vdd - (vdd + ratio_p * unit(f"vt_p_{tag(lp1)}")) / (1 + ratio_p)
+    (vn1, bn1), (vn2, _), (vn3, bn3) = (shift(cell, name) for name in ("MN1", "MN2", "MN3"))
+    (vp1, bp1), (vp2, _), (vp3, bp3) = (shift(cell, name) for name in ("MP1", "MP2", "MP3"))
+    ratio_n = sp.sqrt((wn1 / ln1 * (1 + bn1)) / (wn3 / ln3 * (1 + bn3)))
+    ratio_p = sp.sqrt((wp1 / lp1 * (1 + bp1)) / (wp3 / lp3 * (1 + bp3)))
+    # MN2 turns on at A - Vt2, MN1 sits at A - Vt1 and MN3 at its own threshold
+    vt_n, vt_p = unit(f"vt_n_{tag(ln1)}"), unit(f"vt_p_{tag(lp1)}")
+    up = (vdd + ratio_n * (vt_n + vn1) + vn2 - vn3) / (1 + ratio_n)
+    down = vdd - (vdd + ratio_p * (vt_p + vp1) + vp2 - vp3) / (1 + ratio_p)
     return up, down
 
 
@@ -215,10 +288,13 @@ def stdc_delay(cell, c, ramp_rise, ramp_fall):
     """
     up, down = stdc_thresholds(cell)
     (wn, ln), (wp, lp) = cell["MN1"], cell["MP1"]
-    fight_n = 1 + conductance("n", *cell["MN3"]) / conductance("n", wn, ln) / 3
-    fight_p = 1 + conductance("p", *cell["MP3"]) / conductance("p", wp, lp) / 3
-    rise = Edge("p", resistance("p", wp, lp, stack=True) * fight_p, lp, stack=True)
-    fall = Edge("n", resistance("n", wn, ln, stack=True) * fight_n, ln, stack=True)
+    stack_n, stack_p = drive(cell, ("MN1", "MN2"), "n", ln), drive(cell, ("MP1", "MP2"), "p", lp)
+    feedback_n = drive(cell, ("MN3",), "n", cell["MN3"][1])
+    feedback_p = drive(cell, ("MP3",), "p", cell["MP3"][1])
+    fight_n = 1 + conductance("n", *cell["MN3"]) / feedback_n / (conductance("n", wn, ln) / stack_n) / 3
+    fight_p = 1 + conductance("p", *cell["MP3"]) / feedback_p / (conductance("p", wp, lp) / stack_p) / 3
+    rise = Edge("p", resistance("p", wp, lp, stack=True) * stack_p * fight_p, lp, stack=True)
+    fall = Edge("n", resistance("n", wn, ln, stack=True) * stack_n * fight_n, ln, stack=True)
     t_fall = (up - vdd / 2) / vdd * ramp_rise + fall.delay(c, ramp_rise)
     t_rise = (vdd / 2 - down) / vdd * ramp_fall + rise.delay(c, ramp_fall)
     return t_rise, t_fall, rise, fall
@@ -226,25 +302,26 @@ def stdc_delay(cell, c, ramp_rise, ramp_fall):
 
 # VARACTOR CELL
 
+def varactor(cell, name, state, edge):
+    """Gate capacitance of one varactor device in a state (on or off) over the half swing of one edge, moved
+    by its threshold shift."""
+    kind = name[1].lower()
+    w, l = cell[name]
+    vt, _ = shift(cell, name)
+    figure = f"c_var_{kind}{state}_{edge}"
+    return w * (unit(f"{figure}_area") * l + unit(f"{figure}_edge")
+                + vt * (unit(f"{figure}_area_dvt") * l + unit(f"{figure}_edge_dvt")))
+
+
 def dcv_change(cell, edge):
     """Gate capacitance at N that the cell adds when F goes high, over the half swing of one edge."""
-    total = 0
-    for kind, name in (("n", "MN2"), ("p", "MP2")):
-        w, l = cell[name]
-        on = unit(f"c_var_{kind}on_{edge}_area") * l + unit(f"c_var_{kind}on_{edge}_edge")
-        off = unit(f"c_var_{kind}off_{edge}_area") * l + unit(f"c_var_{kind}off_{edge}_edge")
-        total += w * (on - off)
-    return total
+    return sum(varactor(cell, name, "on", edge) - varactor(cell, name, "off", edge) for name in ("MN2", "MP2"))
 
 
-def dcv_load(cell):
-    """Capacitance at N with F low, averaged over both half swings."""
-    total = 0
-    for kind, name in (("n", "MN2"), ("p", "MP2")):
-        w, l = cell[name]
-        for edge in ("rise", "fall"):
-            total += w * (unit(f"c_var_{kind}off_{edge}_area") * l + unit(f"c_var_{kind}off_{edge}_edge")) / 2
-    return total
+def dcv_load(cell, edge=None):
+    """Capacitance at N with F low, over the half swing of one edge or averaged over both."""
+    edges = (edge,) if edge else ("rise", "fall")
+    return sum(varactor(cell, name, "off", one) for name in ("MN2", "MP2") for one in edges) / len(edges)
 
 
 def dcv_step(cell, driver):
@@ -258,8 +335,8 @@ def dcv_step(cell, driver):
 def tristate_edges(cell):
     """A tri-state inverter pulls through its signal device in series with its enable device."""
     (wp, lp), (wn, ln) = cell["MP1"], cell["MN1"]
-    return (Edge("p", resistance("p", wp, lp, stack=True), lp, stack=True),
-            Edge("n", resistance("n", wn, ln, stack=True), ln, stack=True))
+    return (Edge("p", resistance("p", wp, lp, stack=True) * drive(cell, ("MP1", "MP2"), "p", lp), lp, stack=True),
+            Edge("n", resistance("n", wn, ln, stack=True) * drive(cell, ("MN1", "MN2"), "n", ln), ln, stack=True))
 
 
 def tristate_input(cell):
@@ -273,8 +350,8 @@ def tristate_output(cell):
 def nand_edges(cell):
     """A NAND2 whose select input is high: one pmos pulls up, the two-device stack pulls down."""
     (wp, lp), (wn, ln) = cell["MP1"], cell["MN1"]
-    return (Edge("p", resistance("p", wp, lp), lp),
-            Edge("n", resistance("n", wn, ln, stack=True), ln, stack=True))
+    return (Edge("p", resistance("p", wp, lp) * drive(cell, ("MP1",), "p", lp), lp),
+            Edge("n", resistance("n", wn, ln, stack=True) * drive(cell, ("MN1", "MN2"), "n", ln), ln, stack=True))
 
 
 def nand_input(cell):
@@ -334,20 +411,13 @@ def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
     fixed_cts = sum(pair(selector_edges, node_cts_out, ramps_into_cts))
 
     # CCDS: mux, trigger and demux in the inner ring
-    node_mux = stdc_input(stdc) + 2 * tristate_output(mux) + 3 * wire
-    node_stdc = stdc_output(stdc) + 2 * nand_input(demux) + 3 * wire
-    node_inner = nand_output(demux) + tristate_input(mux) + clock_pin + 3 * wire
-    node_outer = nand_output(demux) + (CTS_PATHS - 1) * hdc_in + tristate_input(mux) + (CTS_PATHS + 1) * wire
-    mux_edges, nand = tristate_edges(mux), nand_edges(demux)
-
-    # the inner ring settles after a round trip, so each ramp comes from the stage before in the ring
-    ramp_inner = (nand[1].ramp(node_inner), nand[0].ramp(node_inner))
-    mux_rise, mux_fall = pair(mux_edges, node_mux, ramp_inner)
-    ramp_mux = (mux_edges[1].ramp(node_mux), mux_edges[0].ramp(node_mux))
-    stdc_rise, stdc_fall, stdc_up, stdc_down = stdc_delay(stdc, node_stdc, ramp_mux[1], ramp_mux[0])
-    ramp_stdc = (stdc_down.ramp(node_stdc), stdc_up.ramp(node_stdc))
-    demux_rise, demux_fall = pair(nand, node_inner, ramp_stdc)
-    outer_rise, outer_fall = pair(nand, node_outer, ramp_stdc)
+    loop = ring(hdc, stdc, mux, demux)
+    node_mux, node_stdc, node_inner, node_outer = (loop[name] for name in ("node_mux", "node_stdc", "node_inner",
+                                                                          "node_outer"))
+    mux_rise, mux_fall = loop["mux"]
+    stdc_rise, stdc_fall = loop["stdc"]
+    demux_rise, demux_fall = loop["demux"]
+    outer_rise, outer_fall = loop["outer"]
 
     out["t_mux"] = (mux_rise + mux_fall) / 2
     out["t_stdc"] = (stdc_rise + stdc_fall) / 2
@@ -413,6 +483,96 @@ def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
     # delay cells as laid out in a chain
     out["t_hdc"] = hdc_pass / 2
     out["stdc_up"], out["stdc_down"] = stdc_thresholds(stdc)
+
+    # mismatch: each cover in the worst of the samples, its stage before taking the largest of its cells
+    out.update(spreads(sizes, cts_cells, cts_enabled, fts2_buffers))
+    samples = (
+        ("cts", "range_cts", "step_ccds", 1),
+        ("fts1", "range_fts1", "step_cts", COARSE_STEPS),
+        ("fts2", "range_fts2", "step_fts1", FTS1_CELLS),
+    )
+    for name, span, step, cells in samples:
+        out[f"cover_{name}_mc"] = mismatch.worst_cover(out[span], out[f"sd_{span}"], out[step], out[f"sd_{step}"],
+                                                       cells)
+    return out
+
+
+def ring(hdc, stdc, mux, demux):
+    """Nodes and the rising and falling delays of the CCDS: mux, trigger and demux in the inner ring, and the
+    demux's outer output."""
+    hdc_in = hdc_input(hdc)
+    out = {
+        "node_mux": stdc_input(stdc) + 2 * tristate_output(mux) + 3 * wire,
+        "node_stdc": stdc_output(stdc) + 2 * nand_input(demux) + 3 * wire,
+        "node_inner": nand_output(demux) + tristate_input(mux) + clock_pin + 3 * wire,
+        "node_outer": nand_output(demux) + (CTS_PATHS - 1) * hdc_in + tristate_input(mux) + (CTS_PATHS + 1) * wire,
+    }
+    mux_edges, nand = tristate_edges(mux), nand_edges(demux)
+
+    # the inner ring settles after a round trip, so each ramp comes from the stage before in the ring
+    ramp_inner = (nand[1].ramp(out["node_inner"]), nand[0].ramp(out["node_inner"]))
+    out["mux"] = pair(mux_edges, out["node_mux"], ramp_inner)
+    ramp_mux = (mux_edges[1].ramp(out["node_mux"]), mux_edges[0].ramp(out["node_mux"]))
+    stdc_rise, stdc_fall, stdc_up, stdc_down = stdc_delay(stdc, out["node_stdc"], ramp_mux[1], ramp_mux[0])
+    out["stdc"] = (stdc_rise, stdc_fall)
+    ramp_stdc = (stdc_down.ramp(out["node_stdc"]), stdc_up.ramp(out["node_stdc"]))
+    out["demux"] = pair(nand, out["node_inner"], ramp_stdc)
+    out["outer"] = pair(nand, out["node_outer"], ramp_stdc)
+    return out
+
+
+# MISMATCH OF THE STAGES
+
+def spreads(sizes, cts_cells, cts_enabled, fts2_buffers):
+    """Standard deviations over mismatch samples of the cell figures, the stage steps and the ranges.
+
+    Each step is taken in place, in one cell, as the stage switches it. A range sums its cells, which are
+    drawn independently, except that the varactors on one buffer node share that buffer's draw.
+    """
+    hdc, stdc, dcv, mux = sizes["dco_hdc"], sizes["dco_stdc"], sizes["dco_dcv"], sizes["dco_mux"]
+    hdc_in, hdc_own = hdc_input(hdc), hdc_output(hdc)
+    node_hdc = hdc_own + hdc_in + 2 * wire
+    out = {}
+
+    # one hysteresis cell in a chain, driven by the cell before it
+    cell, cell_draws = drawn(hdc, "cell")
+    before, before_draws = drawn(hdc, "before")
+    draws = cell_draws + before_draws
+    rise, fall = chain_delay(hdc_edges(cell), node_hdc, hdc_edges(before))
+    out["sd_hdc_pass"] = spread(rise + fall, draws)
+    out["sd_t_hdc"] = out["sd_hdc_pass"] / 2
+    step, _, _ = hdc_step(cell, node_hdc, before)
+    out["sd_step_fts1"] = spread(step, draws)
+    out["sd_range_fts1"] = sp.sqrt(FTS1_CELLS) * out["sd_step_fts1"]
+
+    # one varactor on the node of a buffer
+    load, load_draws = drawn(dcv, "varactor")
+    buffer, buffer_draws = drawn(hdc, "buffer")
+    step = sum(dcv_step(load, hdc_edges(buffer)))
+    by_varactor, by_buffer = spread(step, load_draws), spread(step, buffer_draws)
+    out["sd_lsb"] = sp.sqrt(by_varactor ** 2 + by_buffer ** 2)
+    out["sd_step_fts2"] = out["sd_lsb"]
+    counts = [FTS2_CELLS // fts2_buffers + (1 if index < FTS2_CELLS % fts2_buffers else 0)
+              for index in range(fts2_buffers)]
+    out["sd_range_fts2"] = sp.sqrt(FTS2_CELLS * by_varactor ** 2 + sum(count ** 2 for count in counts) * by_buffer ** 2)
+
+    # CTS: a segment of cts_cells cells, cts_enabled of them with F high; path j+1 has its own selector
+    selector, selector_draws = drawn(mux, "selector")
+    node_cts_out = CTS_PATHS * tristate_output(mux) + hdc_in + (CTS_PATHS + 1) * wire
+    nominal_rise, nominal_fall = hdc_edges(hdc)
+    ramps = (nominal_fall.ramp(node_hdc), nominal_rise.ramp(node_hdc))
+    out["sd_selector"] = spread(sum(pair(tristate_edges(selector), node_cts_out, ramps)), selector_draws)
+    segment = cts_cells * out["sd_hdc_pass"] ** 2 + cts_enabled * out["sd_step_fts1"] ** 2
+    out["sd_step_cts"] = sp.sqrt(segment + 2 * out["sd_selector"] ** 2)
+    out["sd_range_cts"] = sp.sqrt(COARSE_STEPS * segment + 2 * out["sd_selector"] ** 2)
+
+    # CCDS: every C1 step is the same ring's round trip and hand-over
+    parts = {name: drawn(sizes[f"dco_{name}"], name) for name in ("stdc", "mux", "demux")}
+    draws = [draw for _, found in parts.values() for draw in found]
+    loop = ring(hdc, parts["stdc"][0], parts["mux"][0], parts["demux"][0])
+    out["sd_t_rt"] = spread(sum(loop["mux"]) + sum(loop["stdc"]) + sum(loop["demux"]), draws)
+    out["sd_t_stdc"] = spread(sum(loop["stdc"]) / 2, parts["stdc"][1])
+    out["sd_step_ccds"] = out["sd_t_rt"] * (1 + handover + exit_latency)
     return out
 
 
@@ -453,6 +613,66 @@ def bench(sizes, wired=False):
     # the stack device thresholds are unit figures, which the bench measures again
     out["stdc_vtn_v"] = unit(f"vt_n_{tag(stdc['MN1'][1])}")
     out["stdc_vtp_v"] = unit(f"vt_p_{tag(stdc['MP1'][1])}")
+    return out
+
+
+# bare devices of the cell testbench whose thresholds it prints: kind, w and l in um
+BENCH_DEVICES = {"stdc_vtn_v": ("n", 0.3, 0.2), "stdc_vtp_v": ("p", 0.75, 0.2)}
+
+
+def bench_spread(sizes, wired=False):
+    """Standard deviations over mismatch samples of the figures that the cell testbench prints.
+
+    The testbench takes each step as the difference between two chains, one with the cell enabled and one
+    without, so the spread of both chains' own delays is in its steps, besides that of the step itself.
+    """
+    hdc, stdc, dcv = sizes["dco_hdc"], sizes["dco_stdc"], sizes["dco_dcv"]
+    hdc_in, hdc_own = hdc_input(hdc), hdc_output(hdc)
+    pins = 2 * wire if wired else 0
+    instances, draws = {}, []
+    for name, cell in (("s2", hdc), ("s3", stdc), ("h01", hdc), ("h02", hdc), ("h03", hdc), ("h11", hdc),
+                       ("h12", hdc), ("h13", hdc), ("d01", hdc), ("d02", hdc), ("d04", dcv), ("d11", hdc),
+                       ("d12", hdc), ("d14", dcv)):
+        instances[name], found = drawn(cell, name)
+        draws += found
+    edges = {name: hdc_edges(cell) for name, cell in instances.items() if name not in ("s3", "d04", "d14")}
+    out = {}
+
+    # trigger Xs3 between the hysteresis cells Xs2 and Xs4
+    node_in = hdc_own + stdc_input(stdc) + pins
+    driver_rise, driver_fall = edges["s2"]
+    t_rise, t_fall, _, _ = stdc_delay(instances["s3"], stdc_output(stdc) + hdc_in + pins, driver_rise.ramp(node_in),
+                                      driver_fall.ramp(node_in))
+    out["stdc_rise_ps"] = spread(t_rise, draws)
+    out["stdc_fall_ps"] = spread(t_fall, draws)
+
+    # hysteresis chains Xh01 to Xh04 with F low, and Xh11 to Xh14 with Xh13 enabled
+    node = hdc_own + hdc_in + pins
+
+    def passes(cell, driver):
+        return sum(chain_delay(edges[cell], node, edges[driver]))
+
+    out["hdc_f0_ps"] = spread(passes("h03", "h02") / 2, draws)
+    step, _, _ = hdc_step(instances["h13"], node, instances["h12"])
+    enabled = passes("h12", "h11") + passes("h13", "h12") + step
+    out["hdc_step_ps"] = spread(enabled - passes("h02", "h01") - passes("h03", "h02"), draws)
+
+    # varactor chains: Xd02 drives Xd03 and the varactor Xd04 with F low, Xd12 drives Xd13 and Xd14 with F high
+    node = hdc_own + hdc_in + pins + (wire if wired else 0)
+    steps = []
+    for index, edge in enumerate(("rise", "fall")):
+        delays = []
+        for chain, enabled in (("d0", 0), ("d1", 1)):
+            driven = edges[f"{chain}2"][index]
+            ramp = edges[f"{chain}1"][1 - index].ramp(hdc_own + hdc_in + pins)
+            varactor = instances[f"{chain}4"]
+            delays.append(driven.delay(node + dcv_load(varactor, edge) + enabled * dcv_change(varactor, edge), ramp))
+        steps.append(delays[1] - delays[0])
+        out[f"dcv_step_{edge}_ps"] = spread(steps[-1], draws)
+    out["dcv_step_ps"] = spread(sum(steps), draws)
+
+    for name, (kind, w, l) in BENCH_DEVICES.items():
+        out[name] = sigma_vt(kind, w, l)
     return out
 
 
@@ -627,17 +847,22 @@ def row_bound(spec, name, side):
 
 
 def constraints(spec):
-    margin = spec.target("cover_margin")
     out = []
     lsb, unit, corners = row_bound(spec, "lsb", "max")
-    # rows 2 and 3, with the spread and the cover margin, are what the sizes must meet
-    out.append(Constraint("lsb", "lsb", corners, max=lsb / (1 + spec.target("lsb_spread")), unit=unit, row="lsb",
-                          hard=True))
+    # rows 2 and 3, each cover also in the worst of the mismatch samples at every corner, are what the sizes
+    # must meet
+    out.append(Constraint("lsb", "lsb", corners, max=lsb, unit=unit, row="lsb", hard=True))
     out.append(Constraint("lsb_tt_target", "lsb", ("tt",), max=spec.target("lsb_tt_target_ps") * 1e-12, unit="ps"))
     for stage in ("cts", "fts1", "fts2"):
         cover, unit, corners = row_bound(spec, f"cover_{stage}", "min")
-        out.append(Constraint(f"cover_{stage}", f"cover_{stage}", corners, min=cover * margin, row=f"cover_{stage}",
+        out.append(Constraint(f"cover_{stage}", f"cover_{stage}", corners, min=cover, row=f"cover_{stage}",
                               hard=True))
+        name = f"cover_{stage}_mc"
+        cover, unit, corners = row_bound(spec, name, "min")
+        if spec.row(name).samples != mismatch.SAMPLES:
+            raise ValueError(f"row {name} holds over {spec.row(name).samples} samples, and the model over "
+                             f"{mismatch.SAMPLES}")
+        out.append(Constraint(name, name, None, min=cover, row=name, hard=True))
     f_max, unit, corners = row_bound(spec, "f_max", "min")
     out.append(Constraint("f_max", "f_max", corners, min=f_max * spec.target("fmax_margin"), unit=unit, row="f_max"))
     power, unit, corners = row_bound(spec, "power_10mhz", "max")
@@ -666,20 +891,21 @@ def window(figures_by_corner, spec):
     """The design window at tt, and the largest LSB at tt that meets the LSB row at every corner.
 
     The power row sets the shortest round trip at tt. The cascade sets the longest one, corner by
-    corner, as the largest CCDS step that the coarse stage still covers, scaled back to tt by the
-    corner's round trip.
+    corner, as the largest CCDS step that the coarse stage still covers, nominally and in the worst of the
+    mismatch samples, scaled back to tt by the corner's round trip. The ring's spread grows with its round
+    trip, so either cover falls as the round trip grows.
     """
     tt = figures_by_corner["tt"]
-    cover = spec.row("cover_cts").min * spec.target("cover_margin")
+    bound = spec.row("cover_cts").min
+    bound_mc = spec.row("cover_cts_mc").min
     power, _, _ = row_bound(spec, "power_10mhz", "max")
     lsb, _, _ = row_bound(spec, "lsb", "max")
     other = tt["power"] - tt["energy_rt"] / tt["t_rt"] * tt["inner_share"]
     shortest = tt["energy_rt"] * tt["inner_share"] / (power - other)
     longest = {}
     for corner, f in figures_by_corner.items():
-        step = f["range_cts"] / cover
-        longest[corner] = step / (f["step_ccds"] / f["t_rt"]) * tt["t_rt"] / f["t_rt"]
-    lsb_tt = min(lsb / (1 + spec.target("lsb_spread")) * tt["lsb"] / f["lsb"] for f in figures_by_corner.values())
+        longest[corner] = tt["t_rt"] * min(f["cover_cts"] / bound, f["cover_cts_mc"] / bound_mc)
+    lsb_tt = min(lsb * tt["lsb"] / f["lsb"] for f in figures_by_corner.values())
     return {"t_rt_shortest": shortest, "t_rt_longest": longest, "lsb_tt_largest": lsb_tt}
 
 
@@ -712,7 +938,19 @@ REPORT = [
     ("cover_cts", "cover_cts", "", 1.0),
     ("cover_fts1", "cover_fts1", "", 1.0),
     ("cover_fts2", "cover_fts2", "", 1.0),
+    ("sd_t_rt", "t_rt, standard deviation over mismatch samples", "ps", 1e-12),
+    ("sd_step_cts", "CTS step, standard deviation", "ps", 1e-12),
+    ("sd_range_cts", "CTS range, standard deviation", "ps", 1e-12),
+    ("sd_step_fts1", "FTS1 cell step, standard deviation", "ps", 1e-12),
+    ("sd_range_fts1", "FTS1 range, standard deviation", "ps", 1e-12),
+    ("sd_lsb", "varactor step, standard deviation", "ps", 1e-12),
+    ("sd_range_fts2", "FTS2 range, standard deviation", "ps", 1e-12),
+    ("cover_cts_mc", "cover_cts in the worst of 40 samples", "", 1.0),
+    ("cover_fts1_mc", "cover_fts1 in the worst of 40 samples", "", 1.0),
+    ("cover_fts2_mc", "cover_fts2 in the worst of 40 samples", "", 1.0),
     ("t_hdc", "hysteresis cell delay, F low", "ps", 1e-12),
+    ("sd_t_hdc", "the same, standard deviation", "ps", 1e-12),
+    ("sd_t_stdc", "trigger delay, standard deviation", "ps", 1e-12),
     ("t_fts1", "FTS1 chain at F1 = 0, mean of both edges", "ps", 1e-12),
     ("t_fts2", "FTS2 chain at F2 = 0, mean of both edges", "ps", 1e-12),
     ("period_min", "period at the fastest codes", "ps", 1e-12),

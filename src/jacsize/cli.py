@@ -88,14 +88,32 @@ def run_emit(args):
 
 def run_compare(args):
     context = size.prepare(args.design)
-    outcome = compare.run(context, corners=args.corner or list(context.spec.corners), report=args.report,
-                          extracted=args.extracted)
+    if args.samples:
+        corners = args.corner or ["tt"]
+        if len(corners) != 1:
+            raise compare.CompareError("a mismatch comparison runs at one corner")
+        sizes = Path(args.sizes) if args.sizes else Path(args.design) / "sizes.toml"
+        outcome = compare.run_spreads(context, corners[0], args.samples, sizes, report=args.report, label=args.label,
+                                      root=args.root)
+    else:
+        if args.sizes or args.root:
+            raise compare.CompareError("--sizes and --root go with --samples")
+        outcome = compare.run(context, corners=args.corner or list(context.spec.corners), report=args.report,
+                              extracted=args.extracted)
     print(outcome.text)
     return 0 if outcome.passed else 1
 
 
 def run_units(args):
     context = size.prepare(args.design)
+    if args.mismatch:
+        record = kit_units.pelgrom(context.spec.corners)
+        seconds = f", {record.seconds:g} s" if record.seconds is not None else ""
+        print(f"Pelgrom coefficients from {kit_units.PELGROM_SAMPLES} draws of each size at "
+              f"{kit_units.PELGROM_CORNER} (seed {kit_units.PELGROM_SEED}{seconds})")
+        print()
+        print(kit_units.pelgrom_table(record))
+        return 0
     corners = list(context.units)
     print("| unit figure | " + " | ".join(corners) + " |")
     print("|---|" + "---|" * len(corners))
@@ -221,10 +239,17 @@ def main(argv=None):
     command.add_argument("--report", help="markdown file whose comparison block is rewritten")
     command.add_argument("--extracted", action="store_true",
                          help="compare predictions with wiring against the extracted netlists")
+    command.add_argument("--samples", type=int,
+                         help="compare the predicted standard deviations with this many mismatch samples of the "
+                              "extracted cells")
+    command.add_argument("--sizes", help="sizes file that the simulated cells were drawn from (with --samples)")
+    command.add_argument("--root", help="copy of the repository whose cells are simulated (with --samples)")
+    command.add_argument("--label", default="committed", help="name of the report block (with --samples)")
     command.set_defaults(run=run_compare)
 
     command = commands.add_parser("units", help="print the unit device figures of every corner")
     command.add_argument("design")
+    command.add_argument("--mismatch", action="store_true", help="print the Pelgrom coefficients and their sizes")
     command.set_defaults(run=run_units)
 
     command = commands.add_parser("netlist-check", help="fail unless a routed netlist equals the synthesised one")

@@ -71,8 +71,9 @@ def read_misses(path, netlists="schematic"):
                 or not all(isinstance(value, str) and value for value in entry.values()):
             raise CompareError(f"{path}: a [[miss]] needs exactly a figure, a corner, netlists and a reason, "
                                f"got {entry}")
-        if entry["netlists"] not in ("schematic", "extracted"):
-            raise CompareError(f"{path}: netlists must be schematic or extracted, got {entry['netlists']!r}")
+        if entry["netlists"] not in ("schematic", "extracted", "mismatch"):
+            raise CompareError(f"{path}: netlists must be schematic, extracted or mismatch, got "
+                               f"{entry['netlists']!r}")
         if entry["netlists"] == netlists:
             misses[(entry["figure"], entry["corner"])] = entry["reason"]
     return misses
@@ -160,4 +161,107 @@ def run(context, corners, report=None, command=bench_figures.COMMAND, config=Non
             write_block(report, text, EXTRACTED_BEGIN, EXTRACTED_END)
         else:
             write_block(report, text)
+    return outcome
+
+
+# MISMATCH
+
+@dataclass
+class Spread:
+    figure: str
+    unit: str
+    predicted: float        # standard deviation, in the unit that the bench prints
+    measured: float
+    least: float
+    greatest: float
+    listed: str | None
+
+    @property
+    def error(self):
+        return self.predicted / self.measured - 1 if self.measured > 0 else math.inf
+
+    @property
+    def within(self):
+        return math.isfinite(self.error) and abs(self.error) <= TOLERANCE * (1 + 1e-9)
+
+
+def predict_spread(context, sizes, corner):
+    """The model's standard deviation of every figure of the cell testbench over mismatch samples of the
+    extracted cells, in the units that the bench prints."""
+    expressions = context.model.bench_spread(sizes, wired=True)
+    names = list(expressions)
+    values = {sp.Symbol(name, real=True): value for name, value in context.units[corner].figures.items()}
+    values.update({symbol: value for symbol, value in context.settings[corner].items() if isinstance(symbol, sp.Symbol)})
+    free = set()
+    for name in names:
+        free |= sp.sympify(expressions[name]).free_symbols
+    unknown = sorted(str(symbol) for symbol in free if symbol not in values)
+    if unknown:
+        raise CompareError(f"the spread still holds {', '.join(unknown)}")
+    ordered = sorted(free, key=str)
+    function = sp.lambdify(ordered, [expressions[name] for name in names], modules="math", cse=True)
+    out = {}
+    for name, value in zip(names, function(*(values[symbol] for symbol in ordered))):
+        unit = bench_figures.FIGURES.get(name)
+        if unit is None:
+            raise CompareError(f"the model predicts the spread of {name}, which the cell testbench does not print")
+        value = float(value)
+        if not (math.isfinite(value) and value >= 0):
+            raise CompareError(f"the predicted spread of {name} is {value}")
+        out[name] = value / SCALES[unit]
+    return out
+
+
+def compare_spreads(predicted, measured, corner, misses):
+    if not predicted:
+        raise CompareError(f"{corner}: the model predicts no spread of the testbench")
+    lines = []
+    for name, value in predicted.items():
+        if name not in measured:
+            raise CompareError(f"{corner}: the mismatch run printed no {name}")
+        least, greatest, sigma = measured[name]
+        lines.append(Spread(name, bench_figures.FIGURES[name], value, sigma, least, greatest, misses.get((name, corner))))
+    return lines
+
+
+def spread_table(lines, corner, command, netlists, sizes, where):
+    rows = [f"| figure | unit | predicted standard deviation | measured | least | greatest | error | within 35 % |",
+            "|---|---|---|---|---|---|---|---|"]
+    for line in lines:
+        state = "yes" if line.within else ("no, listed miss" if line.listed else "no")
+        digits = 4 if line.unit == "V" else 2
+        rows.append(f"| {line.figure} | {line.unit} | {line.predicted:.{digits}f} | {line.measured:.{digits}f} | "
+                    f"{line.least:.{digits}f} | {line.greatest:.{digits}f} | {line.error:+.1%} | {state} |")
+    rows += ["", f"Measured at {corner} by `{' '.join(command)}`, run {where}, on {netlists.lower()} of the cells "
+                 f"drawn from `{sizes}`. Predicted by `jacsize compare` from the same sizes."]
+    listed = [line for line in lines if line.listed]
+    if listed:
+        rows += ["", "Listed misses:", ""]
+        rows += [f"- {line.figure} at {corner}: {line.listed}" for line in listed]
+    return "\n".join(rows)
+
+
+def run_spreads(context, corner, samples, sizes_path, report=None, label="committed", root=None, config=None):
+    """Predicted against measured standard deviations of the cell testbench over mismatch samples at one corner.
+
+    root is the folder whose build the run simulates, the repository itself unless given; its cells must be
+    drawn from sizes_path.
+    """
+    design = Path(context.design)
+    if corner not in context.spec.corners:
+        raise CompareError(f"corner {corner} is not one of the limits' {', '.join(context.spec.corners)}")
+    misses = read_misses(design / MISSES, "mismatch")
+    sizes, _ = size.read_sizes(context, sizes_path)
+    predicted = predict_spread(context, sizes, corner)
+    try:
+        command, netlists, measured = bench_figures.run_samples(corner, samples, config=config or context.model.BENCH_CONFIG,
+                                                                cwd=root)
+    except bench_figures.FigureError as error:
+        raise CompareError(str(error)) from error
+    lines = compare_spreads(predicted, measured, corner, misses)
+    where = "from the repository root" if root is None else f"in a copy of the repository at {root}"
+    text = spread_table(lines, corner, command, netlists, sizes_path, where)
+    outcome = Outcome(lines, {corner: command}, text)
+    if report:
+        write_block(report, text, f"<!-- mismatch {label}: begin -->", f"<!-- mismatch {label}: end -->")
     return outcome

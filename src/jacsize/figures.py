@@ -59,21 +59,20 @@ def supplies(design, root=Path(".")):
 
 # PARSING
 
-def parse(text, corner):
-    # The printed line is read because spec/values.csv only holds [[spec]] rows, and this bench has none
-    head = f"{BENCH} {corner}:"
-    figures = None
+def read_output(text, corner, head, read, what):
+    """The one line of signoff's output that starts with head, read by read(body, number), and the
+    netlists that signoff names. Any other line is an error."""
+    found = None
     netlists = None
-
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
         if not line:
             continue
 
         if line.startswith(head):
-            if figures is not None:
-                raise FigureError(f"{corner}: line {number}: a second figure line for bench {BENCH}")
-            figures = parse_pairs(line[len(head):], corner, number)
+            if found is not None:
+                raise FigureError(f"{corner}: line {number}: a second {what} line for bench {BENCH}")
+            found = read(line[len(head):], number)
             continue
 
         match = re.fullmatch(r"Not a sign-off\. (.+); runs in (\S+)", line)
@@ -83,15 +82,21 @@ def parse(text, corner):
 
         raise FigureError(f"{corner}: line {number}: unexpected output: {line!r}")
 
-    if figures is None:
+    if found is None:
         raise FigureError(f"{corner}: no line starting with {head!r} in the output of signoff")
     if netlists is None:
         raise FigureError(f"{corner}: signoff did not say which netlists it simulated")
 
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in FIGURES if name not in found]
     if missing:
         raise FigureError(f"{corner}: missing figures: {', '.join(missing)}")
-    return figures, netlists
+    return found, netlists
+
+
+def parse(text, corner):
+    # The printed line is read because spec/values.csv only holds [[spec]] rows, and this bench has none
+    return read_output(text, corner, f"{BENCH} {corner}:", lambda body, number: parse_pairs(body, corner, number),
+                       "figure")
 
 
 def parse_pairs(body, corner, number):
@@ -115,6 +120,35 @@ def parse_pairs(body, corner, number):
 
         figures[name] = value
     return figures
+
+
+def parse_samples(text, corner):
+    """The spread of every figure over the mismatch samples of one run: {name: (least, greatest, sigma)}."""
+    return read_output(text, corner, f"{BENCH} {corner} mismatch:",
+                       lambda body, number: parse_spreads(body, corner, number), "mismatch")
+
+
+def parse_spreads(body, corner, number):
+    spreads = {}
+    for pair in body.split("),"):
+        match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)=(\S+?)\.\.(\S+?)\(sigma (\S+?)\)?\s*", pair)
+        if not match:
+            raise FigureError(f"{corner}: line {number}: cannot read {pair.strip()!r} as name=least..greatest"
+                              "(sigma number)")
+        name, *texts = match.groups()
+        if name not in FIGURES:
+            raise FigureError(f"{corner}: line {number}: the bench printed {name}, which is not a known figure")
+        if name in spreads:
+            raise FigureError(f"{corner}: line {number}: {name} is printed twice")
+        try:
+            values = tuple(float(text) for text in texts)
+        except ValueError:
+            raise FigureError(f"{corner}: {name} = {pair.strip()!r} holds a word where a number belongs") from None
+        least, greatest, sigma = values
+        if not all(math.isfinite(value) for value in values) or not least <= greatest or not sigma >= 0:
+            raise FigureError(f"{corner}: {name}: {least:g} to {greatest:g} with sigma {sigma:g} is not a spread")
+        spreads[name] = values
+    return spreads
 
 
 # PLAUSIBILITY
@@ -151,11 +185,8 @@ def check(figures, corner, vdd):
 
 # RUNS
 
-def run_corner(corner, vdd, command=COMMAND, config=CONFIG, schematic=False, cwd=None):
-    argv = [part.format(corner=corner, config=config) for part in command]
-    if schematic:
-        argv.append("--schematic")
-
+def simulate(corner, argv, cwd=None):
+    """signoff's output of one command, which must exit cleanly."""
     try:
         done = subprocess.run(argv, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT_S)
     except (OSError, subprocess.TimeoutExpired) as error:
@@ -164,10 +195,24 @@ def run_corner(corner, vdd, command=COMMAND, config=CONFIG, schematic=False, cwd
     if done.returncode != 0:
         output = (done.stdout + done.stderr).strip()
         raise FigureError(f"{corner}: {' '.join(argv)} exited with {done.returncode}:\n{output}")
+    return done.stdout
 
-    figures, netlists = parse(done.stdout, corner)
+
+def run_corner(corner, vdd, command=COMMAND, config=CONFIG, schematic=False, cwd=None):
+    argv = [part.format(corner=corner, config=config) for part in command]
+    if schematic:
+        argv.append("--schematic")
+
+    figures, netlists = parse(simulate(corner, argv, cwd), corner)
     check(figures, corner, vdd)
     return CornerRun(corner, vdd, argv, netlists, figures)
+
+
+def run_samples(corner, samples, config=CONFIG, cwd=None):
+    """The spread of every figure over mismatch samples of the extracted cells at one corner."""
+    argv = [part.format(corner=corner, config=config) for part in COMMAND] + ["--samples", str(samples)]
+    spreads, netlists = parse_samples(simulate(corner, argv, cwd), corner)
+    return argv, netlists, spreads
 
 
 def collect(corners, **options):

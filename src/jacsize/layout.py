@@ -263,9 +263,12 @@ class CellLayout:
         self.rect("Activ", activ)
         if kind == "ptap":
             self.rect("pSD", activ.enlarged(PSD_AROUND_ACTIV, PSD_AROUND_ACTIV))
-        count = max(1, int((activ.width() - 2 * CONT_IN_ACTIV + CONT_SPACE) // (CONT + CONT_SPACE)))
+        # The first contact is put on the grid and the rest follow at the pitch, which is a whole number of grid
+        # steps. Snapping each one on its own could round two neighbours towards each other, past the spacing.
+        # A grid step is kept free at either end for the rounding of the first.
+        count = max(1, int((activ.width() - 2 * CONT_IN_ACTIV - 2 * GRID + CONT_SPACE) // (CONT + CONT_SPACE)))
         span = count * CONT + (count - 1) * CONT_SPACE
-        start = activ.center().x - span / 2 + CONT / 2
+        start = snap(activ.center().x - span / 2 + CONT / 2)
         for i in range(count):
             self.rect("Cont", centred(start + i * (CONT + CONT_SPACE), y, CONT, CONT))
         self.rect("Metal1", box(activ.left + CONT_IN_ACTIV - M1_ENDCAP, y - CONT / 2,

@@ -99,8 +99,12 @@ def prepare(design, root=Path("."), build=Path("build"), kit_root=None):
     model = load_model(root / design)
     try:
         measured = kit_units.load(spec.corners, build=root / build)
+        coefficients = kit_units.pelgrom(spec.corners, build=root / build)
     except kit_units.UnitsError as error:
         raise SizeError(f"unit figures: {error}") from error
+    # the Pelgrom coefficients, measured once, stand beside every corner's unit figures
+    measured = {name: kit_units.Units(found.corner, found.vdd, {**found.figures, **coefficients.figures})
+                for name, found in measured.items()}
     decks = {}
     for deck, (path, names) in getattr(model, "DECKS", {}).items():
         try:
@@ -293,9 +297,16 @@ def explore(context, number, choices, seed, starts):
 _shared = {}
 
 
-def _explore(job):
-    number, choices, seed, starts = job
-    return explore(_shared["context"], number, choices, seed, starts)
+def _explore_here(context, jobs):
+    return [explore(context, *job) for job in jobs]
+
+
+def _explore(jobs):
+    return [explore(_shared["context"], *job) for job in jobs]
+
+
+def structure_of(model, choices):
+    return tuple((key, value) for key, value in choices.items() if key not in model.NUMERIC_CHOICES)
 
 
 def search(context, seed=SEED, starts=STARTS, finalists=FINALISTS, progress=None, workers=None):
@@ -311,12 +322,20 @@ def search(context, seed=SEED, starts=STARTS, finalists=FINALISTS, progress=None
     workers = workers or os.cpu_count() or 1
 
     def run(jobs, label):
+        # The combinations of one structure share its compiled figures, which take seconds to build, so each
+        # worker takes all of them. Results come back in the order of the jobs.
+        groups = {}
+        for job in jobs:
+            groups.setdefault(structure_of(model, job[1]), []).append(job)
+        tasks = sorted(groups.values(), key=len, reverse=True)
         if workers == 1:
-            results = [explore(context, *job) for job in jobs]
+            done = [_explore_here(context, task) for task in tasks]
         else:
             _shared["context"] = context
-            with multiprocessing.get_context("fork").Pool(min(workers, len(jobs))) as pool:
-                results = pool.map(_explore, jobs, chunksize=1)
+            with multiprocessing.get_context("fork").Pool(min(workers, len(tasks))) as pool:
+                done = pool.map(_explore, tasks, chunksize=1)
+        found = {result[1]: result for results in done for result in results}
+        results = [found[job[0]] for job in jobs]
         if progress:
             for found, number, choices, _ in results:
                 progress(f"{label} {number} of {len(combinations)}: {choices}, hard {found[0]:+.4f}, "

@@ -28,8 +28,8 @@ Xh13 h1b h1c vdd 0 vdd 0 dco_hdc
 Xh14 h1c h1d 0 vdd vdd 0 dco_hdc
 
 * STACK DEVICE THRESHOLDS
-* Bare copies of the dco_stdc stack devices (MN1 and MP1 in designs/dco/sizes.toml). Each
-* threshold is the gate drive at which the device carries 100 nA times W/L with 50 mV across it.
+* Bare devices at the dco_stdc stack length, at widths of their own. Each threshold is the gate
+* drive at which the device carries 100 nA times W/L with 50 mV across it.
 Vgt gt 0 0
 Vdn dn 0 0.05
 Vdp dp 0 {vdd-0.05}

@@ -11,7 +11,7 @@ The first block is a crystal-less reference clock for a body-area-network node, 
 | dco_dcv | varactor cell whose gate capacitance at N rises when F is high | N F VDD VSS |
 | dco_control | control unit of the cycle-controlled stage: code registers, one ripple counter clocked by the round trip with latched exits, and the mux and demux selects, a placed and routed block of the kit's standard cells | EN C1 C2 F1 F2 RT LEAD ENTRY MUX_SEL DEMUX_SEL C2Q F1Q F2Q VDD VSS |
 
-jacsize sizes them from the locked limits and the design targets of `designs/dco/spec.toml`, with the equations of `designs/dco/model.py` and unit device figures that it measures at each corner in ngspice. The search writes `designs/dco/sizes.toml`, and the schematics and symbols in `designs/dco/xschem/` are rendered from the templates in `designs/dco/templates/` with those sizes. The layout generators in `designs/dco/layout/` read the same file. "Sizing of the DCO" (`docs/sizing.md`) describes the equations, the search and its present result, `runs/prediction.md` holds the predictions against ngspice, and `runs/cells.md` the figures of the extracted cells.
+jacsize sizes them from the locked limits and the design targets of `designs/dco/spec.toml`, with the equations of `designs/dco/model.py` and unit device figures that it measures at each corner in ngspice. The search writes `designs/dco/sizes.toml`, and the schematics and symbols in `designs/dco/xschem/` are rendered from the templates in `designs/dco/templates/` with those sizes. The layout generators in `designs/dco/layout/` read the same file. "Sizing of the DCO" (`docs/sizing.md`) describes the equations, the search and its present result, `runs/prediction.md` holds the predictions against ngspice, `runs/mismatch.md` the Pelgrom coefficients and the predicted spreads against mismatch samples, and `runs/cells.md` the figures of the extracted cells.
 
 The control unit is Verilog in `designs/dco/rtl/`. Yosys maps it to sg13g2_stdcell with the typical Liberty and OpenROAD places and routes it with the scripts in `designs/dco/control/`, with no clock-tree synthesis or repair, and the build fails unless the routed netlist equals the synthesised one. Its LVS netlist is SPICE written from the routed netlist with the kit's subcircuits. "Control unit of the DCO" (`docs/control.md`) describes it, and `runs/control.md` holds its size, testbench runs, timing study and energy per count.
 
@@ -20,7 +20,7 @@ The control unit is Verilog in `designs/dco/rtl/`. Yosys maps it to sg13g2_stdce
     make dco     # builds the views and layouts of the DCO and runs its sign-off
     make test    # the unit tests and the whole sign-off, as CI runs them
 
-Both commands do their own set-up: they check the tools below and install the Python package with its dependencies into `build/venv`. `make dco` prints the predicted figures of the committed sizes and stops if they break the cascade rule. `make test` runs the unit tests, runs the search again and requires the committed sizes and schematics, holds the cell predictions to the schematic testbench at tt, ss and ff, runs the control unit's testbench on its RTL and on its routed netlist, holds the routed block to its timing budgets and its energy per count to the hand and Liberty figures, and runs the whole sign-off. `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`.
+Both commands do their own set-up: they check the tools below and install the Python package with its dependencies into `build/venv`. `make dco` prints the predicted figures of the committed sizes and stops if they break the cascade rule. `make test` runs the unit tests, runs the search again and requires the committed sizes and schematics, holds the cell predictions to the schematic testbench at tt, ss and ff and their spreads to 40 mismatch samples of the extracted cells at tt, runs the control unit's testbench on its RTL and on its routed netlist, holds the routed block to its timing budgets and its energy per count to the hand and Liberty figures, and runs the whole sign-off. `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`.
 
 Other targets:
 
@@ -28,6 +28,7 @@ Other targets:
     make predict     # the predicted figures of the committed sizes
     make prediction  # rewrite the comparison tables in runs/prediction.md
     make figures     # rewrite the extracted cell figures in runs/cells.md
+    make mismatch    # rewrite the spread comparisons in runs/mismatch.md (two runs of 40 samples)
     make control     # synthesise, place and route the control unit, and write its SPICE and GDS
     make control-check    # its timing study and its testbench on the routed netlist, as in make test
     make control-timing   # rewrite the timing table in runs/control.md

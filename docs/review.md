@@ -1,6 +1,6 @@
 # Review findings
 
-This table follows the findings of "Design review of the plan" through the project: R1 to R12 (section Findings), S1 to S4 (section Second review), W1 and W2 (section Measured design window), R13 to R17 (section Review of the split C1) and R18 to R22 (section Review of the opened window). A finding is closed only by the run or test named in its row. Milestones are those of "jacsize architecture" (section Milestones).
+This table follows the findings of "Design review of the plan" through the project: R1 to R12 (section Findings), S1 to S4 (section Second review), W1 to W3 (section Measured design window), R13 to R17 (section Review of the split C1) and R18 to R22 (section Review of the opened window). A finding is closed only by the run or test named in its row. Milestones are those of "jacsize architecture" (section Milestones).
 
 | finding | covered by | state |
 |---|---|---|
@@ -15,7 +15,7 @@ This table follows the findings of "Design review of the plan" through the proje
 | R9 open-loop fault could pass a lone-maximum row | the patched copy shows spec:f_min failing, not a crash | open, the open-loop fault (pending row jacsize:fault-open-loop) |
 | R10 OpenROAD changes the counter after Yosys | tile LVS on the routed block's final netlist | open, advanced: the control block is placed and routed with no clock-tree synthesis, repair or buffering and only sg13g2_fill_1 and sg13g2_fill_2 as fill, `jacsize netlist-check` fails the build unless the routed netlist equals the synthesised one in every cell that holds devices, and the block's LVS in `signoff run signoff/dco.toml` is against SPICE written from the routed netlist. Tile LVS waits for the tile |
 | R11 rows signed off on a core that LVS never saw | every stage cell and the core listed in `signoff/dco.toml`, and the XSPICE counter against the transistor-level counter at each corner | open, advanced: the three delay cells and the control block are listed and pass drc, lvs and pex, and their figures in `runs/cells.md` come from the extracted netlists |
-| R12 LSB target left 4 % at ss | the tt LSB target as an equation in jacsize, and every step figure compared once with a 1 ps step-ceiling run | open, advanced: the largest tt LSB that meets row 2 at every corner, with the step spread taken off, is an equation of the model, printed by `jacsize size designs/dco` (12.63 ps for the committed sizes, whose LSB is 12.56 ps at tt and 18.08 ps at ss). The 1 ps comparison waits for the steps bench |
+| R12 LSB target left 4 % at ss | the tt LSB target as an equation in jacsize, and every step figure compared once with a 1 ps step-ceiling run | open, advanced: the largest tt LSB that meets row 2 at every corner is an equation of the model, printed by `jacsize size designs/dco` (13.88 ps for the committed sizes, whose LSB is 13.63 ps at tt and 19.65 ps at ss). The step spread is no longer taken off the row: row 2 is a nominal row, and the spread of the steps enters the covers in the worst of 40 samples. The 1 ps comparison waits for the steps bench |
 
 ## Second review
 
@@ -32,8 +32,9 @@ The four cases below came from a second reading of the plan and the specificatio
 
 | finding | covered by | state |
 |---|---|---|
-| W1 with C1 applied whole, no t_rt fits | the design window in jacsize, and the CCDS and power benches | open until the CCDS stage measures t_rt and the energy per round trip: the window is written with the split C1 and the hand-over, and for the committed sizes it is closed at tt (the power row needs t_rt of at least 905 ps, the cascade allows at most 752 ps at ff as its tt equivalent), with the kit flop's measured toggle (103 fJ per count at tt) and 1.6 fF of wiring per cell pin. The rebuilt control unit measures 124.4 fJ per count at tt (`runs/control.md`), down from 181 fJ, and the sizing of the opened window takes it into the model |
-| W2 the hysteresis-to-varactor ratio leaves the window at a crossing | the crossings run of the steps bench | open until the steps bench and its crossings run (a later issue), advanced: the search holds each link of the cascade at every corner with the cover margin, so no link is sized at tt alone. The crossings are not run |
+| W1 with C1 applied whole, no t_rt fits | the design window in jacsize, and the CCDS and power benches | open until the CCDS stage measures t_rt and the energy per round trip: the window is written with the split C1 and the hand-over, and for the committed sizes it is closed at tt (the power row needs t_rt of at least 893 ps, the cascade allows at most 788 ps at ff as its tt equivalent, each cover held nominally and in the worst of 40 mismatch samples; "Sizing of the DCO", section Present result), with the kit flop's measured toggle (103 fJ per count at tt) and 1.6 fF of wiring per cell pin. The rebuilt control unit measures 124.4 fJ per count at tt (`runs/control.md`), down from 181 fJ, and the sizing of the opened window takes it into the model |
+| W2 the hysteresis-to-varactor ratio leaves the window at a crossing | the crossings run of the steps bench | open until the steps bench and its crossings run (a later issue), advanced: the search holds each link of the cascade at every corner, nominally and in the worst of 40 mismatch samples, so no link is sized at tt alone. The crossings are not run |
+| W3 mismatch of the fine cells breaks row 3 in the mismatch run | the 40-sample cells run against the predicted spreads, and the deadzone bench | open until the deadzone bench (a later issue), advanced: jacsize measures Pelgrom coefficients of both device kinds at seven sizes (threshold 3.87 and 2.19 mV um against the kit's 3.9 and 2.2), writes the spread of every cell step, range and round trip as an equation of the sizes, and holds each cover at its worst of 40 samples at every corner ("Sizing of the DCO", section Mismatch). The predicted spreads of the cell testbench lie within 35 % of 40 samples of the extracted cells at the committed sizes and at sizes with the fine cells twice as wide (`runs/mismatch.md`). With the spreads in the model, the sizes committed before gave cover_fts2 of 1.01 at tt and 1.00 at ss in the worst of 40 samples; the search's new sizes give 1.27, 1.23 and 1.75 at tt, ss and ff, and cover_cts and cover_fts1 in the worst sample are at their bound of 1.2 at ff. The testbench takes each step between two chains, so its step spreads (hdc_step_ps 7.3 ps, dcv_step_ps 3.4 ps at tt) exceed the spread of a step taken in place (5.7 and 0.3 ps by the model). The covers in real samples wait for the deadzone bench |
 
 ## Review of the split C1
 
@@ -53,4 +54,4 @@ The four cases below came from a second reading of the plan and the specificatio
 | R19 counter 1's flag misses the shortest half | the timing study, and the testbench and ccds bench with C1 stepped on the running ring at the fastest outer path | open, advanced: C1 is registered at the entry of half 0, the half-0 load a period later and the half-1 load, from a decrement, a half after that, so each load register is fed by a value that has had at least a whole period to settle and changes only while its load is not in use. The study holds both to the period at the fastest codes and the load registers to the shortest half, a bypassed half at the f_max target (1590 ps at ss), all met (`runs/control.md`). The testbench covers EN raised with C1 = 1 and 2 and C1 stepped on the running ring from 0 to 2 and 3 and from 1 to 2, 3 and 4 during half 0 and from 0 to 2 and from 1 to 3 during half 1 at the short outer path of every corner, on the RTL and the routed netlist. The ccds bench is a later issue |
 | R20 the ring's energy share was below what the ring uses today | the search's printed window, and the energy per round trip of the ccds bench | open, the sizing of the opened window. The rebuilt control unit puts no gate of its own on RT besides bit 0: RT drives bit 0's clock pin and the armed NOR2, 11.2 fC per round trip at tt (13.5 fJ from the ring's supply, 9.4 fF with its wire by hand; `runs/control.md`) |
 | R21 the exit budget shrinks while the exit path grows | the timing study at the sized t_rt at every corner | open, advanced: the exit is taken by the armed NOR2 of RT and the count and, in half 1, a prime latch, not by a flop on the ring clock, and the study holds it to half a round trip at the target t_rt at every corner, met with 49.9, 82.8 and 26.6 ps to spare at tt, ss and ff (`runs/control.md`). The sized t_rt is the next issue's, which rewrites the budgets and reruns the study |
-| R22 the cover margin taken at ss is not there at ff | the search's covers at every corner, and the steps bench at ff | open, the sizing of the opened window |
+| R22 the cover margin taken at ss is not there at ff | the search's covers at every corner, and the steps bench at ff | open, advanced: the cover margin is gone, and the search holds each cover at 1.2 nominally and in the worst of 40 mismatch samples at every corner, so a link is held at its worst corner. With the present structure cover_cts and cover_fts1 bind at ff in the worst sample (1.200 and 1.201). The coarse segment's own sizes are the sizing of the opened window, and the steps bench is a later issue |

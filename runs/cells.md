@@ -7,16 +7,16 @@ The fine stages of the DCO are built from three cells: the inverting Schmitt-tri
 <!-- figures: begin -->
 | Figure | Unit | tt | ss | ff | Least | Greatest |
 |---|---|---|---|---|---|---|
-| stdc_rise_ps | ps | 162.85 | 245.04 | 111.07 | 111.07 | 245.04 |
-| stdc_fall_ps | ps | 115.37 | 186.41 | 77.64 | 77.64 | 186.41 |
-| stdc_vth_up_v | V | 0.687 | 0.616 | 0.746 | 0.616 | 0.746 |
-| stdc_vth_down_v | V | 0.503 | 0.460 | 0.555 | 0.460 | 0.555 |
-| hdc_f0_ps | ps | 51.54 | 82.77 | 33.32 | 33.32 | 82.77 |
-| hdc_f1_ps | ps | 68.01 | 108.45 | 42.17 | 42.17 | 108.45 |
-| hdc_step_ps | ps | 59.83 | 88.18 | 32.07 | 32.07 | 88.18 |
-| dcv_step_rise_ps | ps | 7.48 | 10.49 | 5.29 | 5.29 | 10.49 |
-| dcv_step_fall_ps | ps | 4.70 | 6.78 | 3.53 | 3.53 | 6.78 |
-| dcv_step_ps | ps | 12.18 | 17.27 | 8.82 | 8.82 | 17.27 |
+| stdc_rise_ps | ps | 172.19 | 259.27 | 117.33 | 117.33 | 259.27 |
+| stdc_fall_ps | ps | 116.00 | 188.08 | 78.11 | 78.11 | 188.08 |
+| stdc_vth_up_v | V | 0.692 | 0.621 | 0.753 | 0.621 | 0.753 |
+| stdc_vth_down_v | V | 0.496 | 0.453 | 0.547 | 0.453 | 0.547 |
+| hdc_f0_ps | ps | 51.60 | 83.02 | 33.37 | 33.37 | 83.02 |
+| hdc_f1_ps | ps | 66.91 | 106.92 | 41.69 | 41.69 | 106.92 |
+| hdc_step_ps | ps | 52.36 | 77.87 | 28.75 | 28.75 | 77.87 |
+| dcv_step_rise_ps | ps | 7.78 | 10.92 | 5.50 | 5.50 | 10.92 |
+| dcv_step_fall_ps | ps | 5.33 | 7.74 | 4.01 | 4.01 | 7.74 |
+| dcv_step_ps | ps | 13.12 | 18.66 | 9.51 | 9.51 | 18.66 |
 | stdc_vtn_v | V | 0.362 | 0.358 | 0.340 | 0.340 | 0.362 |
 | stdc_vtp_v | V | 0.420 | 0.403 | 0.405 | 0.403 | 0.420 |
 
@@ -45,9 +45,9 @@ The thresholds are swept in DC because the trigger regenerates slowly near its t
 
 ## Observations
 
-- The extracted delays at tt are 1.02 to 1.12 times the schematic ones for the committed sizes, and the extracted varactor step is 0.94 times the schematic one. `signoff sim signoff/dco.toml cells --corner tt --schematic` gives stdc_rise_ps 155.7, stdc_fall_ps 113.3, hdc_f0_ps 46.2, hdc_step_ps 56.0 and dcv_step_ps 13.0 (the schematic comparison of "Predicted against simulated cell figures"), against 162.9, 115.4, 51.5, 59.8 and 12.2 in the table. The wiring capacitors on the signal pins of the extracted cells sum to 0.9 to 1.8 fF (the netlists of `signoff run signoff/dco.toml`), and the sizing carries 1.6 fF per pin as its `wire_ff` target. The extracted comparison of the same note holds the predictions with that wiring to this table.
-- hdc_step_ps is larger than twice the difference of hdc_f1_ps and hdc_f0_ps (59.8 ps against 33.0 ps at tt), because the enabled feedback also fights the driver's output and slows the driver's own edge.
-- The ratio of the hysteresis-cell step to the varactor step is 4.9 at tt, 5.1 at ss and 3.6 at ff in this table. The cascade rule allows at most 5.83 between these two stages. The stage cells and their own buffers will move both figures.
+- The extracted delays at tt are 1.04 to 1.13 times the schematic ones for the committed sizes, and the extracted varactor step is 0.94 times the schematic one. `signoff sim signoff/dco.toml cells --corner tt --schematic` gives stdc_rise_ps 162.0, stdc_fall_ps 112.0, hdc_f0_ps 45.6, hdc_step_ps 48.3 and dcv_step_ps 14.0 (the schematic comparison of "Predicted against simulated cell figures"), against 172.2, 116.0, 51.6, 52.4 and 13.1 in the table. The wiring capacitors on the signal pins of the extracted cells sum to 0.9 to 1.8 fF (the netlists of `signoff run signoff/dco.toml`), and the sizing carries 1.6 fF per pin as its `wire_ff` target. The extracted comparison of the same note holds the predictions with that wiring to this table.
+- hdc_step_ps is larger than twice the difference of hdc_f1_ps and hdc_f0_ps (52.4 ps against 30.6 ps at tt), because the enabled feedback also fights the driver's output and slows the driver's own edge.
+- The ratio of the hysteresis-cell step to the varactor step is 4.0 at tt, 4.2 at ss and 3.0 at ff in this table. The cascade rule allows at most 5.83 between these two stages. The stage cells and their own buffers will move both figures.
 - The dco_stdc keeps some memory in its inner nodes, so stdc_rise_ps depends on how long the input was held before the edge. The bench holds each level for 2 ns.
 - The thresholds are the same on the schematic and the extracted netlists, as they must be for a DC figure.
 

@@ -9,40 +9,40 @@ The cells have the committed sizes of `designs/dco/sizes.toml`, and the testbenc
 <!-- comparison: begin -->
 | corner | figure | unit | predicted | schematic run | error | within 35 % |
 |---|---|---|---|---|---|---|
-| tt | stdc_rise_ps | ps | 158.30 | 155.70 | +1.7% | yes |
-| tt | stdc_fall_ps | ps | 93.09 | 113.29 | -17.8% | yes |
-| tt | stdc_vth_up_v | V | 0.689 | 0.687 | +0.3% | yes |
-| tt | stdc_vth_down_v | V | 0.522 | 0.503 | +3.7% | yes |
-| tt | hdc_f0_ps | ps | 44.19 | 46.23 | -4.4% | yes |
-| tt | hdc_step_ps | ps | 52.18 | 56.02 | -6.8% | yes |
-| tt | hdc_f1_ps | ps | 62.03 | 62.40 | -0.6% | yes |
-| tt | dcv_step_rise_ps | ps | 8.01 | 8.05 | -0.5% | yes |
-| tt | dcv_step_fall_ps | ps | 4.56 | 4.97 | -8.3% | yes |
-| tt | dcv_step_ps | ps | 12.56 | 13.02 | -3.5% | yes |
+| tt | stdc_rise_ps | ps | 166.24 | 161.99 | +2.6% | yes |
+| tt | stdc_fall_ps | ps | 93.43 | 111.96 | -16.6% | yes |
+| tt | stdc_vth_up_v | V | 0.696 | 0.692 | +0.5% | yes |
+| tt | stdc_vth_down_v | V | 0.511 | 0.496 | +3.0% | yes |
+| tt | hdc_f0_ps | ps | 43.32 | 45.62 | -5.1% | yes |
+| tt | hdc_step_ps | ps | 45.34 | 48.33 | -6.2% | yes |
+| tt | hdc_f1_ps | ps | 58.56 | 60.52 | -3.2% | yes |
+| tt | dcv_step_rise_ps | ps | 8.37 | 8.33 | +0.4% | yes |
+| tt | dcv_step_fall_ps | ps | 5.27 | 5.63 | -6.4% | yes |
+| tt | dcv_step_ps | ps | 13.63 | 13.96 | -2.3% | yes |
 | tt | stdc_vtn_v | V | 0.364 | 0.362 | +0.4% | yes |
 | tt | stdc_vtp_v | V | 0.419 | 0.420 | -0.1% | yes |
-| ss | stdc_rise_ps | ps | 236.00 | 231.15 | +2.1% | yes |
-| ss | stdc_fall_ps | ps | 152.79 | 179.48 | -14.9% | yes |
-| ss | stdc_vth_up_v | V | 0.633 | 0.616 | +2.7% | yes |
-| ss | stdc_vth_down_v | V | 0.453 | 0.460 | -1.4% | yes |
-| ss | hdc_f0_ps | ps | 69.97 | 73.03 | -4.2% | yes |
-| ss | hdc_step_ps | ps | 75.21 | 80.49 | -6.6% | yes |
-| ss | hdc_f1_ps | ps | 96.70 | 97.76 | -1.1% | yes |
-| ss | dcv_step_rise_ps | ps | 11.33 | 11.22 | +0.9% | yes |
-| ss | dcv_step_fall_ps | ps | 6.75 | 7.15 | -5.6% | yes |
-| ss | dcv_step_ps | ps | 18.08 | 18.37 | -1.6% | yes |
+| ss | stdc_rise_ps | ps | 247.37 | 240.52 | +2.8% | yes |
+| ss | stdc_fall_ps | ps | 152.83 | 177.87 | -14.1% | yes |
+| ss | stdc_vth_up_v | V | 0.639 | 0.621 | +2.9% | yes |
+| ss | stdc_vth_down_v | V | 0.444 | 0.453 | -2.1% | yes |
+| ss | hdc_f0_ps | ps | 68.58 | 72.19 | -5.0% | yes |
+| ss | hdc_step_ps | ps | 66.50 | 69.99 | -5.0% | yes |
+| ss | hdc_f1_ps | ps | 91.89 | 94.93 | -3.2% | yes |
+| ss | dcv_step_rise_ps | ps | 11.84 | 11.63 | +1.8% | yes |
+| ss | dcv_step_fall_ps | ps | 7.80 | 8.13 | -4.0% | yes |
+| ss | dcv_step_ps | ps | 19.65 | 19.76 | -0.6% | yes |
 | ss | stdc_vtn_v | V | 0.349 | 0.358 | -2.5% | yes |
 | ss | stdc_vtp_v | V | 0.402 | 0.403 | -0.1% | yes |
-| ff | stdc_rise_ps | ps | 106.58 | 107.84 | -1.2% | yes |
-| ff | stdc_fall_ps | ps | 62.60 | 77.38 | -19.1% | yes |
-| ff | stdc_vth_up_v | V | 0.729 | 0.746 | -2.4% | yes |
-| ff | stdc_vth_down_v | V | 0.611 | 0.555 | +10.1% | yes |
-| ff | hdc_f0_ps | ps | 29.13 | 30.45 | -4.3% | yes |
-| ff | hdc_step_ps | ps | 28.49 | 30.82 | -7.6% | yes |
-| ff | hdc_f1_ps | ps | 37.57 | 39.38 | -4.6% | yes |
-| ff | dcv_step_rise_ps | ps | 5.65 | 5.71 | -1.0% | yes |
-| ff | dcv_step_fall_ps | ps | 3.49 | 3.75 | -6.9% | yes |
-| ff | dcv_step_ps | ps | 9.13 | 9.45 | -3.4% | yes |
+| ff | stdc_rise_ps | ps | 112.15 | 112.14 | +0.0% | yes |
+| ff | stdc_fall_ps | ps | 63.38 | 76.58 | -17.2% | yes |
+| ff | stdc_vth_up_v | V | 0.737 | 0.753 | -2.1% | yes |
+| ff | stdc_vth_down_v | V | 0.598 | 0.547 | +9.3% | yes |
+| ff | hdc_f0_ps | ps | 28.64 | 30.06 | -4.7% | yes |
+| ff | hdc_step_ps | ps | 25.41 | 27.26 | -6.8% | yes |
+| ff | hdc_f1_ps | ps | 36.06 | 38.39 | -6.1% | yes |
+| ff | dcv_step_rise_ps | ps | 5.90 | 5.90 | -0.0% | yes |
+| ff | dcv_step_fall_ps | ps | 4.03 | 4.24 | -5.0% | yes |
+| ff | dcv_step_ps | ps | 9.93 | 10.14 | -2.1% | yes |
 | ff | stdc_vtn_v | V | 0.353 | 0.340 | +3.9% | yes |
 | ff | stdc_vtp_v | V | 0.406 | 0.405 | +0.1% | yes |
 
@@ -53,7 +53,7 @@ The schematic figures of each corner come from one command, run from the reposit
 - ff: `signoff sim signoff/dco.toml cells --corner ff --schematic`
 <!-- comparison: end -->
 
-The equations took their present form while the testbench figures of the starting sizes (the sizes of the first delay-cell landing) were in view, so a comparison at those sizes would not be independent. The committed sizes came from the search afterwards and were not in view when the equations were fixed. The largest errors are in the trigger's falling edge (-15 to -19 %), whose output moves through the stack against a feedback device that the equation treats as a constant share of its current.
+The equations took their present form while the testbench figures of the starting sizes (the sizes of the first delay-cell landing) were in view, so a comparison at those sizes would not be independent. The committed sizes came from the search afterwards and were not in view when the equations were fixed. The largest errors are in the trigger's falling edge (-14 to -17 %), whose output moves through the stack against a feedback device that the equation treats as a constant share of its current.
 
 ## Cell testbench, extracted netlists
 
@@ -62,40 +62,40 @@ The same testbench on the netlists that signoff extracts from the layouts, again
 <!-- extracted comparison: begin -->
 | corner | figure | unit | predicted | extracted run | error | within 35 % |
 |---|---|---|---|---|---|---|
-| tt | stdc_rise_ps | ps | 192.18 | 162.85 | +18.0% | yes |
-| tt | stdc_fall_ps | ps | 113.89 | 115.37 | -1.3% | yes |
-| tt | stdc_vth_up_v | V | 0.689 | 0.687 | +0.3% | yes |
-| tt | stdc_vth_down_v | V | 0.522 | 0.503 | +3.7% | yes |
-| tt | hdc_f0_ps | ps | 54.43 | 51.54 | +5.6% | yes |
-| tt | hdc_step_ps | ps | 66.02 | 59.83 | +10.4% | yes |
-| tt | hdc_f1_ps | ps | 77.01 | 68.01 | +13.2% | yes |
-| tt | dcv_step_rise_ps | ps | 8.01 | 7.48 | +7.0% | yes |
-| tt | dcv_step_fall_ps | ps | 4.56 | 4.70 | -3.0% | yes |
-| tt | dcv_step_ps | ps | 12.56 | 12.18 | +3.1% | yes |
+| tt | stdc_rise_ps | ps | 205.07 | 172.19 | +19.1% | yes |
+| tt | stdc_fall_ps | ps | 115.99 | 116.00 | -0.0% | yes |
+| tt | stdc_vth_up_v | V | 0.696 | 0.692 | +0.5% | yes |
+| tt | stdc_vth_down_v | V | 0.511 | 0.496 | +3.0% | yes |
+| tt | hdc_f0_ps | ps | 54.02 | 51.60 | +4.7% | yes |
+| tt | hdc_step_ps | ps | 58.19 | 52.36 | +11.1% | yes |
+| tt | hdc_f1_ps | ps | 73.58 | 66.91 | +10.0% | yes |
+| tt | dcv_step_rise_ps | ps | 8.37 | 7.78 | +7.5% | yes |
+| tt | dcv_step_fall_ps | ps | 5.27 | 5.33 | -1.3% | yes |
+| tt | dcv_step_ps | ps | 13.63 | 13.12 | +4.0% | yes |
 | tt | stdc_vtn_v | V | 0.364 | 0.362 | +0.4% | yes |
 | tt | stdc_vtp_v | V | 0.419 | 0.420 | -0.1% | yes |
-| ss | stdc_rise_ps | ps | 287.03 | 245.04 | +17.1% | yes |
-| ss | stdc_fall_ps | ps | 189.19 | 186.41 | +1.5% | yes |
-| ss | stdc_vth_up_v | V | 0.633 | 0.616 | +2.7% | yes |
-| ss | stdc_vth_down_v | V | 0.453 | 0.460 | -1.4% | yes |
-| ss | hdc_f0_ps | ps | 87.07 | 82.77 | +5.2% | yes |
-| ss | hdc_step_ps | ps | 95.82 | 88.18 | +8.7% | yes |
-| ss | hdc_f1_ps | ps | 121.12 | 108.45 | +11.7% | yes |
-| ss | dcv_step_rise_ps | ps | 11.33 | 10.49 | +8.0% | yes |
-| ss | dcv_step_fall_ps | ps | 6.75 | 6.78 | -0.5% | yes |
-| ss | dcv_step_ps | ps | 18.08 | 17.27 | +4.7% | yes |
+| ss | stdc_rise_ps | ps | 305.86 | 259.27 | +18.0% | yes |
+| ss | stdc_fall_ps | ps | 192.21 | 188.08 | +2.2% | yes |
+| ss | stdc_vth_up_v | V | 0.639 | 0.621 | +2.9% | yes |
+| ss | stdc_vth_down_v | V | 0.444 | 0.453 | -2.1% | yes |
+| ss | hdc_f0_ps | ps | 86.45 | 83.02 | +4.1% | yes |
+| ss | hdc_step_ps | ps | 85.97 | 77.87 | +10.4% | yes |
+| ss | hdc_f1_ps | ps | 116.58 | 106.92 | +9.0% | yes |
+| ss | dcv_step_rise_ps | ps | 11.84 | 10.92 | +8.4% | yes |
+| ss | dcv_step_fall_ps | ps | 7.80 | 7.74 | +0.8% | yes |
+| ss | dcv_step_ps | ps | 19.65 | 18.66 | +5.3% | yes |
 | ss | stdc_vtn_v | V | 0.349 | 0.358 | -2.5% | yes |
 | ss | stdc_vtp_v | V | 0.402 | 0.403 | -0.1% | yes |
-| ff | stdc_rise_ps | ps | 128.99 | 111.07 | +16.1% | yes |
-| ff | stdc_fall_ps | ps | 75.32 | 77.64 | -3.0% | yes |
-| ff | stdc_vth_up_v | V | 0.729 | 0.746 | -2.4% | yes |
-| ff | stdc_vth_down_v | V | 0.611 | 0.555 | +10.1% | yes |
-| ff | hdc_f0_ps | ps | 35.12 | 33.32 | +5.4% | yes |
-| ff | hdc_step_ps | ps | 35.79 | 32.07 | +11.6% | yes |
-| ff | hdc_f1_ps | ps | 45.73 | 42.17 | +8.4% | yes |
-| ff | dcv_step_rise_ps | ps | 5.65 | 5.29 | +6.7% | yes |
-| ff | dcv_step_fall_ps | ps | 3.49 | 3.53 | -1.3% | yes |
-| ff | dcv_step_ps | ps | 9.13 | 8.82 | +3.5% | yes |
+| ff | stdc_rise_ps | ps | 137.85 | 117.33 | +17.5% | yes |
+| ff | stdc_fall_ps | ps | 77.29 | 78.11 | -1.1% | yes |
+| ff | stdc_vth_up_v | V | 0.737 | 0.753 | -2.1% | yes |
+| ff | stdc_vth_down_v | V | 0.598 | 0.547 | +9.3% | yes |
+| ff | hdc_f0_ps | ps | 34.91 | 33.37 | +4.6% | yes |
+| ff | hdc_step_ps | ps | 32.38 | 28.75 | +12.6% | yes |
+| ff | hdc_f1_ps | ps | 44.36 | 41.69 | +6.4% | yes |
+| ff | dcv_step_rise_ps | ps | 5.90 | 5.50 | +7.2% | yes |
+| ff | dcv_step_fall_ps | ps | 4.03 | 4.01 | +0.5% | yes |
+| ff | dcv_step_ps | ps | 9.93 | 9.51 | +4.4% | yes |
 | ff | stdc_vtn_v | V | 0.353 | 0.340 | +3.9% | yes |
 | ff | stdc_vtp_v | V | 0.406 | 0.405 | +0.1% | yes |
 
@@ -138,11 +138,11 @@ The hysteresis step has the least certain equation, because the feedback release
 | 2, 2, 0.6, 1 | ss | 0.67 | 33.9 / 44.9 | 3.4 / 3.0 | 37.3 / 47.9 | -22.0% |
 | 2, 2, 0.6, 1 | ff | 0.68 | 13.2 / 16.6 | 1.4 / 1.5 | 14.6 / 18.1 | -19.4% |
 | 1.375, 2.525, 0.3, 0.875 | tt | 0.60 | 36.9 / 48.8 | 0.8 / 1.2 | 37.8 / 50.0 | -24.5% |
-| 1.375, 2.525, 0.3, 0.875 | ss | 0.61 | 49.4 / 68.4 | 1.4 / 1.7 | 50.8 / 70.2 | -27.6% |
+| 1.375, 2.525, 0.3, 0.875 | ss | 0.61 | 49.4 / 68.4 | 1.4 / 1.7 | 50.8 / 70.2 | -27.5% |
 | 1.375, 2.525, 0.3, 0.875 | ff | 0.62 | 18.9 / 24.7 | 0.6 / 0.9 | 19.5 / 25.7 | -24.0% |
 
 - 21 rows inside the search's region: error from -10.6% to +8.3%, 5.1% RMS
-- 6 rows outside the search's region: error from -27.6% to -19.4%, 23.4% RMS
+- 6 rows outside the search's region: error from -27.5% to -19.4%, 23.4% RMS
 <!-- hdc sweep: end -->
 
 ## Hand calculations and second simulations

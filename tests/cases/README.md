@@ -4,6 +4,8 @@
 |---|---|
 | figures_good_tt.txt, figures_good_ss.txt, figures_good_ff.txt | the output of `signoff sim signoff/dco.toml cells --corner C` on the extracted cells, recorded unchanged |
 | figures_missing.txt, figures_garbled.txt, figures_none.txt, figures_nan.txt | figures_good_tt.txt with one figure dropped, one `=` removed, one value replaced by `none` and one by `nan` |
+| figures_mismatch_tt.txt | the output of `signoff sim signoff/dco.toml cells --corner tt --samples 40` on the extracted cells at the sizes of designs/dco/sizes.toml at commit a88abc5, recorded unchanged |
+| pelgrom_tt.json | the record that `units.pelgrom` wrote for the tt corner of designs/dco/spec.toml, recorded unchanged |
 | figures_failed_measure.txt | the output of `signoff sim` on a scratch copy of the cell bench whose measure d1r found nothing, recorded unchanged |
 | layout_sizes_without_mn3.toml, layout_sizes_with_mn4.toml | the dco_stdc table of designs/dco/sizes.toml with MN3 removed and with an extra MN4 |
 | spec_limits.toml | written in the form of signoff/dco.limits.toml, with its three corners and five rows that between them use a lone min, a lone max, both bounds, samples, named corners and stretch |
@@ -18,7 +20,7 @@
 | emit_sizes_without_mn3.toml, emit_sizes_with_mn4.toml, emit_sizes_wide_mp1.toml | emit_hand_drawn_sizes.toml with MN3 of dco_stdc removed, with an extra MN4 in dco_stdc, and with MP1 of dco_stdc widened to 1.50 |
 | emit_sizes_garbled.toml | emit_hand_drawn_sizes.toml with the `=` of MN1 in dco_hdc removed |
 | emit_undefined/ | a design folder with one inverter template, written in the form of designs/dco/templates, that uses the undefined variable `corner`, and its sizes |
-| units_tt.log | the ngspice log of the tt corner, recorded unchanged from a run of `units.load` on the corners of designs/dco/spec.toml (kept whole, 13 kB) |
+| units_tt.log | the ngspice log of the tt corner, recorded unchanged from a run of `units.load` on the corners of designs/dco/spec.toml (kept whole, 17 kB) |
 | units_tt_missing.log, units_tt_garbled.log, units_tt_nan.log, units_tt_twice.log | units_tt.log with the charge_gate_n_130 line removed, with the value of vt_p_400 replaced by `failed`, with the value of fight_up_fast replaced by `nan`, and with the rise_600b line printed twice |
 | size_design/ | a design folder written for the search tests: model.py, an inverter whose fall delay, gate area and width ratio are sympy expressions of its two widths, a length choice of two options, the made-up unit figure r_unit and the load setting, and templates/inv.sch.j2, the inverter template of emit_undefined/ without its `corner` line |
 | compare_schematic_tt.txt | the output of `signoff sim signoff/dco.toml cells --corner tt --schematic`, recorded unchanged while build/xschem held the schematic netlists of the three cells |

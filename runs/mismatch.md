@@ -1,0 +1,88 @@
+# Mismatch of the DCO cells
+
+Row 3 must hold in every one of 40 mismatch samples, so jacsize writes the standard deviation of each cell figure as an equation of the device sizes and of Pelgrom coefficients that it measures ("Sizing of the DCO", section Mismatch). This note records the coefficients and holds the predicted spreads of the cell testbench to 40 mismatch samples of the extracted cells. A prediction must lie within 35 % of the measured standard deviation. A miss stays in `designs/dco/prediction_misses.toml` (netlists = "mismatch") with its figures, and the equation is improved. None lies outside 35 % today.
+
+## Pelgrom coefficients
+
+One ngspice run at tt with the kit's mismatch models draws 200 devices of each kind at each of seven sizes (`.option seed=11`, one thread). The table is the output of `jacsize units designs/dco --mismatch`, which reads the cached record of that run (69.7 s on one core). Each law column is the fitted law at that size, and every size lies within 20 % of it, so the area law is checked from 0.039 to 4.8 um2. The threshold's area coefficients agree with the kit's own to 1 %.
+
+| coefficient | nmos | pmos | unit |
+|---|---|---|---|
+| threshold, area term | 3.87 | 2.19 | mV um |
+| threshold, width term | 0.499 | 0.492 | mV um |
+| threshold, length term | 0.169 | 0 | mV um |
+| threshold, short term | 0 | 0.00817 | mV um2 |
+| current factor, area term | 0.406 | 0.257 | % um |
+| current factor, width term | 0.37 | 0.303 | % um |
+| current factor, length term | 0.115 | 0.188 | % um |
+| current factor, short term | 0 | 0.0355 | % um2 |
+
+The kit's own threshold coefficients (sg13g2_lv_nmos_delvto_mm and sg13g2_lv_pmos_delvto_mm in sg13g2_moslv_mismatch.lib) are 3.9 and 2.2 mV um.
+
+| kind | w (um) | l (um) | threshold (mV) | law | current factor (%) | law | saturation current (%) | gm/Id (1/V) |
+|---|---|---|---|---|---|---|---|---|
+| nmos | 0.3 | 0.13 | 18.40 | 19.69 | 2.32 | 2.55 | 4.71 | 2.25 |
+| nmos | 0.3 | 1 | 7.19 | 7.25 | 1.45 | 1.44 | 1.97 | 1.79 |
+| nmos | 0.6 | 0.4 | 8.42 | 7.95 | 1.11 | 1.07 | 1.91 | 1.85 |
+| nmos | 1.2 | 0.13 | 9.91 | 9.88 | 1.38 | 1.39 | 2.39 | 2.26 |
+| nmos | 1.2 | 1 | 3.74 | 3.56 | 0.50 | 0.50 | 0.86 | 1.87 |
+| nmos | 4.8 | 0.13 | 5.07 | 5.07 | 1.01 | 1.02 | 1.10 | 2.16 |
+| nmos | 4.8 | 1 | 1.77 | 1.78 | 0.27 | 0.23 | 0.41 | 1.84 |
+| pmos | 0.3 | 0.13 | 11.34 | 11.24 | 2.90 | 3.04 | 3.64 | 2.41 |
+| pmos | 0.3 | 1 | 4.30 | 4.33 | 1.12 | 1.13 | 1.48 | 2.21 |
+| pmos | 0.6 | 0.4 | 4.48 | 4.55 | 0.90 | 0.89 | 1.38 | 2.23 |
+| pmos | 1.2 | 0.13 | 5.69 | 5.59 | 2.64 | 2.64 | 3.07 | 2.22 |
+| pmos | 1.2 | 1 | 2.15 | 2.04 | 0.41 | 0.39 | 0.63 | 2.18 |
+| pmos | 4.8 | 0.13 | 2.81 | 2.82 | 2.68 | 2.57 | 2.76 | 2.17 |
+| pmos | 4.8 | 1 | 0.97 | 1.01 | 0.23 | 0.23 | 0.34 | 2.18 |
+
+The current factor at 0.13 um hardly falls with width (2.9, 2.6 and 2.7 % for the pmos at 0.3, 1.2 and 4.8 um), because the kit draws the length of every device with 2 nm of spread, which moves the current of a short device whatever its width. The length terms take this up, so a short device gains matching from its length, not from its width.
+
+## Cell testbench over 40 samples
+
+`jacsize compare designs/dco --samples 40` runs `signoff sim signoff/dco.toml cells --corner tt --samples 40` on the extracted cells and compares each figure's standard deviation with `bench_spread` of the model, which draws every instance of the testbench on its own. The testbench's steps are differences between two chains, one with the cell enabled and one without, so their spread holds both chains' own delays besides the spread of the step.
+
+At the committed sizes of `designs/dco/sizes.toml`, in this repository, as `make test` runs it as well:
+
+<!-- mismatch committed: begin -->
+| figure | unit | predicted standard deviation | measured | least | greatest | error | within 35 % |
+|---|---|---|---|---|---|---|---|
+| stdc_rise_ps | ps | 2.21 | 2.21 | 167.12 | 178.79 | +0.1% | yes |
+| stdc_fall_ps | ps | 2.23 | 1.91 | 112.08 | 121.37 | +16.7% | yes |
+| hdc_f0_ps | ps | 0.76 | 1.02 | 49.75 | 53.68 | -25.6% | yes |
+| hdc_step_ps | ps | 7.93 | 7.30 | 34.13 | 67.29 | +8.6% | yes |
+| dcv_step_rise_ps | ps | 2.16 | 2.26 | 3.19 | 12.81 | -4.5% | yes |
+| dcv_step_fall_ps | ps | 1.59 | 2.08 | 1.43 | 10.96 | -23.3% | yes |
+| dcv_step_ps | ps | 2.68 | 3.36 | 6.79 | 20.80 | -20.1% | yes |
+| stdc_vtn_v | V | 0.0159 | 0.0145 | 0.3339 | 0.3909 | +9.6% | yes |
+| stdc_vtp_v | V | 0.0057 | 0.0052 | 0.4085 | 0.4314 | +8.9% | yes |
+
+Measured at tt by `signoff sim signoff/dco.toml cells --corner tt --samples 40`, run from the repository root, on extracted netlists of the cells drawn from `designs/dco/sizes.toml`. Predicted by `jacsize compare` from the same sizes.
+<!-- mismatch committed: end -->
+
+At `runs/mismatch_sizes.toml`, the committed sizes with every device of dco_hdc and both varactors of dco_dcv twice as wide. `make mismatch` writes both tables. For this one it copies the working tree without `build` and `.git` to `build/mismatch-larger`, puts that file there as `designs/dco/sizes.toml`, builds the views and layouts there, and compares from this repository's root. The copy's three delay cells pass drc and lvs (`signoff run signoff/dco.toml --only drc,lvs` in the copy, which fails only on dco_control, whose layout the copy does not build).
+
+<!-- mismatch larger: begin -->
+| figure | unit | predicted standard deviation | measured | least | greatest | error | within 35 % |
+|---|---|---|---|---|---|---|---|
+| stdc_rise_ps | ps | 3.17 | 2.91 | 211.49 | 226.24 | +8.8% | yes |
+| stdc_fall_ps | ps | 2.64 | 2.07 | 123.04 | 133.01 | +27.4% | yes |
+| hdc_f0_ps | ps | 0.60 | 0.75 | 42.16 | 45.09 | -20.9% | yes |
+| hdc_step_ps | ps | 5.99 | 5.98 | 37.07 | 64.80 | +0.2% | yes |
+| dcv_step_rise_ps | ps | 1.75 | 1.83 | 3.21 | 11.06 | -4.6% | yes |
+| dcv_step_fall_ps | ps | 1.12 | 1.29 | 1.98 | 8.06 | -13.4% | yes |
+| dcv_step_ps | ps | 2.07 | 2.40 | 6.98 | 17.10 | -13.6% | yes |
+| stdc_vtn_v | V | 0.0159 | 0.0145 | 0.3339 | 0.3909 | +9.6% | yes |
+| stdc_vtp_v | V | 0.0057 | 0.0052 | 0.4085 | 0.4314 | +8.9% | yes |
+
+Measured at tt by `signoff sim signoff/dco.toml cells --corner tt --samples 40`, run in a copy of the repository at build/mismatch-larger, on extracted netlists of the cells drawn from `runs/mismatch_sizes.toml`. Predicted by `jacsize compare` from the same sizes.
+<!-- mismatch larger: end -->
+
+- The wider fine cells cut the measured spread of the testbench's hysteresis step from 7.30 to 5.98 ps and of its varactor step from 3.36 to 2.40 ps. The prediction follows both within 14 %.
+- The largest errors are in hdc_f0_ps (-26 % and -21 %), whose spread the model takes from the inverter's own devices and its driver's ramp, and in stdc_fall_ps (+17 % and +27 %).
+- The thresholds of the testbench's bare devices (0.3/0.2 um nmos, 0.75/0.2 um pmos) are a second look at the threshold law: 14.5 and 5.2 mV measured against 15.9 and 5.7 mV from the coefficients.
+- The model's figures of the stages have no testbench yet: the coarse segment's step and the round trip wait for the CCDS and steps benches, and the covers in real samples for the deadzone bench.
+
+## Earlier draw
+
+A 40-sample run of the same testbench at the sizes committed before this note (`signoff sim signoff/dco.toml cells --corner tt --samples 40` at commit a88abc5) gave hdc_step_ps a standard deviation of 8.87 ps and dcv_step_ps 3.40 ps, and "Design review of the plan" (W3) records a draw with another seed (7.2 and 3.1 ps). Its output is the test input `tests/cases/figures_mismatch_tt.txt`.
