@@ -1,0 +1,161 @@
+Design review findings
+======================
+
+The table follows the findings of "Design review of the plan" in the order given there: R1 to R12 (section Findings), S1 to S4 (section Second review), W1 to W3 (section Measured design window), R13 to R17 (section Review of the split C1) and R18 to R22 (section Review of the opened window). A finding is closed only by the run or test named in its row. For S1 to S4 the state also names the pending row that holds the case until the built part shows it. Milestones are those of "jacsize architecture" (section Milestones).
+
+Severity is high when a row of the specification fails or the block does not work, medium when a check would pass a fault or a margin is overstated, and low for cost, CI time or process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 24 24 24
+
+   * - finding
+     - severity
+     - fix
+     - test or run
+     - state
+   * - R1 ring stops when single passes are counted
+     - high
+     - C1 counts round trips on one polarity, a half period holds 2k + 1 passes, and both selects are sequenced.
+     - The control unit's testbench (``jacsize logic designs/dco``) and a closed-ring transient at C1 = 0, 1, 2, 3 and the 10 MHz code.
+     - open: the logic part is met, and the exit leaves on pass 2k + 1 in every testbench case. The closed-ring transient is issue 8 (the CCDS stage).
+   * - R2 power mis-multiplied, synchronous counter too costly
+     - high
+     - One ripple counter of sg13g2_sdfbbp_1 serves both halves, clocked by RT, with only bit 0 and the armed NOR2 on the ring clock.
+     - Energy per round trip from the typical Liberty and a transistor-level run (``make control-energy``, ``runs/control.md``), and the tile power bench.
+     - open, advanced: the routed unit takes 124.4 fJ per count at tt, 4.4 fJ over the 120 fJ of the plan. The ring's energy and the tile power bench wait.
+   * - R3 no round-trip time fits both the LSB chain and the counter
+     - high
+     - The design window is written as equations in jacsize and checked before sizing, and a ripple counter puts one flop on the fast path.
+     - ``jacsize size designs/dco``, the timing study (``jacsize timing designs/dco``, ``runs/control.md``) and the margin bench at ss and ff.
+     - open, advanced: the printed window is closed at tt, and all 54 timing checks are met on the routed block. The opened-window sizing and the margin bench wait.
+   * - R4 f_min at C1 = 1023 cannot run in CI
+     - low
+     - f_min is measured at the slowest driven code of each corner, and C1 = 1023 is run once outside CI.
+     - The range bench, and C1 = 1023 on the extracted tile recorded in ``runs/``.
+     - open: waits for the range bench.
+   * - R5 benches priced in periods
+     - low
+     - The steps and deadzone benches drive the stage cells open loop, with one rising and one falling edge per code.
+     - Open-loop steps compared once with ring periods at tt, and the recorded bench times.
+     - open: waits for the steps bench.
+   * - R6 CI budget incomplete, ngspice threads
+     - low
+     - The budget is rebuilt as devices times simulated time for every part, and every deck sets ``set num_threads=1``.
+     - ``[spice] init`` in ``signoff/dco.toml`` and each ``.spiceinit``, and CI run time per landing in ``runs/ci.md``.
+     - open, advanced: the thread setting and the CI times are in place. The budget waits for the benches.
+   * - R7 C1 = 0 and exit latency undefined
+     - high
+     - C1 = 0 is the bypass with a single pass, and the model carries the exit latency k.
+     - The steps bench at C1 = 0 to 1, 1 to 2 and 511 to 512.
+     - open: waits for the counter and CCDS milestone.
+   * - R8 weak-HDC fault might not break row 3
+     - medium
+     - jacsize predicts the patched cover per corner and sample, and the fault entry names the failing row item or stays a listed miss.
+     - The fault entry in ``signoff/dco.toml`` and its predicted cover in ``runs/``.
+     - open: pending row jacsize:fault-hdc. The equations that will predict it exist in ``designs/dco/model.py``.
+   * - R9 open-loop fault could pass a lone-maximum row
+     - medium
+     - The range bench prints a stopped ring as a failing figure, lists the unset measures in ``may_fail`` and starts from EN low.
+     - The patched copy shows spec:f_min failing, not a crash.
+     - open: pending row jacsize:fault-open-loop.
+   * - R10 OpenROAD changes the counter after Yosys
+     - medium
+     - No clock-tree synthesis, repair or buffering, only sg13g2_fill_1 and sg13g2_fill_2 as fill, and the routed netlist feeds LVS.
+     - Tile LVS on the routed block's final netlist.
+     - open, advanced: ``jacsize netlist-check`` holds the routed netlist to the synthesised one, and block LVS uses the routed netlist. Tile LVS waits for the tile.
+   * - R11 rows signed off on a core that LVS never saw
+     - medium
+     - The core and every stage cell are laid-out cells in the sign-off configuration, and the XSPICE counter takes delays per corner.
+     - The cells and core listed in ``signoff/dco.toml``, and the XSPICE counter against the transistor-level counter at each corner.
+     - open, advanced: the three delay cells and the control block are listed and pass drc, lvs and pex, with figures in ``runs/cells.md`` from extracted netlists.
+   * - R12 LSB target left 4 % at ss
+     - medium
+     - The tt LSB target is an equation of the model, and every step figure is compared once with a 1 ps step-ceiling run.
+     - ``jacsize size designs/dco``, and the 1 ps step-ceiling comparison of the steps bench.
+     - open, advanced: target 13.88 ps for the committed sizes, whose LSB is 13.63 ps at tt and 19.65 ps at ss. The 1 ps comparison waits for the steps bench.
+   * - S1 cycle-stage step taken as 2 t_rt, hiding the hand-over and exit latency
+     - medium
+     - The CCDS step is the largest closed-ring period change between C1 = 0 and 1 and between 1 and 2, per corner and sample.
+     - The ccds, steps and deadzone benches, with 511 to 512 measured per corner outside CI.
+     - open: issue 8 and the steps bench. Pending rows dco:spec:cover_cts and dco:spec:cover_cts_mc.
+   * - S2 code changes on the running ring add a pulse or a wrong count
+     - high
+     - The control unit registers C1, C2, F1 and F2 and applies them together where every coarse path has settled.
+     - ``jacsize logic designs/dco`` with all four codes changed mid-half, and the control unit's timing study.
+     - open, advanced: met in the control unit, where a new C1 reaches the loads one period after it is registered. The ring-level bench waits. Pending row jacsize:counter.
+   * - S3 bandgap core can stay with its diodes off
+     - high
+     - The start-up branch releases only once the diodes carry current.
+     - The start-up bench over mismatch samples, failing unless the output settles at the intended operating point.
+     - open: bandgap milestone. Pending row bandgap:spec:startup.
+   * - S4 counter counting up to C1 can miss a rippling decode
+     - high
+     - The counter loads C1 and counts down, and its reload between exit and re-entry is budgeted at ss.
+     - ``jacsize logic designs/dco`` at loads 2^n - 1, 2^n and 2^n + 1, the timing study, and the transistor-level counter on dco_ccds.
+     - open, advanced: met in logic and in STA, with the exit taken by the armed gate and a prime latch. The transistor-level runs wait. Pending row jacsize:counter.
+   * - W1 with C1 applied whole, no t_rt fits
+     - high
+     - C1 is split over the two half periods, so the CCDS step is t_rt, and the window holds the hand-over.
+     - The design window in jacsize, and the CCDS and power benches.
+     - open: at tt the power row needs t_rt of at least 893 ps and the cascade allows at most 788 ps. The CCDS stage's t_rt and energy wait.
+   * - W2 hysteresis-to-varactor ratio leaves the window at a crossing
+     - high
+     - The HDC is sized to track the DCV over temperature, and each link is sized at its worst corner.
+     - The crossings run of the steps bench.
+     - open, advanced: each cascade link is held at every corner, nominally and in the worst of 40 mismatch samples. The crossings run waits for the steps bench.
+   * - W3 fine-cell mismatch breaks row 3 in the mismatch run
+     - high
+     - jacsize measures Pelgrom coefficients, writes every spread as an equation of the sizes and holds each cover at its worst of 40 samples.
+     - The 40-sample cells run against the predicted spreads (``runs/mismatch.md``), and the deadzone bench.
+     - open, advanced: the predicted spreads are within 35 % of 40 extracted samples, and the new sizes give a worst-sample cover_fts2 of 1.27, 1.23 and 1.75 at tt, ss and ff. The deadzone bench waits.
+   * - R13 C1 = 1 wrapped the counter
+     - high
+     - A half whose load is zero bypasses, held by a registered flag.
+     - C1 = 1 in both phases at every corner in the ccds bench, and ``jacsize logic designs/dco``.
+     - open, advanced: the testbench checks both halves of C1 = 1 (1 and 3 passes) on the RTL and the routed netlist. The ccds bench at every corner waits.
+   * - R14 reload could not land in time at ss
+     - high
+     - Both loads are registered when the codes are applied, and the load path is budgeted against the shortest exit-to-first-count gap.
+     - The timing study (``jacsize timing designs/dco``, ``runs/control.md``), and the transistor-level counter at ss in CI.
+     - open, advanced: the load registers, load choice and release are met at every corner. The transistor-level counter at ss in CI waits.
+   * - R15 window left out the hand-over and the per-half costs
+     - medium
+     - The chain holds t_rt + h, and the code registers are clock-gated.
+     - The power bench and the design window in jacsize.
+     - open, advanced: the model carries h (0.1 t_rt until measured) and the per-half costs, but not the held counter's RT edges. The power bench is not built.
+   * - R16 single entry edges hid the closed-ring timing
+     - medium
+     - The ccds bench closes the loop through real cells matching the outer path, at every corner and sample.
+     - The ccds bench closed through real cells.
+     - open: issue 8 (the CCDS stage). The control unit's testbench already closes a delay model of both loops.
+   * - R17 d_cosim defaults hid the counter's timing
+     - medium
+     - Bridge and output delays well below a round trip with Liberty ramps, and a transistor-level counter run in CI at ss.
+     - The XSPICE comparison and the transistor-level counter run in CI.
+     - open: issue 8. ``jacsize sdf`` writes an SDF per corner, and the gate-level testbench fails with every delay tripled.
+   * - R18 pass 1 reaches the demux before DEMUX_SEL turns
+     - high
+     - DEMUX_SEL turns inner for the coming half from LEAD, and the path is held to t_mux + t_stdc.
+     - The timing study (``runs/control.md``) with budgets from the prediction, and the ccds bench at C1 = 1, 2 and 3 at every corner.
+     - open, advanced: met at tt, ss and ff (570.6, 898.9 and 375.5 ps against 751.3, 1200.8 and 484.1 ps). The predicted budgets and the ccds bench wait.
+   * - R19 counter 1's flag misses the shortest half
+     - high
+     - A new C1 reaches the loads one period later from settled sums, and the shortest half is taken from the f_max target.
+     - The timing study (``runs/control.md``), and the testbench and ccds bench with C1 stepped on the running ring at the fastest outer path.
+     - open, advanced: met with the shortest half at the f_max target (1590 ps at ss), and the testbench steps C1 on the running ring. The ccds bench waits.
+   * - R20 ring's energy share below what the ring uses today
+     - medium
+     - The counter is budgeted at the measured floor of the kit's cells, and RT carries no gate of the unit besides bit 0.
+     - The search's printed window, and the energy per round trip of the ccds bench.
+     - open: waits for the sizing of the opened window. RT drives only bit 0 and the armed NOR2, 11.2 fC per round trip at tt (13.5 fJ, 9.4 fF with its wire).
+   * - R21 exit budget shrinks while the exit path grows
+     - high
+     - The exit is taken by the armed NOR2 of RT and a prime latch, not by a flop on the ring clock.
+     - The timing study (``jacsize timing designs/dco``, ``runs/control.md``) at the sized t_rt at every corner.
+     - open, advanced: met at the target t_rt with 49.9, 82.8 and 26.6 ps to spare at tt, ss and ff. The sized t_rt and a rerun of the study wait.
+   * - R22 cover margin taken at ss is not there at ff
+     - medium
+     - The cover margin is dropped, and each link is held at its worst corner.
+     - The search's covers at every corner, and the steps bench at ff.
+     - open, advanced: every cover is held at 1.2 nominally and in the worst of 40 samples per corner, and cover_cts and cover_fts1 bind at ff (1.200 and 1.201). Coarse sizes and steps bench wait.

@@ -11,9 +11,9 @@ The first block is a crystal-less reference clock for a body-area-network node, 
 | dco_dcv | varactor cell whose gate capacitance at N rises when F is high | N F VDD VSS |
 | dco_control | control unit of the cycle-controlled stage: code registers, one ripple counter clocked by the round trip with latched exits, and the mux and demux selects, a placed and routed block of the kit's standard cells | EN C1 C2 F1 F2 RT LEAD ENTRY MUX_SEL DEMUX_SEL C2Q F1Q F2Q VDD VSS |
 
-jacsize sizes them from the locked limits and the design targets of `designs/dco/spec.toml`, with the equations of `designs/dco/model.py` and unit device figures that it measures at each corner in ngspice. The search writes `designs/dco/sizes.toml`, and the schematics and symbols in `designs/dco/xschem/` are rendered from the templates in `designs/dco/templates/` with those sizes. The layout generators in `designs/dco/layout/` read the same file. "Sizing of the DCO" (`docs/sizing.md`) describes the equations, the search and its present result, `runs/prediction.md` holds the predictions against ngspice, `runs/mismatch.md` the Pelgrom coefficients and the predicted spreads against mismatch samples, and `runs/cells.md` the figures of the extracted cells.
+jacsize sizes them from the locked limits and the design targets of `designs/dco/spec.toml`, with the equations of `designs/dco/model.py` and unit device figures that it measures at each corner in ngspice. The search writes `designs/dco/sizes.toml`, and the schematics and symbols in `designs/dco/xschem/` are rendered from the templates in `designs/dco/templates/` with those sizes. The layout generators in `designs/dco/layout/` read the same file. "Sizing of the DCO" (`doc/sizing.md`) describes the equations, the search and its present result, `runs/prediction.md` holds the predictions against ngspice, `runs/mismatch.md` the Pelgrom coefficients and the predicted spreads against mismatch samples, and `runs/cells.md` the figures of the extracted cells.
 
-The control unit is Verilog in `designs/dco/rtl/`. Yosys maps it to sg13g2_stdcell with the typical Liberty and OpenROAD places and routes it with the scripts in `designs/dco/control/`, with no clock-tree synthesis or repair, and the build fails unless the routed netlist equals the synthesised one. Its LVS netlist is SPICE written from the routed netlist with the kit's subcircuits. "Control unit of the DCO" (`docs/control.md`) describes it, and `runs/control.md` holds its size, testbench runs, timing study and energy per count.
+The control unit is Verilog in `designs/dco/rtl/`. Yosys maps it to sg13g2_stdcell with the typical Liberty and OpenROAD places and routes it with the scripts in `designs/dco/control/`, with no clock-tree synthesis or repair, and the build fails unless the routed netlist equals the synthesised one. Its LVS netlist is SPICE written from the routed netlist with the kit's subcircuits. "Control unit of the DCO" (`doc/control.md`) describes it, and `runs/control.md` holds its size, testbench runs, timing study and energy per count.
 
 ## Commands
 
@@ -59,7 +59,7 @@ The Python dependencies are numpy, scipy, sympy, jinja2, spicelib and klayout. C
 
 The limits are the locked specification in `signoff/dco.limits.toml` and `signoff/bandgap.limits.toml`, copied unchanged from the project's lock. `signoff/pending` lists every row, check and item of the project that is not met or not built yet, with its reason. CI prints it at the end of every run.
 
-The design-review findings and their state are tracked in `docs/review.md`.
+The design-review findings and their state are tracked in `doc/design_review.rst`.
 
 ## Layout of the repository
 
@@ -69,7 +69,7 @@ The design-review findings and their state are tracked in `docs/review.md`.
                         the control unit's RTL and testbench (rtl/) and its flow scripts and budgets (control/)
     signoff/            sign-off configuration, locked limits, pending list
     tests/              pytest, with own inputs in tests/cases
-    docs/               design notes and the review table
+    doc/                design notes and the review table
     runs/               short reports of runs that the documents quote
 
 Built files (GDS, netlists, the virtual environment, sign-off reports) go to `build/`, which is never committed.

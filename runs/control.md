@@ -1,6 +1,6 @@
 # Control unit
 
-These are the figures of the DCO's control unit ("Control unit of the DCO", `docs/control.md`) as routed from `designs/dco/rtl/dco_control.v` by `make control`. Each table names the command that made it, run from the repository root on 2026-12-24.
+These are the figures of the DCO's control unit ("Control unit of the DCO", `doc/control.md`) as routed from `designs/dco/rtl/dco_control.v` by `make control`. Each table names the command that made it, run from the repository root on 2026-12-24.
 
 ## Size
 

@@ -1,6 +1,6 @@
 # Cycle-controlled delay stage of the DCO
 
-The CCDS holds a mux, the Schmitt-trigger delay cell dco_stdc and a demux. While the demux selects the inner loop the three form a small ring with a round trip of two passes, and the control unit (`docs/control.md`) counts the round trips and turns both selects. This note fixes the circuits of the mux and the demux from the control unit's contract. The cells are not drawn yet, and every figure of the stage is still open in `signoff/pending` (jacsize:counter, jacsize:counter-xspice and the spec rows).
+The CCDS holds a mux, the Schmitt-trigger delay cell dco_stdc and a demux. While the demux selects the inner loop the three form a small ring with a round trip of two passes, and the control unit (`doc/control.md`) counts the round trips and turns both selects. This note fixes the circuits of the mux and the demux from the control unit's contract. The cells are not drawn yet, and every figure of the stage is still open in `signoff/pending` (jacsize:counter, jacsize:counter-xspice and the spec rows).
 
 ## Stage ports
 
