@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 JACSIZE := $(VENV)/bin/jacsize
 
 DESIGN := designs/dco
-CELLS := dco_stdc dco_hdc dco_dcv
+CELLS := dco_stdc dco_hdc dco_dcv dco_cts dco_ret
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 TOOLS := ngspice xschem klayout magic netgen signoff yosys openroad sta iverilog vvp
@@ -38,6 +38,12 @@ size: setup
 
 predict: setup
 	$(JACSIZE) predict $(DESIGN)
+
+# The control unit's timing budgets and its testbench's loop delays from the prediction of the sizes. The
+# committed files still hold the plan's targets: with the prediction's figures the routed testbench fails.
+.PHONY: budgets
+budgets: setup
+	$(JACSIZE) budgets $(DESIGN)
 
 # VIEWS
 views: $(NETLISTS)
@@ -91,6 +97,7 @@ prediction: views layout | $(VENV)/.installed
 	signoff run signoff/dco.toml --only pex
 	$(JACSIZE) compare $(DESIGN) --extracted --report runs/prediction.md
 	$(PY) $(DESIGN)/benches/hdc_sweep.py --report runs/prediction.md
+	$(PY) $(DESIGN)/benches/ring.py --report runs/prediction.md
 
 # MISMATCH
 # The predicted spreads of the cell testbench against 40 mismatch samples of the extracted cells, at the
@@ -100,6 +107,7 @@ MISMATCH_COPY := build/mismatch-larger
 .PHONY: mismatch
 mismatch: views layout | $(VENV)/.installed
 	$(JACSIZE) compare $(DESIGN) --samples 40 --report runs/mismatch.md
+	$(PY) runs/mismatch_sizes.py
 	rm -rf $(MISMATCH_COPY) && mkdir -p $(MISMATCH_COPY)/build
 	rsync -a --exclude /build --exclude /.git ./ $(MISMATCH_COPY)/
 	ln -s $(CURDIR)/$(VENV) $(MISMATCH_COPY)/$(VENV)
@@ -110,14 +118,15 @@ mismatch: views layout | $(VENV)/.installed
 
 # TESTS
 # The search runs again and must give the committed sizes and views; the cell predictions are then held
-# to the schematic testbench at every corner and their spreads to 40 mismatch samples at tt, and the
-# control unit to its testbench and timing study.
+# to the schematic testbench at every corner and their spreads to 40 mismatch samples at tt, the inner
+# ring to its schematic run, and the control unit to its testbench and timing study.
 test: setup
 	$(PY) -m pytest -q
 	$(JACSIZE) size $(DESIGN) --check --quiet
 	$(MAKE) views layout
 	$(JACSIZE) compare $(DESIGN)
 	$(JACSIZE) compare $(DESIGN) --samples 40
+	$(PY) $(DESIGN)/benches/ring.py
 	$(MAKE) control-logic control-check
 	$(JACSIZE) energy $(DESIGN) --control $(CONTROL)
 	$(MAKE) signoff

@@ -28,7 +28,7 @@ Severity is high when a row of the specification fails or the block does not wor
      - high
      - The design window is written as equations in jacsize and checked before sizing, and a ripple counter puts one flop on the fast path.
      - ``jacsize size designs/dco``, the timing study (``jacsize timing designs/dco``, ``runs/control.md``) and the margin bench at ss and ff.
-     - open, advanced: the printed window is closed at tt, and all 54 timing checks are met on the routed block. The opened-window sizing and the margin bench wait.
+     - open, advanced: with the return, the coarse cell and every timing check in the search, the window stays closed at tt (power needs 1151 ps, cascade allows 1002 ps). Margin bench waits.
    * - R4 f_min at C1 = 1023 cannot run in CI
      - low
      - f_min is measured at the slowest driven code of each corner, and C1 = 1023 is run once outside CI.
@@ -98,7 +98,7 @@ Severity is high when a row of the specification fails or the block does not wor
      - high
      - C1 is split over the two half periods, so the CCDS step is t_rt, and the window holds the hand-over.
      - The design window in jacsize, and the CCDS and power benches.
-     - open: at tt the power row needs t_rt of at least 893 ps and the cascade allows at most 788 ps. The CCDS stage's t_rt and energy wait.
+     - open: four attempts in "Sizing of the DCO" leave power and f_max 18.5 % short; the window at tt is 1151 ps against 1002 ps. CCDS benches wait.
    * - W2 hysteresis-to-varactor ratio leaves the window at a crossing
      - high
      - The HDC is sized to track the DCV over temperature, and each link is sized at its worst corner.
@@ -108,7 +108,7 @@ Severity is high when a row of the specification fails or the block does not wor
      - high
      - jacsize measures Pelgrom coefficients, writes every spread as an equation of the sizes and holds each cover at its worst of 40 samples.
      - The 40-sample cells run against the predicted spreads (``runs/mismatch.md``), and the deadzone bench.
-     - open, advanced: the predicted spreads are within 35 % of 40 extracted samples, and the new sizes give a worst-sample cover_fts2 of 1.27, 1.23 and 1.75 at tt, ss and ff. The deadzone bench waits.
+     - open, advanced: predicted spreads lie within 35 % of 40 extracted samples (``runs/mismatch.md``); every worst-sample cover is at least 1.2 and binds at 1.200. Deadzone bench waits.
    * - R13 C1 = 1 wrapped the counter
      - high
      - A half whose load is zero bypasses, held by a registered flag.
@@ -123,7 +123,7 @@ Severity is high when a row of the specification fails or the block does not wor
      - medium
      - The chain holds t_rt + h, and the code registers are clock-gated.
      - The power bench and the design window in jacsize.
-     - open, advanced: the model carries h (0.1 t_rt until measured) and the per-half costs, but not the held counter's RT edges. The power bench is not built.
+     - open, advanced: the model carries h (0.1 t_rt until measured), the return and the measured 124.4 fJ per count; power is 237.1 uW at tt. The power bench is not built.
    * - R16 single entry edges hid the closed-ring timing
      - medium
      - The ccds bench closes the loop through real cells matching the outer path, at every corner and sample.
@@ -148,7 +148,7 @@ Severity is high when a row of the specification fails or the block does not wor
      - medium
      - The counter is budgeted at the measured floor of the kit's cells, and RT carries no gate of the unit besides bit 0.
      - The search's printed window, and the energy per round trip of the ccds bench.
-     - open: waits for the sizing of the opened window. RT drives only bit 0 and the armed NOR2, 11.2 fC per round trip at tt (13.5 fJ, 9.4 fF with its wire).
+     - open: the ring takes 101.5 fJ per round trip at tt by the model (return 22.3, RT 13.4) against 45 fJ, and its schematic run more. Ccds bench waits.
    * - R21 exit budget shrinks while the exit path grows
      - high
      - The exit is taken by the armed NOR2 of RT and a prime latch, not by a flop on the ring clock.
@@ -158,4 +158,4 @@ Severity is high when a row of the specification fails or the block does not wor
      - medium
      - The cover margin is dropped, and each link is held at its worst corner.
      - The search's covers at every corner, and the steps bench at ff.
-     - open, advanced: every cover is held at 1.2 nominally and in the worst of 40 samples per corner, and cover_cts and cover_fts1 bind at ff (1.200 and 1.201). Coarse sizes and steps bench wait.
+     - open, advanced: the coarse cell has sizes of its own, and every link is held at its worst corner; cover_fts1 binds at ff and cover_cts at ss. Steps bench waits.

@@ -13,8 +13,10 @@ from jacsize.layout import read_sizes
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 DESIGN = ROOT / "designs" / "dco"
-CELLS = ("dco_stdc", "dco_hdc", "dco_dcv")
-PORTS = {"dco_stdc": "A Y VDD VSS", "dco_hdc": "A Y F FN VDD VSS", "dco_dcv": "N F VDD VSS"}
+HAND_DRAWN = ("dco_stdc", "dco_hdc", "dco_dcv")
+CELLS = HAND_DRAWN + ("dco_cts", "dco_ret")
+PORTS = {"dco_stdc": "A Y VDD VSS", "dco_hdc": "A Y F FN VDD VSS", "dco_dcv": "N F VDD VSS",
+         "dco_cts": "A Y F FN VDD VSS", "dco_ret": "A Y VDD VSS"}
 DEVICE = re.compile(r"^X(\w+) .* w=(\S+)u l=(\S+)u ng=1 m=1$")
 
 
@@ -72,15 +74,18 @@ def test_sizes_are_written_as_xschem_carries_them(value, text):
 def test_rendered_views_netlist_as_the_hand_drawn_ones(tmp_path):
     views = emit.render(DESIGN, CASES / "emit_hand_drawn_sizes.toml")
     lines = netlists(views, tmp_path)
-    for cell in CELLS:
+    for cell in HAND_DRAWN:
         assert lines[cell] == hand_drawn(cell), cell
+    assert lines["dco_cts"][1:] == hand_drawn("dco_hdc")[1:]
 
 
 def test_committed_sizes_reach_every_device_line(tmp_path):
     lines = netlists(emit.render(DESIGN), tmp_path)
     for cell in CELLS:
         assert lines[cell][0] == f".subckt {cell} {PORTS[cell]}"
-        assert without_sizes(lines[cell]) == without_sizes(hand_drawn(cell)), cell
+        drawn = {"dco_cts": "dco_hdc"}.get(cell, cell)
+        if drawn in HAND_DRAWN:
+            assert without_sizes(lines[cell][1:]) == without_sizes(hand_drawn(drawn)[1:]), cell
 
         devices = {}
         for line in lines[cell]:
@@ -141,12 +146,12 @@ def test_missing_template_folder_is_refused(tmp_path):
 
 
 def test_missing_sizes_file_is_refused(tmp_path):
-    with pytest.raises(EmitError, match=r"dco_dcv\.sch\.j2: .*none\.toml: no such sizes file"):
+    with pytest.raises(EmitError, match=r"\.sch\.j2: .*none\.toml: no such sizes file"):
         emit.render(DESIGN, tmp_path / "none.toml")
 
 
 def test_garbled_sizes_file_is_refused():
-    with pytest.raises(EmitError, match=r"dco_dcv\.sch\.j2: .*emit_sizes_garbled\.toml: not TOML"):
+    with pytest.raises(EmitError, match=r"\.sch\.j2: .*emit_sizes_garbled\.toml: not TOML"):
         emit.render(DESIGN, CASES / "emit_sizes_garbled.toml")
 
 

@@ -432,3 +432,54 @@ def test_parts_must_add_up_to_the_block():
     with pytest.raises(energy.EnergyError, match="printed no charge_vdd_rest"):
         energy.transistor_figures({key: value for key, value in values.items() if key != "charge_vdd_rest"},
                                   params, parts)
+
+
+# RECORD
+
+RECORD = "[tt]\ncount_fj = 124.4\nring_charge_fc = 11.21\n"
+
+
+def test_record_reads_back(tmp_path):
+    path = tmp_path / "energy.toml"
+    path.write_text(RECORD)
+    assert energy.read_record(path) == {"count_fj": 124.4, "ring_charge_fc": 11.21}
+
+
+def test_committed_record_reads():
+    found = energy.read_record(Path(__file__).parents[1] / "designs" / "dco" / energy.RECORD)
+    assert found["count_fj"] > 0 and found["ring_charge_fc"] > 0
+
+
+@pytest.mark.parametrize("text, message", [
+    (RECORD.replace("count_fj = 124.4\n", ""), "must hold exactly"),
+    (RECORD + "extra = 1\n", "must hold exactly"),
+    (RECORD.replace("[tt]", "[ss]"), "must hold exactly"),
+    (RECORD.replace("124.4", "-124.4"), "is not a positive number"),
+    (RECORD.replace("124.4", "'124.4'"), "is not a positive number"),
+    (RECORD.replace("124.4", "nan"), "is not a positive number"),
+    (RECORD.replace("= 124.4", "124.4"), "cannot read"),
+])
+def test_garbled_record_fails(tmp_path, text, message):
+    path = tmp_path / "energy.toml"
+    path.write_text(text)
+    with pytest.raises(energy.EnergyError, match=message):
+        energy.read_record(path)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(energy.EnergyError, match="cannot read"):
+        energy.read_record(tmp_path / "energy.toml")
+
+
+@pytest.mark.parametrize("scale, passes", [(1.0199, True), (1.0201, False), (0.9801, True), (0.9799, False)])
+@pytest.mark.parametrize("figure", ["dynamic", "ring_charge"])
+def test_run_against_the_record(tmp_path, figure, scale, passes):
+    path = tmp_path / "energy.toml"
+    path.write_text(RECORD)
+    spice = {"dynamic": 124.4e-15, "ring_charge": 11.21e-15}
+    spice[figure] *= scale
+    if passes:
+        energy.check_record(path, spice)
+    else:
+        with pytest.raises(energy.EnergyError, match="the run lies"):
+            energy.check_record(path, spice)

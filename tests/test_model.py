@@ -19,20 +19,21 @@ VALUES = {
     "hdc_inverter_n": 0.515, "hdc_inverter_p": 0.61, "hdc_tristate_n": 0.345, "hdc_tristate_p": 0.34,
     "dcv_varactor_n": 0.305, "dcv_varactor_p": 0.3, "dcv_varactor_l": 0.35,
     "mux_n": 0.825, "mux_p": 1.115, "demux_n": 0.78, "demux_p": 0.81,
+    "cts_inverter_n": 0.6, "cts_inverter_p": 0.8, "cts_tristate_n": 0.35, "cts_tristate_p": 0.35,
+    "return_n": 0.3, "return_p": 0.45,
 }
-CHOICES = {"stdc_length": 0.2, "cts_cells": 2, "cts_enabled": 1, "fts2_buffers": 2}
+CHOICES = {"stdc_length": 0.2, "return_length": 0.2, "cts_cells": 2, "cts_enabled": 1, "fts2_buffers": 2}
 SETTINGS = {
     MODEL.vdd: 1.2,
     MODEL.clock_pin: 2.8e-15,
-    MODEL.clock_to_q: 2.1e-10,
-    MODEL.clock_to_q_min: 1.9e-10,
-    MODEL.gate_delay: 5.5e-11,
     MODEL.flop_energy: 5.15e-14,
-    MODEL.liberty_energy: 9.5e-14,
+    MODEL.count_energy: 1.244e-13,
     MODEL.wire: 1.5e-15,
     MODEL.handover: 0.1,
     MODEL.exit_latency: 0,
     MODEL.frequency: 1e7,
+    **{MODEL.path_delay[key]: paths["tt"] * 1e-12 for key, _, _, _, paths in MODEL.CHECKS},
+    **{MODEL.fixed_figure[name]: values["tt"] * 1e-12 for name, values in MODEL.FIXED_FIGURES.items()},
 }
 LSB_BOUND = 20e-12
 POWER_BOUND = 200e-6
@@ -170,10 +171,11 @@ def test_margin_at_and_past_a_bound(name, value, met):
 
 # SIZES
 
-@pytest.mark.parametrize("length", [0.2, 0.8])
-def test_values_of_inverts_sizes_of(length):
-    choices = dict(CHOICES, stdc_length=length)
-    assert MODEL.values_of(MODEL.sizes_of(VALUES, choices)) == (VALUES, {"stdc_length": length})
+@pytest.mark.parametrize("length, back", [(0.2, 0.3), (0.8, 0.13)])
+def test_values_of_inverts_sizes_of(length, back):
+    choices = dict(CHOICES, stdc_length=length, return_length=back)
+    assert MODEL.values_of(MODEL.sizes_of(VALUES, choices)) == (VALUES, {"stdc_length": length,
+                                                                      "return_length": back})
 
 
 def broken(edit):
@@ -192,6 +194,9 @@ def broken(edit):
     (lambda s: s.pop("dco_mux"), r"the sizes hold no \[dco_mux\]"),
     (lambda s: s["dco_hdc"].pop("MN3"), r"\[dco_hdc\] gives no size for MN3"),
     (lambda s: s["dco_stdc"].update(MN3=(0.3, 0.3)), r"\[dco_stdc\] the devices differ in length"),
+    (lambda s: s["dco_ret"].update(MN1=(0.3, 0.3)), r"\[dco_ret\] the devices differ in length"),
+    (lambda s: s["dco_cts"].update(MN1=(0.3, 0.2)), r"\[dco_cts\] every device must be 0.13 um long"),
+    (lambda s: s.pop("dco_ret"), r"the sizes hold no \[dco_ret\]"),
     (lambda s: s["dco_hdc"].update(MP1=(0.61, 0.2)), r"\[dco_hdc\] every device must be 0.13 um long"),
 ])
 def test_values_of_refuses_sizes_the_search_cannot_give(edit, message):
@@ -294,3 +299,38 @@ def test_bare_threshold_devices_match_the_testbench():
                          re.M).groups()
         found[name] = (kind[0], float(w), float(l))
     assert found == MODEL.BENCH_DEVICES
+
+
+# CONTROL UNIT
+
+def test_control_checks_take_the_predicted_budgets_over_the_recorded_paths():
+    figures = tt()
+    checks = {name: (key, kind, paths) for key, name, kind, _, paths in MODEL.CHECKS}
+    key, kind, paths = checks["exit decision within a pass"]
+    assert kind == "max"
+    assert figures[key] == pytest.approx(figures["t_rt"] / 2 / (paths["tt"] * 1e-12), rel=1e-9)
+    key, kind, paths = checks["exit hold at the demux"]
+    assert kind == "min"
+    assert figures[key] == pytest.approx(paths["tt"] * 1e-12 / figures["t_demux"], rel=1e-9)
+    key, _, paths = checks["live latch of half 0 cleared within a pass"]
+    clear = MODEL.FIXED_FIGURES["clear"]["tt"] * 1e-12
+    assert figures[key] == pytest.approx((figures["t_rt"] / 2 - clear) / (paths["tt"] * 1e-12), rel=1e-9)
+
+
+def test_every_recorded_check_is_a_constraint_at_its_corners():
+    rules = {rule.name: rule for rule in MODEL.constraints(SPEC)}
+    for key, name, _, _, paths in MODEL.CHECKS:
+        rule = rules[f"control: {name}"]
+        assert rule.figure == key and rule.min == 1.0 and set(rule.corners) == set(paths)
+
+
+def test_budgets_follow_the_figures():
+    figures = tt()
+    found = MODEL.budgets(figures)
+    assert found["figures.round_trip"] == figures["t_rt"]
+    assert found["figures.outer"] == pytest.approx(figures["period_min"] / 2 - figures["t_mux"] - figures["t_stdc"]
+                                                   - figures["t_demux"])
+    assert found["figures.lead"] == pytest.approx(figures["t_fts1"] + figures["t_fts2"])
+    assert found["slews.RT.rise"] == pytest.approx(0.6 * figures["ramp_rt_rise"])
+    assert {f"{table}.{key}" for table, key in MODEL.TIMING_BUDGETS} <= set(found)
+    assert set(MODEL.LOOP_DELAYS.values()) <= set(found)

@@ -568,3 +568,57 @@ def test_fold_refuses_a_wire_that_no_iopath_takes(old, new, message):
     assert old in text
     with pytest.raises(timing.TimingError, match=message):
         timing.fold_interconnect(text.replace(old, new, 1))
+
+
+# RECORD
+
+def record_rows():
+    check = timing.Check("exit decision", "max", ["exit"], "one_pass")
+    other = timing.Check("exit hold", "min", ["exit"], "demux")
+    return [timing.Row(check, "tt", 400.0, timing.Found("exit", "DEMUX_SEL", 350.1)),
+            timing.Row(check, "ss", 636.5, timing.Found("exit", "DEMUX_SEL", 553.7)),
+            timing.Row(other, "tt", 72.2, timing.Found("exit", "DEMUX_SEL", 293.6))]
+
+
+def test_record_reads_back(tmp_path):
+    path = tmp_path / "paths.toml"
+    path.write_text(timing.record_text(record_rows()))
+    assert timing.read_record(path) == {"exit decision": {"tt": 350.1, "ss": 553.7}, "exit hold": {"tt": 293.6}}
+    timing.check_record(path, record_rows())
+
+
+@pytest.mark.parametrize("shift, passes", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)])
+def test_run_against_the_record(tmp_path, shift, passes):
+    path = tmp_path / "paths.toml"
+    path.write_text(timing.record_text(record_rows()))
+    rows = record_rows()
+    rows[1].worst.delay += shift
+    if passes:
+        timing.check_record(path, rows)
+    else:
+        with pytest.raises(timing.TimingError, match="exit decision at ss: 554.7 ps, recorded 553.7 ps|"
+                                                     "exit decision at ss: 552.7 ps, recorded 553.7 ps"):
+            timing.check_record(path, rows)
+
+
+def test_a_row_that_the_record_lacks_fails(tmp_path):
+    path = tmp_path / "paths.toml"
+    path.write_text(timing.record_text(record_rows()[:2]))
+    with pytest.raises(timing.TimingError, match="exit hold at tt is not recorded"):
+        timing.check_record(path, record_rows())
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[path]]\ncheck = "a"\ntt = -1.0\n', "not a positive number"),
+    ('[[path]]\ncheck = "a"\ntt = "1"\n', "not a positive number"),
+    ('[[path]]\ncheck = "a"\n', "has no corner"),
+    ('[[path]]\ntt = 1.0\n', "names its check"),
+    ('[[path]]\ncheck = "a"\ntt = 1.0\n[[path]]\ncheck = "a"\ntt = 2.0\n', "recorded twice"),
+    ('[paths]\n', "only \\[\\[path\\]\\] entries"),
+    ('[[path]\n', "cannot read"),
+])
+def test_garbled_record_fails(tmp_path, text, message):
+    path = tmp_path / "paths.toml"
+    path.write_text(text)
+    with pytest.raises(timing.TimingError, match=message):
+        timing.read_record(path)

@@ -1,9 +1,13 @@
 """Equations of the DCO, in seconds, farads and um, of device sizes, unit figures and settings."""
 
+import tomllib
+from pathlib import Path
+
 import sympy as sp
 
-from jacsize import cascade, mismatch
+from jacsize import cascade, energy, mismatch, timing
 from jacsize.size import UNIT_SCALES, Constraint
+from jacsize.spec import SpecError as spec_error
 from jacsize.units import FIGHT_CELLS
 
 LN2 = sp.log(2)
@@ -14,21 +18,46 @@ FTS2_CELLS = 7
 CTS_PATHS = 5
 COUNTER_BITS = 10
 COARSE_STEPS = CTS_PATHS - 1
+RETURN_STAGES = 2       # inverters of the inner return, an even number so that the return does not invert
 
 # SETTINGS
 vdd = sp.Symbol("vdd", positive=True)
 wire = sp.Symbol("wire", nonnegative=True)              # wiring capacitance at one cell pin
-clock_pin = sp.Symbol("clock_pin", nonnegative=True)    # flop clock pin on the inner ring
-clock_to_q = sp.Symbol("clock_to_q", positive=True)     # counter flop, clock to Q, slower edge
-clock_to_q_min = sp.Symbol("clock_to_q_min", positive=True)   # the same, faster edge
-gate_delay = sp.Symbol("gate_delay", positive=True)     # one decode gate
-flop_energy = sp.Symbol("flop_energy", positive=True)   # one counter flop toggling once, its load included
-liberty_energy = sp.Symbol("liberty_energy", positive=True)   # the same toggle from the Liberty's arcs
+clock_pin = sp.Symbol("clock_pin", nonnegative=True)    # the control unit's load on RT, the inner ring's node
+flop_energy = sp.Symbol("flop_energy", positive=True)   # one select or phase flop toggling once
+count_energy = sp.Symbol("count_energy", positive=True)   # the control unit's energy per count
 handover = sp.Symbol("handover", nonnegative=True)      # hand-over h, as a fraction of a round trip
 exit_latency = sp.Symbol("exit_latency", nonnegative=True)   # e, in round trips
 frequency = sp.Symbol("frequency", positive=True)       # output frequency of the power row
-SETTINGS = (vdd, wire, clock_pin, clock_to_q, clock_to_q_min, gate_delay, flop_energy, liberty_energy, handover,
-            exit_latency, frequency)
+
+
+def read_control(folder):
+    """The checks and derived figures of control/timing.toml with the recorded worst path of every check.
+
+    Each check holds its path to a limit that the timing study writes from budgets. The sizing writes the
+    same limits from the predicted budgets, so that the sized cells leave the routed control unit its time.
+    """
+    try:
+        data = tomllib.loads((folder / "timing.toml").read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read {folder / 'timing.toml'}: {error}") from None
+    recorded = timing.read_record(folder / "paths.toml")
+    checks = []
+    for index, check in enumerate(data.get("check", [])):
+        if check["name"] not in recorded:
+            raise ValueError(f"{folder / 'paths.toml'} records no path of {check['name']}")
+        checks.append((f"timing_{index}", check["name"], check["kind"], check["limit"], recorded[check["name"]]))
+    fixed = {name: values for name, values in data["figures"].items() if name not in BUDGET_FIGURES}
+    return checks, dict(data.get("derived", {})), fixed
+
+
+# figures of control/timing.toml that the sizing predicts; the others come from the kit's Liberty
+BUDGET_FIGURES = ("round_trip", "mux", "stdc", "demux", "outer", "lead")
+CHECKS, DERIVED, FIXED_FIGURES = read_control(Path(__file__).parent / "control")
+path_delay = {key: sp.Symbol(f"path_{key}", positive=True) for key, *_ in CHECKS}
+fixed_figure = {name: sp.Symbol(f"figure_{name}", positive=True) for name in FIXED_FIGURES}
+SETTINGS = (vdd, wire, clock_pin, flop_energy, count_energy, handover,
+            exit_latency, frequency, *path_delay.values(), *fixed_figure.values())
 
 
 def unit(name):
@@ -374,7 +403,7 @@ def pair(edges, c, ramps):
 def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
     """Every predicted figure of the DCO at one corner, as expressions of unit figures and settings."""
     hdc, stdc, dcv = sizes["dco_hdc"], sizes["dco_stdc"], sizes["dco_dcv"]
-    mux, demux = sizes["dco_mux"], sizes["dco_demux"]
+    mux, demux, cts, ret = sizes["dco_mux"], sizes["dco_demux"], sizes["dco_cts"], sizes["dco_ret"]
     out = {}
 
     # hysteresis cells in a chain; every node carries the wiring of each cell pin on it
@@ -402,27 +431,39 @@ def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
         fixed_fts2 += sum(chain_delay((rise, fall), node))
     out["t_fts2"] = fixed_fts2 / 2
 
-    # CTS: path j holds j segments of cts_cells hysteresis cells, cts_enabled of them with F high, and
-    # one selector
-    segment = cts_cells * hdc_pass + cts_enabled * step_fts1
+    # CTS: path j holds j segments of cts_cells coarse hysteresis cells, cts_enabled of them with F high, and
+    # one selector, which drives the first cell of FTS1
+    cts_in, cts_own = hdc_input(cts), hdc_output(cts)
+    node_cts = cts_own + cts_in + 2 * wire
+    cts_pass = sum(chain_delay(hdc_edges(cts), node_cts))
+    step_segment_cell, cts_divider, _ = hdc_step(cts, node_cts)
+    out["cts_divider"] = cts_divider / vdd
+    out["cts_inverter_ratio"] = cts["MP1"][0] / cts["MN1"][0]
+    out["cts_tristate_ratio"] = cts["MP2"][0] / cts["MN2"][0]
+    out["t_cts_cell"] = cts_pass / 2
+    out["step_cts_cell"] = step_segment_cell
+    segment = cts_cells * cts_pass + cts_enabled * step_segment_cell
     selector_edges = tristate_edges(mux)
     node_cts_out = CTS_PATHS * tristate_output(mux) + hdc_in + (CTS_PATHS + 1) * wire
-    ramps_into_cts = (fall.ramp(node_hdc), rise.ramp(node_hdc))
+    cts_rise, cts_fall = hdc_edges(cts)
+    ramps_into_cts = (cts_fall.ramp(node_cts), cts_rise.ramp(node_cts))
     fixed_cts = sum(pair(selector_edges, node_cts_out, ramps_into_cts))
 
-    # CCDS: mux, trigger and demux in the inner ring
-    loop = ring(hdc, stdc, mux, demux)
-    node_mux, node_stdc, node_inner, node_outer = (loop[name] for name in ("node_mux", "node_stdc", "node_inner",
-                                                                          "node_outer"))
+    # CCDS: mux, trigger, demux and the inner return in the inner ring
+    loop = ring(cts, stdc, mux, demux, ret)
+    node_outer = loop["node_outer"]
     mux_rise, mux_fall = loop["mux"]
     stdc_rise, stdc_fall = loop["stdc"]
-    demux_rise, demux_fall = loop["demux"]
     outer_rise, outer_fall = loop["outer"]
 
     out["t_mux"] = (mux_rise + mux_fall) / 2
     out["t_stdc"] = (stdc_rise + stdc_fall) / 2
-    out["t_demux"] = (demux_rise + demux_fall) / 2
-    out["t_rt"] = mux_rise + mux_fall + stdc_rise + stdc_fall + demux_rise + demux_fall
+    out["t_demux"] = sum(loop["demux"]) / 2
+    out["t_ret"] = sum(loop["return"]) / 2
+    out["t_rt"] = sum(loop["mux"]) + sum(loop["stdc"]) + sum(loop["demux"]) + sum(loop["return"])
+    out["t_outer_demux"] = (outer_rise + outer_fall) / 2
+    out["ramp_rt_rise"], out["ramp_rt_fall"] = loop["ramp_rt"]
+    out["ramp_hdc_rise"], out["ramp_hdc_fall"] = rise.ramp(node_hdc), fall.ramp(node_hdc)
     out["h"] = handover * out["t_rt"]
     bypass = mux_rise + mux_fall + stdc_rise + stdc_fall + outer_rise + outer_fall
 
@@ -451,17 +492,16 @@ def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
     for name, cover in cascade.covers(stages).items():
         out[f"cover_{name}"] = cover
 
-    # energy: every inner node charges once per round trip, and the ripple counter toggles bit i
-    # every 2^i counts
+    # energy: every inner node charges once per round trip, RT included, and the control unit takes its
+    # measured energy per count
     stdc_inner = (drain("n", stdc["MN1"][0]) + drain("n", stdc["MN3"][0])
                   + drain("p", stdc["MP1"][0]) + drain("p", stdc["MP3"][0]))
-    out["energy_ring"] = vdd ** 2 * (node_mux + node_stdc + node_inner + stdc_inner)
-    ripple = sum(sp.Rational(1, 2 ** bit) for bit in range(COUNTER_BITS))
-    out["energy_count"] = flop_energy * ripple
-    out["energy_count_liberty"] = liberty_energy * ripple
+    out["energy_ring"] = vdd ** 2 * (sum(loop["nodes"]) + stdc_inner)
+    out["energy_return"] = vdd ** 2 * sum(loop["return_nodes"])
+    out["energy_count"] = count_energy
     out["energy_rt"] = out["energy_ring"] + out["energy_count"]
     outer_nodes = (node_outer + node_cts_out + (FTS1_CELLS + fts2_buffers) * node_hdc
-                   + FTS2_CELLS * dcv_load(dcv) + COARSE_STEPS * cts_cells * node_hdc / 2)
+                   + FTS2_CELLS * dcv_load(dcv) + COARSE_STEPS * cts_cells * node_cts / 2)
     # at the power row's frequency the inner ring runs for all but the fixed part of each period, and
     # the phase flop and both select flops toggle once in every half period
     inner_share = 1 - out["period_min"] * frequency
@@ -470,15 +510,20 @@ def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
     out["power"] = (out["energy_rt"] / out["t_rt"] * inner_share + frequency * vdd ** 2 * outer_nodes
                     + 6 * frequency * flop_energy)
 
-    # decision time: the select flop, clocked by the inner edge, must switch the demux before the next
-    # pass reaches it, and the counter bits near zero must settle within one round trip
-    out["select_path"] = clock_to_q + gate_delay
-    out["select_budget"] = sp.Min(mux_rise + stdc_fall, mux_fall + stdc_rise)
-    out["count_path"] = 2 * clock_to_q + 2 * gate_delay
-    out["select_ratio"] = out["select_budget"] / out["select_path"]
-    out["count_ratio"] = out["t_rt"] / out["count_path"]
-    # the mux select changes only after the entry edge that clocked it has left the mux
-    out["hold_ratio"] = clock_to_q_min / sp.Max(mux_rise, mux_fall)
+    out["bypass_pass"] = bypass / 2
+
+    # the control unit's checks: each limit written with the predicted budgets, over the routed block's path
+    # (or the path over the limit for a check of the least delay)
+    values = {"round_trip": out["t_rt"], "mux": out["t_mux"], "stdc": out["t_stdc"], "demux": out["t_demux"],
+              "outer": (bypass + fixed_cts + fixed_fts1 + fixed_fts2) / 2 - out["t_mux"] - out["t_stdc"]
+              - out["t_demux"],
+              "lead": (fixed_fts1 + fixed_fts2) / 2}
+    values.update({name: symbol for name, symbol in fixed_figure.items()})
+    for name, expression in DERIVED.items():
+        values[name] = sp.sympify(expression, locals=dict(values))
+    for key, name, kind, limit, _ in CHECKS:
+        bound = sp.sympify(limit, locals=dict(values))
+        out[key] = path_delay[key] / bound if kind == "min" else bound / path_delay[key]
 
     # delay cells as laid out in a chain
     out["t_hdc"] = hdc_pass / 2
@@ -497,27 +542,46 @@ def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
     return out
 
 
-def ring(hdc, stdc, mux, demux):
-    """Nodes and the rising and falling delays of the CCDS: mux, trigger and demux in the inner ring, and the
-    demux's outer output."""
-    hdc_in = hdc_input(hdc)
+def ring(cts, stdc, mux, demux, ret):
+    """Nodes and the rising and falling delays of the CCDS: mux, trigger, demux and the inner return in the
+    inner ring, and the demux's outer output, which drives the first coarse cell of each path.
+
+    The control unit takes RT at the trigger's output. The return is a chain of RETURN_STAGES inverters from
+    the demux's inner output to the mux's inner input. It does not invert, so the mux's inner input follows the
+    inner output, which is the complement of RT between half periods and so the level of the next entry.
+    """
+    ret_in = gate("p", *ret["MP1"]) + gate("n", *ret["MN1"])
+    ret_own = drain("p", ret["MP1"][0]) + drain("n", ret["MN1"][0])
     out = {
         "node_mux": stdc_input(stdc) + 2 * tristate_output(mux) + 3 * wire,
-        "node_stdc": stdc_output(stdc) + 2 * nand_input(demux) + 3 * wire,
-        "node_inner": nand_output(demux) + tristate_input(mux) + clock_pin + 3 * wire,
-        "node_outer": nand_output(demux) + (CTS_PATHS - 1) * hdc_in + tristate_input(mux) + (CTS_PATHS + 1) * wire,
+        "node_stdc": stdc_output(stdc) + 2 * nand_input(demux) + clock_pin + 3 * wire,
+        "node_inner": nand_output(demux) + ret_in + 2 * wire,
+        "node_outer": (nand_output(demux) + (CTS_PATHS - 1) * hdc_input(cts) + tristate_input(mux)
+                       + (CTS_PATHS + 1) * wire),
     }
-    mux_edges, nand = tristate_edges(mux), nand_edges(demux)
+    returns = [ret_own + ret_in + 2 * wire] * (RETURN_STAGES - 1) + [ret_own + tristate_input(mux) + 2 * wire]
+    out["return_nodes"] = returns
+    out["nodes"] = [out["node_mux"], out["node_stdc"], out["node_inner"]] + returns
+    mux_edges, nand, inverter = tristate_edges(mux), nand_edges(demux), hdc_edges(ret)
 
     # the inner ring settles after a round trip, so each ramp comes from the stage before in the ring
-    ramp_inner = (nand[1].ramp(out["node_inner"]), nand[0].ramp(out["node_inner"]))
-    out["mux"] = pair(mux_edges, out["node_mux"], ramp_inner)
+    ramp_last = (inverter[1].ramp(returns[-1]), inverter[0].ramp(returns[-1]))
+    out["mux"] = pair(mux_edges, out["node_mux"], ramp_last)
     ramp_mux = (mux_edges[1].ramp(out["node_mux"]), mux_edges[0].ramp(out["node_mux"]))
     stdc_rise, stdc_fall, stdc_up, stdc_down = stdc_delay(stdc, out["node_stdc"], ramp_mux[1], ramp_mux[0])
     out["stdc"] = (stdc_rise, stdc_fall)
     ramp_stdc = (stdc_down.ramp(out["node_stdc"]), stdc_up.ramp(out["node_stdc"]))
     out["demux"] = pair(nand, out["node_inner"], ramp_stdc)
     out["outer"] = pair(nand, out["node_outer"], ramp_stdc)
+    out["ramp_rt"] = ramp_stdc[1], ramp_stdc[0]
+
+    # the return's stages, the first driven by the demux's inner output
+    ramps = (nand[1].ramp(out["node_inner"]), nand[0].ramp(out["node_inner"]))
+    stages = []
+    for node in returns:
+        stages.append(pair(inverter, node, ramps))
+        ramps = (inverter[1].ramp(node), inverter[0].ramp(node))
+    out["return"] = tuple(sum(stage[edge] for stage in stages) for edge in range(2))
     return out
 
 
@@ -556,24 +620,71 @@ def spreads(sizes, cts_cells, cts_enabled, fts2_buffers):
               for index in range(fts2_buffers)]
     out["sd_range_fts2"] = sp.sqrt(FTS2_CELLS * by_varactor ** 2 + sum(count ** 2 for count in counts) * by_buffer ** 2)
 
-    # CTS: a segment of cts_cells cells, cts_enabled of them with F high; path j+1 has its own selector
+    # CTS: a segment of cts_cells coarse cells, cts_enabled of them with F high; path j+1 has its own selector
+    cts = sizes["dco_cts"]
+    node_cts = hdc_output(cts) + hdc_input(cts) + 2 * wire
+    cell, cell_draws = drawn(cts, "coarse")
+    before, before_draws = drawn(cts, "coarse_before")
+    draws = cell_draws + before_draws
+    out["sd_cts_pass"] = spread(sum(chain_delay(hdc_edges(cell), node_cts, hdc_edges(before))), draws)
+    out["sd_cts_cell_step"] = spread(hdc_step(cell, node_cts, before)[0], draws)
     selector, selector_draws = drawn(mux, "selector")
     node_cts_out = CTS_PATHS * tristate_output(mux) + hdc_in + (CTS_PATHS + 1) * wire
-    nominal_rise, nominal_fall = hdc_edges(hdc)
-    ramps = (nominal_fall.ramp(node_hdc), nominal_rise.ramp(node_hdc))
+    nominal_rise, nominal_fall = hdc_edges(cts)
+    ramps = (nominal_fall.ramp(node_cts), nominal_rise.ramp(node_cts))
     out["sd_selector"] = spread(sum(pair(tristate_edges(selector), node_cts_out, ramps)), selector_draws)
-    segment = cts_cells * out["sd_hdc_pass"] ** 2 + cts_enabled * out["sd_step_fts1"] ** 2
+    segment = cts_cells * out["sd_cts_pass"] ** 2 + cts_enabled * out["sd_cts_cell_step"] ** 2
     out["sd_step_cts"] = sp.sqrt(segment + 2 * out["sd_selector"] ** 2)
     out["sd_range_cts"] = sp.sqrt(COARSE_STEPS * segment + 2 * out["sd_selector"] ** 2)
 
     # CCDS: every C1 step is the same ring's round trip and hand-over
-    parts = {name: drawn(sizes[f"dco_{name}"], name) for name in ("stdc", "mux", "demux")}
+    parts = {name: drawn(sizes[f"dco_{name}"], name) for name in ("stdc", "mux", "demux", "ret")}
     draws = [draw for _, found in parts.values() for draw in found]
-    loop = ring(hdc, parts["stdc"][0], parts["mux"][0], parts["demux"][0])
-    out["sd_t_rt"] = spread(sum(loop["mux"]) + sum(loop["stdc"]) + sum(loop["demux"]), draws)
+    loop = ring(cts, parts["stdc"][0], parts["mux"][0], parts["demux"][0], parts["ret"][0])
+    out["sd_t_rt"] = spread(sum(loop["mux"]) + sum(loop["stdc"]) + sum(loop["demux"]) + sum(loop["return"]), draws)
     out["sd_t_stdc"] = spread(sum(loop["stdc"]) / 2, parts["stdc"][1])
     out["sd_step_ccds"] = out["sd_t_rt"] * (1 + handover + exit_latency)
     return out
+
+
+# CONTROL UNIT BUDGETS
+
+# budgets of control/timing.toml as (table, key), and the loop delays of control/loops.toml with the budget
+# that each takes
+TIMING_BUDGETS = (
+    ("figures", "round_trip"), ("figures", "mux"), ("figures", "stdc"), ("figures", "demux"), ("figures", "outer"),
+    ("figures", "lead"), ("slews.RT", "rise"), ("slews.RT", "fall"), ("slews.ENTRY", "rise"),
+    ("slews.ENTRY", "fall"), ("slews.LEAD", "rise"), ("slews.LEAD", "fall"),
+)
+LOOP_DELAYS = {"t_rt": "figures.round_trip", "mux": "figures.mux", "stdc": "figures.stdc", "demux": "figures.demux",
+               "outer_short": "figures.outer", "outer_long": "outer_long", "lead": "figures.lead"}
+SLEW_SHARE = 0.6       # 20 to 80 % of a full-swing ramp
+
+
+def budgets(figures):
+    """The control unit's budgets at one corner, in seconds, from the numbers of figures().
+
+    The outer path is what the period at the fastest codes leaves of a half after the inner pass, so that the
+    shortest half of the timing study is half that period. The slowest codes add half of every range. RT is
+    the trigger's output, and ENTRY and LEAD come from nodes of hysteresis cells.
+    """
+    one_pass = figures["t_mux"] + figures["t_stdc"] + figures["t_demux"]
+    outer = figures["period_min"] / 2 - one_pass
+    return {
+        "figures.round_trip": figures["t_rt"],
+        "figures.mux": figures["t_mux"],
+        "figures.stdc": figures["t_stdc"],
+        "figures.demux": figures["t_demux"],
+        "figures.outer": outer,
+        "figures.lead": figures["t_fts1"] + figures["t_fts2"],
+        "outer_long": outer + (figures["range_cts"] + figures["range_fts1"] + figures["range_fts2"]) / 2,
+        "slews.RT.rise": SLEW_SHARE * figures["ramp_rt_rise"],
+        "slews.RT.fall": SLEW_SHARE * figures["ramp_rt_fall"],
+        "slews.ENTRY.rise": SLEW_SHARE * figures["ramp_hdc_rise"],
+        "slews.ENTRY.fall": SLEW_SHARE * figures["ramp_hdc_fall"],
+        "slews.LEAD.rise": SLEW_SHARE * figures["ramp_hdc_rise"],
+        "slews.LEAD.fall": SLEW_SHARE * figures["ramp_hdc_fall"],
+    }
 
 
 # CELL TESTBENCH
@@ -678,13 +789,16 @@ def bench_spread(sizes, wired=False):
 
 # SEARCH
 
-CELLS = ("dco_stdc", "dco_hdc", "dco_dcv", "dco_mux", "dco_demux")
+CELLS = ("dco_stdc", "dco_hdc", "dco_dcv", "dco_cts", "dco_ret", "dco_mux", "dco_demux")
 CELL_NOTES = {
     "dco_stdc": "Schmitt-trigger delay cell: series stacks MP1-MP2 and MN1-MN2, feedback MP3 and MN3",
     "dco_hdc": "Hysteresis delay cell: inverter MP1-MN1, feedback tri-state inverter MP2-MN2 gated by Y, "
                "MP3-MN3 enabled by FN and F",
     "dco_dcv": "Varactor cell: inverter MP1-MN1 makes fb from F, MN2 (source and drain on fb) and MP2 (on F) "
                "are gated by N",
+    "dco_cts": "Coarse hysteresis cell, the dco_hdc circuit at sizes of its own: inverter MP1-MN1, feedback "
+               "tri-state inverter MP2-MN2 gated by Y, MP3-MN3 enabled by FN and F",
+    "dco_ret": "Inverter of the inner return, MP1-MN1, two of them in series",
     "dco_mux": "Mux of the CCDS, not drawn yet: a tri-state inverter per input, signal MP1-MN1, enable MP2-MN2",
     "dco_demux": "Demux of the CCDS, not drawn yet: a NAND2 per output, signal MP1-MN1, select MP2-MN2",
 }
@@ -694,34 +808,46 @@ CELL_NOTES = {
 FIXED = {
     "dco_dcv": {"MP1": (0.6, 0.13), "MN1": (0.3, 0.13)},
 }
-LENGTH = {"dco_hdc": 0.13, "dco_mux": 0.13, "dco_demux": 0.13}
+LENGTH = {"dco_hdc": 0.13, "dco_cts": 0.13, "dco_mux": 0.13, "dco_demux": 0.13}
 
-# name: cell, devices, size, lower bound, upper bound (um)
+# name: cell, devices, size, lower bound, upper bound (um). The hysteresis cell stays at most 2 um wide, the
+# widest cell of the hysteresis sweep: at 3.2 um the varactor step that it drives came out 40 to 68 % under
+# the prediction in the schematic comparison, because the equation takes the step as ln2 R dC whatever the
+# input ramp.
 VARIABLES = {
     "stdc_stack_n": ("dco_stdc", ("MN1", "MN2"), "w", 0.3, 4.0),
     "stdc_stack_p": ("dco_stdc", ("MP1", "MP2"), "w", 0.3, 4.0),
     "stdc_feedback_n": ("dco_stdc", ("MN3",), "w", 0.3, 4.0),
     "stdc_feedback_p": ("dco_stdc", ("MP3",), "w", 0.3, 4.0),
-    "hdc_inverter_n": ("dco_hdc", ("MN1",), "w", 0.3, 4.0),
-    "hdc_inverter_p": ("dco_hdc", ("MP1",), "w", 0.3, 4.0),
-    "hdc_tristate_n": ("dco_hdc", ("MN2", "MN3"), "w", 0.3, 4.0),
-    "hdc_tristate_p": ("dco_hdc", ("MP2", "MP3"), "w", 0.3, 4.0),
+    "hdc_inverter_n": ("dco_hdc", ("MN1",), "w", 0.3, 2.0),
+    "hdc_inverter_p": ("dco_hdc", ("MP1",), "w", 0.3, 2.0),
+    "hdc_tristate_n": ("dco_hdc", ("MN2", "MN3"), "w", 0.3, 2.0),
+    "hdc_tristate_p": ("dco_hdc", ("MP2", "MP3"), "w", 0.3, 2.0),
     "dcv_varactor_n": ("dco_dcv", ("MN2",), "w", 0.3, 2.0),
     "dcv_varactor_p": ("dco_dcv", ("MP2",), "w", 0.3, 2.0),
     "dcv_varactor_l": ("dco_dcv", ("MN2", "MP2"), "l", 0.13, 1.0),
+    "cts_inverter_n": ("dco_cts", ("MN1",), "w", 0.3, 4.0),
+    "cts_inverter_p": ("dco_cts", ("MP1",), "w", 0.3, 4.0),
+    "cts_tristate_n": ("dco_cts", ("MN2", "MN3"), "w", 0.3, 4.0),
+    "cts_tristate_p": ("dco_cts", ("MP2", "MP3"), "w", 0.3, 4.0),
+    "return_n": ("dco_ret", ("MN1",), "w", 0.3, 4.0),
+    "return_p": ("dco_ret", ("MP1",), "w", 0.3, 4.0),
     "mux_n": ("dco_mux", ("MN1", "MN2"), "w", 0.3, 4.0),
     "mux_p": ("dco_mux", ("MP1", "MP2"), "w", 0.3, 4.0),
     "demux_n": ("dco_demux", ("MN1", "MN2"), "w", 0.3, 4.0),
     "demux_p": ("dco_demux", ("MP1", "MP2"), "w", 0.3, 4.0),
 }
 
-# Discrete choices: the trigger's channel length (stack and feedback alike), the cells of one coarse
-# segment (even, so that every path keeps its polarity) and how many of them have F high, and the
-# buffers of the varactor stage (even, for the polarity of the ring).
+# Discrete choices: the trigger's channel length (stack and feedback alike), the length of the return's
+# inverters, the cells of one coarse segment (even, so that every path keeps its polarity) and how many of
+# them have F high, and the buffers of the varactor stage (even, for the polarity of the ring). The return
+# carries the round trip's length now, so the trigger stays short for the bypass pass; the return's lengths
+# are those whose delay per stage falls between the trigger's and the mux's.
 CHOICES = {
-    "stdc_length": (0.2, 0.3, 0.4, 0.6, 0.8),
+    "stdc_length": (0.2, 0.3),
+    "return_length": (0.13, 0.2, 0.3),
     "cts_cells": (2, 4),
-    "cts_enabled": (0, 1, 2, 3, 4),
+    "cts_enabled": (0, 1, 2),
     "fts2_buffers": (2, 4, 6),
 }
 # choices that only scale figures, which the search may leave as symbols, and those that figures() takes
@@ -748,13 +874,14 @@ def sizes_of(values, choices):
     for cell, devices in sizes.items():
         for device, (w, l) in devices.items():
             if l is None:
-                l = choices["stdc_length"] if cell == "dco_stdc" else LENGTH[cell]
+                l = {"dco_stdc": choices["stdc_length"], "dco_ret": choices["return_length"]}.get(cell)
+                l = LENGTH[cell] if l is None else l
             sizes[cell][device] = (w, l)
     return sizes
 
 
 # choices that the sizes themselves carry, which values_of() reads back
-SIZE_CHOICES = ("stdc_length",)
+SIZE_CHOICES = ("stdc_length", "return_length")
 
 
 def values_of(sizes):
@@ -774,20 +901,20 @@ def values_of(sizes):
         for device, fixed in devices.items():
             if tuple(sizes[cell].get(device, ())) != fixed:
                 raise ValueError(f"[{cell}] {device} must be {fixed[0]} / {fixed[1]} um, which the model assumes")
-    lengths = {l for w, l in sizes["dco_stdc"].values()}
-    if len(lengths) != 1:
-        raise ValueError("[dco_stdc] the devices differ in length, which the search holds equal")
+    held = {}
+    for cell, choice in (("dco_stdc", "stdc_length"), ("dco_ret", "return_length")):
+        lengths = {l for w, l in sizes[cell].values()}
+        if len(lengths) != 1:
+            raise ValueError(f"[{cell}] the devices differ in length, which the search holds equal")
+        held[choice] = lengths.pop()
     for cell, length in LENGTH.items():
         if {l for w, l in sizes[cell].values()} != {length}:
             raise ValueError(f"[{cell}] every device must be {length} um long, which the model assumes")
-    return values, {"stdc_length": lengths.pop()}
+    return values, held
 
 
 # SETTINGS
 
-FLOP = "sg13g2_dfrbp_1"
-GATE = "sg13g2_nand2_1"
-SLEW = 50e-12          # s, input ramp at which the Liberty is read
 
 # decks of the design that jacsize runs at every corner, with the figures that each must print
 DECKS = {"flop_toggle": ("benches/flop_toggle.sp", ("flop_energy",))}
@@ -797,40 +924,28 @@ def settings(spec, corner, library, measured):
     """Numbers for the settings symbols at one corner.
 
     library is the corner's jacsize.liberty.Library and measured holds what the decks printed there. The
-    counter's energy is the transistor-level toggle of the kit's flop. The Liberty's own figure for the
-    same toggle is kept beside it for comparison, and only the report prints it.
+    control unit's energy per count and its load on RT are the routed unit's, measured at tt and recorded in
+    control/energy.toml. The energy is taken at other corners as C V^2, in proportion to the square of the
+    corner's supply, and the load as the same capacitance.
     """
     point = spec.corners[corner]
     wiring = spec.target("wire_ff") * 1e-15
-    pin = library.pin_capacitance(FLOP, "CLK")
-    data = library.pin_capacitance(FLOP, "D")
-    load = pin + wiring
-    q_rise = library.delay(FLOP, "Q", "CLK", "cell_rise", SLEW, load, timing_type="rising_edge")
-    q_fall = library.delay(FLOP, "Q", "CLK", "cell_fall", SLEW, load, timing_type="rising_edge")
-    nand_load = library.pin_capacitance(GATE, "A") + wiring
-    gate_rise = library.delay(GATE, "Y", "A", "cell_rise", SLEW, nand_load)
-    gate_fall = library.delay(GATE, "Y", "A", "cell_fall", SLEW, nand_load)
-
-    # The Liberty's toggle: a flop with D from Q_N spends its clock-rise energy in its output arcs and
-    # its clock-fall energy under the state that it has just taken.
-    toggles = []
-    for q_edge, qn_edge, state in (("rise_power", "fall_power", "(!D * RESET_B * Q * !Q_N)"),
-                                   ("fall_power", "rise_power", "(D * RESET_B * !Q * Q_N)")):
-        toggles.append(library.energy(FLOP, "Q", q_edge, SLEW, load, related_pin="CLK")
-                       + library.energy(FLOP, "Q_N", qn_edge, SLEW, data + wiring, related_pin="CLK")
-                       + library.energy(FLOP, "CLK", "fall_power", SLEW, when=state))
+    try:
+        recorded = energy.read_record(Path(__file__).parent / energy.RECORD)
+    except energy.EnergyError as error:
+        raise spec_error(str(error)) from None
+    reference = spec.corners[energy.CORNER.name].vdd
     return {
         vdd: point.vdd,
         wire: wiring,
-        clock_pin: pin,
-        clock_to_q: max(q_rise, q_fall),
-        clock_to_q_min: min(q_rise, q_fall),
-        gate_delay: max(gate_rise, gate_fall),
+        clock_pin: recorded["ring_charge_fc"] * 1e-15 / reference,
         flop_energy: measured["flop_toggle"]["flop_energy"],
+        count_energy: recorded["count_fj"] * 1e-15 * (point.vdd / reference) ** 2,
         handover: spec.target("handover"),
         exit_latency: spec.target("exit_latency"),
         frequency: spec.target("power_frequency_mhz") * 1e6,
-        liberty_energy: sum(toggles) / len(toggles),
+        **{path_delay[key]: paths[corner] * 1e-12 for key, _, _, _, paths in CHECKS},
+        **{fixed_figure[name]: values[corner] * 1e-12 for name, values in FIXED_FIGURES.items()},
     }
 
 
@@ -867,16 +982,17 @@ def constraints(spec):
     out.append(Constraint("f_max", "f_max", corners, min=f_max * spec.target("fmax_margin"), unit=unit, row="f_max"))
     power, unit, corners = row_bound(spec, "power_10mhz", "max")
     out.append(Constraint("power", "power", corners, max=power, unit=unit, row="power_10mhz"))
+    # every check of the control unit's timing study at every corner that its record holds
+    for key, name, _, _, paths in CHECKS:
+        out.append(Constraint(f"control: {name}", key, tuple(paths), min=1.0))
     out += [
-        Constraint("select_path", "select_ratio", ("ss",), min=1.0),
-        Constraint("count_path", "count_ratio", ("ss",), min=1.0),
-        Constraint("select_hold", "hold_ratio", ("ff",), min=1.0),
         Constraint("hdc_divider", "hdc_divider", None, min=spec.target("hdc_divider"), hard=True),
+        Constraint("cts_divider", "cts_divider", None, min=spec.target("hdc_divider"), hard=True),
     ]
     # the hysteresis equations hold to the simulation over cells whose pmos devices are one to three times
     # as wide as their nmos devices, so the search stays there
     low, high = RATIO_RANGE
-    for name in ("hdc_inverter_ratio", "hdc_tristate_ratio"):
+    for name in ("hdc_inverter_ratio", "hdc_tristate_ratio", "cts_inverter_ratio", "cts_tristate_ratio"):
         out += [Constraint(f"{name}_low", name, ("tt",), min=low, hard=True),
                 Constraint(f"{name}_high", name, ("tt",), max=high, hard=True)]
     return out
@@ -926,8 +1042,10 @@ REPORT = [
     ("t_stdc", "trigger delay, mean of both edges", "ps", 1e-12),
     ("t_mux", "mux delay", "ps", 1e-12),
     ("t_demux", "demux delay", "ps", 1e-12),
+    ("t_ret", "inner return delay", "ps", 1e-12),
     ("t_rt", "inner round trip t_rt", "ps", 1e-12),
     ("h", "hand-over h", "ps", 1e-12),
+    ("bypass_pass", "bypass pass (mux, trigger, demux's outer output)", "ps", 1e-12),
     ("step_ccds", "CCDS step", "ps", 1e-12),
     ("step_cts", "CTS step", "ps", 1e-12),
     ("range_cts", "CTS range", "ps", 1e-12),
@@ -949,20 +1067,20 @@ REPORT = [
     ("cover_fts1_mc", "cover_fts1 in the worst of 40 samples", "", 1.0),
     ("cover_fts2_mc", "cover_fts2 in the worst of 40 samples", "", 1.0),
     ("t_hdc", "hysteresis cell delay, F low", "ps", 1e-12),
+    ("t_cts_cell", "coarse cell delay, F low", "ps", 1e-12),
+    ("step_cts_cell", "coarse cell step", "ps", 1e-12),
     ("sd_t_hdc", "the same, standard deviation", "ps", 1e-12),
     ("sd_t_stdc", "trigger delay, standard deviation", "ps", 1e-12),
     ("t_fts1", "FTS1 chain at F1 = 0, mean of both edges", "ps", 1e-12),
     ("t_fts2", "FTS2 chain at F2 = 0, mean of both edges", "ps", 1e-12),
     ("period_min", "period at the fastest codes", "ps", 1e-12),
     ("f_max", "f_max", "MHz", 1e6),
-    ("energy_ring", "ring energy per round trip", "fJ", 1e-15),
-    ("energy_count", "counter energy per count", "fJ", 1e-15),
-    ("energy_count_liberty", "the same from the Liberty's arcs", "fJ", 1e-15),
+    ("energy_ring", "ring energy per round trip, return and RT included", "fJ", 1e-15),
+    ("energy_return", "the return's share", "fJ", 1e-15),
+    ("energy_count", "control unit energy per count", "fJ", 1e-15),
     ("power", "power at the row's frequency", "uW", 1e-6),
-    ("select_path", "select path (flop and gate)", "ps", 1e-12),
-    ("select_budget", "select budget (mux and trigger)", "ps", 1e-12),
-    ("count_path", "count path near zero", "ps", 1e-12),
     ("hdc_divider", "divider of an enabled hysteresis cell", "vdd", 1.0),
+    ("cts_divider", "divider of an enabled coarse cell", "vdd", 1.0),
     ("stdc_up", "trigger threshold, rising input", "V", 1.0),
     ("stdc_down", "trigger threshold, falling input", "V", 1.0),
 ]

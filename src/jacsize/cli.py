@@ -4,7 +4,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from jacsize import block, cascade, compare, emit, energy, logic, netlist, size, timing, units as kit_units
+from jacsize import block, budgets, cascade, compare, emit, energy, logic, netlist, size, timing, units as kit_units
 
 
 def progress(message):
@@ -104,6 +104,16 @@ def run_compare(args):
     return 0 if outcome.passed else 1
 
 
+def run_budgets(args):
+    context = size.prepare(args.design)
+    differ = budgets.run(context, args.design, check=args.check)
+    if args.check:
+        print("The control unit's budgets and loop delays are those of the committed sizes.")
+    else:
+        print("Wrote " + ", ".join(map(str, differ)) if differ else "The budgets were already those of the sizes.")
+    return 0
+
+
 def run_units(args):
     context = size.prepare(args.design)
     if args.mismatch:
@@ -158,8 +168,10 @@ def run_block_gds(args):
 
 
 def run_timing(args):
+    record = "write" if args.record else ("check" if (Path(args.design) / timing.RECORD).is_file()
+                                          and not args.corner and not args.no_spef else None)
     outcome = timing.run(args.design, args.netlist, corners=args.corner, spef=args.spef, report=args.report,
-                         command=args.line, work=args.work, without_parasitics=args.no_spef)
+                         command=args.line, work=args.work, without_parasitics=args.no_spef, record=record)
     print(outcome.text)
     return 0 if outcome.passed else 1
 
@@ -247,6 +259,11 @@ def main(argv=None):
     command.add_argument("--label", default="committed", help="name of the report block (with --samples)")
     command.set_defaults(run=run_compare)
 
+    command = commands.add_parser("budgets", help="write the control unit's budgets from the predicted figures")
+    command.add_argument("design")
+    command.add_argument("--check", action="store_true", help="compare with the committed files, write nothing")
+    command.set_defaults(run=run_budgets)
+
     command = commands.add_parser("units", help="print the unit device figures of every corner")
     command.add_argument("design")
     command.add_argument("--mismatch", action="store_true", help="print the Pelgrom coefficients and their sizes")
@@ -278,6 +295,9 @@ def main(argv=None):
     command.add_argument("--corner", action="append")
     command.add_argument("--report", help="markdown file whose timing block is rewritten")
     command.add_argument("--work", default="build/timing", help="folder for the STA scripts and logs")
+    command.add_argument("--record", action="store_true",
+                         help="write the worst path of every check to control/paths.toml (otherwise a run at "
+                              "every corner with the SPEF is held to that record)")
     command.set_defaults(run=run_timing)
 
     command = commands.add_parser("sdf", help="write an SDF per corner for gate-level simulation")
@@ -310,7 +330,7 @@ def main(argv=None):
     args.line = shlex.join([program, *argv])
     try:
         return args.run(args)
-    except (size.SizeError, emit.EmitError, compare.CompareError, kit_units.UnitsError,
+    except (size.SizeError, emit.EmitError, compare.CompareError, kit_units.UnitsError, budgets.BudgetError,
             netlist.NetlistError, block.BlockError, timing.TimingError, logic.LogicError,
             energy.EnergyError) as error:
         print(f"jacsize {args.command}: {error}", file=sys.stderr)

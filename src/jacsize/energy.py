@@ -15,6 +15,8 @@ TOP = "dco_control"
 BENCH = Path("benches") / "control_energy.sp"
 TOGGLE_BENCH = Path("benches") / "counter_toggle.sp"
 PARTS = Path("control") / "parts.toml"
+RECORD = Path("control") / "energy.toml"
+RECORD_TOLERANCE = 0.02     # the recorded figures that the sizing reads, against the run
 COUNTER_FLOP = "sg13g2_sdfbbp_1"
 CORNER = spec.Corner("tt", "tt", 1.2, 27.0)
 LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -730,6 +732,32 @@ def first_flop(routed, transitions, cell=COUNTER_FLOP):
     return ranked[0]
 
 
+def read_record(path):
+    """The recorded energy per count (fJ) and RT charge per round trip (fC) at tt."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise EnergyError(f"cannot read {path}: {error}") from None
+    found = data.get(CORNER.name)
+    if not isinstance(found, dict) or set(found) != {"count_fj", "ring_charge_fc"}:
+        raise EnergyError(f"{path}: [{CORNER.name}] must hold exactly count_fj and ring_charge_fc")
+    for name, value in found.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise EnergyError(f"{path}: {name} = {value!r} is not a positive number")
+    return {name: float(value) for name, value in found.items()}
+
+
+def check_record(path, spice):
+    """The recorded figures within RECORD_TOLERANCE of the run's, because the sizing reads the record."""
+    recorded = read_record(path)
+    drift = {"count_fj": spice["dynamic"] * 1e15 / recorded["count_fj"] - 1,
+             "ring_charge_fc": spice["ring_charge"] * 1e15 / recorded["ring_charge_fc"] - 1}
+    stale = [f"{name} {recorded[name]:g} (the run lies {value:+.1%} from it)" for name, value in drift.items()
+             if not abs(value) <= RECORD_TOLERANCE]
+    if stale:
+        raise EnergyError(f"{path} records {', '.join(stale)}; write the run's figures there")
+
+
 def transistor_figures(values, params, parts=()):
     """Energy per count from the run's printed charges, leakage from its quiet window taken out.
 
@@ -907,6 +935,7 @@ def run(design, control, report=None, command="", build=Path("build")):
     by_part = part_ratios(spice["parts"], hand_parts)
     ratios.update({f"hand for {name}": value for name, value in by_part.items() if value is not None})
     passed = all(within(value) for value in ratios.values())
+    check_record(design / RECORD, spice)
     result = {"spice": spice, "sta": sta, "hand": hand, "ring_hand": ring_hand, "flop": flop, "ratios": ratios,
               "seconds": seconds, "params": params, "load_slope": slope, "hand_parts": hand_parts,
               "part_ratios": by_part,

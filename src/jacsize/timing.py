@@ -13,6 +13,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 CONFIG = "control/timing.toml"
+RECORD = "control/paths.toml"
+RECORD_TOLERANCE_PS = 1.0
 KIT = "ihp-sg13g2"
 LIBERTY_FOLDER = Path("libs.ref/sg13g2_stdcell/lib")
 TOOL = "sta"
@@ -601,8 +603,65 @@ def parasitics_for(netlist, spef, without=False):
     return spef
 
 
+# RECORD
+
+def read_record(path):
+    """The recorded worst path of every check, {check: {corner: ps}}."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TimingError(f"cannot read {path}: {error}") from None
+    if set(data) != {"path"} or not isinstance(data["path"], list):
+        raise TimingError(f"{path}: the record holds only [[path]] entries")
+    found = {}
+    for entry in data["path"]:
+        if not isinstance(entry, dict) or not isinstance(entry.get("check"), str):
+            raise TimingError(f"{path}: every [[path]] names its check")
+        name = entry["check"]
+        if name in found:
+            raise TimingError(f"{path}: {name} is recorded twice")
+        values = {corner: value for corner, value in entry.items() if corner != "check"}
+        for corner, value in values.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value <= 0:
+                raise TimingError(f"{path}: {name} at {corner} is {value!r}, not a positive number of ps")
+        if not values:
+            raise TimingError(f"{path}: {name} has no corner")
+        found[name] = {corner: float(value) for corner, value in values.items()}
+    return found
+
+
+def record_text(rows):
+    lines = ["# Worst path of every check of control/timing.toml on the routed block, in ps, written by `jacsize",
+             "# timing --record`. The sizing holds each check's limit, written with the predicted budgets, to",
+             "# these paths, and `jacsize timing` fails when its own run lies more than "
+             f"{RECORD_TOLERANCE_PS:g} ps from them."]
+    by_check = {}
+    for row in rows:
+        by_check.setdefault(row.check.name, {})[row.corner] = row.worst.delay
+    for name, values in by_check.items():
+        lines += ["", "[[path]]", f'check = "{name}"'] + [f"{corner} = {value:.1f}" for corner, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def check_record(path, rows):
+    """Every row's worst path within RECORD_TOLERANCE_PS of the record, which must hold every row."""
+    recorded = read_record(path)
+    problems = []
+    for row in rows:
+        value = recorded.get(row.check.name, {}).get(row.corner)
+        if value is None:
+            problems.append(f"{row.check.name} at {row.corner} is not recorded")
+        elif not abs(row.worst.delay - value) <= RECORD_TOLERANCE_PS:
+            problems.append(f"{row.check.name} at {row.corner}: {row.worst.delay:.1f} ps, recorded {value:.1f} ps")
+    if problems:
+        raise TimingError(f"{path} differs from this run (write it with --record): " + "; ".join(problems))
+
+
 def run(design, netlist, corners=None, spef=None, report=None, command="", work="build/timing", pdk_root=None,
-        without_parasitics=False):
+        without_parasitics=False, record=None):
+    """The study at the corners; record is "write" to write the design's record of worst paths, "check" to
+    hold the run to it, or None."""
     config = load(Path(design) / CONFIG)
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -627,6 +686,12 @@ def run(design, netlist, corners=None, spef=None, report=None, command="", work=
             reports.update(parse(output, f"sta at {corner} ({name}, {kind})"))
         rows += judge(config, corner, reports)
     text = table(config, rows, libraries, spef, command)
+    if record == "write":
+        (Path(design) / RECORD).write_text(record_text(rows))
+    elif record == "check":
+        check_record(Path(design) / RECORD, rows)
+    elif record is not None:
+        raise TimingError(f"record must be write, check or None, not {record!r}")
     if report:
         write_block(report, text)
     return Outcome(rows, text, str(spef) if spef else None)

@@ -26,3 +26,15 @@ MP1 = { w = 0.60, l = 0.13 }
 MN1 = { w = 0.30, l = 0.13 }
 MN2 = { w = 0.30, l = 0.40 }
 MP2 = { w = 0.30, l = 0.40 }
+
+[dco_cts]
+MP1 = { w = 1.00, l = 0.13 }
+MN1 = { w = 0.50, l = 0.13 }
+MP2 = { w = 0.70, l = 0.13 }
+MN2 = { w = 0.35, l = 0.13 }
+MP3 = { w = 0.70, l = 0.13 }
+MN3 = { w = 0.35, l = 0.13 }
+
+[dco_ret]
+MP1 = { w = 0.3, l = 0.13 }
+MN1 = { w = 0.3, l = 0.13 }

@@ -3,8 +3,8 @@ from jacsize.layout import TwoRowCell, run_script
 CELL = "dco_hdc"
 
 
-def draw(sizes):
-    cell = TwoRowCell(CELL, sizes)
+def draw(sizes, name=CELL):
+    cell = TwoRowCell(name, sizes)
     for name, kind, d, g, s in [
         ("MN1", "nmos", "Y", "A", "VSS"),
         ("MN2", "nmos", "A", "Y", "nmid"),

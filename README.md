@@ -2,13 +2,15 @@
 
 jacsize is a Python sizing tool for analog and mixed-signal blocks on IHP SG13G2. It reads a specification table, writes each block's figures as equations, picks device sizes, and emits xschem schematics, ngspice benches and CACE datasheets. Every release is proved on a real block that is laid out and signed off.
 
-The first block is a crystal-less reference clock for a body-area-network node, a cascaded all-digital DCO at 1.2 V. Its three delay cells and its control unit are built so far:
+The first block is a crystal-less reference clock for a body-area-network node, a cascaded all-digital DCO at 1.2 V. Its five delay cells and its control unit are built so far:
 
 | cell | function | ports |
 |---|---|---|
 | dco_stdc | inverting Schmitt-trigger delay cell, six transistors | A Y VDD VSS |
 | dco_hdc | inverter with a feedback tri-state inverter, enabled by F | A Y F FN VDD VSS |
 | dco_dcv | varactor cell whose gate capacitance at N rises when F is high | N F VDD VSS |
+| dco_cts | the dco_hdc circuit at sizes of its own, for the coarse stage | A Y F FN VDD VSS |
+| dco_ret | inverter of the inner return of the cycle-controlled stage, two in series | A Y VDD VSS |
 | dco_control | control unit of the cycle-controlled stage: code registers, one ripple counter clocked by the round trip with latched exits, and the mux and demux selects, a placed and routed block of the kit's standard cells | EN C1 C2 F1 F2 RT LEAD ENTRY MUX_SEL DEMUX_SEL C2Q F1Q F2Q VDD VSS |
 
 jacsize sizes them from the locked limits and the design targets of `designs/dco/spec.toml`, with the equations of `designs/dco/model.py` and unit device figures that it measures at each corner in ngspice. The search writes `designs/dco/sizes.toml`, and the schematics and symbols in `designs/dco/xschem/` are rendered from the templates in `designs/dco/templates/` with those sizes. The layout generators in `designs/dco/layout/` read the same file. "Sizing of the DCO" (`doc/sizing.md`) describes the equations, the search and its present result, `runs/prediction.md` holds the predictions against ngspice, `runs/mismatch.md` the Pelgrom coefficients and the predicted spreads against mismatch samples, and `runs/cells.md` the figures of the extracted cells.
@@ -20,11 +22,12 @@ The control unit is Verilog in `designs/dco/rtl/`. Yosys maps it to sg13g2_stdce
     make dco     # builds the views and layouts of the DCO and runs its sign-off
     make test    # the unit tests and the whole sign-off, as CI runs them
 
-Both commands do their own set-up: they check the tools below and install the Python package with its dependencies into `build/venv`. `make dco` prints the predicted figures of the committed sizes and stops if they break the cascade rule. `make test` runs the unit tests, runs the search again and requires the committed sizes and schematics, holds the cell predictions to the schematic testbench at tt, ss and ff and their spreads to 40 mismatch samples of the extracted cells at tt, runs the control unit's testbench on its RTL and on its routed netlist, holds the routed block to its timing budgets and its energy per count to the hand and Liberty figures, and runs the whole sign-off. `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`.
+Both commands do their own set-up: they check the tools below and install the Python package with its dependencies into `build/venv`. `make dco` prints the predicted figures of the committed sizes and stops if they break the cascade rule. `make test` runs the unit tests, runs the search again and requires the committed sizes and schematics, holds the cell predictions to the schematic testbench at tt, ss and ff and their spreads to 40 mismatch samples of the extracted cells at tt, holds the inner ring's predicted round trip, return delay and energies to its schematic run, runs the control unit's testbench on its RTL and on its routed netlist, holds the routed block to its timing budgets and to its recorded worst paths and its energy per count to the hand and Liberty figures and to the recorded figure that the sizing reads, and runs the whole sign-off. `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`.
 
 Other targets:
 
     make size        # search the sizes, write sizes.toml and the schematics (both are committed)
+    make budgets     # write the control unit's budgets and loop delays from the prediction
     make predict     # the predicted figures of the committed sizes
     make prediction  # rewrite the comparison tables in runs/prediction.md
     make figures     # rewrite the extracted cell figures in runs/cells.md

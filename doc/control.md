@@ -78,3 +78,13 @@ EN low resets the applied codes to the fastest valid setting (C2Q = 00001, F1Q =
 - `designs/dco/rtl/dco_control_tb.v` runs the unit on a delay model of the inner loop with its return and of the outer loop with the LEAD tap. It counts the passes of every half against a reference of the loads, requires every pass but the last to find the demux inner and the last to find it outer, checks the applied codes after every code step and whenever they move, counts the pulses of each clock gate against the updates that should clock it, ends the run when a half period outlasts the longest one, and takes EN low in the middle of a count of either half and just after an entry. It also holds the hand-over order: the mux turns inner after the entering edge has passed it and outer after the last round trip has passed it, and the demux turns outer after the last round trip has left it and inner after the exit pass has left it. `jacsize` runs it on the RTL (with a lumped decision delay on the selects) at the loop delays of `designs/dco/control/loops.toml`, and on the routed netlist with the kit's cell models and the SDF of each corner (`jacsize sdf`). The SDF's wire delays are folded into the cells they drive, because Icarus cannot apply INTERCONNECT entries, and a run with every cell delay tripled must fail, which shows that the annotation reaches the cells. Icarus checks no setup time, so the timed testbench fails a count decode that moves within the prime latch's time before a rising RT of a counting half 1 and reports the least slack.
 - `tests/test_logic.py` applies each planted bug of `tests/cases/control_bugs/` to a copy of the RTL and requires the testbench to fail, except the listed misses of `tests/cases/control_bugs/misses.toml`.
 - The timing study (`jacsize timing`) holds the routed block to the budgets of `designs/dco/control/timing.toml` at the slow, typical and fast Liberty. STA starts a new path at a reset pin, so the live latch's clear is checked up to its reset pin, with the latch's reset-to-Q delay taken from the Liberty. Its figures, the energy per count by part and the block's size are in `runs/control.md`.
+- The worst path of every check at every corner is recorded in `designs/dco/control/paths.toml` (`jacsize timing --record`), and a run of the study at every corner with the SPEF fails when it lies more than 1 ps from the record. The sizing holds each check's limit, written with the predicted budgets, to that record. The energy per count and the charge into RT, which the sizing also reads, are recorded in `designs/dco/control/energy.toml`, and the energy bench fails when its run lies more than 2 % from them.
+
+## Budgets from the prediction
+
+The budgets of `designs/dco/control/timing.toml` and the loop delays of `loops.toml` are still the plan's targets, scaled by the prediction of earlier sizes. `jacsize budgets designs/dco` writes both from the prediction of the committed sizes (`make budgets`). We ran it on the sizes that the three attempts of "Sizing of the DCO" (section Attempts for the opened window) gave, with a round trip of 988 ps and a mux of 89 ps at tt, and then the timing study and the testbench. The timing study met all 54 checks with those budgets, once the record had been written again for their input slews. The testbench passed on the RTL at every corner, and failed on the routed netlist at every corner, with two faults:
+
+- With only the mux budget raised from 60.5 to 89.3 ps at tt (every other loop delay as committed), the mux turns inner before the entering edge has passed it, in the halves of C1 = 1 and 2.
+- With only the round trip raised from 800 to 988 ps at tt, so that the return takes 243 ps, the mux turns outer before the last round trip has passed it, in the same halves.
+
+The checks "entry, mux after the entering edge" and "exit hold at the mux" hold the paths from ENTRY and from the exit to MUX_SEL, and both are met, so the mux select is turned in those halves by a path that the study does not check. MUX_SEL also follows DEMUX_SEL through a buffer and the live latches through a delay cell, and the clear of a live latch reaches MUX_SEL through its reset, which STA does not trace. Which of these paths turns the mux early is not found yet. Until it is, and the unit or the sizes are changed to pass, the committed budgets stay the plan's targets and `jacsize budgets --check` is not part of `make test`.

@@ -23,7 +23,8 @@ Every figure comes from one short ngspice run per corner on the kit's models (co
 | gm/Id in saturation, n and p, at 0.13 to 1 um | change of the log of the current over 50 mV of gate drive below vdd, with vdd across the device |
 | varactor capacitance per volt of threshold | the varactor runs again with source, drain and body moved by 20 mV in the sense that raises the threshold |
 | feedback fight | period step of a hysteresis cell of unit sizes in a chain of its own kind, for a fast and a slow cell |
-| counter flop toggle | supply energy of the kit's sg13g2_dfrbp_1 toggling with D from Q_N, its Q loaded by a second flop's clock pin |
+| flop toggle | supply energy of the kit's sg13g2_dfrbp_1 toggling with D from Q_N, its Q loaded by a second flop's clock pin, for the flops that toggle in every half period |
+| control unit per count and its load on RT | the routed unit's energy per count and the charge that the ring drives into RT per round trip at tt, from its energy bench, recorded in `designs/dco/control/energy.toml` (124.4 fJ and 11.21 fC); the energy is taken at the other corners in proportion to the square of the supply |
 
 ## Cell equations
 
@@ -31,6 +32,8 @@ Every figure comes from one short ngspice run per corner on the kit's models (co
 - The Schmitt-trigger delay adds the input's travel from vdd/2 to the threshold of the edge. The thresholds come from equal square-law currents in the stack and feedback devices. The output moves through the two-device stack while the feedback device still feeds the midpoint.
 - The hysteresis step is the delay that the enabled tri-state adds to both edges at its input. The driver and the tri-state form a divider. A moves towards the divider's level until the cell switches, and the cell then sees a slower ramp. The ratio of measured to predicted step of the two unit fight cells is interpolated in the cell's own pull over its driver's.
 - The varactor step is ln2 times the driver's resistance times the capacitance that the two varactors add over each half swing.
+- The inner return is a chain of two inverters of the cell dco_ret, from the demux's inner output (where the control unit takes RT) to the mux's inner input. It does not invert, so the mux's inner input follows the demux's inner output, which the deselected NAND2 holds high between half periods. Its stages are edges of the kind above, each driven by the stage before.
+- The coarse cell dco_cts is the hysteresis cell's circuit at sizes of its own, with the same equations.
 
 ## Mismatch
 
@@ -55,8 +58,8 @@ The standard deviation of a figure is the first-order sum over the draws, sigma^
 |---|---|---|
 | FTS1 step | one enabled cell and the cell that drives it | the cell's step; the range sums seven cells |
 | FTS2 step | one varactor and the buffer that drives its node | the varactor's step; the range sums seven varactors, and those on one buffer node share that buffer's draw |
-| CTS step | `cts_cells` passes, `cts_enabled` fights and two selectors | a segment and the difference of the selectors of its two paths; the range sums four segments and two selectors |
-| CCDS step | the mux, the trigger and the demux of the ring | the round trip's spread times 1 + h / t_rt, because every code uses the same ring |
+| CTS step | `cts_cells` passes and `cts_enabled` fights of the coarse cell, and two selectors | a segment and the difference of the selectors of its two paths; the range sums four segments and two selectors |
+| CCDS step | the mux, the trigger, the demux and the return's inverters | the round trip's spread times 1 + h / t_rt, because every code uses the same ring |
 
 In one sample a stage's step is the largest of its cells' steps (seven in FTS1 and FTS2, four in the CTS, one ring in the CCDS), and its cover is the next stage's range over that step. The largest of n equal normal steps has the mean mu + a_n sigma and the standard deviation b_n sigma, from the order statistics of n standard normal draws (a_4 = 1.029, b_4 = 0.701, a_7 = 1.352, b_7 = 0.626). The cover of a sample then has the mean R / (mu + a_n sigma) and a relative spread of sqrt((sigma_R / R)^2 + (b_n sigma / (mu + a_n sigma))^2). The worst of 40 samples is that mean less k = 2.161 of its standard deviations, where k is the mean of the largest of 40 standard normal draws (`jacsize.mismatch`). Seeded draws of 4000 trials of 40 samples agree with the equation within 3 % for the three links of the cascade (`tests/test_mismatch.py`).
 
@@ -70,18 +73,17 @@ The stage cells are not drawn yet, so the model assumes their structure. The lat
 
 | stage | assumed structure | step, range |
 |---|---|---|
-| CCDS | tri-state inverter mux, dco_stdc, NAND2 demux, one flop clock pin on the inner output | step: largest period change over C1 = 0 to 3 |
-| CTS | five paths behind tri-state selectors, path j holding j segments of `cts_cells` hysteresis cells, `cts_enabled` of them with F high | step: one segment, range: four |
+| CCDS | tri-state inverter mux, dco_stdc, NAND2 demux, the inner return of two dco_ret inverters, the control unit's load on RT at the demux's inner output | step: largest period change over C1 = 0 to 3 |
+| CTS | five paths behind tri-state selectors, path j holding j segments of `cts_cells` dco_cts cells, `cts_enabled` of them with F high | step: one segment, range: four |
 | FTS1 | seven hysteresis cells in a chain | step: one enabled cell, range: seven |
 | FTS2 | `fts2_buffers` hysteresis cells with F low, the seven varactor cells spread over their nodes | step: one varactor (the LSB), range: seven |
 
-Every node carries 1.6 fF of wiring for each cell pin on it. On the signal pins of the extracted delay cells at the committed sizes the wiring capacitors sum to 0.9 to 1.8 fF (A and Y of dco_hdc 1.8 and 1.7 fF, in the netlists that `signoff run signoff/dco.toml` extracts). The period is C1 t_rt plus, for the first two codes, the hand-over h and the exit latency of a half that starts to use the inner ring, plus the outer path at the codes of the other stages. The hand-over is held at 0.1 t_rt and the exit latency at zero until the CCDS bench measures them.
+Every node carries 1.6 fF of wiring for each cell pin on it. On the signal pins of the extracted delay cells at the committed sizes the wiring capacitors sum to 0.4 to 2.1 fF (A and Y of dco_hdc 2.1 and 1.9 fF, of dco_ret 0.5 and 0.4 fF, in the netlists that `signoff run signoff/dco.toml` extracts). The period is C1 t_rt plus, for the first two codes, the hand-over h and the exit latency of a half that starts to use the inner ring, plus the outer path at the codes of the other stages. The hand-over is held at 0.1 t_rt and the exit latency at zero until the CCDS bench measures them.
 
 ## Design window
 
-- The power row at tt: the ring's energy per round trip (C V^2 of the inner nodes) and the counter's energy per count (the flop toggle summed over the ripple bits) over t_rt, for the share of a 10 MHz period spent in the inner ring, plus the outer nodes and three select and phase flops toggling in every half period.
-- Decision time at ss: the select flop (clock to Q from the Liberty) and one gate must switch the demux before the next pass has come back through the mux and the trigger, and the two counter bits that change near zero must settle within a round trip.
-- At ff, the mux select must not change before the entry edge that clocked it has left the mux.
+- The power row at tt: the ring's energy per round trip (C V^2 of the inner nodes, the return and RT included) and the control unit's recorded energy per count over t_rt, for the share of a 10 MHz period spent in the inner ring, plus the outer nodes and three flops toggling in every half period.
+- The control unit's time: every check of its timing study (`designs/dco/control/timing.toml`) has its limit written with the predicted budgets, which `jacsize budgets designs/dco` also writes into that file, and is held to the routed block's worst path of that check, recorded in `designs/dco/control/paths.toml` by `jacsize timing --record`. `jacsize timing` fails when its own run lies more than 1 ps from the record, so the record follows the block.
 - f_max at every corner from the period at the fastest codes.
 
 `jacsize size` prints the window at tt: the shortest round trip that the power row allows, the longest one that the cascade allows at each corner, nominally and in the worst of 40 samples (scaled to tt by that corner's round trip), and the largest LSB at tt that meets the LSB row at every corner.
@@ -95,22 +97,50 @@ The search meets the hard constraints first and then makes the smallest margin o
 | LSB (row 2) | all | 20 ps | hard |
 | cover_cts, cover_fts1, cover_fts2 (row 3) | all | 1.2 | hard |
 | the same covers in the worst of 40 mismatch samples (row 3) | all | 1.2 | hard |
-| divider of an enabled hysteresis cell | all | hdc_divider of vdd | hard |
-| width ratio of the hysteresis cell's pmos to nmos, inverter and tri-state | tt | 1 to 3 | hard |
+| divider of an enabled hysteresis cell and coarse cell | all | hdc_divider of vdd | hard |
+| width ratio of the pmos to nmos of both cells, inverter and tri-state | tt | 1 to 3 | hard |
 | f_max (row 1) | all | 300 MHz times fmax_margin | soft |
 | power at 10 MHz (row 4) | tt | 200 uW | soft |
-| select path, count path | ss | within their budgets | soft |
-| select hold | ff | after the mux | soft |
+| every check of the control unit's timing study | as recorded | limit over path (path over limit for a least delay) at least 1 | soft |
 | LSB target | tt | lsb_tt_target_ps | soft |
 
-The width ratios hold the hysteresis cell where its equations were compared with simulation. The discrete choices (trigger length, coarse segment, varactor buffers) are enumerated. Every combination is screened with SLSQP from the centre of the box and two random starts, and the best eight are searched again from eight more. Results are rounded to the 5 nm grid and polished there. Each combination has its own seeded generator, so the result is the same on any number of cores. Sizes are written only when every hard constraint holds and the predictions keep the cascade rule at every corner. Short soft constraints are printed and kept in sizes.toml.
+The width ratios hold the hysteresis cell where its equations were compared with simulation. The discrete choices (trigger length, the return's length, coarse segment, varactor buffers) are enumerated. Every combination is screened with SLSQP from the centre of the box and two random starts, and the best eight are searched again from eight more. Results are rounded to the 5 nm grid and polished there. Each combination has its own seeded generator, so the result is the same on any number of cores. Sizes are written only when every hard constraint holds and the predictions keep the cascade rule at every corner. Short soft constraints are printed and kept in sizes.toml.
+
+## Inner return
+
+The inner return lies in the round trip only, so the trigger, the mux and the demux can stay short for the bypass pass while the return makes up the round trip. Its cells are chosen by energy per picosecond of delay at tt. The table is the output of `designs/dco/benches/return_choice.py`, which takes each candidate as one stage in a chain of its own kind from the model's equations at tt, with 1.6 fF of wiring per pin. A stage's delay is over both edges, as a round trip takes them, and its energy is C V^2 of its node once per round trip.
+
+| cell, one stage | delay, both edges (ps) | energy per round trip (fJ) | fJ per ps |
+|---|---|---|---|
+| dco_stdc at the committed sizes | 301.2 | 30.37 | 0.101 |
+| dco_hdc with F low at the committed sizes | 120.8 | 31.21 | 0.258 |
+| inverter 0.3/0.13 um | 124.4 | 6.67 | 0.054 |
+| inverter 0.3/0.2 um | 187.1 | 7.23 | 0.039 |
+| inverter 0.3/0.3 um | 283.9 | 8.04 | 0.028 |
+| inverter 0.3/0.4 um | 401.0 | 8.84 | 0.022 |
+| inverter 0.3/0.6 um | 683.3 | 10.44 | 0.015 |
+
+A long, narrow inverter gives the most delay for its energy, two to seventeen times less per picosecond than a second trigger or a buffer of hysteresis cells. The return is therefore two inverters of the cell dco_ret, the fewest that keep the ring's polarity, and the search chooses their length (0.13, 0.2 or 0.3 um) and widths. Longer inverters give more delay than the round trip needs.
+
+## Attempts for the opened window
+
+Each attempt below is one run of `jacsize size designs/dco` with every cover held at its worst of 40 samples at every corner. Rows 1 to 4 and their limits were left as they are.
+
+| attempt | what was changed | power at tt | f_max at ss | t_rt at tt | what binds |
+|---|---|---|---|---|---|
+| 1 | the inner return of two dco_ret inverters, the coarse cell dco_cts at sizes of its own, the control unit's measured energy per count (124.4 fJ) and load on RT (9.3 fF, then placed on the demux's inner output); the earlier select and count paths kept | 228.6 uW | 270.8 MHz | 988.3 ps | power and f_max (14.3 and 14.0 % short); covers at 1.2 at their worst corner, the LSB at 20 ps at ss, and the select path at ss 14.3 % short |
+| 2 | the select and count paths replaced by every check of the control unit's timing study at its recorded path, coarse segments with at most two cells enabled | 228.6 uW | 270.8 MHz | 988.3 ps | the same sizes; no check of the control unit comes within 32 % of its limit |
+| 3 | the trigger's length widened to 0.13 to 0.4 um and the return's to 0.13 to 0.6 um, with four-cell segments and two varactor buffers | 228.6 uW | 270.8 MHz | 988.3 ps | the same sizes (trigger 0.2 um, return 0.13 um) |
+| 4 | RT moved to the trigger's output, and the hysteresis cell held at most 2 um wide (see below) | 237.1 uW | 256.6 MHz | 964.4 ps | power and f_max (18.5 % short each); the covers in the worst sample at 1.2 and the LSB at 20 ps at ss |
+
+The first three attempts end at the same sizes, and in them the hysteresis cell grew to 2.9 um (pmos inverter) and 3.9 um (pmos tri-state), which gave the largest steps for their spread. At such a cell the schematic comparison found the varactor step 40 to 68 % under the prediction at every corner, because the equation takes the step as ln2 R dC whatever the input ramp, and the cell sweep of "Predicted against simulated cell figures" reaches 2 um only. Attempt 4 holds the cell at 2 um, where the varactor step lies within 3 % of the schematic run, and its sizes are the committed ones. Its figures are therefore the ones that stand, and the first three show that neither the control unit's checks nor the lengths of the trigger and the return open the window.
+
+In every attempt the window is set by the cascade on one side and by the energy per round trip on the other. The covers sit at 1.2 at their worst corners and the LSB at 20 ps at ss, which holds t_rt near 1 ns at tt, while the control unit's 124.4 fJ per count and a ring of 96 to 102 fJ per round trip need t_rt of 1138 to 1151 ps. The trigger, mux and demux together take a bypass pass of 715 to 792 ps at ss, far from the 400 ps of the plan, so f_max stays short as well.
 
 ## Present result
 
-The run of `jacsize size designs/dco` behind the committed sizes.toml holds every cover at its worst of 40 mismatch samples at every corner, with the present structure (no inner return, the coarse segment built from the FTS1 cell). It took 3 minutes on 8 cores. It meets every hard constraint and leaves two rows short: power at tt (225.8 uW, 12.9 % over 200 uW) and f_max at ss (274.4 MHz, 12.9 % short of the 315 MHz aim). The LSB target at tt (13.63 ps against 12.5 ps) and the select path at ss (0.97 of its budget) are short as well.
+The committed sizes come from attempt 4, with the model as committed, in which the control unit's load on RT sits on the trigger's output, where "Cycle-controlled delay stage of the DCO" (section Stage ports) takes RT. The run took 7 minutes on 8 cores. It meets every hard constraint and leaves two rows short: power at tt (237.1 uW, 18.5 % over 200 uW) and f_max at ss (256.6 MHz, 18.5 % short of the 315 MHz aim). The LSB target at tt (13.83 ps against 12.5 ps) is short as well. The choices are a 0.2 um trigger, a 0.13 um return, coarse segments of four cells with one enabled, and two varactor buffers.
 
-What binds among the hard constraints is the cascade at ff in the worst of 40 samples: cover_cts_mc is 1.200 and cover_fts1_mc 1.201 there. The worst cover_fts2 of 40 samples is 1.27, 1.23 and 1.75 at tt, ss and ff. The search moved the varactors to two buffer nodes (four before), which lengthens the FTS2 range, so the spread of the largest FTS1 step no longer decides that link. The FTS1 cell step varies with a standard deviation of 5.7 ps at tt (9.8 % of its 58.2 ps). Of its variance, about two fifths come from the pmos of the cell that drives the enabled one, a third from the enabled cell's switching level and the rest from its feedback tri-state (the first-order terms at tt). A varactor's step in place varies by 0.3 ps (2.2 %).
+The binding constraints are the cascade's: cover_fts1 in the worst of 40 samples at ff (1.200), cover_cts in the worst sample at ss (1.200), cover_fts2 in the worst sample at ss (1.201), the LSB at ss (20.0 ps) and the coarse cell's tri-state width ratio (1.0). The window at tt is closed: the power row needs a round trip of at least 1151 ps, while the cascade allows at most 965 to 1002 ps (ss to ff). The ring's energy per round trip is 101.5 fJ at tt, 22.3 fJ of it in the return and 13.4 fJ in RT, against the plan's 45 fJ, and the trigger, mux and demux take a bypass pass of 792 ps at ss against the plan's 400 ps. The inner ring's schematic run gives more ring energy than the model's C V^2 ("Predicted against simulated cell figures", section Inner ring), so the power row is shorter still than predicted.
 
-With the spreads in the model, the sizes committed before this search (cover margin 1.1, LSB spread 0.1) gave cover_fts2 in the worst of 40 samples of 1.01 at tt and 1.00 at ss, short of 1.2, as "Design review of the plan" (W3) estimated. Dropping the margin and the spread, which the equations replace, moved power from 239.3 to 225.8 uW and f_max at ss from 253.1 to 274.4 MHz.
-
-The window at tt stays closed. The power row needs a round trip of at least 893 ps, while the cascade allows at most 788 to 806 ps (ff to tt). The trigger's own pass sits in both the round trip and the period at the fastest codes, so a longer round trip for power also lowers f_max. The counter's energy (103 fJ per count at tt, the toggle of sg13g2_dfrbp_1 summed over the ripple bits) is more than half of the energy per round trip. The model still takes that flop and the decision time of a select flop: the rebuilt control unit counts with sg13g2_sdfbbp_1 and measures 124.4 fJ per count at tt on its routed netlist (the results note "Control unit", section Energy per count), and takes its exits through latches, and the sizing of the opened window has not yet read either. The closed window is kept under the rows that it concerns, dco:spec:power_10mhz and dco:spec:f_max, in the pending list.
+The control unit's budgets in `designs/dco/control/timing.toml` and `loops.toml` are still the plan's targets. `jacsize budgets designs/dco` writes them from this prediction, and with those figures the timing study meets all 54 checks, but the control unit's testbench on the routed netlist fails at every corner ("Control unit of the DCO", section Budgets from the prediction). The closed window is kept under the rows that it concerns, dco:spec:power_10mhz and dco:spec:f_max, in the pending list.

@@ -7,16 +7,16 @@ The fine stages of the DCO are built from three cells: the inverting Schmitt-tri
 <!-- figures: begin -->
 | Figure | Unit | tt | ss | ff | Least | Greatest |
 |---|---|---|---|---|---|---|
-| stdc_rise_ps | ps | 172.19 | 259.27 | 117.33 | 117.33 | 259.27 |
-| stdc_fall_ps | ps | 116.00 | 188.08 | 78.11 | 78.11 | 188.08 |
-| stdc_vth_up_v | V | 0.692 | 0.621 | 0.753 | 0.621 | 0.753 |
-| stdc_vth_down_v | V | 0.496 | 0.453 | 0.547 | 0.453 | 0.547 |
-| hdc_f0_ps | ps | 51.60 | 83.02 | 33.37 | 33.37 | 83.02 |
-| hdc_f1_ps | ps | 66.91 | 106.92 | 41.69 | 41.69 | 106.92 |
-| hdc_step_ps | ps | 52.36 | 77.87 | 28.75 | 28.75 | 77.87 |
-| dcv_step_rise_ps | ps | 7.78 | 10.92 | 5.50 | 5.50 | 10.92 |
-| dcv_step_fall_ps | ps | 5.33 | 7.74 | 4.01 | 4.01 | 7.74 |
-| dcv_step_ps | ps | 13.12 | 18.66 | 9.51 | 9.51 | 18.66 |
+| stdc_rise_ps | ps | 154.24 | 232.63 | 105.25 | 105.25 | 232.63 |
+| stdc_fall_ps | ps | 108.81 | 176.01 | 73.34 | 73.34 | 176.01 |
+| stdc_vth_up_v | V | 0.658 | 0.591 | 0.713 | 0.591 | 0.713 |
+| stdc_vth_down_v | V | 0.515 | 0.470 | 0.568 | 0.470 | 0.568 |
+| hdc_f0_ps | ps | 54.48 | 87.79 | 35.38 | 35.38 | 87.79 |
+| hdc_f1_ps | ps | 71.10 | 115.21 | 45.27 | 45.27 | 115.21 |
+| hdc_step_ps | ps | 52.51 | 84.55 | 32.24 | 32.24 | 84.55 |
+| dcv_step_rise_ps | ps | 7.82 | 11.10 | 5.49 | 5.49 | 11.10 |
+| dcv_step_fall_ps | ps | 5.32 | 7.70 | 4.01 | 4.01 | 7.70 |
+| dcv_step_ps | ps | 13.14 | 18.80 | 9.50 | 9.50 | 18.80 |
 | stdc_vtn_v | V | 0.362 | 0.358 | 0.340 | 0.340 | 0.362 |
 | stdc_vtp_v | V | 0.420 | 0.403 | 0.405 | 0.403 | 0.420 |
 
@@ -45,9 +45,9 @@ The thresholds are swept in DC because the trigger regenerates slowly near its t
 
 ## Observations
 
-- The extracted delays at tt are 1.04 to 1.13 times the schematic ones for the committed sizes, and the extracted varactor step is 0.94 times the schematic one. `signoff sim signoff/dco.toml cells --corner tt --schematic` gives stdc_rise_ps 162.0, stdc_fall_ps 112.0, hdc_f0_ps 45.6, hdc_step_ps 48.3 and dcv_step_ps 14.0 (the schematic comparison of "Predicted against simulated cell figures"), against 172.2, 116.0, 51.6, 52.4 and 13.1 in the table. The wiring capacitors on the signal pins of the extracted cells sum to 0.9 to 1.8 fF (the netlists of `signoff run signoff/dco.toml`), and the sizing carries 1.6 fF per pin as its `wire_ff` target. The extracted comparison of the same note holds the predictions with that wiring to this table.
-- hdc_step_ps is larger than twice the difference of hdc_f1_ps and hdc_f0_ps (52.4 ps against 30.6 ps at tt), because the enabled feedback also fights the driver's output and slows the driver's own edge.
-- The ratio of the hysteresis-cell step to the varactor step is 4.0 at tt, 4.2 at ss and 3.0 at ff in this table. The cascade rule allows at most 5.83 between these two stages. The stage cells and their own buffers will move both figures.
+- The extracted delays at tt are 0.97 to 1.02 times the schematic ones for the committed sizes, and the extracted varactor step is 0.94 times the schematic one. `signoff sim signoff/dco.toml cells --corner tt --schematic` gives stdc_rise_ps 154.6, stdc_fall_ps 112.6, hdc_f0_ps 53.4, hdc_step_ps 53.1 and dcv_step_ps 14.0 (the schematic comparison of "Predicted against simulated cell figures"), against 154.2, 108.8, 54.5, 52.5 and 13.1 in the table. The wiring capacitors on the signal pins of the extracted cells sum to 0.4 to 2.1 fF (the netlists of `signoff run signoff/dco.toml`), and the sizing carries 1.6 fF per pin as its `wire_ff` target. The extracted comparison of the same note holds the predictions with that wiring to this table.
+- hdc_step_ps is larger than twice the difference of hdc_f1_ps and hdc_f0_ps (52.5 ps against 33.2 ps at tt), because the enabled feedback also fights the driver's output and slows the driver's own edge.
+- The ratio of the hysteresis-cell step to the varactor step is 4.0 at tt, 4.5 at ss and 3.4 at ff in this table. The cascade rule allows at most 5.83 between these two stages. The stage cells and their own buffers will move both figures.
 - The dco_stdc keeps some memory in its inner nodes, so stdc_rise_ps depends on how long the input was held before the edge. The bench holds each level for 2 ns.
 - The thresholds are the same on the schematic and the extracted netlists, as they must be for a DC figure.
 

@@ -47,13 +47,13 @@ At the committed sizes of `designs/dco/sizes.toml`, in this repository, as `make
 <!-- mismatch committed: begin -->
 | figure | unit | predicted standard deviation | measured | least | greatest | error | within 35 % |
 |---|---|---|---|---|---|---|---|
-| stdc_rise_ps | ps | 2.21 | 2.21 | 167.12 | 178.79 | +0.1% | yes |
-| stdc_fall_ps | ps | 2.23 | 1.91 | 112.08 | 121.37 | +16.7% | yes |
-| hdc_f0_ps | ps | 0.76 | 1.02 | 49.75 | 53.68 | -25.6% | yes |
-| hdc_step_ps | ps | 7.93 | 7.30 | 34.13 | 67.29 | +8.6% | yes |
-| dcv_step_rise_ps | ps | 2.16 | 2.26 | 3.19 | 12.81 | -4.5% | yes |
-| dcv_step_fall_ps | ps | 1.59 | 2.08 | 1.43 | 10.96 | -23.3% | yes |
-| dcv_step_ps | ps | 2.68 | 3.36 | 6.79 | 20.80 | -20.1% | yes |
+| stdc_rise_ps | ps | 1.76 | 1.63 | 151.30 | 159.09 | +7.8% | yes |
+| stdc_fall_ps | ps | 1.74 | 1.48 | 105.59 | 112.92 | +17.6% | yes |
+| hdc_f0_ps | ps | 0.81 | 0.85 | 52.59 | 55.85 | -5.0% | yes |
+| hdc_step_ps | ps | 6.11 | 5.48 | 41.77 | 68.09 | +11.6% | yes |
+| dcv_step_rise_ps | ps | 2.20 | 2.22 | 2.61 | 12.59 | -0.7% | yes |
+| dcv_step_fall_ps | ps | 1.61 | 1.64 | 1.56 | 10.01 | -1.9% | yes |
+| dcv_step_ps | ps | 2.73 | 2.69 | 7.40 | 20.12 | +1.4% | yes |
 | stdc_vtn_v | V | 0.0159 | 0.0145 | 0.3339 | 0.3909 | +9.6% | yes |
 | stdc_vtp_v | V | 0.0057 | 0.0052 | 0.4085 | 0.4314 | +8.9% | yes |
 
@@ -65,21 +65,21 @@ At `runs/mismatch_sizes.toml`, the committed sizes with every device of dco_hdc 
 <!-- mismatch larger: begin -->
 | figure | unit | predicted standard deviation | measured | least | greatest | error | within 35 % |
 |---|---|---|---|---|---|---|---|
-| stdc_rise_ps | ps | 3.17 | 2.91 | 211.49 | 226.24 | +8.8% | yes |
-| stdc_fall_ps | ps | 2.64 | 2.07 | 123.04 | 133.01 | +27.4% | yes |
-| hdc_f0_ps | ps | 0.60 | 0.75 | 42.16 | 45.09 | -20.9% | yes |
-| hdc_step_ps | ps | 5.99 | 5.98 | 37.07 | 64.80 | +0.2% | yes |
-| dcv_step_rise_ps | ps | 1.75 | 1.83 | 3.21 | 11.06 | -4.6% | yes |
-| dcv_step_fall_ps | ps | 1.12 | 1.29 | 1.98 | 8.06 | -13.4% | yes |
-| dcv_step_ps | ps | 2.07 | 2.40 | 6.98 | 17.10 | -13.6% | yes |
+| stdc_rise_ps | ps | 2.62 | 2.05 | 191.28 | 201.24 | +27.6% | yes |
+| stdc_fall_ps | ps | 2.02 | 1.67 | 120.93 | 127.96 | +21.2% | yes |
+| hdc_f0_ps | ps | 0.67 | 0.71 | 46.41 | 49.29 | -5.9% | yes |
+| hdc_step_ps | ps | 4.98 | 6.01 | 35.46 | 61.41 | -17.1% | yes |
+| dcv_step_rise_ps | ps | 1.89 | 2.00 | 4.16 | 12.59 | -5.7% | yes |
+| dcv_step_fall_ps | ps | 1.20 | 1.32 | 1.92 | 6.66 | -8.9% | yes |
+| dcv_step_ps | ps | 2.24 | 2.71 | 7.67 | 19.04 | -17.5% | yes |
 | stdc_vtn_v | V | 0.0159 | 0.0145 | 0.3339 | 0.3909 | +9.6% | yes |
 | stdc_vtp_v | V | 0.0057 | 0.0052 | 0.4085 | 0.4314 | +8.9% | yes |
 
 Measured at tt by `signoff sim signoff/dco.toml cells --corner tt --samples 40`, run in a copy of the repository at build/mismatch-larger, on extracted netlists of the cells drawn from `runs/mismatch_sizes.toml`. Predicted by `jacsize compare` from the same sizes.
 <!-- mismatch larger: end -->
 
-- The wider fine cells cut the measured spread of the testbench's hysteresis step from 7.30 to 5.98 ps and of its varactor step from 3.36 to 2.40 ps. The prediction follows both within 14 %.
-- The largest errors are in hdc_f0_ps (-26 % and -21 %), whose spread the model takes from the inverter's own devices and its driver's ramp, and in stdc_fall_ps (+17 % and +27 %).
+- The wider fine cells do not cut the measured spread of the testbench's steps: the hysteresis step goes from 5.48 to 6.01 ps and the varactor step from 2.69 to 2.71 ps, while the model predicts a fall from 6.11 to 4.98 ps and from 2.73 to 2.24 ps. Each prediction lies within 18 %, but the hysteresis step moves the other way. The doubled cell is 3.2 to 4 um wide, past the 2 um to which the search holds the cell and to which its step equations are compared, so the width dependence of the step's spread is not shown by these two runs.
+- The largest errors are in the trigger's delays: stdc_rise_ps +7.8 % and +27.6 %, stdc_fall_ps +17.6 % and +21.2 %.
 - The thresholds of the testbench's bare devices (0.3/0.2 um nmos, 0.75/0.2 um pmos) are a second look at the threshold law: 14.5 and 5.2 mV measured against 15.9 and 5.7 mV from the coefficients.
 - The model's figures of the stages have no testbench yet: the coarse segment's step and the round trip wait for the CCDS and steps benches, and the covers in real samples for the deadzone bench.
 

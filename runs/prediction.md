@@ -9,40 +9,40 @@ The cells have the committed sizes of `designs/dco/sizes.toml`, and the testbenc
 <!-- comparison: begin -->
 | corner | figure | unit | predicted | schematic run | error | within 35 % |
 |---|---|---|---|---|---|---|
-| tt | stdc_rise_ps | ps | 166.24 | 161.99 | +2.6% | yes |
-| tt | stdc_fall_ps | ps | 93.43 | 111.96 | -16.6% | yes |
-| tt | stdc_vth_up_v | V | 0.696 | 0.692 | +0.5% | yes |
-| tt | stdc_vth_down_v | V | 0.511 | 0.496 | +3.0% | yes |
-| tt | hdc_f0_ps | ps | 43.32 | 45.62 | -5.1% | yes |
-| tt | hdc_step_ps | ps | 45.34 | 48.33 | -6.2% | yes |
-| tt | hdc_f1_ps | ps | 58.56 | 60.52 | -3.2% | yes |
-| tt | dcv_step_rise_ps | ps | 8.37 | 8.33 | +0.4% | yes |
-| tt | dcv_step_fall_ps | ps | 5.27 | 5.63 | -6.4% | yes |
-| tt | dcv_step_ps | ps | 13.63 | 13.96 | -2.3% | yes |
+| tt | stdc_rise_ps | ps | 164.13 | 154.62 | +6.2% | yes |
+| tt | stdc_fall_ps | ps | 91.91 | 112.55 | -18.3% | yes |
+| tt | stdc_vth_up_v | V | 0.655 | 0.658 | -0.4% | yes |
+| tt | stdc_vth_down_v | V | 0.547 | 0.515 | +6.2% | yes |
+| tt | hdc_f0_ps | ps | 52.30 | 53.37 | -2.0% | yes |
+| tt | hdc_step_ps | ps | 53.26 | 53.08 | +0.4% | yes |
+| tt | hdc_f1_ps | ps | 69.81 | 71.25 | -2.0% | yes |
+| tt | dcv_step_rise_ps | ps | 8.36 | 8.33 | +0.4% | yes |
+| tt | dcv_step_fall_ps | ps | 5.47 | 5.64 | -3.0% | yes |
+| tt | dcv_step_ps | ps | 13.83 | 13.97 | -1.0% | yes |
 | tt | stdc_vtn_v | V | 0.364 | 0.362 | +0.4% | yes |
 | tt | stdc_vtp_v | V | 0.419 | 0.420 | -0.1% | yes |
-| ss | stdc_rise_ps | ps | 247.37 | 240.52 | +2.8% | yes |
-| ss | stdc_fall_ps | ps | 152.83 | 177.87 | -14.1% | yes |
-| ss | stdc_vth_up_v | V | 0.639 | 0.621 | +2.9% | yes |
-| ss | stdc_vth_down_v | V | 0.444 | 0.453 | -2.1% | yes |
-| ss | hdc_f0_ps | ps | 68.58 | 72.19 | -5.0% | yes |
-| ss | hdc_step_ps | ps | 66.50 | 69.99 | -5.0% | yes |
-| ss | hdc_f1_ps | ps | 91.89 | 94.93 | -3.2% | yes |
-| ss | dcv_step_rise_ps | ps | 11.84 | 11.63 | +1.8% | yes |
-| ss | dcv_step_fall_ps | ps | 7.80 | 8.13 | -4.0% | yes |
-| ss | dcv_step_ps | ps | 19.65 | 19.76 | -0.6% | yes |
+| ss | stdc_rise_ps | ps | 245.30 | 230.54 | +6.4% | yes |
+| ss | stdc_fall_ps | ps | 151.84 | 179.06 | -15.2% | yes |
+| ss | stdc_vth_up_v | V | 0.604 | 0.591 | +2.1% | yes |
+| ss | stdc_vth_down_v | V | 0.475 | 0.470 | +1.0% | yes |
+| ss | hdc_f0_ps | ps | 83.07 | 84.72 | -1.9% | yes |
+| ss | hdc_step_ps | ps | 85.50 | 83.66 | +2.2% | yes |
+| ss | hdc_f1_ps | ps | 112.29 | 113.59 | -1.1% | yes |
+| ss | dcv_step_rise_ps | ps | 11.88 | 11.76 | +1.1% | yes |
+| ss | dcv_step_fall_ps | ps | 8.12 | 8.12 | -0.1% | yes |
+| ss | dcv_step_ps | ps | 20.00 | 19.88 | +0.6% | yes |
 | ss | stdc_vtn_v | V | 0.349 | 0.358 | -2.5% | yes |
 | ss | stdc_vtp_v | V | 0.402 | 0.403 | -0.1% | yes |
-| ff | stdc_rise_ps | ps | 112.15 | 112.14 | +0.0% | yes |
-| ff | stdc_fall_ps | ps | 63.38 | 76.58 | -17.2% | yes |
-| ff | stdc_vth_up_v | V | 0.737 | 0.753 | -2.1% | yes |
-| ff | stdc_vth_down_v | V | 0.598 | 0.547 | +9.3% | yes |
-| ff | hdc_f0_ps | ps | 28.64 | 30.06 | -4.7% | yes |
-| ff | hdc_step_ps | ps | 25.41 | 27.26 | -6.8% | yes |
-| ff | hdc_f1_ps | ps | 36.06 | 38.39 | -6.1% | yes |
-| ff | dcv_step_rise_ps | ps | 5.90 | 5.90 | -0.0% | yes |
-| ff | dcv_step_fall_ps | ps | 4.03 | 4.24 | -5.0% | yes |
-| ff | dcv_step_ps | ps | 9.93 | 10.14 | -2.1% | yes |
+| ff | stdc_rise_ps | ps | 110.00 | 106.87 | +2.9% | yes |
+| ff | stdc_fall_ps | ps | 61.23 | 76.90 | -20.4% | yes |
+| ff | stdc_vth_up_v | V | 0.690 | 0.713 | -3.2% | yes |
+| ff | stdc_vth_down_v | V | 0.641 | 0.568 | +12.9% | yes |
+| ff | hdc_f0_ps | ps | 34.06 | 35.27 | -3.4% | yes |
+| ff | hdc_step_ps | ps | 33.33 | 33.37 | -0.1% | yes |
+| ff | hdc_f1_ps | ps | 43.89 | 46.13 | -4.9% | yes |
+| ff | dcv_step_rise_ps | ps | 5.87 | 5.86 | +0.3% | yes |
+| ff | dcv_step_fall_ps | ps | 4.18 | 4.27 | -2.0% | yes |
+| ff | dcv_step_ps | ps | 10.05 | 10.12 | -0.7% | yes |
 | ff | stdc_vtn_v | V | 0.353 | 0.340 | +3.9% | yes |
 | ff | stdc_vtp_v | V | 0.406 | 0.405 | +0.1% | yes |
 
@@ -53,7 +53,7 @@ The schematic figures of each corner come from one command, run from the reposit
 - ff: `signoff sim signoff/dco.toml cells --corner ff --schematic`
 <!-- comparison: end -->
 
-The equations took their present form while the testbench figures of the starting sizes (the sizes of the first delay-cell landing) were in view, so a comparison at those sizes would not be independent. The committed sizes came from the search afterwards and were not in view when the equations were fixed. The largest errors are in the trigger's falling edge (-14 to -17 %), whose output moves through the stack against a feedback device that the equation treats as a constant share of its current.
+The equations took their present form while the testbench figures of the starting sizes (the sizes of the first delay-cell landing) were in view, so a comparison at those sizes would not be independent. The committed sizes came from the search afterwards and were not in view when the equations were fixed. The largest errors are in the trigger's falling edge (-15 to -20 %), whose output moves through the stack against a feedback device that the equation treats as a constant share of its current.
 
 ## Cell testbench, extracted netlists
 
@@ -62,40 +62,40 @@ The same testbench on the netlists that signoff extracts from the layouts, again
 <!-- extracted comparison: begin -->
 | corner | figure | unit | predicted | extracted run | error | within 35 % |
 |---|---|---|---|---|---|---|
-| tt | stdc_rise_ps | ps | 205.07 | 172.19 | +19.1% | yes |
-| tt | stdc_fall_ps | ps | 115.99 | 116.00 | -0.0% | yes |
-| tt | stdc_vth_up_v | V | 0.696 | 0.692 | +0.5% | yes |
-| tt | stdc_vth_down_v | V | 0.511 | 0.496 | +3.0% | yes |
-| tt | hdc_f0_ps | ps | 54.02 | 51.60 | +4.7% | yes |
-| tt | hdc_step_ps | ps | 58.19 | 52.36 | +11.1% | yes |
-| tt | hdc_f1_ps | ps | 73.58 | 66.91 | +10.0% | yes |
-| tt | dcv_step_rise_ps | ps | 8.37 | 7.78 | +7.5% | yes |
-| tt | dcv_step_fall_ps | ps | 5.27 | 5.33 | -1.3% | yes |
-| tt | dcv_step_ps | ps | 13.63 | 13.12 | +4.0% | yes |
+| tt | stdc_rise_ps | ps | 189.02 | 154.24 | +22.5% | yes |
+| tt | stdc_fall_ps | ps | 106.26 | 108.81 | -2.3% | yes |
+| tt | stdc_vth_up_v | V | 0.655 | 0.658 | -0.4% | yes |
+| tt | stdc_vth_down_v | V | 0.547 | 0.515 | +6.2% | yes |
+| tt | hdc_f0_ps | ps | 60.39 | 54.48 | +10.9% | yes |
+| tt | hdc_step_ps | ps | 62.49 | 52.51 | +19.0% | yes |
+| tt | hdc_f1_ps | ps | 80.94 | 71.10 | +13.8% | yes |
+| tt | dcv_step_rise_ps | ps | 8.36 | 7.82 | +6.9% | yes |
+| tt | dcv_step_fall_ps | ps | 5.47 | 5.32 | +2.8% | yes |
+| tt | dcv_step_ps | ps | 13.83 | 13.14 | +5.2% | yes |
 | tt | stdc_vtn_v | V | 0.364 | 0.362 | +0.4% | yes |
 | tt | stdc_vtp_v | V | 0.419 | 0.420 | -0.1% | yes |
-| ss | stdc_rise_ps | ps | 305.86 | 259.27 | +18.0% | yes |
-| ss | stdc_fall_ps | ps | 192.21 | 188.08 | +2.2% | yes |
-| ss | stdc_vth_up_v | V | 0.639 | 0.621 | +2.9% | yes |
-| ss | stdc_vth_down_v | V | 0.444 | 0.453 | -2.1% | yes |
-| ss | hdc_f0_ps | ps | 86.45 | 83.02 | +4.1% | yes |
-| ss | hdc_step_ps | ps | 85.97 | 77.87 | +10.4% | yes |
-| ss | hdc_f1_ps | ps | 116.58 | 106.92 | +9.0% | yes |
-| ss | dcv_step_rise_ps | ps | 11.84 | 10.92 | +8.4% | yes |
-| ss | dcv_step_fall_ps | ps | 7.80 | 7.74 | +0.8% | yes |
-| ss | dcv_step_ps | ps | 19.65 | 18.66 | +5.3% | yes |
+| ss | stdc_rise_ps | ps | 282.85 | 232.63 | +21.6% | yes |
+| ss | stdc_fall_ps | ps | 177.11 | 176.01 | +0.6% | yes |
+| ss | stdc_vth_up_v | V | 0.604 | 0.591 | +2.1% | yes |
+| ss | stdc_vth_down_v | V | 0.475 | 0.470 | +1.0% | yes |
+| ss | hdc_f0_ps | ps | 96.59 | 87.79 | +10.0% | yes |
+| ss | hdc_step_ps | ps | 100.81 | 84.55 | +19.2% | yes |
+| ss | hdc_f1_ps | ps | 131.04 | 115.21 | +13.7% | yes |
+| ss | dcv_step_rise_ps | ps | 11.88 | 11.10 | +7.1% | yes |
+| ss | dcv_step_fall_ps | ps | 8.12 | 7.70 | +5.4% | yes |
+| ss | dcv_step_ps | ps | 20.00 | 18.80 | +6.4% | yes |
 | ss | stdc_vtn_v | V | 0.349 | 0.358 | -2.5% | yes |
 | ss | stdc_vtp_v | V | 0.402 | 0.403 | -0.1% | yes |
-| ff | stdc_rise_ps | ps | 137.85 | 117.33 | +17.5% | yes |
-| ff | stdc_fall_ps | ps | 77.29 | 78.11 | -1.1% | yes |
-| ff | stdc_vth_up_v | V | 0.737 | 0.753 | -2.1% | yes |
-| ff | stdc_vth_down_v | V | 0.598 | 0.547 | +9.3% | yes |
-| ff | hdc_f0_ps | ps | 34.91 | 33.37 | +4.6% | yes |
-| ff | hdc_step_ps | ps | 32.38 | 28.75 | +12.6% | yes |
-| ff | hdc_f1_ps | ps | 44.36 | 41.69 | +6.4% | yes |
-| ff | dcv_step_rise_ps | ps | 5.90 | 5.50 | +7.2% | yes |
-| ff | dcv_step_fall_ps | ps | 4.03 | 4.01 | +0.5% | yes |
-| ff | dcv_step_ps | ps | 9.93 | 9.51 | +4.4% | yes |
+| ff | stdc_rise_ps | ps | 126.42 | 105.25 | +20.1% | yes |
+| ff | stdc_fall_ps | ps | 69.94 | 73.34 | -4.6% | yes |
+| ff | stdc_vth_up_v | V | 0.690 | 0.713 | -3.2% | yes |
+| ff | stdc_vth_down_v | V | 0.641 | 0.568 | +12.9% | yes |
+| ff | hdc_f0_ps | ps | 38.81 | 35.38 | +9.7% | yes |
+| ff | hdc_step_ps | ps | 38.92 | 32.24 | +20.7% | yes |
+| ff | hdc_f1_ps | ps | 50.28 | 45.27 | +11.1% | yes |
+| ff | dcv_step_rise_ps | ps | 5.87 | 5.49 | +7.1% | yes |
+| ff | dcv_step_fall_ps | ps | 4.18 | 4.01 | +4.2% | yes |
+| ff | dcv_step_ps | ps | 10.05 | 9.50 | +5.9% | yes |
 | ff | stdc_vtn_v | V | 0.353 | 0.340 | +3.9% | yes |
 | ff | stdc_vtp_v | V | 0.406 | 0.405 | +0.1% | yes |
 
@@ -144,6 +144,29 @@ The hysteresis step has the least certain equation, because the feedback release
 - 21 rows inside the search's region: error from -10.6% to +8.3%, 5.1% RMS
 - 6 rows outside the search's region: error from -27.5% to -19.4%, 23.4% RMS
 <!-- hdc sweep: end -->
+
+## Inner ring
+
+`designs/dco/benches/ring.py` (run by `make prediction`, and by `make test` without the report) types out the closed inner ring of the CCDS from the committed sizes: the mux as two tri-state inverters (the outer one disabled), dco_stdc, the demux as two NAND2 (the outer one deselected), the inner return as two dco_ret inverters, and the control unit's load on RT as the capacitor that its recorded charge gives (9.3 fF). The ring starts when the inner NAND2 is selected, and the figures are read over ten round trips after five. The return and the rest of the ring run on supplies of their own. The deck has no wiring, so the predictions here take none either. The figures are the round trip, the return's delay (the mean of both edges from RT to the mux's input), and the energy per round trip drawn from both supplies and from the return's alone.
+
+<!-- ring: begin -->
+| corner | figure | unit | predicted | schematic run | error | within 35 % |
+|---|---|---|---|---|---|---|
+| tt | round trip | ps | 733.1 | 764.2 | -4.1% | yes |
+| tt | return delay | ps | 61.7 | 76.7 | -19.6% | yes |
+| tt | ring energy per round trip | fJ | 73.9 | 100.0 | -26.1% | yes |
+| tt | return energy per round trip | fJ | 13.1 | 17.5 | -25.5% | yes |
+| ss | round trip | ps | 1165.1 | 1206.3 | -3.4% | yes |
+| ss | return delay | ps | 96.0 | 122.5 | -21.6% | yes |
+| ss | ring energy per round trip | fJ | 58.7 | 79.1 | -25.8% | yes |
+| ss | return energy per round trip | fJ | 10.2 | 13.7 | -25.8% | yes |
+| ff | round trip | ps | 480.3 | 508.5 | -5.6% | yes |
+| ff | return delay | ps | 43.4 | 50.3 | -13.8% | yes |
+| ff | ring energy per round trip | fJ | 91.8 | 125.1 | -26.6% | yes |
+| ff | return energy per round trip | fJ | 16.5 | 22.1 | -25.1% | yes |
+<!-- ring: end -->
+
+All four figures lie within 35 % at every corner. The model's energies lie 25 to 27 % under the run at every corner: C V^2 of the nodes leaves out the short-circuit current of every stage and the charge that the switching devices' gate-drain coupling adds, so the predicted power row is short by more than it shows. The return's delay is 14 to 22 % low. Its first stage is driven by the demux's inner output, whose ramp the model takes from the edges of a NAND2 demux that is not drawn yet, and no run has split the error between the two stages.
 
 ## Hand calculations and second simulations
 

@@ -15,7 +15,7 @@
 | liberty_units.lib | written by hand with a header in 1 ps, 1 fF, 1 mV and 1 uW, and one buffer |
 | liberty_bad_tables.lib | written by hand with a garbled table value, a garbled pin capacitance, an index that decreases, and tables with a short row and an extra row |
 | liberty_truncated.lib | the first 56 lines of liberty_basic.lib, cut inside a cell_fall table |
-| emit_hand_drawn_sizes.toml | designs/dco/sizes.toml at commit 26cc13f, whose sizes equal the ones typed into the hand-drawn schematics of that commit |
+| emit_hand_drawn_sizes.toml | designs/dco/sizes.toml at commit 26cc13f, whose sizes equal the ones typed into the hand-drawn schematics of that commit, with a [dco_cts] table copied from its [dco_hdc] and a [dco_ret] table of 0.3/0.13 um devices appended for the cells added since |
 | emit_hand_drawn_dco_stdc.spice, emit_hand_drawn_dco_hdc.spice, emit_hand_drawn_dco_dcv.spice | the xschem netlists of the hand-drawn schematics and symbols at commit 26cc13f, made with the command of the Makefile's `build/xschem/%.spice` rule, with the `** sch_path:` line dropped |
 | emit_sizes_without_mn3.toml, emit_sizes_with_mn4.toml, emit_sizes_wide_mp1.toml | emit_hand_drawn_sizes.toml with MN3 of dco_stdc removed, with an extra MN4 in dco_stdc, and with MP1 of dco_stdc widened to 1.50 |
 | emit_sizes_garbled.toml | emit_hand_drawn_sizes.toml with the `=` of MN1 in dco_hdc removed |
