@@ -87,4 +87,4 @@ The budgets of `designs/dco/control/timing.toml` and the loop delays of `loops.t
 - With only the mux budget raised from 60.5 to 89.3 ps at tt (every other loop delay as committed), the mux turns inner before the entering edge has passed it, in the halves of C1 = 1 and 2.
 - With only the round trip raised from 800 to 988 ps at tt, so that the return takes 243 ps, the mux turns outer before the last round trip has passed it, in the same halves.
 
-The checks "entry, mux after the entering edge" and "exit hold at the mux" hold the paths from ENTRY and from the exit to MUX_SEL, and both are met, so the mux select is turned in those halves by a path that the study does not check. MUX_SEL also follows DEMUX_SEL through a buffer and the live latches through a delay cell, and the clear of a live latch reaches MUX_SEL through its reset, which STA does not trace. Which of these paths turns the mux early is not found yet. Until it is, and the unit or the sizes are changed to pass, the committed budgets stay the plan's targets and `jacsize budgets --check` is not part of `make test`.
+A dump of the timed testbench at tt (a scratch run with the unit's nets traced, not kept) shows both edges. In the first case ENTRY fell at 25.180 ns, the live latch and DEMUX_SEL had been set before it, and MUX_SEL rose 70 ps later through u_entry_select_inverter, u_mux_dead and u_mux_select, 19 ps before the entering edge had passed a mux of 89.3 ps. In the second, RT rose at 25.323 ns, DEMUX_SEL fell 180 ps later and MUX_SEL 320 ps later, through the inverter, the buffer and the NOR2, against 375.5 ps of demux, return and mux. The timing study reports 169.5 and 456.2 ps at tt as the least delays of these two checks ("entry, mux after the entering edge" and "exit hold at the mux"), so its least-delay checks read paths 100 to 136 ps longer than the timed testbench shows on the same block and SDF. With the committed budgets both checks still pass in the testbench, with the prediction's they do not. Until the study's least delays are mended and the unit or the sizes are changed to pass, the committed budgets stay the plan's targets and `jacsize budgets --check` is not part of `make test`.

@@ -10,6 +10,7 @@ Each landing records the time of one whole `.ci/run` on a clean clone with an em
 | design note of the CCDS cells (issue of the CCDS stage still open) | 887b86c | chip kind, Debian 13 | 8 (`nproc`) | 439 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells and dco_control; 673 pytest cases pass |
 | control unit for the opened window | 6e39b1c | chip kind, Debian 13 | 8 (`nproc`) | 385 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells and dco_control; 697 pytest cases pass, 1 listed miss |
 | mismatch in the sizing model | 663a34d | chip kind, Debian 13 | 8 (`nproc`) | 614 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells at the new searched sizes and dco_control; 826 pytest cases pass, 1 listed miss |
+| sizing for the opened window (issue still open) | 2f59c53 | chip kind, Debian 13 | 8 (`nproc`) | 918 s | SIGNOFF OPEN, drc, lvs and pex passing for the five delay cells (dco_cts and dco_ret added) and dco_control; 870 pytest cases pass, 1 listed miss |
 
 The run installs the Python dependencies into a new virtual environment, so its time includes their download.
 
@@ -20,3 +21,5 @@ Since the control-unit landing, `make test` also runs the control unit's testben
 Since the landing of the control unit for the opened window, the timing study runs every query in an STA session of its own, and the energy bench counts in half 1 with a supply per part (147 s on one core in that CI run).
 
 Since the mismatch landing, `make test` also measures the Pelgrom coefficients (one ngspice run at tt, about 70 s on one core), compiles the spread of every step into the search (the search now takes about 3 minutes on 8 cores), and holds the predicted spreads to 40 mismatch samples of the extracted cells at tt (about 90 s on 8 cores).
+
+Since the landing of the sizing for the opened window, the search compiles 18 structures with the control unit's checks and takes about 7 minutes on 8 cores, `make test` runs the inner ring at three corners, and sign-off covers five delay cells.
