@@ -133,7 +133,7 @@ Each attempt below is one run of `jacsize size designs/dco` with every cover hel
 | 3 | the trigger's length widened to 0.13 to 0.4 um and the return's to 0.13 to 0.6 um, with four-cell segments and two varactor buffers | 228.6 uW | 270.8 MHz | 988.3 ps | the same sizes (trigger 0.2 um, return 0.13 um) |
 | 4 | RT moved to the trigger's output, and the hysteresis cell held at most 2 um wide (see below) | 237.1 uW | 256.6 MHz | 964.4 ps | power and f_max (18.5 % short each); the covers in the worst sample at 1.2 and the LSB at 20 ps at ss |
 
-The first three attempts end at the same sizes, and in them the hysteresis cell grew to 2.9 um (pmos inverter) and 3.9 um (pmos tri-state), which gave the largest steps for their spread. At such a cell the schematic comparison found the varactor step 40 to 68 % under the prediction at every corner, because the equation takes the step as ln2 R dC whatever the input ramp, and the cell sweep of "Predicted against simulated cell figures" reaches 2 um only. Attempt 4 holds the cell at 2 um, where the varactor step lies within 3 % of the schematic run, and its sizes are the committed ones. Its figures are therefore the ones that stand, and the first three show that neither the control unit's checks nor the lengths of the trigger and the return open the window.
+The first three attempts end at the same sizes, and in them the hysteresis cell grew to 2.9 um (pmos inverter) and 3.9 um (pmos tri-state), which gave the largest steps for their spread. A run with only RT moved took the cell to 3.2 and 4.0 um, and at its sizes the schematic comparison found the varactor step 40 to 68 % under the prediction at every corner, because the equation takes the step as ln2 R dC whatever the input ramp, and the cell sweep of "Predicted against simulated cell figures" reaches 2 um only. Attempt 4 holds the cell at 2 um, where the varactor step lies within 3 % of the schematic run, and its sizes are the committed ones. Its figures are therefore the ones that stand, and the first three show that neither the control unit's checks nor the lengths of the trigger and the return open the window.
 
 In every attempt the window is set by the cascade on one side and by the energy per round trip on the other. The covers sit at 1.2 at their worst corners and the LSB at 20 ps at ss, which holds t_rt near 1 ns at tt, while the control unit's 124.4 fJ per count and a ring of 96 to 102 fJ per round trip need t_rt of 1138 to 1151 ps. The trigger, mux and demux together take a bypass pass of 715 to 792 ps at ss, far from the 400 ps of the plan, so f_max stays short as well.
 
