@@ -13,10 +13,11 @@ HEADER = """# The committed sizes of designs/dco/sizes.toml with every device of
 
 
 def wider(text):
-    # the cell tables and the choices, from the note of the first cell on, without the predictions
+    # the cell tables and the choices, from the note above the first cell on, without the predictions
     tables = text.split("[prediction.")[0]
-    first = tables.index("[dco_")
-    tables = tables[tables.rindex("\n", 0, tables.rindex("\n", 0, first)) + 1:]
+    lines = tables.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("[dco_"))
+    tables = "\n".join(lines[first - 1:])
     out = []
     cell = None
     for line in tables.splitlines():

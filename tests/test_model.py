@@ -334,3 +334,11 @@ def test_budgets_follow_the_figures():
     assert found["slews.RT.rise"] == pytest.approx(0.6 * figures["ramp_rt_rise"])
     assert {f"{table}.{key}" for table, key in MODEL.TIMING_BUDGETS} <= set(found)
     assert set(MODEL.LOOP_DELAYS.values()) <= set(found)
+
+
+def test_the_checks_and_the_budgets_take_the_same_predicted_figures():
+    figures = tt()
+    assert set(MODEL.control_figures(figures)) == set(MODEL.BUDGET_FIGURES)
+    found = MODEL.budgets(figures)
+    for name, value in MODEL.control_figures(figures).items():
+        assert found[f"figures.{name}"] == value

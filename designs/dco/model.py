@@ -514,11 +514,7 @@ def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
 
     # the control unit's checks: each limit written with the predicted budgets, over the routed block's path
     # (or the path over the limit for a check of the least delay)
-    values = {"round_trip": out["t_rt"], "mux": out["t_mux"], "stdc": out["t_stdc"], "demux": out["t_demux"],
-              "outer": (bypass + fixed_cts + fixed_fts1 + fixed_fts2) / 2 - out["t_mux"] - out["t_stdc"]
-              - out["t_demux"],
-              "lead": (fixed_fts1 + fixed_fts2) / 2}
-    values.update({name: symbol for name, symbol in fixed_figure.items()})
+    values = dict(control_figures(out), **fixed_figure)
     for name, expression in DERIVED.items():
         values[name] = sp.sympify(expression, locals=dict(values))
     for key, name, kind, limit, _ in CHECKS:
@@ -661,23 +657,26 @@ LOOP_DELAYS = {"t_rt": "figures.round_trip", "mux": "figures.mux", "stdc": "figu
 SLEW_SHARE = 0.6       # 20 to 80 % of a full-swing ramp
 
 
-def budgets(figures):
-    """The control unit's budgets at one corner, in seconds, from the numbers of figures().
+def control_figures(figures):
+    """The figures of control/timing.toml that the sizing predicts (BUDGET_FIGURES), as expressions or numbers.
 
     The outer path is what the period at the fastest codes leaves of a half after the inner pass, so that the
-    shortest half of the timing study is half that period. The slowest codes add half of every range. RT is
-    the trigger's output, and ENTRY and LEAD come from nodes of hysteresis cells.
+    shortest half of the timing study is half that period. The lead is the FTS1 and FTS2 chains at zero codes.
     """
     one_pass = figures["t_mux"] + figures["t_stdc"] + figures["t_demux"]
-    outer = figures["period_min"] / 2 - one_pass
+    return {"round_trip": figures["t_rt"], "mux": figures["t_mux"], "stdc": figures["t_stdc"],
+            "demux": figures["t_demux"], "outer": figures["period_min"] / 2 - one_pass,
+            "lead": figures["t_fts1"] + figures["t_fts2"]}
+
+
+def budgets(figures):
+    """The control unit's budgets at one corner, in seconds, from the numbers of figures(). The slowest codes
+    add half of every range to the outer path. RT is the trigger's output, and ENTRY and LEAD come from nodes
+    of hysteresis cells."""
+    found = control_figures(figures)
     return {
-        "figures.round_trip": figures["t_rt"],
-        "figures.mux": figures["t_mux"],
-        "figures.stdc": figures["t_stdc"],
-        "figures.demux": figures["t_demux"],
-        "figures.outer": outer,
-        "figures.lead": figures["t_fts1"] + figures["t_fts2"],
-        "outer_long": outer + (figures["range_cts"] + figures["range_fts1"] + figures["range_fts2"]) / 2,
+        **{f"figures.{name}": value for name, value in found.items()},
+        "outer_long": found["outer"] + (figures["range_cts"] + figures["range_fts1"] + figures["range_fts2"]) / 2,
         "slews.RT.rise": SLEW_SHARE * figures["ramp_rt_rise"],
         "slews.RT.fall": SLEW_SHARE * figures["ramp_rt_fall"],
         "slews.ENTRY.rise": SLEW_SHARE * figures["ramp_hdc_rise"],

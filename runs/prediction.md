@@ -147,7 +147,7 @@ The hysteresis step has the least certain equation, because the feedback release
 
 ## Inner ring
 
-`designs/dco/benches/ring.py` (run by `make prediction`, and by `make test` without the report) types out the closed inner ring of the CCDS from the committed sizes: the mux as two tri-state inverters (the outer one disabled), dco_stdc, the demux as two NAND2 (the outer one deselected), the inner return as two dco_ret inverters, and the control unit's load on RT as the capacitor that its recorded charge gives (9.3 fF). The ring starts when the inner NAND2 is selected, and the figures are read over ten round trips after five. The return and the rest of the ring run on supplies of their own. The deck has no wiring, so the predictions here take none either. The figures are the round trip, the return's delay (the mean of both edges from RT to the mux's input), and the energy per round trip drawn from both supplies and from the return's alone.
+`designs/dco/benches/ring.py` (run by `make prediction`, and by `make test` without the report) types out the closed inner ring of the CCDS from the committed sizes: the mux as two tri-state inverters (the outer one disabled), dco_stdc, the demux as two NAND2 (the outer one deselected), the inner return as two dco_ret inverters, and the control unit's load on RT as the capacitor that its recorded charge gives (9.3 fF). The ring starts when the inner NAND2 is selected, and the figures are read over ten round trips after five. The return and the rest of the ring run on supplies of their own. The deck has no wiring, so the predictions here take none either. The figures are the round trip, the return's delay (the mean of both edges from the demux's inner output to the mux's input), and the energy per round trip drawn from both supplies and from the return's alone.
 
 <!-- ring: begin -->
 | corner | figure | unit | predicted | schematic run | error | within 35 % |
