@@ -119,10 +119,12 @@ mismatch: views layout | $(VENV)/.installed
 # TESTS
 # The search runs again and must give the committed sizes and views; the cell predictions are then held
 # to the schematic testbench at every corner and their spreads to 40 mismatch samples at tt, the inner
-# ring to its schematic run, and the control unit to its testbench and timing study.
+# ring to its schematic run, and the control unit's budgets to the prediction and the unit to its testbench
+# and timing study.
 test: setup
 	$(PY) -m pytest -q
 	$(JACSIZE) size $(DESIGN) --check --quiet
+	$(JACSIZE) budgets $(DESIGN) --check
 	$(MAKE) views layout
 	$(JACSIZE) compare $(DESIGN)
 	$(JACSIZE) compare $(DESIGN) --samples 40

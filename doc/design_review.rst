@@ -93,7 +93,7 @@ Severity is high when a row of the specification fails or the block does not wor
      - high
      - The counter loads C1 and counts down, and its reload between exit and re-entry is budgeted at ss.
      - ``jacsize logic designs/dco`` at loads 2^n - 1, 2^n and 2^n + 1, the timing study, and the transistor-level counter on dco_ccds.
-     - open, advanced: met in logic and in STA, with the exit taken by the armed gate and a prime latch. The transistor-level runs wait. Pending row jacsize:counter.
+     - open, advanced: met in logic and in STA, with the exit taken by the armed gate and a prime latch. The ripple into the decode is not timed by the study; the timed testbench, once its cell models kept their delays, failed it with the plan's round trip and passes with the predicted one (prime set-up slack 159, 309 and 70 ps at tt, ss and ff, "Control unit of the DCO", section Budgets from the prediction). The transistor-level runs wait. Pending row jacsize:counter.
    * - W1 with C1 applied whole, no t_rt fits
      - high
      - C1 is split over the two half periods, so the CCDS step is t_rt, and the window holds the hand-over.
@@ -133,12 +133,12 @@ Severity is high when a row of the specification fails or the block does not wor
      - medium
      - Bridge and output delays well below a round trip with Liberty ramps, and a transistor-level counter run in CI at ss.
      - The XSPICE comparison and the transistor-level counter run in CI.
-     - open: issue 8. ``jacsize sdf`` writes an SDF per corner, and the gate-level testbench fails with every delay tripled.
+     - open: issue 8. ``jacsize sdf`` writes an SDF per corner with the study's slews and loads, and the gate-level testbench fails with every delay tripled. The same kind of fault was found in the Icarus route: the kit's cell models lost every ifnone arc (the counter flops' clock-to-Q among them) and rounded delays to 10 ps; timed runs now take corrected copies, tested in ``tests/test_logic.py``.
    * - R18 pass 1 reaches the demux before DEMUX_SEL turns
      - high
      - DEMUX_SEL turns inner for the coming half from LEAD, and the path is held to t_mux + t_stdc.
      - The timing study (``runs/control.md``) with budgets from the prediction, and the ccds bench at C1 = 1, 2 and 3 at every corner.
-     - open, advanced: met at tt, ss and ff (570.6, 898.9 and 375.5 ps against 751.3, 1200.8 and 484.1 ps). The predicted budgets and the ccds bench wait.
+     - open, advanced: met with the predicted budgets at tt, ss and ff (572.2, 902.1 and 376.2 ps against 881.7, 1409.4 and 566.8 ps, ``runs/control.md``). The ccds bench waits.
    * - R19 counter 1's flag misses the shortest half
      - high
      - A new C1 reaches the loads one period later from settled sums, and the shortest half is taken from the f_max target.
@@ -153,7 +153,7 @@ Severity is high when a row of the specification fails or the block does not wor
      - high
      - The exit is taken by the armed NOR2 of RT and a prime latch, not by a flop on the ring clock.
      - The timing study (``jacsize timing designs/dco``, ``runs/control.md``) at the sized t_rt at every corner.
-     - open, advanced: met at the target t_rt with 49.9, 82.8 and 26.6 ps to spare at tt, ss and ff. The sized t_rt and a rerun of the study wait.
+     - open, advanced: met at the sized t_rt (964.4 ps at tt) with 130.7, 216.9 and 77.2 ps to spare at tt, ss and ff (``runs/control.md``), and the timed testbench passes at those budgets. The sizes themselves miss rows 1 and 4 (W1).
    * - R22 cover margin taken at ss is not there at ff
      - medium
      - The cover margin is dropped, and each link is held at its worst corner.

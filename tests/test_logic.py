@@ -62,7 +62,7 @@ def write(tmp_path, text):
 def test_committed_loops_read():
     loops = logic.read_loops(DESIGN / "control" / "loops.toml")
     assert set(loops) == {"tt", "ss", "ff"}
-    assert loops["tt"].ret == pytest.approx(0.400 - 0.0605 - 0.1187 - 0.0722)
+    assert loops["tt"].ret == pytest.approx(0.9644 / 2 - 0.0975 - 0.1862 - 0.0973)
     assert loops["ss"].outer("long") > loops["ss"].outer("short")
 
 
@@ -247,3 +247,76 @@ def test_slowed_sdf_refuses_a_file_without_delays(tmp_path):
     source.write_text("(DELAYFILE\n)\n")
     with pytest.raises(logic.LogicError, match="no IOPATH"):
         logic.slowed_sdf(source, tmp_path / "slowed.sdf")
+
+
+# TIMED CELL MODELS
+
+TIMED = ROOT / "tests" / "cases" / "timed_cells"
+
+
+def run_timed_cells(tmp_path, models):
+    compiled = tmp_path / "cells.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-gspecify", f'-DSDF="{TIMED / "cells.sdf"}"', "-s",
+                            "timed_cells_tb", "-o", str(compiled), str(TIMED / "bench.v"), *map(str, models)],
+                           capture_output=True, text=True, timeout=120)
+    assert built.returncode == 0, built.stderr
+    ran = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=120)
+    assert ran.returncode == 0, ran.stderr
+    return built.stderr, [line for line in ran.stdout.splitlines() if line.startswith(("GATE", "FLOP"))]
+
+
+def test_timed_models_keep_every_annotated_delay(tmp_path):
+    """The copies give each arc its SDF delay to the ps, in states that no condition of the kit's model names."""
+    stderr, lines = run_timed_cells(tmp_path, logic.timed_models(tmp_path))
+    logic.compile_messages(stderr)
+    assert lines == ["GATE 61 0", "GATE 86 1", "FLOP 308 1"]
+
+
+def test_the_kits_own_models_lose_those_delays(tmp_path):
+    """Why the copies exist: the kit's models as they stand give the same arcs no delay, and iverilog says so."""
+    stderr, lines = run_timed_cells(tmp_path, logic.kit_verilog())
+    assert lines == ["GATE 0 0", "GATE 0 1", "FLOP 0 1"]
+    with pytest.raises(logic.LogicError, match="did not build .* ifnone"):
+        logic.compile_messages(stderr)
+
+
+def test_unconditional_paths():
+    block = """
+        if (A2 == 1'b1 && (B1 == 1'b1))
+            (posedge A1 => (Y : A1)) = (0.0,0.0);
+        ifnone
+            (posedge A1 => (Y : A1)) = (0.0,0.0);
+        (negedge RESET_B => (Q :1'b0)) = (0.0,0.0);
+        $setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier);
+    """
+    assert logic.unconditional(block, "case") == [
+        "(posedge A1 => (Y : A1)) = (0.0,0.0);", "(negedge RESET_B => (Q :1'b0)) = (0.0,0.0);",
+        "$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier);"]
+
+
+@pytest.mark.parametrize("block, message", [
+    ("if (A == 1'b1 (posedge A => (Y : A)) = (0.0,0.0);", "unclosed condition"),
+    ("if A (posedge A => (Y : A)) = (0.0,0.0);", "without parentheses"),
+    ("specparam tpd = 1.0;", "neither a path nor a check"),
+    ("(posedge A => (Y : A)) = (0.0,0.0)", "without a semicolon"),
+])
+def test_unconditional_refuses_a_garbled_block(block, message):
+    with pytest.raises(logic.LogicError, match=message):
+        logic.unconditional(block, "case")
+
+
+def test_timed_text_needs_the_kits_timescale():
+    with pytest.raises(logic.LogicError, match="no '`timescale 1ns/10ps'"):
+        logic.timed_text("module m; endmodule\n", "case")
+    with pytest.raises(logic.LogicError, match="a timescale other than"):
+        logic.timed_text("`timescale 1ns/10ps\nmodule m; endmodule\n`timescale 1ns/100ps\n", "case")
+    text = logic.timed_text("`timescale 1ns/10ps\nmodule m(Y, A);\nspecify\nifnone (posedge A => (Y : A)) = (0.0,0.0);\n"
+                            "endspecify\nendmodule\n", "case")
+    assert "`timescale 1ns/1ps" in text and "ifnone" not in text and "(posedge A => (Y : A)) = (0.0,0.0);" in text
+
+
+def test_timed_models_refuse_an_unwritten_block():
+    """A specify block that the rewrite would not match (a typo in its end) is refused, not passed on."""
+    with pytest.raises(logic.LogicError, match="not rewritten"):
+        logic.timed_text("`timescale 1ns/10ps\nmodule m(Y, A);\nspecify\nifnone (posedge A => (Y : A)) = (0.0,0.0);\n"
+                         "endspecfy\nendmodule\n", "case")

@@ -374,3 +374,21 @@ def test_constraint_without_a_usable_bound_is_refused(bounds, message):
                                                  ({"max": 2.0}, 2.01, -1), ({"max": 2.0}, 1.99, 1)])
 def test_margin_changes_sign_just_past_the_bound(bounds, value, sign):
     assert size.Constraint("edge", "figure", **bounds).margin(value) * sign > 0
+
+
+def test_screen_rank_forgives_a_hair_of_hard_shortfall():
+    near = ((-0.001, -0.10), 1, {}, {})
+    met = ((0.0, -0.50), 2, {}, {})
+    assert sorted([near, met], key=size.screen_rank) == [near, met]
+    assert sorted([met, near], key=size.screen_rank) == [near, met]
+
+
+def test_screen_rank_keeps_a_real_shortfall_behind():
+    short = ((-size.SCREEN_TOLERANCE - 0.001, -0.10), 1, {}, {})
+    met = ((0.0, -0.50), 2, {}, {})
+    assert sorted([short, met], key=size.screen_rank) == [met, short]
+    assert sorted([met, short], key=size.screen_rank) == [met, short]
+    # two real shortfalls rank by how short they are, whatever their other margins
+    shorter = ((-0.02, 0.5), 3, {}, {})
+    assert sorted([shorter, short], key=size.screen_rank) == [short, shorter]
+    assert sorted([short, shorter], key=size.screen_rank) == [short, shorter]

@@ -1,5 +1,6 @@
 import dataclasses
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -44,12 +45,12 @@ def test_design_budgets_load_with_their_derived_figures():
     config = timing.load(DESIGN_CONFIG)
     assert list(config.corners) == ["tt", "ss", "ff"]
     figures = config.figures
-    assert figures["tt"]["one_pass"] == pytest.approx(400.0)
-    assert figures["ss"]["one_pass"] == pytest.approx(636.45)
-    assert figures["ss"]["bypass_pass"] == pytest.approx(400.0)
-    assert figures["tt"]["inner_return"] == pytest.approx(400.0 - 60.5 - 118.7 - 72.2)
-    assert figures["ff"]["shortest_half"] == pytest.approx(39.6 + 78.8 + 44.0 + 479.7)
-    assert figures["ss"]["first_after_lead"] == pytest.approx(919.3 + 96.1 + 185.4)
+    assert figures["tt"]["one_pass"] == pytest.approx(482.2)
+    assert figures["ss"]["one_pass"] == pytest.approx(774.25)
+    assert figures["ss"]["bypass_pass"] == pytest.approx(154.4 + 294.2 + 163.9)
+    assert figures["tt"]["inner_return"] == pytest.approx(482.2 - 97.5 - 186.2 - 97.3)
+    assert figures["ff"]["shortest_half"] == pytest.approx(64.1 + 121.6 + 56.8 + 543.8)
+    assert figures["ss"]["first_after_lead"] == pytest.approx(960.8 + 154.4 + 294.2)
     assert {check.kind for check in config.checks} == set(timing.KINDS)
 
 
@@ -622,3 +623,36 @@ def test_garbled_record_fails(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(timing.TimingError, match=message):
         timing.read_record(path)
+
+
+def sdf_delays(path, instance):
+    """The typical IOPATH delays of one cell of an SDF, as {(input, output): (rise, fall)} in ns."""
+    text = path.read_text()
+    block = text[text.index(f"(INSTANCE {instance})"):]
+    block = block[:block.index("(CELL", 1) if "(CELL" in block[1:] else len(block)]
+    delays = {}
+    for found in re.finditer(r"^\s*\(IOPATH (\w+) (\w+) \(([^)]*)\)(?: \(([^)]*)\))?", block, re.M):
+        rise = float(found.group(3).split(":")[1])
+        fall = float((found.group(4) or found.group(3)).split(":")[1])
+        delays.setdefault((found.group(1), found.group(2)), (rise, fall))
+    return delays
+
+
+def test_sdf_carries_the_study_load_and_slew(tmp_path):
+    """The study's load on SEL and ramp on RT reach the SDF: heavier ones give longer delays, lighter shorter."""
+    results = {}
+    for name, load, slew in (("light", 1.0, 10.0), ("heavy", 40.0, 300.0)):
+        design = tmp_path / name
+        (design / "control").mkdir(parents=True)
+        text = CONFIG.read_text().replace("SEL = 11.5", f"SEL = {load}")
+        text = text.replace("rise = { tt = 199.0, ss = 286.0, ff = 140.0 }", f"rise = {{ tt = {slew}, ss = {slew}, ff = {slew} }}")
+        (design / timing.CONFIG).write_text(text)
+        written, _, _ = timing.write_sdf(design, NETLIST, tmp_path / name / "sdf", corners=["tt"], work=tmp_path / name,
+                                         without_parasitics=True)
+        results[name] = written[0]
+    light, heavy = (sdf_delays(results[name], "u_select") for name in ("light", "heavy"))
+    # NOR2 output rising into 40 fF against 1 fF: well over twice as slow
+    assert heavy[("A", "Y")][0] > 2 * light[("A", "Y")][0]
+    light, heavy = (sdf_delays(results[name], "u_count_gate") for name in ("light", "heavy"))
+    # the NAND2 output falls later after a 300 ps than after a 10 ps rising ramp on RT
+    assert heavy[("A", "Y")][1] > light[("A", "Y")][1] + 0.01

@@ -64,6 +64,92 @@ def kit_verilog():
     return files
 
 
+# TIMED CELL MODELS
+# Icarus cannot run the kit's cell models at the delays of an SDF as they stand. It drops every "ifnone"
+# path with an edge ("sorry: ifnone with an edge-sensitive path is not supported"), so an arc passes with
+# no delay in every state that no "if" names: the B1 to Y arc of sg13g2_a22oi_1 with A1 = A2 = 0, and the
+# clock to Q arc of every sg13g2_sdfbbp_1 with SCE = 0. And the models' timescale of 1 ns / 10 ps rounds
+# every annotated delay to 10 ps. A timed run therefore takes a copy with each specify path once and without
+# its condition, so that the SDF's unconditional IOPATH applies in every state, and with a 1 ps precision.
+
+KIT_TIMESCALE = "`timescale 1ns/10ps"
+TIMED_TIMESCALE = "`timescale 1ns/1ps"
+SPECIFY = re.compile(r"\bspecify\b(.*?)\bendspecify\b", re.S)
+CONDITION = re.compile(r"^(?:ifnone\b|if\s*\()")
+
+
+def unconditional(block, where):
+    """The statements of one specify block, each path once and without its condition, checks as they are."""
+    statements = []
+    for raw in block.split(";")[:-1]:
+        statement = " ".join(raw.split())
+        if statement.startswith("ifnone"):
+            statement = statement[len("ifnone"):].lstrip()
+        elif statement.startswith("if"):
+            depth = None
+            for index, char in enumerate(statement[2:], 2):
+                if char == "(":
+                    depth = (depth or 0) + 1
+                elif char == ")":
+                    depth -= 1
+                    if depth == 0:
+                        statement = statement[index + 1:].lstrip()
+                        break
+                elif depth is None and not char.isspace():
+                    break
+            else:
+                raise LogicError(f"{where}: an unclosed condition in a specify block: {raw.strip()!r}")
+            if depth is None:
+                raise LogicError(f"{where}: a condition without parentheses: {raw.strip()!r}")
+        if not (statement.startswith("(") and "=>" in statement or statement.startswith("$")):
+            raise LogicError(f"{where}: a specify statement that is neither a path nor a check: {raw.strip()!r}")
+        statement += ";"
+        if statement not in statements:
+            statements.append(statement)
+    if block.split(";")[-1].strip():
+        raise LogicError(f"{where}: a specify block ends without a semicolon: {block.split(';')[-1].strip()!r}")
+    return statements
+
+
+def timed_text(text, where):
+    """A cell model file for timed runs; refuses a file that does not have the kit's form."""
+    if KIT_TIMESCALE not in text:
+        raise LogicError(f"{where}: no {KIT_TIMESCALE!r}, so the kit's models are not the ones this copy is for")
+    text = text.replace(KIT_TIMESCALE, TIMED_TIMESCALE)
+    if "`timescale" in text.replace(TIMED_TIMESCALE, ""):
+        raise LogicError(f"{where}: a timescale other than {KIT_TIMESCALE!r}")
+
+    def rewrite(found):
+        statements = unconditional(found.group(1), where)
+        return "specify\n" + "".join(f"\t\t{statement}\n" for statement in statements) + "\tendspecify"
+
+    text = SPECIFY.sub(rewrite, text)
+    if re.search(r"\bifnone\b", text) or "endspecify" in SPECIFY.sub("", text):
+        raise LogicError(f"{where}: a specify block was not rewritten")
+    return text
+
+
+def timed_models(work):
+    """Copies of the kit's cell models for a timed run, written into work and returned as paths."""
+    folder = Path(work) / "timed_cells"
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for source in kit_verilog():
+        target = folder / source.name
+        target.write_text("// Written by jacsize.logic.timed_models from the kit's model of the same name: each specify\n"
+                          "// path once and without its condition, and a 1 ps precision, for Icarus.\n"
+                          + timed_text(source.read_text(), str(source)))
+        written.append(target)
+    return written
+
+
+def compile_messages(stderr):
+    """iverilog's complaints that leave a model changed: a "sorry" line means a construct it did not build."""
+    refused = [line for line in stderr.splitlines() if "sorry:" in line]
+    if refused:
+        raise LogicError(f"iverilog did not build {len(refused)} constructs, the first: {refused[0]}")
+
+
 # LOOP DELAYS
 
 def read_loops(path):
@@ -163,15 +249,16 @@ def run_bench(design, sources, delays, outer, work, *, sdf=None, quick=False, ti
         command.append(f"-P{BENCH_TOP}.QUICK=1")
     if sdf:
         command += ["-gspecify", f'-DSDF="{Path(sdf).resolve()}"']
-    command += [str(bench), *map(str, sources), *map(str, kit_verilog())]
+    command += [str(bench), *map(str, sources), *map(str, timed_models(work))]
 
     try:
         built = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise LogicError(f"iverilog ran past {timeout} s") from None
-    errors = [line for line in built.stderr.splitlines() if "sorry: ifnone" not in line and "warning" not in line]
+    errors = [line for line in built.stderr.splitlines() if "warning" not in line]
     if built.returncode != 0:
         raise LogicError("iverilog failed:\n" + "\n".join(errors[-20:]))
+    compile_messages(built.stderr)
 
     try:
         ran = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=timeout)

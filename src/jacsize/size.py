@@ -23,6 +23,7 @@ SEED = 1
 STARTS = 8          # random starts for each finalist
 SCREENING_STARTS = 2   # random starts for every combination, besides the centre of the box
 FINALISTS = 8       # combinations of choices that are searched again after screening
+SCREEN_TOLERANCE = 0.005   # a hard shortfall at screening that the finalists' longer search can still close
 ITERATIONS = 300
 
 
@@ -343,10 +344,18 @@ def search(context, seed=SEED, starts=STARTS, finalists=FINALISTS, progress=None
         return results
 
     screened = run([(number, choices, seed, SCREENING_STARTS) for number, choices in enumerate(combinations, 1)], "screened")
-    screened.sort(key=lambda item: (-item[0][0], -item[0][1], item[1]))
+    screened.sort(key=screen_rank)
     refined = run([(number, choices, seed + 1, starts) for _, number, choices, _ in screened[:finalists]], "refined")
     best = min(screened[:1] + refined, key=lambda item: (-item[0][0], -item[0][1], item[1]))
     return finish(context, best[2], best[3])
+
+
+def screen_rank(item):
+    """The order of the screened combinations, best first. Screening runs few starts, so a hard shortfall of at
+    most SCREEN_TOLERANCE ranks as met, and such a combination is ordered by its other margins: otherwise a
+    combination that one start left a hair short drops behind every met one however poor its other margins."""
+    (hard, others), number = item[0], item[1]
+    return (-hard if hard < -SCREEN_TOLERANCE else 0.0, -others, number)
 
 
 def finish(context, choices, values):

@@ -367,6 +367,30 @@ def clock_lines(clocks):
     return lines + ["set_propagated_clock [all_clocks]"]
 
 
+NEED_PROC = [
+    "proc need {kind args} {",
+    "    set found {}",
+    "    foreach pattern $args {",
+    "        set objects [get_$kind -quiet $pattern]",
+    '        if {[llength $objects] == 0} { error "no $kind matches $pattern" }',
+    "        set found [concat $found $objects]",
+    "    }",
+    "    return $found",
+    "}",
+]
+
+
+def port_lines(config, corner):
+    """The input slews and output loads of the study, which the SDF of a timed run carries as well."""
+    lines = []
+    for port, table in config.slews.items():
+        for edge in EDGES:
+            lines.append(f"set_input_transition -{edge} {table[edge][corner] / 1000:.6g} {objects('ports', [port])}")
+    for port, value in config.loads.items():
+        lines.append(f"set_load {value / 1000:.6g} {objects('ports', [port])}")
+    return lines
+
+
 def reset_arcs(enabled):
     # An unknown variable name is taken silently by Tcl, so the setting is read back.
     value = int(enabled)
@@ -385,15 +409,7 @@ def script(config, corner, netlist, liberty, spef=None, only=None):
         "# SET-UP",
         "# Reset arcs stay off, so no path runs from a counter's reset to its count.",
         *reset_arcs(False),
-        "proc need {kind args} {",
-        "    set found {}",
-        "    foreach pattern $args {",
-        "        set objects [get_$kind -quiet $pattern]",
-        '        if {[llength $objects] == 0} { error "no $kind matches $pattern" }',
-        "        set found [concat $found $objects]",
-        "    }",
-        "    return $found",
-        "}",
+        *NEED_PROC,
         "proc drivers {args} {",
         '    set pins [get_pins -quiet -of_objects [need nets {*}$args] -filter "direction == output"]',
         '    if {[llength $pins] == 0} { error "no driver of $args" }',
@@ -407,11 +423,7 @@ def script(config, corner, netlist, liberty, spef=None, only=None):
     ]
     if spef:
         lines.append(f"read_spef {tcl(str(spef))}")
-    for port, table in config.slews.items():
-        for edge in EDGES:
-            lines.append(f"set_input_transition -{edge} {table[edge][corner] / 1000:.6g} {objects('ports', [port])}")
-    for port, value in config.loads.items():
-        lines.append(f"set_load {value / 1000:.6g} {objects('ports', [port])}")
+    lines += port_lines(config, corner)
 
     lines += ["", "# PATHS", *clock_lines(config.clocks)]
     for name, kind in main:
@@ -719,6 +731,9 @@ def write_sdf(design, netlist, out_dir, corners=None, spef=None, work="build/tim
                  f"read_verilog {tcl(str(netlist))}", f"link_design {config.top}"]
         if spef:
             lines.append(f"read_spef {tcl(str(spef))}")
+        # The ports' slews and loads are the study's, so that the first and the last gate of a path have the
+        # same delay in the SDF as in the study; without them STA takes ideal input edges and unloaded outputs.
+        lines += [*NEED_PROC, *port_lines(config, corner)]
         lines += [f"write_sdf -include_typ -digits 4 {tcl(str(sdf))}", f'puts "{MARK}end"']
         output = run_sta("\n".join(lines) + "\n", work, f"{config.top}_{corner}_sdf")
         if output.strip() != f"{MARK}end":

@@ -37,7 +37,7 @@ Other targets:
     make control-timing   # rewrite the timing table in runs/control.md
     make control-energy   # rewrite the energy per count in runs/control.md (about 3 minutes of ngspice)
 
-The package also installs the command `jacsize` (`jacsize size|predict|emit|compare|units|logic|timing|sdf|energy designs/dco`, and `jacsize netlist-check|spice|block-gds` for the control block's build).
+The package also installs the command `jacsize` (`jacsize size|predict|emit|compare|units|logic|timing|sdf|energy|budgets designs/dco`, and `jacsize netlist-check|spice|block-gds` for the control block's build).
 
 ## Tools the project needs
 
@@ -52,7 +52,7 @@ The package also installs the command `jacsize` (`jacsize size|predict|emit|comp
 | Liberty of the kit's sg13g2_stdcell | the counter flop's clock pin, clock-to-Q and its arcs' energy in the design window, synthesis and STA |
 | Yosys, OpenROAD | synthesis, placement and routing of the control unit |
 | OpenSTA (`sta`) | the control unit's timing study and its SDF |
-| Icarus Verilog (`iverilog`, `vvp`) | the control unit's testbench, with the kit's Verilog cell models |
+| Icarus Verilog (`iverilog`, `vvp`) | the control unit's testbench, with copies of the kit's Verilog cell models written into the run folder (each specify path once and unconditional, 1 ps precision) |
 
 `signoff run signoff/dco.toml` judges what the build has produced. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is the state of the DCO until all its stages are built.
 

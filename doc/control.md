@@ -41,7 +41,7 @@ RT toggles on every pass. The counter counts rising RT edges, which in half 0 ar
 
 One ten-bit ripple down-counter of sg13g2_sdfbbp_1 serves both halves. Bit 0 is clocked by RT itself, and each other bit by the rise of the bit below it, which is the borrow of a down count. While no half is live the counter is held, every flop set or reset to its bit of the load of the half to come, and ENTRY picks that load: the half-1 load while ENTRY is high, the half-0 load while it is low. The live latch of the coming half releases it while LEAD and ENTRY differ, the fine stages ahead of the entry, so the release has that travel and the mux and STDC to settle before the first count. No flop is clocked by a gate of RT, and RT drives only bit 0's clock pin and one gate.
 
-The counter runs down to 2 in either half, because a count of 2 follows a count of 3 by a fall of bit 0 alone. So the decode's last input is bit 0, and the rest of it (bit 1 high, bits 2 to 9 low, a half live) settles a round trip ahead. Half 0 starts from k0 + 2 and reaches 2 on the count of pass 2k - 1. Half 1 starts from k1 + 1 and reaches 2 on the count of pass 2k - 2.
+The counter runs down to 2 in either half, because a count of 2 follows a count of 3 by a fall of bit 0 alone. So the decode's last input is bit 0, and the rest of it (bit 1 high, bits 2 to 9 low, a half live) moves a round trip ahead, at the count from 4 to 3, through a ripple of bits 0, 1 and 2. That ripple is not short: in a scratch trace of the timed testbench at tt (the unit's nets printed, not kept) the three flops took 388, 331 and 340 ps, 1.06 ns in all, longer than the plan's round trip of 800 ps, so the rest arrived after bit 0 and the decode moved late. The timing study does not time the ripple (STA carries no clock through a flop, and the study's decode paths start at bit 0), so the prime set-up check of the timed testbench is the one check that holds it (section Budgets from the prediction). Half 0 starts from k0 + 2 and reaches 2 on the count of pass 2k - 1. Half 1 starts from k1 + 1 and reaches 2 on the count of pass 2k - 2.
 
 ## Exit
 
@@ -75,16 +75,17 @@ EN low resets the applied codes to the fastest valid setting (C2Q = 00001, F1Q =
 
 ## Verification
 
-- `designs/dco/rtl/dco_control_tb.v` runs the unit on a delay model of the inner loop with its return and of the outer loop with the LEAD tap. It counts the passes of every half against a reference of the loads, requires every pass but the last to find the demux inner and the last to find it outer, checks the applied codes after every code step and whenever they move, counts the pulses of each clock gate against the updates that should clock it, ends the run when a half period outlasts the longest one, and takes EN low in the middle of a count of either half and just after an entry. It also holds the hand-over order: the mux turns inner after the entering edge has passed it and outer after the last round trip has passed it, and the demux turns outer after the last round trip has left it and inner after the exit pass has left it. `jacsize` runs it on the RTL (with a lumped decision delay on the selects) at the loop delays of `designs/dco/control/loops.toml`, and on the routed netlist with the kit's cell models and the SDF of each corner (`jacsize sdf`). The SDF's wire delays are folded into the cells they drive, because Icarus cannot apply INTERCONNECT entries, and a run with every cell delay tripled must fail, which shows that the annotation reaches the cells. Icarus checks no setup time, so the timed testbench fails a count decode that moves within the prime latch's time before a rising RT of a counting half 1 and reports the least slack.
+- `designs/dco/rtl/dco_control_tb.v` runs the unit on a delay model of the inner loop with its return and of the outer loop with the LEAD tap. It counts the passes of every half against a reference of the loads, requires every pass but the last to find the demux inner and the last to find it outer, checks the applied codes after every code step and whenever they move, counts the pulses of each clock gate against the updates that should clock it, ends the run when a half period outlasts the longest one, and takes EN low in the middle of a count of either half and just after an entry. It also holds the hand-over order: the mux turns inner after the entering edge has passed it and outer after the last round trip has passed it, and the demux turns outer after the last round trip has left it and inner after the exit pass has left it. `jacsize` runs it on the RTL (with a lumped decision delay on the selects) at the loop delays of `designs/dco/control/loops.toml`, and on the routed netlist with copies of the kit's cell models and the SDF of each corner (`jacsize sdf`, which sets the study's input slews and output loads before it writes the SDF). The copies (`jacsize.logic.timed_models`, written into the run folder) hold each specify path once and without its condition, and a precision of 1 ps: Icarus drops the kit's `ifnone` paths with an edge, so an arc had no delay in every state that no condition names (among them the clock-to-Q arc of every counter flop, whose scan enable is tied low), and the kit's timescale of 1 ns / 10 ps rounded every delay to 10 ps. `tests/test_logic.py` runs a gate and a counter flop of the kit in those states on both models: the kit's give 0 ps, the copies the SDF's 61, 86 and 308 ps. A compile that prints a `sorry` line now fails. The SDF's wire delays are folded into the cells they drive, because Icarus cannot apply INTERCONNECT entries, and a run with every cell delay tripled must fail, which shows that the annotation reaches the cells. Icarus checks no setup time, so the timed testbench fails a count decode that moves within the prime latch's time before a rising RT of a counting half 1 and reports the least slack.
 - `tests/test_logic.py` applies each planted bug of `tests/cases/control_bugs/` to a copy of the RTL and requires the testbench to fail, except the listed misses of `tests/cases/control_bugs/misses.toml`.
 - The timing study (`jacsize timing`) holds the routed block to the budgets of `designs/dco/control/timing.toml` at the slow, typical and fast Liberty. STA starts a new path at a reset pin, so the live latch's clear is checked up to its reset pin, with the latch's reset-to-Q delay taken from the Liberty. Its figures, the energy per count by part and the block's size are in `runs/control.md`.
 - The worst path of every check at every corner is recorded in `designs/dco/control/paths.toml` (`jacsize timing --record`), and a run of the study at every corner with the SPEF fails when it lies more than 1 ps from the record. The sizing holds each check's limit, written with the predicted budgets, to that record. The energy per count and the charge into RT, which the sizing also reads, are recorded in `designs/dco/control/energy.toml`, and the energy bench fails when its run lies more than 2 % from them.
 
 ## Budgets from the prediction
 
-The budgets of `designs/dco/control/timing.toml` and the loop delays of `loops.toml` are still the plan's targets, scaled by the prediction of earlier sizes. `jacsize budgets designs/dco` writes both from the prediction of the committed sizes (`make budgets`). We ran it on the sizes that the three attempts of "Sizing of the DCO" (section Attempts for the opened window) gave, with a round trip of 988 ps and a mux of 89 ps at tt, and then the timing study and the testbench. The timing study met all 54 checks with those budgets, once the record had been written again for their input slews. The testbench passed on the RTL at every corner, and failed on the routed netlist at every corner, with two faults:
+The budgets of `designs/dco/control/timing.toml` and the loop delays of `loops.toml` are the prediction of the committed sizes, written by `jacsize budgets designs/dco` (`make budgets`), and `jacsize budgets designs/dco --check` in `make test` fails when they differ. The input slews changed with them, so `designs/dco/control/paths.toml` was written again (`jacsize timing --record`); the search on the new record gave the committed sizes unchanged. The timing study meets all 54 checks at tt, ss and ff (timing block of `runs/control.md`); the least slack is 49.8 ps, "entry, mux after the entering edge" at ff.
 
-- With only the mux budget raised from 60.5 to 89.3 ps at tt (every other loop delay as committed), the mux turns inner before the entering edge has passed it, in the halves of C1 = 1 and 2.
-- With only the round trip raised from 800 to 988 ps at tt, so that the return takes 243 ps, the mux turns outer before the last round trip has passed it, in the same halves.
+The timed testbench passes at every corner with these budgets, with a least prime set-up slack of 159, 309 and 70 ps at tt, ss and ff (`make control-check`).
 
-A dump of the timed testbench at tt (a scratch run with the unit's nets traced, not kept) shows both edges. In the first case ENTRY fell at 25.180 ns, the live latch and DEMUX_SEL had been set before it, and MUX_SEL rose 70 ps later through u_entry_select_inverter, u_mux_dead and u_mux_select, 19 ps before the entering edge had passed a mux of 89.3 ps. In the second, RT rose at 25.323 ns, DEMUX_SEL fell 180 ps later and MUX_SEL 320 ps later, through the inverter, the buffer and the NOR2, against 375.5 ps of demux, return and mux. The timing study reports 169.5 and 456.2 ps at tt as the least delays of these two checks ("entry, mux after the entering edge" and "exit hold at the mux"), so its least-delay checks read paths 100 to 136 ps longer than the timed testbench shows on the same block and SDF. With the committed budgets both checks still pass in the testbench, with the prediction's they do not. Until the study's least delays are mended and the unit or the sizes are changed to pass, the committed budgets stay the plan's targets and `jacsize budgets --check` is not part of `make test`.
+How it got there. When the prediction's budgets were first tried (recorded at commit 6aaab0a), the testbench on the routed netlist failed with the prediction's budgets while the study met them, and a traced run showed MUX_SEL rising 70 ps after ENTRY against the study's least delay of 169.5 ps. The study was right and the testbench was not: the gate-level run lost delays. Icarus drops every `ifnone` path with an edge in the kit's cell models ("sorry: ifnone with an edge-sensitive path is not supported", which `jacsize logic` had filtered out), so sg13g2_a22oi_1 passed B1 to Y with no delay while A1 = A2 = 0, and every counter flop (sg13g2_sdfbbp_1 with SCE low) switched with no clock-to-Q delay; the kit's timescale rounded the other delays to 10 ps; and the SDF was written with ideal input edges and unloaded outputs. With the copies of the models and the study's slews and loads in the SDF, a scratch run of the timed testbench at the new budgets (MUX_SEL and ENTRY printed, not kept) shows MUX_SEL rising 194 to 195, 301 to 306 and 130 to 135 ps after an ENTRY edge at tt, ss and ff, inside the study's least and greatest delays of that path (170.8 to 203.4, 269.8 to 320.6 and 113.9 to 136.4 ps).
+
+The corrected testbench then failed with the committed budgets of the plan, which the study still met: the prime set-up slack was -161, -233 and -131 ps at tt, ss and ff, and at ss and ff the exit pass also found the demux inner. The cause is the counter's ripple into the decode (section Counter), which the zero clock-to-Q delay had hidden and the study does not time. The prediction's round trip (964.4 ps at tt against 800 ps) leaves the ripple room, so the unit passes with the prediction's budgets without a change to the unit. The ripple's own check is not built: a timing study path through the ripple clocks (an STA run with generated clocks on the counter flops did not finish within ten minutes and was stopped) or a check of its own. Until then the prime set-up check of the timed testbench is the only check of it, and its least slack at ff is 70 ps.

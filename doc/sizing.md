@@ -104,7 +104,7 @@ The search meets the hard constraints first and then makes the smallest margin o
 | every check of the control unit's timing study | as recorded | limit over path (path over limit for a least delay) at least 1 | soft |
 | LSB target | tt | lsb_tt_target_ps | soft |
 
-The width ratios hold the hysteresis cell where its equations were compared with simulation. The discrete choices (trigger length, the return's length, coarse segment, varactor buffers) are enumerated. Every combination is screened with SLSQP from the centre of the box and two random starts, and the best eight are searched again from eight more. Results are rounded to the 5 nm grid and polished there. Each combination has its own seeded generator, so the result is the same on any number of cores. Sizes are written only when every hard constraint holds and the predictions keep the cascade rule at every corner. Short soft constraints are printed and kept in sizes.toml.
+The width ratios hold the hysteresis cell where its equations were compared with simulation. The discrete choices (trigger length, the return's length, coarse segment, varactor buffers) are enumerated. Every combination is screened with SLSQP from the centre of the box and two random starts, and the best eight are searched again from eight more. For that pick a hard shortfall of at most 0.005 counts as met, because two starts can leave a combination a hair short that more starts close. Results are rounded to the 5 nm grid and polished there. Each combination has its own seeded generator, so the result is the same on any number of cores. Sizes are written only when every hard constraint holds and the predictions keep the cascade rule at every corner. Short soft constraints are printed and kept in sizes.toml.
 
 ## Inner return
 
@@ -132,15 +132,17 @@ Each attempt below is one run of `jacsize size designs/dco` with every cover hel
 | 2 | the select and count paths replaced by every check of the control unit's timing study at its recorded path, coarse segments with at most two cells enabled | 228.6 uW | 270.8 MHz | 988.3 ps | the same sizes; no check of the control unit comes within 32 % of its limit |
 | 3 | the trigger's length widened to 0.13 to 0.4 um and the return's to 0.13 to 0.6 um, with four-cell segments and two varactor buffers | 228.6 uW | 270.8 MHz | 988.3 ps | the same sizes (trigger 0.2 um, return 0.13 um) |
 | 4 | RT moved to the trigger's output, and the hysteresis cell held at most 2 um wide (see below) | 237.1 uW | 256.6 MHz | 964.4 ps | power and f_max (18.5 % short each); the covers in the worst sample at 1.2 and the LSB at 20 ps at ss |
+| 5 | the control unit's recorded paths written again for the prediction's input slews (a few ps longer, "Control unit of the DCO", section Budgets from the prediction) | 243.7 uW | 246.8 MHz | 977.7 ps | power and f_max (21.8 and 21.7 % short); a 0.2 um return. The screening had ranked the attempt 4 structure, 0.001 short of a hard constraint after two starts, behind every combination that met them |
+| 6 | as 5, with the screening counting a hard shortfall of at most 0.005 as met when it picks the eight combinations to search again (`jacsize.size.screen_rank`) | 237.1 uW | 256.6 MHz | 964.4 ps | the sizes of attempt 4, unchanged |
 
-The first three attempts end at the same sizes, and in them the hysteresis cell grew to 2.9 um (pmos inverter) and 3.9 um (pmos tri-state), which gave the largest steps for their spread. A run with only RT moved took the cell to 3.2 and 4.0 um, and at its sizes the schematic comparison found the varactor step 40 to 68 % under the prediction at every corner, because the equation takes the step as ln2 R dC whatever the input ramp, and the cell sweep of "Predicted against simulated cell figures" reaches 2 um only. Attempt 4 holds the cell at 2 um, where the varactor step lies within 3 % of the schematic run, and its sizes are the committed ones. Its figures are therefore the ones that stand, and the first three show that neither the control unit's checks nor the lengths of the trigger and the return open the window.
+The first three attempts end at the same sizes, and in them the hysteresis cell grew to 2.9 um (pmos inverter) and 3.9 um (pmos tri-state), which gave the largest steps for their spread. A run with only RT moved took the cell to 3.2 and 4.0 um, and at its sizes the schematic comparison found the varactor step 40 to 68 % under the prediction at every corner, because the equation takes the step as ln2 R dC whatever the input ramp, and the cell sweep of "Predicted against simulated cell figures" reaches 2 um only. Attempt 4 holds the cell at 2 um, where the varactor step lies within 3 % of the schematic run, and its sizes are the committed ones. Its figures are therefore the ones that stand, and the first three show that neither the control unit's checks nor the lengths of the trigger and the return open the window. Attempts 5 and 6 show that the search's screening, not the model, moved the result when the recorded paths moved by a few picoseconds; with the tolerance the search returns attempt 4's sizes, and these stay committed (the runs took 9.6 and 9.8 minutes on 8 cores).
 
 In every attempt the window is set by the cascade on one side and by the energy per round trip on the other. The covers sit at 1.2 at their worst corners and the LSB at 20 ps at ss, which holds t_rt near 1 ns at tt, while the control unit's 124.4 fJ per count and a ring of 96 to 102 fJ per round trip need t_rt of 1138 to 1151 ps. The trigger, mux and demux together take a bypass pass of 715 to 792 ps at ss, far from the 400 ps of the plan, so f_max stays short as well.
 
 ## Present result
 
-The committed sizes come from attempt 4, with the model as committed, in which the control unit's load on RT sits on the trigger's output, where "Cycle-controlled delay stage of the DCO" (section Stage ports) takes RT. The run took 7 minutes on 8 cores. It meets every hard constraint and leaves two rows short: power at tt (237.1 uW, 18.5 % over 200 uW) and f_max at ss (256.6 MHz, 18.5 % short of the 315 MHz aim). The LSB target at tt (13.83 ps against 12.5 ps) is short as well. The choices are a 0.2 um trigger, a 0.13 um return, coarse segments of four cells with one enabled, and two varactor buffers.
+The committed sizes come from attempt 4, with the model as committed, in which the control unit's load on RT sits on the trigger's output, where "Cycle-controlled delay stage of the DCO" (section Stage ports) takes RT. The run took 7 minutes on 8 cores, and its repeat as attempt 6 9.8 minutes. It meets every hard constraint and leaves two rows short: power at tt (237.1 uW, 18.5 % over 200 uW) and f_max at ss (256.6 MHz, 18.5 % short of the 315 MHz aim). The LSB target at tt (13.83 ps against 12.5 ps) is short as well. The choices are a 0.2 um trigger, a 0.13 um return, coarse segments of four cells with one enabled, and two varactor buffers.
 
 The binding constraints are the cascade's: cover_fts1 in the worst of 40 samples at ff (1.200), cover_cts in the worst sample at ss (1.200), cover_fts2 in the worst sample at ss (1.201), the LSB at ss (20.0 ps) and the coarse cell's tri-state width ratio (1.0). The window at tt is closed: the power row needs a round trip of at least 1151 ps, while the cascade allows at most 965 to 1002 ps (ss to ff). The ring's energy per round trip is 101.5 fJ at tt, 22.3 fJ of it in the return and 13.4 fJ in RT, against the plan's 45 fJ, and the trigger, mux and demux take a bypass pass of 792 ps at ss against the plan's 400 ps. The inner ring's schematic run gives more ring energy than the model's C V^2 ("Predicted against simulated cell figures", section Inner ring), so the power row is shorter still than predicted.
 
-The control unit's budgets in `designs/dco/control/timing.toml` and `loops.toml` are still the plan's targets. `jacsize budgets designs/dco` writes them from this prediction, and with those figures the timing study meets all 54 checks, but the control unit's testbench on the routed netlist fails at every corner ("Control unit of the DCO", section Budgets from the prediction). The closed window is kept under the rows that it concerns, dco:spec:power_10mhz and dco:spec:f_max, in the pending list.
+The control unit's budgets in `designs/dco/control/timing.toml` and `loops.toml` are this prediction's, written by `jacsize budgets designs/dco` and held to it in `make test`. With them the timing study meets all 54 checks and the control unit's timed testbench on the routed netlist passes at every corner ("Control unit of the DCO", section Budgets from the prediction). The closed window is kept under the rows that it concerns, dco:spec:power_10mhz and dco:spec:f_max, in the pending list.

@@ -46,60 +46,60 @@ The study holds each path of the unit to the budget that the ring gives it at th
 <!-- timing: begin -->
 | check | corner | worst path | delay ps | limit ps | slack ps | met |
 |---|---|---|---|---|---|---|
-| exit decision within a pass | tt | exit_half0_demux to DEMUX_SEL | 350.1 | at most 400.0 | +49.9 | yes |
-| exit hold at the demux | tt | exit_half1_demux to DEMUX_SEL | 293.6 | at least 72.2 | +221.4 | yes |
-| exit at the mux before the exit pass returns | tt | exit_half0_mux to MUX_SEL | 540.2 | at most 620.8 | +80.6 | yes |
-| exit hold at the mux | tt | exit_half1_mux to MUX_SEL | 456.2 | at least 281.3 | +174.9 | yes |
-| live latch of half 0 cleared within a pass | tt | clear_half0 to u_live0/RESET_B | 258.7 | at most 280.0 | +21.3 | yes |
-| demux inner before pass 1 of the next half | tt | turn_half0_demux to DEMUX_SEL | 570.6 | at most 751.3 | +180.7 | yes |
-| entry, mux after the entering edge | tt | entry_mux to MUX_SEL | 169.5 | at least 60.5 | +109.0 | yes |
-| entry, mux inner before pass 1 returns | tt | entry_mux to MUX_SEL | 200.8 | at most 400.0 | +199.2 | yes |
-| counter release before the first count | tt | release to u_counter_g_bit_0__u_flop/RESET_B | 586.6 (recovery 29.8) | at most 751.3 | +164.7 | yes |
-| decode and exit of half 0 within a round trip | tt | decode_exit to DEMUX_SEL | 675.5 | at most 800.0 | +124.5 | yes |
-| decode of half 1 within a round trip | tt | decode to u_armed/B | 392.7 | at most 450.0 | +57.3 | yes |
-| prime to the demux within a round trip | tt | prime_half1 to DEMUX_SEL | 531.3 | at most 800.0 | +268.7 | yes |
-| load within the shortest half | tt | load_half1 to u_counter_g_bit_0__u_flop/SET_B | 831.0 | at most 994.8 | +163.8 | yes |
-| load choice before the release | tt | load_select to u_counter_g_bit_0__u_flop/SET_B | 284.0 | at most 422.7 | +138.7 | yes |
-| half-0 load within a period | tt | c1_to_load0 to u_load0_g_bit_10__u_flop/D | 969.8 | at most 1989.6 | +1019.8 | yes |
-| half-1 load sum within a period | tt | c1_to_load1 to u_load1_g_bit_9__u_flop/D | 1694.0 | at most 1989.6 | +295.6 | yes |
-| coarse code within the bypass pass | tt | coarse_codes to C2Q[4] | 177.4 | at most 251.4 | +74.0 | yes |
-| fine codes within the shortest half | tt | fine_codes to F2Q[5] | 467.4 | at most 994.8 | +527.4 | yes |
-| exit decision within a pass | ss | exit_half0_demux to DEMUX_SEL | 553.7 | at most 636.5 | +82.8 | yes |
-| exit hold at the demux | ss | exit_half1_demux to DEMUX_SEL | 471.6 | at least 118.5 | +353.1 | yes |
-| exit at the mux before the exit pass returns | ss | exit_half0_mux to MUX_SEL | 866.8 | at most 991.4 | +124.6 | yes |
-| exit hold at the mux | ss | exit_half1_mux to MUX_SEL | 737.0 | at least 451.1 | +285.9 | yes |
-| live latch of half 0 cleared within a pass | ss | clear_half0 to u_live0/RESET_B | 412.2 | at most 476.5 | +64.2 | yes |
-| demux inner before pass 1 of the next half | ss | turn_half0_demux to DEMUX_SEL | 898.9 | at most 1200.8 | +301.9 | yes |
-| entry, mux after the entering edge | ss | entry_mux to MUX_SEL | 267.3 | at least 96.1 | +171.2 | yes |
-| entry, mux inner before pass 1 returns | ss | entry_mux to MUX_SEL | 315.1 | at most 636.5 | +321.4 | yes |
-| counter release before the first count | ss | release to u_counter_g_bit_0__u_flop/RESET_B | 923.1 (recovery 40.9) | at most 1200.8 | +277.7 | yes |
-| decode and exit of half 0 within a round trip | ss | decode_exit to DEMUX_SEL | 1065.0 | at most 1272.9 | +207.9 | yes |
-| decode of half 1 within a round trip | ss | decode to u_armed/B | 625.2 | at most 752.9 | +127.7 | yes |
-| prime to the demux within a round trip | ss | prime_half1 to DEMUX_SEL | 843.3 | at most 1272.9 | +429.6 | yes |
-| load within the shortest half | ss | load_half1 to u_counter_g_bit_0__u_flop/SET_B | 1281.0 | at most 1590.0 | +309.0 | yes |
-| load choice before the release | ss | load_select to u_counter_g_bit_0__u_flop/SET_B | 429.2 | at most 670.7 | +241.5 | yes |
-| half-0 load within a period | ss | c1_to_load0 to u_load0_g_bit_10__u_flop/D | 1512.0 | at most 3180.0 | +1668.0 | yes |
-| half-1 load sum within a period | ss | c1_to_load1 to u_load1_g_bit_9__u_flop/D | 2628.0 | at most 3180.0 | +552.0 | yes |
-| coarse code within the bypass pass | ss | coarse_codes to C2Q[4] | 280.6 | at most 400.0 | +119.4 | yes |
-| fine codes within the shortest half | ss | fine_codes to F2Q[5] | 710.7 | at most 1590.0 | +879.3 | yes |
-| exit decision within a pass | ff | exit_half0_demux to DEMUX_SEL | 231.8 | at most 258.4 | +26.6 | yes |
-| exit hold at the demux | ff | exit_half1_demux to DEMUX_SEL | 196.9 | at least 44.0 | +152.9 | yes |
-| exit at the mux before the exit pass returns | ff | exit_half0_mux to MUX_SEL | 355.4 | at most 398.3 | +42.9 | yes |
-| exit hold at the mux | ff | exit_half1_mux to MUX_SEL | 302.4 | at least 179.6 | +122.9 | yes |
-| live latch of half 0 cleared within a pass | ff | clear_half0 to u_live0/RESET_B | 166.0 | at most 168.4 | +2.4 | yes |
-| demux inner before pass 1 of the next half | ff | turn_half0_demux to DEMUX_SEL | 375.5 | at most 484.1 | +108.6 | yes |
-| entry, mux after the entering edge | ff | entry_mux to MUX_SEL | 113.2 | at least 39.6 | +73.6 | yes |
-| entry, mux inner before pass 1 returns | ff | entry_mux to MUX_SEL | 135.3 | at most 258.4 | +123.1 | yes |
-| counter release before the first count | ff | release to u_counter_g_bit_0__u_flop/RESET_B | 393.3 (recovery 22.7) | at most 484.1 | +90.8 | yes |
-| decode and exit of half 0 within a round trip | ff | decode_exit to DEMUX_SEL | 451.6 | at most 516.7 | +65.1 | yes |
-| decode of half 1 within a round trip | ff | decode to u_armed/B | 258.3 | at most 276.7 | +18.4 | yes |
-| prime to the demux within a round trip | ff | prime_half1 to DEMUX_SEL | 351.4 | at most 516.7 | +165.3 | yes |
-| load within the shortest half | ff | load_half1 to u_counter_g_bit_9__u_flop/SET_B | 559.7 | at most 642.1 | +82.4 | yes |
-| load choice before the release | ff | load_select to u_counter_g_bit_0__u_flop/SET_B | 195.2 | at most 276.4 | +81.2 | yes |
-| half-0 load within a period | ff | c1_to_load0 to u_load0_g_bit_10__u_flop/D | 652.2 | at most 1284.2 | +632.0 | yes |
-| half-1 load sum within a period | ff | c1_to_load1 to u_load1_g_bit_9__u_flop/D | 1127.0 | at most 1284.2 | +157.2 | yes |
-| coarse code within the bypass pass | ff | coarse_codes to C2Q[4] | 115.5 | at most 162.4 | +46.9 | yes |
-| fine codes within the shortest half | ff | fine_codes to F2Q[5] | 319.5 | at most 642.1 | +322.6 | yes |
+| exit decision within a pass | tt | exit_half0_demux to DEMUX_SEL | 351.5 | at most 482.2 | +130.7 | yes |
+| exit hold at the demux | tt | exit_half1_demux to DEMUX_SEL | 297.5 | at least 97.3 | +200.2 | yes |
+| exit at the mux before the exit pass returns | tt | exit_half0_mux to MUX_SEL | 541.7 | at most 680.7 | +139.0 | yes |
+| exit hold at the mux | tt | exit_half1_mux to MUX_SEL | 460.1 | at least 296.0 | +164.1 | yes |
+| live latch of half 0 cleared within a pass | tt | clear_half0 to u_live0/RESET_B | 260.0 | at most 362.2 | +102.2 | yes |
+| demux inner before pass 1 of the next half | tt | turn_half0_demux to DEMUX_SEL | 572.2 | at most 881.7 | +309.5 | yes |
+| entry, mux after the entering edge | tt | entry_mux to MUX_SEL | 170.8 | at least 97.5 | +73.3 | yes |
+| entry, mux inner before pass 1 returns | tt | entry_mux to MUX_SEL | 203.4 | at most 482.2 | +278.8 | yes |
+| counter release before the first count | tt | release to u_counter_g_bit_0__u_flop/RESET_B | 584.4 (recovery 25.9) | at most 881.7 | +297.3 | yes |
+| decode and exit of half 0 within a round trip | tt | decode_exit to DEMUX_SEL | 679.6 | at most 964.4 | +284.8 | yes |
+| decode of half 1 within a round trip | tt | decode to u_armed/B | 396.7 | at most 614.4 | +217.7 | yes |
+| prime to the demux within a round trip | tt | prime_half1 to DEMUX_SEL | 532.6 | at most 964.4 | +431.8 | yes |
+| load within the shortest half | tt | load_half1 to u_counter_g_bit_0__u_flop/SET_B | 834.9 | at most 1218.9 | +384.0 | yes |
+| load choice before the release | tt | load_select to u_counter_g_bit_0__u_flop/SET_B | 284.9 | at most 620.9 | +336.0 | yes |
+| half-0 load within a period | tt | c1_to_load0 to u_load0_g_bit_10__u_flop/D | 970.7 | at most 2437.8 | +1467.1 | yes |
+| half-1 load sum within a period | tt | c1_to_load1 to u_load1_g_bit_9__u_flop/D | 1695.0 | at most 2437.8 | +742.8 | yes |
+| coarse code within the bypass pass | tt | coarse_codes to C2Q[4] | 178.7 | at most 381.0 | +202.3 | yes |
+| fine codes within the shortest half | tt | fine_codes to F2Q[5] | 468.3 | at most 1218.9 | +750.6 | yes |
+| exit decision within a pass | ss | exit_half0_demux to DEMUX_SEL | 557.3 | at most 774.2 | +216.9 | yes |
+| exit hold at the demux | ss | exit_half1_demux to DEMUX_SEL | 481.4 | at least 163.9 | +317.5 | yes |
+| exit at the mux before the exit pass returns | ss | exit_half0_mux to MUX_SEL | 870.5 | at most 1099.9 | +229.4 | yes |
+| exit hold at the mux | ss | exit_half1_mux to MUX_SEL | 746.8 | at least 480.0 | +266.8 | yes |
+| live latch of half 0 cleared within a pass | ss | clear_half0 to u_live0/RESET_B | 415.7 | at most 614.2 | +198.5 | yes |
+| demux inner before pass 1 of the next half | ss | turn_half0_demux to DEMUX_SEL | 902.1 | at most 1409.4 | +507.3 | yes |
+| entry, mux after the entering edge | ss | entry_mux to MUX_SEL | 269.8 | at least 154.4 | +115.4 | yes |
+| entry, mux inner before pass 1 returns | ss | entry_mux to MUX_SEL | 320.6 | at most 774.2 | +453.6 | yes |
+| counter release before the first count | ss | release to u_counter_g_bit_0__u_flop/RESET_B | 917.5 (recovery 32.0) | at most 1409.4 | +491.9 | yes |
+| decode and exit of half 0 within a round trip | ss | decode_exit to DEMUX_SEL | 1076.0 | at most 1548.5 | +472.5 | yes |
+| decode of half 1 within a round trip | ss | decode to u_armed/B | 635.4 | at most 1028.5 | +393.1 | yes |
+| prime to the demux within a round trip | ss | prime_half1 to DEMUX_SEL | 846.8 | at most 1548.5 | +701.7 | yes |
+| load within the shortest half | ss | load_half1 to u_counter_g_bit_0__u_flop/SET_B | 1288.0 | at most 1948.3 | +660.3 | yes |
+| load choice before the release | ss | load_select to u_counter_g_bit_0__u_flop/SET_B | 431.1 | at most 987.5 | +556.4 | yes |
+| half-0 load within a period | ss | c1_to_load0 to u_load0_g_bit_10__u_flop/D | 1514.0 | at most 3896.6 | +2382.6 | yes |
+| half-1 load sum within a period | ss | c1_to_load1 to u_load1_g_bit_9__u_flop/D | 2629.0 | at most 3896.6 | +1267.6 | yes |
+| coarse code within the bypass pass | ss | coarse_codes to C2Q[4] | 283.1 | at most 612.5 | +329.4 | yes |
+| fine codes within the shortest half | ss | fine_codes to F2Q[5] | 712.6 | at most 1948.3 | +1235.7 | yes |
+| exit decision within a pass | ff | exit_half0_demux to DEMUX_SEL | 232.1 | at most 309.2 | +77.2 | yes |
+| exit hold at the demux | ff | exit_half1_demux to DEMUX_SEL | 199.2 | at least 56.8 | +142.4 | yes |
+| exit at the mux before the exit pass returns | ff | exit_half0_mux to MUX_SEL | 355.7 | at most 432.8 | +77.1 | yes |
+| exit hold at the mux | ff | exit_half1_mux to MUX_SEL | 304.6 | at least 187.6 | +117.0 | yes |
+| live latch of half 0 cleared within a pass | ff | clear_half0 to u_live0/RESET_B | 166.2 | at most 219.2 | +53.1 | yes |
+| demux inner before pass 1 of the next half | ff | turn_half0_demux to DEMUX_SEL | 376.2 | at most 566.8 | +190.6 | yes |
+| entry, mux after the entering edge | ff | entry_mux to MUX_SEL | 113.9 | at least 64.1 | +49.8 | yes |
+| entry, mux inner before pass 1 returns | ff | entry_mux to MUX_SEL | 136.4 | at most 309.2 | +172.8 | yes |
+| counter release before the first count | ff | release to u_counter_g_bit_0__u_flop/RESET_B | 392.4 (recovery 21.1) | at most 566.8 | +174.3 | yes |
+| decode and exit of half 0 within a round trip | ff | decode_exit to DEMUX_SEL | 453.8 | at most 618.5 | +164.7 | yes |
+| decode of half 1 within a round trip | ff | decode to u_armed/B | 260.5 | at most 378.5 | +118.0 | yes |
+| prime to the demux within a round trip | ff | prime_half1 to DEMUX_SEL | 351.6 | at most 618.5 | +266.9 | yes |
+| load within the shortest half | ff | load_half1 to u_counter_g_bit_9__u_flop/SET_B | 561.9 | at most 786.3 | +224.4 | yes |
+| load choice before the release | ff | load_select to u_counter_g_bit_0__u_flop/SET_B | 195.8 | at most 405.2 | +209.4 | yes |
+| half-0 load within a period | ff | c1_to_load0 to u_load0_g_bit_10__u_flop/D | 652.8 | at most 1572.6 | +919.8 | yes |
+| half-1 load sum within a period | ff | c1_to_load1 to u_load1_g_bit_9__u_flop/D | 1128.0 | at most 1572.6 | +444.6 | yes |
+| coarse code within the bypass pass | ff | coarse_codes to C2Q[4] | 116.1 | at most 242.5 | +126.4 | yes |
+| fine codes within the shortest half | ff | fine_codes to F2Q[5] | 320.1 | at most 786.3 | +466.2 | yes |
 
 Limits, with figures from `designs/dco/control/timing.toml`:
 

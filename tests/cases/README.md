@@ -50,3 +50,4 @@
 | netlist/routed_port_inout.v, routed_supply_input.v, routed_port_renamed.v | netlist/routed.v with the output Y declared inout, with VDD declared input, and with the port Y renamed to Z on the inverter's output |
 | control_energy_tt.log | the name = value lines of the ngspice log of `designs/dco/benches/control_energy.sp` on the routed block at tt, as `python -m jacsize.energy designs/dco --control build/control` ran it |
 | control_energy_power.log | the output of `sta` on the power script of the same run, recorded unchanged |
+| timed_cells/bench.v, timed_cells/cells.sdf | written by hand for the timed cell model tests: a testbench of one sg13g2_a22oi_1 driven on B1 with A1 = A2 = 0 and one sg13g2_sdfbbp_1 clocked with SCE = 0, and an SDF in the form of OpenSTA's write_sdf -include_typ for both, with an unconditional and a COND IOPATH each |
