@@ -93,7 +93,7 @@ Severity is high when a row of the specification fails or the block does not wor
      - high
      - The counter loads C1 and counts down, and its reload between exit and re-entry is budgeted at ss.
      - ``jacsize logic designs/dco`` at loads 2^n - 1, 2^n and 2^n + 1, the timing study, and the transistor-level counter on dco_ccds.
-     - open, advanced: met in logic and in STA, with the exit taken by the armed gate and a prime latch. The ripple into the decode is not timed by the study; the timed testbench, once its cell models kept their delays, failed it with the plan's round trip and passes with the predicted one (prime set-up slack 159, 309 and 70 ps at tt, ss and ff, "Control unit of the DCO", section Budgets from the prediction). The transistor-level runs wait. Pending row jacsize:counter.
+     - open, advanced: met in logic and in STA, with the exit taken by the armed gate and a prime latch. The ripple into the decode had not been timed: the timed testbench, once its cell models kept their delays, failed it with the plan's round trip and passes with the predicted one (prime set-up slack 159, 309 and 70 ps at tt, ss and ff), and the study now times it as a chain of paths, met with 145.8, 290.1 and 57.4 ps to spare in half 1 ("Control unit of the DCO", section Budgets from the prediction). The transistor-level runs wait. Pending row jacsize:counter.
    * - W1 with C1 applied whole, no t_rt fits
      - high
      - C1 is split over the two half periods, so the CCDS step is t_rt, and the window holds the hand-over.

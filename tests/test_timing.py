@@ -656,3 +656,72 @@ def test_sdf_carries_the_study_load_and_slew(tmp_path):
     light, heavy = (sdf_delays(results[name], "u_count_gate") for name in ("light", "heavy"))
     # the NAND2 output falls later after a 300 ps than after a 10 ps rising ramp on RT
     assert heavy[("A", "Y")][1] > light[("A", "Y")][1] + 0.01
+
+
+# PATHS THAT FOLLOW ONE ANOTHER
+# A ripple counter clocks each bit from the bit below it, and STA carries no clock through a flop. A path
+# from the clock pin of the later flop (from_pin) that follows the path into that pin (after) adds the two.
+
+RIPPLE = CASES / "timing_ripple.toml"
+RIPPLE_NETLIST = CASES / "timing_ripple.v"
+
+
+def ripple_design(tmp_path, text=None):
+    design = tmp_path / "design"
+    (design / "control").mkdir(parents=True)
+    (design / timing.CONFIG).write_text(RIPPLE.read_text() if text is None else text)
+    return design
+
+
+def test_a_path_after_another_adds_its_worst_delay(tmp_path):
+    outcome = timing.run(ripple_design(tmp_path), RIPPLE_NETLIST, corners=["tt"], work=tmp_path,
+                         without_parasitics=True)
+    found = {one.check.name: one.worst.delay for one in outcome.rows}
+    # each flop's clock to Q is a few hundred ps, so neither part is near zero and their sum is the chain
+    assert 150 < found["first flop"] < 600 and 150 < found["second flop and the inverter"] < 600
+    assert found["ripple within a round trip"] == pytest.approx(
+        found["first flop"] + found["second flop and the inverter"], abs=0.01)
+    assert outcome.passed
+
+
+def test_a_chain_just_past_its_limit_fails(tmp_path):
+    outcome = timing.run(ripple_design(tmp_path / "a"), RIPPLE_NETLIST, corners=["tt"], work=tmp_path / "a",
+                         without_parasitics=True)
+    chain = next(one for one in outcome.rows if one.check.name == "ripple within a round trip").worst.delay
+    for offset, met in ((-0.2, False), (0.2, True)):
+        text = RIPPLE.read_text().replace("tt = 950.0", f"tt = {chain + offset:.2f}")
+        outcome = timing.run(ripple_design(tmp_path / str(met), text), RIPPLE_NETLIST, corners=["tt"],
+                             work=tmp_path / str(met), without_parasitics=True)
+        assert next(one for one in outcome.rows if one.check.name == "ripple within a round trip").met is met
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('after = "to_b"', 'after = "to_c"', "after names to_c, which is not a path"),
+    ('after = "to_b"', 'after = "b_out"', "closes a loop"),
+    ('after = "to_b"', 'after = "b_out_alone"', "does not end there alone"),
+    ('from_pin = "u_bit_b/CLK"\nafter', 'from_pin = "u_bit_a/CLK"\nafter', "from_pin must be a pin .* and the path's origin"),
+    ('from_pin = "u_bit_b/CLK"\nafter', 'from_clock = "rt"\nfrom_pin = "u_bit_b/CLK"\nafter', "exactly one of"),
+])
+def test_a_garbled_chain_is_refused(tmp_path, old, new, message):
+    path = tmp_path / "timing.toml"
+    path.write_text(edited(RIPPLE.read_text(), old, new))
+    with pytest.raises(TimingError, match=message):
+        timing.load(path)
+
+
+def test_a_chain_needs_every_link_reported(tmp_path):
+    config = timing.load(RIPPLE)
+    reports = {("b_out", "max"): (["OUT"], [])}
+    with pytest.raises(TimingError, match="found no path for b_out"):
+        timing.judge(config, "tt", reports)
+    main, _ = timing.queries(config)
+    assert main.index(("to_b", "max")) < main.index(("b_out", "max"))
+
+
+def test_a_recovery_check_cannot_follow_a_path(tmp_path):
+    text = RIPPLE.read_text() + '\n[recovery]\nclock_pins = ["u_bit_b/CLK"]\n\n[[check]]\nname = "release"\n' \
+        'kind = "recovery"\npaths = ["b_out"]\nlimit = "round_trip"\n'
+    path = tmp_path / "timing.toml"
+    path.write_text(text)
+    with pytest.raises(TimingError, match="cannot follow a path with after"):
+        timing.load(path)

@@ -47,10 +47,12 @@ class PathSpec:
     from_clock: str | None = None
     from_port: str | None = None
     from_drivers: list[str] = field(default_factory=list)
+    from_pin: str | None = None     # the clock pin of a flop that no clock reaches, as in a ripple counter
     through: list[str] = field(default_factory=list)
     then: list[str] = field(default_factory=list)     # pins passed after one of through
     via: list[str] = field(default_factory=list)
     edge: str | None = None
+    after: str | None = None        # a path that ends where this one starts, whose worst delay is added
 
 
 @dataclass
@@ -186,11 +188,11 @@ def per_corner(value, corners, where):
 
 def read_path(name, table):
     where = f"paths.{name}"
-    require_keys(table, ("origin", "to"), ("from_clock", "from_port", "from_drivers", "through", "then", "via", "edge"),
-                 where)
-    starts = [key for key in ("from_clock", "from_port", "from_drivers") if key in table]
+    require_keys(table, ("origin", "to"),
+                 ("from_clock", "from_port", "from_drivers", "from_pin", "through", "then", "via", "edge", "after"), where)
+    starts = [key for key in ("from_clock", "from_port", "from_drivers", "from_pin") if key in table]
     if len(starts) != 1:
-        raise TimingError(f"{where} needs exactly one of from_clock, from_port and from_drivers")
+        raise TimingError(f"{where} needs exactly one of from_clock, from_port, from_drivers and from_pin")
     spec = PathSpec(name, plain_name(table["origin"], f"{where}.origin"), name_list(table["to"], f"{where}.to"))
     if "from_clock" in table:
         spec.from_clock = plain_name(table["from_clock"], f"{where}.from_clock")
@@ -198,6 +200,12 @@ def read_path(name, table):
         spec.from_port = plain_name(table["from_port"], f"{where}.from_port")
     if "from_drivers" in table:
         spec.from_drivers = name_list(table["from_drivers"], f"{where}.from_drivers")
+    if "from_pin" in table:
+        spec.from_pin = plain_name(table["from_pin"], f"{where}.from_pin")
+        if "/" not in spec.from_pin or spec.from_pin != spec.origin:
+            raise TimingError(f"{where}.from_pin must be a pin (instance/pin) and the path's origin")
+    if "after" in table:
+        spec.after = plain_name(table["after"], f"{where}.after")
     spec.through = name_list(table.get("through", []), f"{where}.through", allow_empty=True)
     spec.then = name_list(table.get("then", []), f"{where}.then", allow_empty=True)
     if spec.then and not spec.through:
@@ -276,6 +284,7 @@ def load(path):
     for spec in paths.values():
         if spec.from_clock and spec.from_clock not in clocks:
             raise TimingError(f"{path}: paths.{spec.name} starts at clock {spec.from_clock}, which [clocks] lacks")
+        chain(paths, spec.name, f"{path}: paths.{spec.name}")
     recovery = data.get("recovery", {})
     require_keys(recovery, (), ("clock_pins",), "[recovery]")
     recovery_pins = name_list(recovery.get("clock_pins", []), "recovery.clock_pins", allow_empty=True)
@@ -296,6 +305,8 @@ def load(path):
             raise TimingError(f"{where}: no path named {', '.join(unknown)}")
         if check.kind == "recovery" and not recovery_pins:
             raise TimingError(f"{where}: a recovery check needs recovery.clock_pins")
+        if check.kind == "recovery" and any(paths[name].after for name in check.paths):
+            raise TimingError(f"{where}: a recovery check cannot follow a path with after")
         for corner in names:
             evaluate(check.limit, figures[corner], f"{where} at {corner}")
         checks.append(check)
@@ -304,6 +315,23 @@ def load(path):
 
     return Config(path, plain_name(data["top"], "top"), dict(corners), figures, clocks, slews, loads, paths,
                   recovery_pins, checks)
+
+
+def chain(paths, name, where):
+    """The names of a path and of the paths it follows through after, the first of the chain last. A path
+    that follows must start at the pin where the one before it ends, and a chain may not close on itself."""
+    names = [name]
+    while paths[names[-1]].after is not None:
+        before = paths[names[-1]].after
+        if before not in paths:
+            raise TimingError(f"{where}: after names {before}, which is not a path")
+        if before in names:
+            raise TimingError(f"{where}: after closes a loop through {', '.join(names)}")
+        if len(paths[before].to) != 1 or paths[before].to[0] != paths[names[-1]].origin:
+            raise TimingError(f"{where}: {names[-1]} starts at {paths[names[-1]].origin}, but {before} does not end "
+                              f"there alone")
+        names.append(before)
+    return names
 
 
 def liberty_path(config, corner, pdk_root=None):
@@ -336,14 +364,16 @@ def queries(config):
     for check in config.checks:
         target = recovery if check.kind == "recovery" else main
         for name in check.paths:
-            if (name, check.kind) not in target:
-                target.append((name, check.kind))
+            for link in reversed(chain(config.paths, name, config.path)):
+                if (link, check.kind) not in target:
+                    target.append((link, check.kind))
     return main, recovery
 
 
 def report_command(spec, kind):
     start = (f"-from {objects('clocks', [spec.from_clock])}" if spec.from_clock else
              f"-from {objects('ports', [spec.from_port])}" if spec.from_port else
+             f"-from {objects('pins', [spec.from_pin])}" if spec.from_pin else
              f"-from [drivers {' '.join(tcl(name) for name in spec.from_drivers)}]")
     through = f" -through {objects('pins', spec.through)}" if spec.through else ""
     through += f" -through {objects('pins', spec.then)}" if spec.then else ""
@@ -522,39 +552,52 @@ def read_entry(spec, kind, entry, where):
 
 
 def found_paths(config, reports, check, where):
-    """Every endpoint's path of every path of a check, each endpoint reached exactly as asked."""
-    kind = check.kind
+    """Every endpoint's path of every path of a check, each endpoint reached exactly as asked, and each with
+    the worst delay of the paths that it follows added."""
     found = []
     for name in check.paths:
-        spec = config.paths[name]
-        if (name, kind) not in reports:
-            raise TimingError(f"{where}: STA reported nothing for {name} ({kind})")
-        targets, entries = reports[(name, kind)]
-        # A flop with both set and reset also checks one against the other, which STA reports in the group
-        # of the launching clock. Only the recovery checks against the flop's clock are judged here.
-        if kind == "recovery":
-            entries = [entry for entry in entries if isinstance(entry, dict)
-                       and entry.get("path_group") == RECOVERY_GROUP]
-        if not entries:
-            raise TimingError(f"{where}: STA found no path for {name} ({kind})")
-        paths = [read_entry(spec, check.kind, entry, where) for entry in entries]
-        # A set or reset pin is the endpoint of a recovery check and of the check against its partner pin, so
-        # an unconstrained report can name it twice, each time with the same path.
-        by_end = {}
-        for path in paths:
-            same = by_end.setdefault(path.endpoint, path)
-            if not math.isclose(same.delay, path.delay, rel_tol=0, abs_tol=0.01):
-                raise TimingError(f"{where}: {name} reaches {path.endpoint} twice, in {same.delay:.2f} and "
-                                  f"{path.delay:.2f} ps")
-        paths = list(by_end.values())
-        ends = [path.endpoint for path in paths]
-        if set(ends) != set(targets):
-            lost = sorted(set(targets) - set(ends))
-            extra = sorted(set(ends) - set(targets))
-            raise TimingError(f"{where}: {name} ({kind})" + (f" reaches no path to {', '.join(lost)}" if lost else "")
-                              + (f" reaches {', '.join(extra)}, which it did not ask for" if extra else ""))
-        found += paths
+        found += chained(config, reports, name, check.kind, where)
     return found
+
+
+def chained(config, reports, name, kind, where):
+    own = reported_paths(config, reports, name, kind, where)
+    before = config.paths[name].after
+    if before is None:
+        return own
+    lead = worst(chained(config, reports, before, kind, where), kind).delay
+    return [Found(path.path, path.endpoint, path.delay + lead, path.recovery) for path in own]
+
+
+def reported_paths(config, reports, name, kind, where):
+    spec = config.paths[name]
+    if (name, kind) not in reports:
+        raise TimingError(f"{where}: STA reported nothing for {name} ({kind})")
+    targets, entries = reports[(name, kind)]
+    # A flop with both set and reset also checks one against the other, which STA reports in the group
+    # of the launching clock. Only the recovery checks against the flop's clock are judged here.
+    if kind == "recovery":
+        entries = [entry for entry in entries if isinstance(entry, dict)
+                   and entry.get("path_group") == RECOVERY_GROUP]
+    if not entries:
+        raise TimingError(f"{where}: STA found no path for {name} ({kind})")
+    paths = [read_entry(spec, kind, entry, where) for entry in entries]
+    # A set or reset pin is the endpoint of a recovery check and of the check against its partner pin, so
+    # an unconstrained report can name it twice, each time with the same path.
+    by_end = {}
+    for path in paths:
+        same = by_end.setdefault(path.endpoint, path)
+        if not math.isclose(same.delay, path.delay, rel_tol=0, abs_tol=0.01):
+            raise TimingError(f"{where}: {name} reaches {path.endpoint} twice, in {same.delay:.2f} and "
+                              f"{path.delay:.2f} ps")
+    paths = list(by_end.values())
+    ends = [path.endpoint for path in paths]
+    if set(ends) != set(targets):
+        lost = sorted(set(targets) - set(ends))
+        extra = sorted(set(ends) - set(targets))
+        raise TimingError(f"{where}: {name} ({kind})" + (f" reaches no path to {', '.join(lost)}" if lost else "")
+                          + (f" reaches {', '.join(extra)}, which it did not ask for" if extra else ""))
+    return paths
 
 
 def worst(paths, kind):

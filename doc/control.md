@@ -41,7 +41,7 @@ RT toggles on every pass. The counter counts rising RT edges, which in half 0 ar
 
 One ten-bit ripple down-counter of sg13g2_sdfbbp_1 serves both halves. Bit 0 is clocked by RT itself, and each other bit by the rise of the bit below it, which is the borrow of a down count. While no half is live the counter is held, every flop set or reset to its bit of the load of the half to come, and ENTRY picks that load: the half-1 load while ENTRY is high, the half-0 load while it is low. The live latch of the coming half releases it while LEAD and ENTRY differ, the fine stages ahead of the entry, so the release has that travel and the mux and STDC to settle before the first count. No flop is clocked by a gate of RT, and RT drives only bit 0's clock pin and one gate.
 
-The counter runs down to 2 in either half, because a count of 2 follows a count of 3 by a fall of bit 0 alone. So the decode's last input is bit 0, and the rest of it (bit 1 high, bits 2 to 9 low, a half live) moves a round trip ahead, at the count from 4 to 3, through a ripple of bits 0, 1 and 2. That ripple is not short: in a scratch trace of the timed testbench at tt (the unit's nets printed, not kept) the three flops took 388, 331 and 340 ps, 1.06 ns in all, longer than the plan's round trip of 800 ps, so the rest arrived after bit 0 and the decode moved late. The timing study does not time the ripple (STA carries no clock through a flop, and the study's decode paths start at bit 0), so the prime set-up check of the timed testbench is the one check that holds it (section Budgets from the prediction). Half 0 starts from k0 + 2 and reaches 2 on the count of pass 2k - 1. Half 1 starts from k1 + 1 and reaches 2 on the count of pass 2k - 2.
+The counter runs down to 2 in either half, because a count of 2 follows a count of 3 by a fall of bit 0 alone. So the decode's last input is bit 0, and the rest of it (bit 1 high, bits 2 to 9 low, a half live) moves a round trip ahead, at the count from 4 to 3, through a ripple of bits 0, 1 and 2. That ripple is not short: in a scratch trace of the timed testbench at tt (the unit's nets printed, not kept) the three flops took 388, 331 and 340 ps, 1.06 ns in all, longer than the plan's round trip of 800 ps, so the rest arrived after bit 0 and the decode moved late. STA carries no clock through a flop, so the study times the ripple as a chain of paths, each from the clock pin of one bit to that of the next, the last one on through the decode (a path's `after` in `designs/dco/control/timing.toml` adds the worst delay of the path it follows). Two checks hold the chain to two round trips, less the prime latch's time in half 1, and the prime set-up check of the timed testbench holds it as well (section Budgets from the prediction). Half 0 starts from k0 + 2 and reaches 2 on the count of pass 2k - 1. Half 1 starts from k1 + 1 and reaches 2 on the count of pass 2k - 2.
 
 ## Exit
 
@@ -82,10 +82,10 @@ EN low resets the applied codes to the fastest valid setting (C2Q = 00001, F1Q =
 
 ## Budgets from the prediction
 
-The budgets of `designs/dco/control/timing.toml` and the loop delays of `loops.toml` are the prediction of the committed sizes, written by `jacsize budgets designs/dco` (`make budgets`), and `jacsize budgets designs/dco --check` in `make test` fails when they differ. The input slews changed with them, so `designs/dco/control/paths.toml` was written again (`jacsize timing --record`); the search on the new record gave the committed sizes unchanged. The timing study meets all 54 checks at tt, ss and ff (timing block of `runs/control.md`); the least slack is 49.8 ps, "entry, mux after the entering edge" at ff.
+The budgets of `designs/dco/control/timing.toml` and the loop delays of `loops.toml` are the prediction of the committed sizes, written by `jacsize budgets designs/dco` (`make budgets`), and `jacsize budgets designs/dco --check` in `make test` fails when they differ. The input slews changed with them, so `designs/dco/control/paths.toml` was written again (`jacsize timing --record`); the search on the new record gave the committed sizes unchanged. The timing study meets all 60 checks at tt, ss and ff (timing block of `runs/control.md`); the least slack is 49.8 ps, "entry, mux after the entering edge" at ff.
 
 The timed testbench passes at every corner with these budgets, with a least prime set-up slack of 159, 309 and 70 ps at tt, ss and ff (`make control-check`).
 
 How it got there. When the prediction's budgets were first tried (recorded at commit 6aaab0a), the testbench on the routed netlist failed with the prediction's budgets while the study met them, and a traced run showed MUX_SEL rising 70 ps after ENTRY against the study's least delay of 169.5 ps. The study was right and the testbench was not: the gate-level run lost delays. Icarus drops every `ifnone` path with an edge in the kit's cell models ("sorry: ifnone with an edge-sensitive path is not supported", which `jacsize logic` had filtered out), so sg13g2_a22oi_1 passed B1 to Y with no delay while A1 = A2 = 0, and every counter flop (sg13g2_sdfbbp_1 with SCE low) switched with no clock-to-Q delay; the kit's timescale rounded the other delays to 10 ps; and the SDF was written with ideal input edges and unloaded outputs. With the copies of the models and the study's slews and loads in the SDF, a scratch run of the timed testbench at the new budgets (MUX_SEL and ENTRY printed, not kept) shows MUX_SEL rising 194 to 195, 301 to 306 and 130 to 135 ps after an ENTRY edge at tt, ss and ff, inside the study's least and greatest delays of that path (170.8 to 203.4, 269.8 to 320.6 and 113.9 to 136.4 ps).
 
-The corrected testbench then failed with the committed budgets of the plan, which the study still met: the prime set-up slack was -161, -233 and -131 ps at tt, ss and ff, and at ss and ff the exit pass also found the demux inner. The cause is the counter's ripple into the decode (section Counter), which the zero clock-to-Q delay had hidden and the study does not time. The prediction's round trip (964.4 ps at tt against 800 ps) leaves the ripple room, so the unit passes with the prediction's budgets without a change to the unit. The ripple's own check is not built: a timing study path through the ripple clocks (an STA run with generated clocks on the counter flops did not finish within ten minutes and was stopped) or a check of its own. Until then the prime set-up check of the timed testbench is the only check of it, and its least slack at ff is 70 ps.
+The corrected testbench then failed with the committed budgets of the plan, which the study still met: the prime set-up slack was -161, -233 and -131 ps at tt, ss and ff, and at ss and ff the exit pass also found the demux inner. The cause is the counter's ripple into the decode (section Counter), which the zero clock-to-Q delay had hidden and which the study did not time, because its decode paths started at bit 0. The prediction's round trip (964.4 ps at tt against 800 ps) leaves the ripple room, so the unit passes with the prediction's budgets without a change to the unit. The study now times the ripple as a chain of paths (an STA run with generated clocks on the counter flops had not finished after ten minutes and was stopped, so each link is its own path from a flop's clock pin). With the prediction's budgets the two ripple checks are met with 173.1 and 145.8 ps to spare at tt, 306.1 and 290.1 ps at ss and 80.2 and 57.4 ps at ff (half 0 and half 1). The half-1 check's slack lies 13 to 19 ps below the testbench's prime set-up slack at every corner (159, 309 and 70 ps), so the study is the stricter of the two; with the plan's round trip of 800 ps at tt the same chain (1433.0 ps) would have missed its limit of 1250 ps by 183 ps, against the testbench's 161 ps.

@@ -145,4 +145,4 @@ The committed sizes come from attempt 4, with the model as committed, in which t
 
 The binding constraints are the cascade's: cover_fts1 in the worst of 40 samples at ff (1.200), cover_cts in the worst sample at ss (1.200), cover_fts2 in the worst sample at ss (1.201), the LSB at ss (20.0 ps) and the coarse cell's tri-state width ratio (1.0). The window at tt is closed: the power row needs a round trip of at least 1151 ps, while the cascade allows at most 965 to 1002 ps (ss to ff). The ring's energy per round trip is 101.5 fJ at tt, 22.3 fJ of it in the return and 13.4 fJ in RT, against the plan's 45 fJ, and the trigger, mux and demux take a bypass pass of 792 ps at ss against the plan's 400 ps. The inner ring's schematic run gives more ring energy than the model's C V^2 ("Predicted against simulated cell figures", section Inner ring), so the power row is shorter still than predicted.
 
-The control unit's budgets in `designs/dco/control/timing.toml` and `loops.toml` are this prediction's, written by `jacsize budgets designs/dco` and held to it in `make test`. With them the timing study meets all 54 checks and the control unit's timed testbench on the routed netlist passes at every corner ("Control unit of the DCO", section Budgets from the prediction). The closed window is kept under the rows that it concerns, dco:spec:power_10mhz and dco:spec:f_max, in the pending list.
+The control unit's budgets in `designs/dco/control/timing.toml` and `loops.toml` are this prediction's, written by `jacsize budgets designs/dco` and held to it in `make test`. With them the timing study meets all 60 checks (the two ripple checks included; in the search these are the control unit's nearest constraints, 6.1 % to spare at ff, and `jacsize size designs/dco --check` with them gave the committed sizes unchanged in 7.5 minutes on 8 cores) and the control unit's timed testbench on the routed netlist passes at every corner ("Control unit of the DCO", section Budgets from the prediction). The closed window is kept under the rows that it concerns, dco:spec:power_10mhz and dco:spec:f_max, in the pending list.

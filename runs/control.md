@@ -57,6 +57,8 @@ The study holds each path of the unit to the budget that the ring gives it at th
 | counter release before the first count | tt | release to u_counter_g_bit_0__u_flop/RESET_B | 584.4 (recovery 25.9) | at most 881.7 | +297.3 | yes |
 | decode and exit of half 0 within a round trip | tt | decode_exit to DEMUX_SEL | 679.6 | at most 964.4 | +284.8 | yes |
 | decode of half 1 within a round trip | tt | decode to u_armed/B | 396.7 | at most 614.4 | +217.7 | yes |
+| ripple, decode and exit of half 0 within two round trips | tt | ripple_exit to DEMUX_SEL | 1755.7 | at most 1928.8 | +173.1 | yes |
+| ripple and decode of half 1 within two round trips | tt | ripple_decode to u_armed/B | 1433.0 | at most 1578.8 | +145.8 | yes |
 | prime to the demux within a round trip | tt | prime_half1 to DEMUX_SEL | 532.6 | at most 964.4 | +431.8 | yes |
 | load within the shortest half | tt | load_half1 to u_counter_g_bit_0__u_flop/SET_B | 834.9 | at most 1218.9 | +384.0 | yes |
 | load choice before the release | tt | load_select to u_counter_g_bit_0__u_flop/SET_B | 284.9 | at most 620.9 | +336.0 | yes |
@@ -75,6 +77,8 @@ The study holds each path of the unit to the budget that the ring gives it at th
 | counter release before the first count | ss | release to u_counter_g_bit_0__u_flop/RESET_B | 917.5 (recovery 32.0) | at most 1409.4 | +491.9 | yes |
 | decode and exit of half 0 within a round trip | ss | decode_exit to DEMUX_SEL | 1076.0 | at most 1548.5 | +472.5 | yes |
 | decode of half 1 within a round trip | ss | decode to u_armed/B | 635.4 | at most 1028.5 | +393.1 | yes |
+| ripple, decode and exit of half 0 within two round trips | ss | ripple_exit to DEMUX_SEL | 2790.9 | at most 3097.0 | +306.1 | yes |
+| ripple and decode of half 1 within two round trips | ss | ripple_decode to u_armed/B | 2286.9 | at most 2577.0 | +290.1 | yes |
 | prime to the demux within a round trip | ss | prime_half1 to DEMUX_SEL | 846.8 | at most 1548.5 | +701.7 | yes |
 | load within the shortest half | ss | load_half1 to u_counter_g_bit_0__u_flop/SET_B | 1288.0 | at most 1948.3 | +660.3 | yes |
 | load choice before the release | ss | load_select to u_counter_g_bit_0__u_flop/SET_B | 431.1 | at most 987.5 | +556.4 | yes |
@@ -93,6 +97,8 @@ The study holds each path of the unit to the budget that the ring gives it at th
 | counter release before the first count | ff | release to u_counter_g_bit_0__u_flop/RESET_B | 392.4 (recovery 21.1) | at most 566.8 | +174.3 | yes |
 | decode and exit of half 0 within a round trip | ff | decode_exit to DEMUX_SEL | 453.8 | at most 618.5 | +164.7 | yes |
 | decode of half 1 within a round trip | ff | decode to u_armed/B | 260.5 | at most 378.5 | +118.0 | yes |
+| ripple, decode and exit of half 0 within two round trips | ff | ripple_exit to DEMUX_SEL | 1156.8 | at most 1237.0 | +80.2 | yes |
+| ripple and decode of half 1 within two round trips | ff | ripple_decode to u_armed/B | 939.6 | at most 997.0 | +57.4 | yes |
 | prime to the demux within a round trip | ff | prime_half1 to DEMUX_SEL | 351.6 | at most 618.5 | +266.9 | yes |
 | load within the shortest half | ff | load_half1 to u_counter_g_bit_9__u_flop/SET_B | 561.9 | at most 786.3 | +224.4 | yes |
 | load choice before the release | ff | load_select to u_counter_g_bit_0__u_flop/SET_B | 195.8 | at most 405.2 | +209.4 | yes |
@@ -114,6 +120,8 @@ Limits, with figures from `designs/dco/control/timing.toml`:
 - counter release before the first count: recovery path, limit first_after_lead
 - decode and exit of half 0 within a round trip: max path, limit round_trip
 - decode of half 1 within a round trip: max path, limit round_trip - prime
+- ripple, decode and exit of half 0 within two round trips: max path, limit 2 * round_trip
+- ripple and decode of half 1 within two round trips: max path, limit 2 * round_trip - prime
 - prime to the demux within a round trip: max path, limit round_trip
 - load within the shortest half: max path, limit shortest_half
 - load choice before the release: max path, limit load_window
@@ -124,11 +132,11 @@ Limits, with figures from `designs/dco/control/timing.toml`:
 
 Liberty: tt `sg13g2_stdcell_typ_1p20V_25C.lib`, ss `sg13g2_stdcell_slow_1p08V_125C.lib`, ff `sg13g2_stdcell_fast_1p32V_m40C.lib`.
 Parasitics: `build/control/dco_control.spef`, read at every corner.
-Result: all 54 checks met.
+Result: all 60 checks met.
 
 Command, run from the repository root:
 
-    build/venv/bin/jacsize timing designs/dco --netlist build/control/dco_control.v --report runs/control.md
+    build/venv/bin/jacsize timing designs/dco --netlist build/control/dco_control.v --record --report runs/control.md
 <!-- timing: end -->
 
 ## Energy per count
