@@ -75,7 +75,6 @@ def kit_verilog():
 KIT_TIMESCALE = "`timescale 1ns/10ps"
 TIMED_TIMESCALE = "`timescale 1ns/1ps"
 SPECIFY = re.compile(r"\bspecify\b(.*?)\bendspecify\b", re.S)
-CONDITION = re.compile(r"^(?:ifnone\b|if\s*\()")
 
 
 def unconditional(block, where):
