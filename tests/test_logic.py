@@ -1,3 +1,4 @@
+import math
 import shutil
 import subprocess
 import tomllib
@@ -75,6 +76,15 @@ def test_committed_loops_are_the_timing_study_figures():
     for corner, delays in loops.items():
         for key, name in pairs.items():
             assert getattr(delays, key) * 1000 == pytest.approx(figures[corner][name], abs=0.11), (corner, key)
+
+
+def test_committed_select_is_the_recorded_exit_decision():
+    # select is written by hand from the recorded exit decision, rounded up to the picosecond; a record written
+    # again must bring it along.
+    recorded = timing.read_record(DESIGN / "control" / "paths.toml")["exit decision within a pass"]
+    loops = logic.read_loops(DESIGN / "control" / "loops.toml")
+    for corner, delays in loops.items():
+        assert delays.select * 1000 == pytest.approx(math.ceil(recorded[corner]), abs=1e-6), corner
 
 
 def test_loops_missing_corner(tmp_path):
