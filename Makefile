@@ -39,6 +39,15 @@ size: setup
 predict: setup
 	$(JACSIZE) predict $(DESIGN)
 
+# The third form of the CCDS, sized beside the committed second form until its control unit is built. Its
+# search writes sizes_third.toml, which is committed, and no views.
+.PHONY: size-third predict-third
+size-third: setup
+	$(JACSIZE) size $(DESIGN) --form third
+
+predict-third: setup
+	$(JACSIZE) predict $(DESIGN) --form third
+
 # The control unit's timing budgets and its testbench's loop delays from the prediction of the sizes. The
 # committed files still hold the plan's targets: with the prediction's figures the routed testbench fails.
 .PHONY: budgets
@@ -98,6 +107,7 @@ prediction: views layout | $(VENV)/.installed
 	$(JACSIZE) compare $(DESIGN) --extracted --report runs/prediction.md
 	$(PY) $(DESIGN)/benches/hdc_sweep.py --report runs/prediction.md
 	$(PY) $(DESIGN)/benches/ring.py --report runs/prediction.md
+	$(PY) $(DESIGN)/benches/ring.py --third $(DESIGN)/sizes_third.toml --report runs/prediction.md
 
 # MISMATCH
 # The predicted spreads of the cell testbench against 40 mismatch samples of the extracted cells, at the
@@ -117,18 +127,20 @@ mismatch: views layout | $(VENV)/.installed
 	    --label larger --report runs/mismatch.md
 
 # TESTS
-# The search runs again and must give the committed sizes and views; the cell predictions are then held
-# to the schematic testbench at every corner and their spreads to 40 mismatch samples at tt, the inner
-# ring to its schematic run, and the control unit's budgets to the prediction and the unit to its testbench
-# and timing study.
+# The committed sizes must give their own sizes file and views again, and the third form's search must give
+# sizes_third.toml again; the cell predictions are then held to the schematic testbench at every corner and
+# their spreads to 40 mismatch samples at tt, the inner ring of both forms to its schematic run, and the
+# control unit's budgets to the prediction and the unit to its testbench and timing study.
 test: setup
 	$(PY) -m pytest -q
-	$(JACSIZE) size $(DESIGN) --check --quiet
+	$(JACSIZE) size $(DESIGN) --evaluate --check --quiet
+	$(JACSIZE) size $(DESIGN) --form third --check --quiet
 	$(JACSIZE) budgets $(DESIGN) --check
 	$(MAKE) views layout
 	$(JACSIZE) compare $(DESIGN)
 	$(JACSIZE) compare $(DESIGN) --samples 40
 	$(PY) $(DESIGN)/benches/ring.py
+	$(PY) $(DESIGN)/benches/ring.py --third $(DESIGN)/sizes_third.toml
 	$(MAKE) control-logic control-check
 	$(JACSIZE) energy $(DESIGN) --control $(CONTROL)
 	$(MAKE) signoff

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table follows the findings of "Design review of the plan" in the order given there: R1 to R12 (section Findings), S1 to S4 (section Second review), W1 to W3 (section Measured design window), R13 to R17 (section Review of the split C1) and R18 to R22 (section Review of the opened window). A finding is closed only by the run or test named in its row. For S1 to S4 the state also names the pending row that holds the case until the built part shows it. Milestones are those of "jacsize architecture" (section Milestones).
+The table follows the findings of "Design review of the plan" in the order given there: R1 to R12 (section Findings), S1 to S4 (section Second review), W1 to W3 (section Measured design window), R13 to R17 (section Review of the split C1), R18 to R22 (section Review of the opened window) and R23 to R27 (section Review of the third form). A finding is closed only by the run or test named in its row. For S1 to S4 the state also names the pending row that holds the case until the built part shows it. Milestones are those of "jacsize architecture" (section Milestones).
 
 Severity is high when a row of the specification fails or the block does not work, medium when a check would pass a fault or a margin is overstated, and low for cost, CI time or process.
 
@@ -98,7 +98,7 @@ Severity is high when a row of the specification fails or the block does not wor
      - high
      - C1 is split over the two half periods, so the CCDS step is t_rt, and the window holds the hand-over.
      - The design window in jacsize, and the CCDS and power benches.
-     - open: four attempts in "Sizing of the DCO" leave power and f_max 18.5 % short; the window at tt is 1151 ps against 1002 ps. CCDS benches wait.
+     - open: six attempts of the second form in "Sizing of the DCO" leave power and f_max 18.5 % short (the window at tt is 1151 ps against 1002 ps), and five of the third form leave them 22.0 and 4.8 % short (a pass of 1026 ps needed, 832 ps allowed). CCDS benches wait.
    * - W2 hysteresis-to-varactor ratio leaves the window at a crossing
      - high
      - The HDC is sized to track the DCV over temperature, and each link is sized at its worst corner.
@@ -159,3 +159,29 @@ Severity is high when a row of the specification fails or the block does not wor
      - The cover margin is dropped, and each link is held at its worst corner.
      - The search's covers at every corner, and the steps bench at ff.
      - open, advanced: the coarse cell has sizes of its own, and every link is held at its worst corner; cover_fts1 binds at ff and cover_cts at ss. Steps bench waits.
+   * - R23 parity bit flipped at the end of the half puts extra edges on the ring
+     - high
+     - s flips early in a half with an odd load, once MUX_SEL is inner and before DEMUX_SEL opens the latch, and is applied only at the latch's data input and behind the mux's disabled outer tri-state.
+     - The control unit's testbench and the ccds bench at C1 = 1, 3 and 5, counting the edges on EXIT and ENTRY in every half at every corner.
+     - open, advanced: "Cycle-controlled delay stage of the DCO" works C1 = 1 and 2 pass by pass with s flipped on pass 1's RT edge. The ring bench's closed runs of the third form's sizes (``designs/dco/benches/ring.py --third designs/dco/sizes_third.toml``) sequence the selects that way with ideal logic at C1 = 1 and 2 and fail any half without exactly one EXIT and one ENTRY edge; every half of every run passed at tt, ss and ff. ``checks_third.toml`` holds the flip at the exit element within the return and a mux of pass 1's RT edge. The control unit's testbench and the ccds bench wait for the next issue.
+   * - R24 bypass estimate left out the latch and an element
+     - high
+     - The bypass counts the entry element, the mux's outer tri-state, the exit element and the latch at its drawn load, at most 430 ps at ss, and the latch's element inverts at s = 0 so that the ring keeps an odd number of inversions.
+     - The search's f_max at ss, and the range bench.
+     - open: the search of the third form (attempt 11 in "Sizing of the DCO") gives a bypass pass of 699.9 ps at ss and f_max 285.5 MHz at ss, short of row 1; the ring bench holds the bypass pass within 5.8 % of its run at every corner. The range bench waits.
+   * - R25 alternation left out the entry arc, and an even code can have two periods
+     - high
+     - The search holds the alternation of C1 = 1 from either entry and the two periods of C1 = 2 to 6 ps at tt, both elements are sized for equal arcs, and the return's skew is set from the ring bench.
+     - The ring bench and the ccds bench, and the jitter bench at row 5's code.
+     - open: the model writes every period from the arcs and holds the three figures within 6 ps at tt. The ring bench's sweep of the return's skew at attempt 9's sizes set return_skew_um to -0.015 um, the skew that cancelled the alternation there (cancelling t_a - t_b alone would have left about 58 ps of it). Attempt 11 also holds each element's arcs equal within 6 ps. At its sizes the run gives -25.4 and -31.1 ps of alternation and -18.6 ps between the even code's periods at tt (without wiring), against -13.0, -7.7 and -0.8 ps predicted; eight of the nine comparisons miss and are listed in ``designs/dco/prediction_misses.toml``. The ccds and jitter benches wait.
+   * - R26 mux turns outer before the last pass has passed it
+     - high
+     - MUX_SEL turns outer on the exit pass's own RT edge, before that pass's echo returns through the return.
+     - The control unit's timing study with budgets from the third form's prediction, and its testbench on the routed netlist.
+     - open, advanced: ``designs/dco/control/checks_third.toml`` adds the check with the return as its limit (201.1, 316.3 and 130.3 ps at tt, ss and ff for attempt 11's sizes) and removes the second form's check of the exit at the mux; the ring bench's closed runs turn MUX_SEL on that edge. The routed path waits for the next issue.
+   * - R27 period model contradicted the split and the bypass
+     - medium
+     - The number of halves on the inner loop follows the split, both elements sit in every pass of the bypass, and h is a time until the ccds bench measures it.
+     - The search's period model against the ccds bench at C1 = 0 to 5.
+     - open, advanced: the model writes each half from its arcs with k0 = 2 (C1[9:2] + C1[1]) and k1 = 2 C1[9:2] + C1[0], h is 96 ps at tt scaled per corner, and ``tests/test_model_third.py`` holds the split for C1 = 0 to 9, 510 to 513, 1022 and 1023 and each step of the even codes. The ccds bench waits.
+

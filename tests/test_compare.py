@@ -132,7 +132,7 @@ def test_missing_misses_file_gives_none(tmp_path):
     ('corner = "ss"', 'corner = ""', ENTRY),
     ('corner = "ss"', "corner = 1", ENTRY),
     ('netlists = "schematic"', "", ENTRY),
-    ('netlists = "schematic"', 'netlists = "layout"', "netlists must be schematic, extracted or mismatch, got 'layout'"),
+    ('netlists = "schematic"', 'netlists = "layout"', "netlists must be one of schematic, extracted, mismatch, ring, got 'layout'"),
     ("[[miss]]", "[[misses]]", "unknown keys misses"),
     ("[[miss]]", 'owner = "dco"\n\n[[miss]]', "unknown keys owner"),
 ])

@@ -392,3 +392,58 @@ def test_screen_rank_keeps_a_real_shortfall_behind():
     shorter = ((-0.02, 0.5), 3, {}, {})
     assert sorted([shorter, short], key=size.screen_rank) == [short, shorter]
     assert sorted([short, shorter], key=size.screen_rank) == [short, shorter]
+
+
+# FORMS AND EVALUATION
+
+def test_a_form_of_the_model_is_loaded_by_name():
+    form = size.load_model(DESIGN, "long")
+    assert form.CHOICES == {"inv_length": (0.26,)} and form.SIZES == "sizes_long.toml"
+    assert MODEL.CHOICES == {"inv_length": (0.13, 0.26)}
+
+
+def test_a_form_the_model_lacks_fails_with_its_name():
+    with pytest.raises(SizeError, match=r"has no form 'nokit' \(forms: long\)"):
+        size.load_model(DESIGN, "nokit")
+
+
+def form_command(monkeypatch, design, *options):
+    model = size.load_model(design, "long")
+    found = context(FEASIBLE, design=design, model=model)
+    monkeypatch.setattr(size, "prepare", lambda *args, **kwargs: found)
+    return cli.main(["size", str(design), "--quiet", "--form", "long", *options])
+
+
+def test_a_form_writes_its_own_sizes_file_and_no_views(tmp_path, monkeypatch, capsys):
+    design = copy_design(tmp_path)
+    assert form_command(monkeypatch, design) == 0
+    data = tomllib.loads((design / "sizes_long.toml").read_text())
+    assert {l for _, l in (tuple(v.values()) for v in data["inv"].values())} == {0.26}
+    assert not (design / "sizes.toml").exists() and not (design / "xschem").exists()
+    capsys.readouterr()
+    assert form_command(monkeypatch, design, "--check") == 0
+    assert "sizes_long.toml is what the search gives" in capsys.readouterr().out
+
+
+def test_evaluate_holds_the_file_to_its_own_sizes(tmp_path, monkeypatch, capsys):
+    design = copy_design(tmp_path)
+    assert command(monkeypatch, design, FEASIBLE)[0] == 0
+    path = design / "sizes.toml"
+    written = path.read_text()
+    capsys.readouterr()
+    assert command(monkeypatch, design, FEASIBLE, "--evaluate", "--check")[0] == 0
+    assert "what an evaluation of its sizes gives" in capsys.readouterr().out
+
+    # another size still evaluates, but its predictions are no longer the file's
+    edited, count = re.subn(r"(MN1 = \{ w = )([0-9.]+)", lambda m: f"{m[1]}{float(m[2]) + 0.005:.3f}", written)
+    assert count == 1
+    path.write_text(edited)
+    assert command(monkeypatch, design, FEASIBLE, "--evaluate", "--check")[0] == 1
+    assert "Out of date with an evaluation of its sizes" in capsys.readouterr().out
+    assert path.read_text() == edited
+
+
+def test_evaluate_without_a_sizes_file_fails(tmp_path, monkeypatch, capsys):
+    design = copy_design(tmp_path)
+    assert command(monkeypatch, design, FEASIBLE, "--evaluate", "--check")[0] == 1
+    assert "cannot read" in capsys.readouterr().err

@@ -1,7 +1,9 @@
 """Equations of the DCO, in seconds, farads and um, of device sizes, unit figures and settings."""
 
+import math
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import sympy as sp
 
@@ -400,13 +402,9 @@ def pair(edges, c, ramps):
     return rise.delay(c, ramp_fall), fall.delay(c, ramp_rise)
 
 
-def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
-    """Every predicted figure of the DCO at one corner, as expressions of unit figures and settings."""
-    hdc, stdc, dcv = sizes["dco_hdc"], sizes["dco_stdc"], sizes["dco_dcv"]
-    mux, demux, cts, ret = sizes["dco_mux"], sizes["dco_demux"], sizes["dco_cts"], sizes["dco_ret"]
-    out = {}
-
-    # hysteresis cells in a chain; every node carries the wiring of each cell pin on it
+def fine_stages(hdc, dcv, fts2_buffers, out, last_load=None):
+    """The hysteresis cells in a chain, FTS1 and FTS2, with their figures put in out. Every node carries the
+    wiring of each cell pin on it. The last FTS2 buffer drives last_load, or a hysteresis cell's input."""
     hdc_in, hdc_own = hdc_input(hdc), hdc_output(hdc)
     node_hdc = hdc_own + hdc_in + 2 * wire
     hdc_rise, hdc_fall = chain_delay(hdc_edges(hdc), node_hdc)
@@ -424,17 +422,23 @@ def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
     rise, fall = hdc_edges(hdc)
     step_rise, step_fall = dcv_step(dcv, (rise, fall))
     step_fts2 = step_rise + step_fall
-    fixed_fts2 = 0
+    fixed_fts2, nodes = 0, []
     for index in range(fts2_buffers):
         count = FTS2_CELLS // fts2_buffers + (1 if index < FTS2_CELLS % fts2_buffers else 0)
-        node = hdc_own + hdc_in + count * dcv_load(dcv) + (2 + count) * wire
+        load = last_load if last_load is not None and index == fts2_buffers - 1 else hdc_in
+        node = hdc_own + load + count * dcv_load(dcv) + (2 + count) * wire
         fixed_fts2 += sum(chain_delay((rise, fall), node))
+        nodes.append(node)
     out["t_fts2"] = fixed_fts2 / 2
+    return {"hdc_in": hdc_in, "node_hdc": node_hdc, "hdc_pass": hdc_pass, "step_fts1": step_fts1,
+            "fixed_fts1": fixed_fts1, "step_fts2": step_fts2, "fixed_fts2": fixed_fts2, "nodes": nodes,
+            "edges": (rise, fall)}
 
-    # CTS: path j holds j segments of cts_cells coarse hysteresis cells, cts_enabled of them with F high, and
-    # one selector, which drives the first cell of FTS1
-    cts_in, cts_own = hdc_input(cts), hdc_output(cts)
-    node_cts = cts_own + cts_in + 2 * wire
+
+def coarse_cell(cts, out):
+    """The coarse cell in a chain of its own kind: its node, both edges and its step with F high, with its
+    figures put in out."""
+    node_cts = hdc_output(cts) + hdc_input(cts) + 2 * wire
     cts_pass = sum(chain_delay(hdc_edges(cts), node_cts))
     step_segment_cell, cts_divider, _ = hdc_step(cts, node_cts)
     out["cts_divider"] = cts_divider / vdd
@@ -442,6 +446,23 @@ def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
     out["cts_tristate_ratio"] = cts["MP2"][0] / cts["MN2"][0]
     out["t_cts_cell"] = cts_pass / 2
     out["step_cts_cell"] = step_segment_cell
+    return node_cts, cts_pass, step_segment_cell
+
+
+def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
+    """Every predicted figure of the DCO at one corner, as expressions of unit figures and settings."""
+    hdc, stdc, dcv = sizes["dco_hdc"], sizes["dco_stdc"], sizes["dco_dcv"]
+    mux, demux, cts, ret = sizes["dco_mux"], sizes["dco_demux"], sizes["dco_cts"], sizes["dco_ret"]
+    out = {}
+
+    fine = fine_stages(hdc, dcv, fts2_buffers, out)
+    hdc_in, node_hdc, hdc_pass, step_fts1 = fine["hdc_in"], fine["node_hdc"], fine["hdc_pass"], fine["step_fts1"]
+    fixed_fts1, step_fts2, fixed_fts2 = fine["fixed_fts1"], fine["step_fts2"], fine["fixed_fts2"]
+    rise, fall = fine["edges"]
+
+    # CTS: path j holds j segments of cts_cells coarse hysteresis cells, cts_enabled of them with F high, and
+    # one selector, which drives the first cell of FTS1
+    node_cts, cts_pass, step_segment_cell = coarse_cell(cts, out)
     segment = cts_cells * cts_pass + cts_enabled * step_segment_cell
     selector_edges = tristate_edges(mux)
     node_cts_out = CTS_PATHS * tristate_output(mux) + hdc_in + (CTS_PATHS + 1) * wire
@@ -527,6 +548,12 @@ def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
 
     # mismatch: each cover in the worst of the samples, its stage before taking the largest of its cells
     out.update(spreads(sizes, cts_cells, cts_enabled, fts2_buffers))
+    worst_covers(out)
+    return out
+
+
+def worst_covers(out):
+    """Each cover in the worst of the mismatch samples, its stage before taking the largest of its cells."""
     samples = (
         ("cts", "range_cts", "step_ccds", 1),
         ("fts1", "range_fts1", "step_cts", COARSE_STEPS),
@@ -535,7 +562,6 @@ def figures(sizes, cts_cells, cts_enabled, fts2_buffers):
     for name, span, step, cells in samples:
         out[f"cover_{name}_mc"] = mismatch.worst_cover(out[span], out[f"sd_{span}"], out[step], out[f"sd_{step}"],
                                                        cells)
-    return out
 
 
 def ring(cts, stdc, mux, demux, ret):
@@ -583,13 +609,15 @@ def ring(cts, stdc, mux, demux, ret):
 
 # MISMATCH OF THE STAGES
 
-def spreads(sizes, cts_cells, cts_enabled, fts2_buffers):
+def spreads(sizes, cts_cells, cts_enabled, fts2_buffers, selector=None, with_ring=True):
     """Standard deviations over mismatch samples of the cell figures, the stage steps and the ranges.
 
     Each step is taken in place, in one cell, as the stage switches it. A range sums its cells, which are
-    drawn independently, except that the varactors on one buffer node share that buffer's draw.
+    drawn independently, except that the varactors on one buffer node share that buffer's draw. The coarse
+    selectors take the mux's sizes unless a selector cell is given, and with_ring adds the CCDS.
     """
     hdc, stdc, dcv, mux = sizes["dco_hdc"], sizes["dco_stdc"], sizes["dco_dcv"], sizes["dco_mux"]
+    selector_cell = mux if selector is None else selector
     hdc_in, hdc_own = hdc_input(hdc), hdc_output(hdc)
     node_hdc = hdc_own + hdc_in + 2 * wire
     out = {}
@@ -624,14 +652,16 @@ def spreads(sizes, cts_cells, cts_enabled, fts2_buffers):
     draws = cell_draws + before_draws
     out["sd_cts_pass"] = spread(sum(chain_delay(hdc_edges(cell), node_cts, hdc_edges(before))), draws)
     out["sd_cts_cell_step"] = spread(hdc_step(cell, node_cts, before)[0], draws)
-    selector, selector_draws = drawn(mux, "selector")
-    node_cts_out = CTS_PATHS * tristate_output(mux) + hdc_in + (CTS_PATHS + 1) * wire
+    selector, selector_draws = drawn(selector_cell, "selector")
+    node_cts_out = CTS_PATHS * tristate_output(selector_cell) + hdc_in + (CTS_PATHS + 1) * wire
     nominal_rise, nominal_fall = hdc_edges(cts)
     ramps = (nominal_fall.ramp(node_cts), nominal_rise.ramp(node_cts))
     out["sd_selector"] = spread(sum(pair(tristate_edges(selector), node_cts_out, ramps)), selector_draws)
     segment = cts_cells * out["sd_cts_pass"] ** 2 + cts_enabled * out["sd_cts_cell_step"] ** 2
     out["sd_step_cts"] = sp.sqrt(segment + 2 * out["sd_selector"] ** 2)
     out["sd_range_cts"] = sp.sqrt(COARSE_STEPS * segment + 2 * out["sd_selector"] ** 2)
+    if not with_ring:
+        return out
 
     # CCDS: every C1 step is the same ring's round trip and hand-over
     parts = {name: drawn(sizes[f"dco_{name}"], name) for name in ("stdc", "mux", "demux", "ret")}
@@ -859,10 +889,11 @@ def allowed(choices):
     return choices["cts_enabled"] <= choices["cts_cells"]
 
 
-def sizes_of(values, choices):
+def sizes_of(values, choices, variables=None, fixed=None, lengths=None):
     """The size table of every cell for variable values and choices (numbers or sympy symbols)."""
-    sizes = {cell: dict(devices) for cell, devices in FIXED.items()}
-    for name, (cell, devices, size, _, _) in VARIABLES.items():
+    variables, fixed, lengths = variables or VARIABLES, fixed or FIXED, lengths or LENGTH
+    sizes = {cell: dict(devices) for cell, devices in fixed.items()}
+    for name, (cell, devices, size, _, _) in variables.items():
         for device in devices:
             w, l = sizes.setdefault(cell, {}).get(device, (None, None))
             if size == "w":
@@ -874,7 +905,7 @@ def sizes_of(values, choices):
         for device, (w, l) in devices.items():
             if l is None:
                 l = {"dco_stdc": choices["stdc_length"], "dco_ret": choices["return_length"]}.get(cell)
-                l = LENGTH[cell] if l is None else l
+                l = lengths[cell] if l is None else l
             sizes[cell][device] = (w, l)
     return sizes
 
@@ -883,10 +914,12 @@ def sizes_of(values, choices):
 SIZE_CHOICES = ("stdc_length", "return_length")
 
 
-def values_of(sizes):
-    """The variable values and the choices that a size table carries, the inverse of sizes_of."""
+def values_of(sizes, variables=None, fixed=None, lengths=None, differ=None):
+    """The variable values and the choices that a size table carries, the inverse of sizes_of. differ names,
+    for a cell, how its devices may differ."""
+    variables, fixed, lengths = variables or VARIABLES, fixed or FIXED, lengths or LENGTH
     values = {}
-    for name, (cell, devices, size, _, _) in VARIABLES.items():
+    for name, (cell, devices, size, _, _) in variables.items():
         if cell not in sizes:
             raise ValueError(f"the sizes hold no [{cell}]")
         missing = [device for device in devices if device not in sizes[cell]]
@@ -894,19 +927,20 @@ def values_of(sizes):
             raise ValueError(f"[{cell}] gives no size for {', '.join(missing)}")
         found = {sizes[cell][device][0 if size == "w" else 1] for device in devices}
         if len(found) != 1:
-            raise ValueError(f"[{cell}] {', '.join(devices)} differ in {size}, which the search holds equal")
+            what = (differ or {}).get(cell, "differ in")
+            raise ValueError(f"[{cell}] {', '.join(devices)} {what} {size}, which the search holds equal")
         values[name] = found.pop()
-    for cell, devices in FIXED.items():
-        for device, fixed in devices.items():
-            if tuple(sizes[cell].get(device, ())) != fixed:
-                raise ValueError(f"[{cell}] {device} must be {fixed[0]} / {fixed[1]} um, which the model assumes")
+    for cell, devices in fixed.items():
+        for device, value in devices.items():
+            if tuple(sizes[cell].get(device, ())) != value:
+                raise ValueError(f"[{cell}] {device} must be {value[0]} / {value[1]} um, which the model assumes")
     held = {}
     for cell, choice in (("dco_stdc", "stdc_length"), ("dco_ret", "return_length")):
-        lengths = {l for w, l in sizes[cell].values()}
-        if len(lengths) != 1:
+        found = {l for w, l in sizes[cell].values()}
+        if len(found) != 1:
             raise ValueError(f"[{cell}] the devices differ in length, which the search holds equal")
-        held[choice] = lengths.pop()
-    for cell, length in LENGTH.items():
+        held[choice] = found.pop()
+    for cell, length in lengths.items():
         if {l for w, l in sizes[cell].values()} != {length}:
             raise ValueError(f"[{cell}] every device must be {length} um long, which the model assumes")
     return values, held
@@ -1086,3 +1120,817 @@ REPORT = [
 
 # the sign-off configuration whose cell testbench the bench() figures are compared with
 BENCH_CONFIG = "signoff/dco.toml"
+
+
+# THIRD FORM OF THE CCDS
+# The trigger sits in the inner loop only, every pass is counted, a parity bit s keeps the polarity of a half
+# with an even number of passes, and the coarse paths are the taps of one line. The committed design stays in
+# the second form above until the control unit of the third form is built, so the third form has a search,
+# settings and constraints of its own and writes sizes_third.toml.
+
+RISE, FALL = "rise", "fall"
+THIRD_SIZES = "sizes_third.toml"
+SHORT_CIRCUIT = ("inv_130", "inv_200", "inv_300", "inv_400", "inv_600", "inv_800", "tristate_130", "trigger_200",
+                 "trigger_300", "trigger_400")
+# widths (um) of the third stage of each chain of the short-circuit deck: nmos and pmos of the stage kind
+SHORT_CIRCUIT_CELLS = {
+    "inv": {"MN1": (1.0, None), "MP1": (1.5, None)},
+    "tristate": {"MN1": (1.0, 0.13), "MN2": (1.0, 0.13), "MP1": (1.5, 0.13), "MP2": (1.5, 0.13)},
+    "trigger": {"MN1": (1.0, None), "MN2": (1.0, None), "MN3": (0.3, None), "MP1": (1.5, None), "MP2": (1.5, None),
+                "MP3": (0.3, None)},
+}
+
+handover_time = sp.Symbol("handover_time", nonnegative=True)    # h, a time at every corner
+exit_passes = sp.Symbol("exit_passes", nonnegative=True)        # exit latency, in passes
+exit_energy = sp.Symbol("exit_energy", nonnegative=True)        # the both-edge exit per round trip, by hand
+exit_pin = sp.Symbol("exit_pin", nonnegative=True)              # the exit gate's input on RT
+stage_energy = {kind: sp.Symbol(f"stage_energy_{kind}", positive=True) for kind in SHORT_CIRCUIT}
+stage_delay = {f"{kind}_{edge}": sp.Symbol(f"stage_delay_{kind}_{edge}", positive=True)
+               for kind in SHORT_CIRCUIT for edge in ("rise", "fall")}
+
+
+def flip(direction):
+    return FALL if direction == RISE else RISE
+
+
+def device_edge(cell, names, kind, factor=1):
+    """A pull through the named devices in series, the first at the output; a stack of three is taken as
+    factor times the two-device stack."""
+    w, l = cell[names[0]]
+    stacked = len(names) > 1
+    return Edge(kind, resistance(kind, w, l, stack=stacked) * factor * drive(cell, names, kind, l), l, stack=stacked)
+
+
+def pull(cell, p_names, n_names, factor_p=1):
+    """Rising and falling output edges of a stage."""
+    return device_edge(cell, p_names, "p", factor_p), device_edge(cell, n_names, "n")
+
+
+def gates(cell, *names):
+    return sum(gate(name[1].lower(), *cell[name]) for name in names)
+
+
+def drains(cell, *names):
+    return sum(drain(name[1].lower(), cell[name][0]) for name in names)
+
+
+def edge_for(edges, direction):
+    """The edge of a stage whose output moves in the direction given."""
+    return edges[0] if direction == RISE else edges[1]
+
+
+def stage(edges, c, ramps, direction, scale=None):
+    """Delay and output ramp of an inverting stage for an input edge in the direction given, with the input's
+    ramps as (rise, fall). scale, by the output's direction, multiplies the delay."""
+    edge = edge_for(edges, flip(direction))
+    ramp_in = ramps[0] if direction == RISE else ramps[1]
+    factor = 1 if scale is None else scale[flip(direction)]
+    return edge.delay(c, ramp_in) * factor, edge.ramp(c)
+
+
+def deck_cell(kind, length):
+    cell = SHORT_CIRCUIT_CELLS[kind]
+    return {name: (w, l if l is not None else length) for name, (w, l) in cell.items()}
+
+
+def chain_prediction(kind, length=None):
+    """The model's rising and falling output delay of the third stage of the deck's chain of one kind."""
+    cell = deck_cell(kind, length)
+    if kind == "trigger":
+        c = stdc_output(cell) + stdc_input(cell)
+        _, _, up, down = stdc_delay(cell, c, 0, 0)
+        rise, fall, _, _ = stdc_delay(cell, c, up.ramp(c), down.ramp(c))
+        return rise, fall
+    names = (("MP1", "MP2"), ("MN1", "MN2")) if kind == "tristate" else (("MP1",), ("MN1",))
+    edges = pull(cell, *names)
+    return chain_delay(edges, drains(cell, "MN1", "MP1") + gates(cell, "MN1", "MP1"))
+
+
+def calibration(kind, length=None):
+    """Measured over predicted delay of the deck's stage of one kind, by the output's direction. The model's
+    edges of that kind in the CCDS are taken times this, because the stages of the inner loop drive loads and
+    take ramps close to a chain's of their own kind, where the equations miss each edge by a tenth or two."""
+    name = f"{kind}_{tag(deck_cell(kind, length)['MN1'][1])}"
+    if name not in stage_energy:
+        raise ValueError(f"the short-circuit deck has no stage {name}")
+    rise, fall = chain_prediction(kind, length)
+    return {RISE: stage_delay[f"{name}_rise"] / rise, FALL: stage_delay[f"{name}_fall"] / fall}
+
+
+# POLARITY ELEMENT
+# One circuit, drawn twice: an inverter MP1-MN1 makes AN from A, a direct tri-state MP2-MN2 (enable MP3-MN3)
+# inverts A onto Y while P is high, and a complement tri-state MP4-MN4 (enable MP5-MN5) drives AN onto Y while P
+# is low. A drives gates only, so the load of the ring node at A is the same at both values of P.
+
+def pol_input(cell):
+    return gates(cell, "MP1", "MN1", "MP2", "MN2")
+
+
+def pol_output(cell):
+    return drains(cell, "MP2", "MN2", "MP4", "MN4")
+
+
+def pol_inner(cell):
+    return drains(cell, "MP1", "MN1") + gates(cell, "MP4", "MN4")
+
+
+def pol_arcs(cell, load, ramps, scales=None):
+    """Delay and output ramp of each path for a rising and a falling input: {(path, input direction): ...}.
+    scales holds the calibration of the inverter and of the tri-state inverter, if any."""
+    scales = scales or {}
+    direct = pull(cell, ("MP2", "MP3"), ("MN2", "MN3"))
+    complement = pull(cell, ("MP4", "MP5"), ("MN4", "MN5"))
+    inverter = pull(cell, ("MP1",), ("MN1",))
+    inner = pol_inner(cell)
+    out = {}
+    for direction in (RISE, FALL):
+        out[("direct", direction)] = stage(direct, load, ramps, direction, scales.get("tristate"))
+        first, ramp = stage(inverter, inner, ramps, direction, scales.get("inv"))
+        second, ramp_out = stage(complement, load, (ramp, ramp), flip(direction), scales.get("tristate"))
+        out[("complement", direction)] = (first + second, ramp_out)
+    return out
+
+
+def pol_widths(cell, path):
+    """Signal widths of the stages that switch on a path: the direct tri-state, or the inverter and the
+    complement tri-state."""
+    if path == "direct":
+        return (("tristate_130", cell["MP2"][0] + cell["MN2"][0]),)
+    return (("inv_130", cell["MP1"][0] + cell["MN1"][0]), ("tristate_130", cell["MP4"][0] + cell["MN4"][0]))
+
+
+def selector_of(mux):
+    """The coarse selectors are tri-state inverters at the sizes of the mux's outer tri-state."""
+    return {"MP1": mux["MP3"], "MP2": mux["MP4"], "MN1": mux["MN3"], "MN2": mux["MN4"],
+            **({SHIFTS: mux[SHIFTS]} if SHIFTS in mux else {})}
+
+
+# CCDS
+
+def ccds(sizes, entry_ramps, calibrated=True):
+    """Nodes, passes and the arcs of the third form's CCDS.
+
+    The inner loop runs mux, the demux's inner inverter, the trigger (RT at its output) and the return's two
+    inverters back to the mux's inner input, five inversions. A pass is one trip round it. The bypass runs the
+    entry element, the mux's outer tri-state, the exit element and the demux's latch. entry_ramps are the
+    ramps of ENTRY as (rise, fall).
+    """
+    stdc, mux, demux, ret = (sizes[name] for name in ("dco_stdc", "dco_mux", "dco_demux", "dco_ret"))
+    entry, exit_ = sizes["dco_pol_entry"], sizes["dco_pol_exit"]
+    selector = selector_of(mux)
+    out = {
+        "node_m": drains(mux, "MP1", "MN1", "MP3", "MN3") + gates(demux, "MP1", "MN1") + pol_input(exit_) + 3 * wire,
+        "node_i": drains(demux, "MP1", "MN1") + stdc_input(stdc) + 2 * wire,
+        "node_rt": stdc_output(stdc) + gates(ret, "MP1", "MN1") + clock_pin + exit_pin + 3 * wire,
+        "node_r1": drains(ret, "MP1", "MN1") + gates(ret, "MP2", "MN2") + 2 * wire,
+        "node_back": drains(ret, "MP2", "MN2") + gates(mux, "MP1", "MN1") + 2 * wire,
+        "node_yd": pol_output(exit_) + gates(demux, "MP2", "MN2") + 2 * wire,
+        "node_an": pol_inner(exit_),
+        "node_exit": (drains(demux, "MP2", "MN2", "MN4", "MP6", "MN6") + gates(demux, "MP5", "MN5")
+                      + hdc_input(sizes["dco_cts"]) + tristate_input(selector) + 3 * wire),
+        "node_ym": pol_output(entry) + gates(mux, "MP3", "MN3") + 2 * wire,
+        "node_an_entry": pol_inner(entry),
+        "stdc_inner": drains(stdc, "MN1", "MN3", "MP1", "MP3"),
+    }
+    mux_inner = pull(mux, ("MP1", "MP2"), ("MN1", "MN2"))
+    mux_outer = pull(mux, ("MP3", "MP4"), ("MN3", "MN4"))
+    inverter = pull(demux, ("MP1",), ("MN1",))
+    first, second = pull(ret, ("MP1",), ("MN1",)), pull(ret, ("MP2",), ("MN2",))
+    latch = pull(demux, ("MP2", "MP3", "MP4"), ("MN2", "MN3"), factor_p=1.5)
+    out["edges"] = {"mux_inner": mux_inner, "mux_outer": mux_outer, "latch": latch}
+
+    # the delay of every stage against a chain of its own kind, by the edge of its output
+    scale = {}
+    if calibrated:
+        scale = {"inv": calibration("inv", 0.13), "return": calibration("inv", ret["MN1"][1]),
+                 "trigger": calibration("trigger", stdc["MN1"][1]), "tristate": calibration("tristate")}
+
+    # passes, each stage's input ramp from the stage before; a pass starts on an M edge from the inner mux
+    ramps_m = (mux_inner[0].ramp(out["node_m"]), mux_inner[1].ramp(out["node_m"]))
+    ramps_i = (inverter[0].ramp(out["node_i"]), inverter[1].ramp(out["node_i"]))
+    stdc_rise, stdc_fall, stdc_up, stdc_down = stdc_delay(stdc, out["node_rt"], *ramps_i)
+    if calibrated:
+        stdc_rise, stdc_fall = stdc_rise * scale["trigger"][RISE], stdc_fall * scale["trigger"][FALL]
+    ramps_rt = (stdc_up.ramp(out["node_rt"]), stdc_down.ramp(out["node_rt"]))
+    out["ramp_rt"] = ramps_rt
+    passes, parts = {}, {}
+    for start in (RISE, FALL):
+        t_i, _ = stage(inverter, out["node_i"], ramps_m, start, scale.get("inv"))
+        t_rt = stdc_rise if start == RISE else stdc_fall
+        t_r1, ramp_r1 = stage(first, out["node_r1"], ramps_rt, start, scale.get("return"))
+        t_back, ramp_back = stage(second, out["node_back"], (ramp_r1, ramp_r1), flip(start), scale.get("return"))
+        t_m, _ = stage(mux_inner, out["node_m"], (ramp_back, ramp_back), start, scale.get("tristate"))
+        passes[start] = t_i + t_rt + t_r1 + t_back + t_m
+        parts[start] = {"demux": t_i, "stdc": t_rt, "return": t_r1 + t_back, "mux": t_m}
+    out["passes"], out["parts"] = passes, parts
+
+    # entry arc: ENTRY to M, by the value of s (the entry element inverts at s = 1)
+    entry_arcs = pol_arcs(entry, out["node_ym"], entry_ramps, scale)
+    out["entry"] = {}
+    for direction in (RISE, FALL):
+        for s in (0, 1):
+            t_element, ramp_ym = entry_arcs[("direct" if s else "complement", direction)]
+            ym = flip(direction) if s else direction
+            t_mux, ramp_m = stage(mux_outer, out["node_m"], (ramp_ym, ramp_ym), ym, scale.get("tristate"))
+            out["entry"][(direction, s)] = (t_element + t_mux, flip(ym), ramp_m, t_element)
+
+    # exit arc: M to EXIT, by the value of s (the exit element inverts at s = 0), for an M edge from the outer
+    # tri-state (a bypassed half) and from the inner one
+    out["exit"] = {}
+    outer_ramps = (mux_outer[0].ramp(out["node_m"]), mux_outer[1].ramp(out["node_m"]))
+    for source, ramps in (("outer", outer_ramps), ("inner", ramps_m)):
+        arcs = pol_arcs(exit_, out["node_yd"], ramps, scale)
+        for direction in (RISE, FALL):
+            for s in (0, 1):
+                t_element, ramp_yd = arcs[("complement" if s else "direct", direction)]
+                yd = direction if s else flip(direction)
+                t_latch, ramp_exit = stage(latch, out["node_exit"], (ramp_yd, ramp_yd), yd, scale.get("tristate"))
+                out["exit"][(source, direction, s)] = (t_element + t_latch, ramp_exit, t_element)
+    out["ramps_exit"] = (latch[0].ramp(out["node_exit"]), latch[1].ramp(out["node_exit"]))
+    return out
+
+
+def split(c1):
+    """Extra passes of half 0 and half 1 for a code C1: both even where C1 allows, half 0 taking the larger."""
+    if isinstance(c1, bool) or not isinstance(c1, int) or not 0 <= c1 < 2 ** COUNTER_BITS:
+        raise ValueError(f"C1 = {c1!r} is not a code of {COUNTER_BITS} bits")
+    k0 = 2 * ((c1 >> 2) + ((c1 >> 1) & 1))
+    return k0, c1 - k0
+
+
+def half(loop, direction, s, k, outer, handover, latency):
+    """Duration of a half period from its entry (ENTRY moving in direction) to the next entry, and the value
+    of s that it leaves. A half with an odd k holds an even number of passes and flips s."""
+    t_entry, m1 = loop["entry"][(direction, s)][:2]
+    if k == 0:
+        return t_entry + loop["exit"][("outer", m1, s)][0] + outer, s
+    passes = (k // 2) * (loop["passes"][RISE] + loop["passes"][FALL]) + (k % 2) * loop["passes"][m1]
+    last = m1 if k % 2 == 0 else flip(m1)
+    s_exit = s ^ (k % 2)
+    t_pass = (loop["passes"][RISE] + loop["passes"][FALL]) / 2
+    return t_entry + passes + loop["exit"][("inner", last, s_exit)][0] + outer + handover + latency * t_pass, s_exit
+
+
+def period(loop, c1, s, start, outer, handover, latency):
+    """The period of a code from an entry of half 0 (start RISE) or of half 1 (start FALL), with s as it stands
+    at that entry."""
+    k0, k1 = split(c1)
+    first, second = ((RISE, k0), (FALL, k1)) if start == RISE else ((FALL, k1), (RISE, k0))
+    t_first, s = half(loop, first[0], s, first[1], outer, handover, latency)
+    t_second, _ = half(loop, second[0], s, second[1], outer, handover, latency)
+    return t_first + t_second
+
+
+def variants(loop, c1, outer, handover, latency):
+    """Every period that a code can show: both values of s, from an entry of either half."""
+    return [period(loop, c1, s, start, outer, handover, latency) for s in (0, 1) for start in (RISE, FALL)]
+
+
+def greatest(*values):
+    """The largest of numbers or expressions; a sympy Max left unevaluated, which keeps the model fast to build."""
+    if all(isinstance(value, (int, float)) for value in values):
+        return max(values)
+    return values[0] if len(values) == 1 else sp.Max(*values, evaluate=False)
+
+
+def least(*values):
+    if all(isinstance(value, (int, float)) for value in values):
+        return min(values)
+    return values[0] if len(values) == 1 else sp.Min(*values, evaluate=False)
+
+
+def largest_step(codes):
+    """The largest period change between adjacent codes, each code given by the list of periods it can show:
+    the slowest period of the later code less the fastest of the earlier one."""
+    codes = [list(periods) for periods in codes]
+    if len(codes) < 2 or any(not periods for periods in codes):
+        raise ValueError("a step needs at least two codes, each with a period")
+    return greatest(*(greatest(*later) - least(*earlier) for earlier, later in zip(codes, codes[1:])))
+
+
+def signed_largest(first, second):
+    """The one of two signed figures with the larger magnitude, with its sign."""
+    return sp.Piecewise((first, sp.Abs(first) >= sp.Abs(second)), (second, True))
+
+
+def stage_width(cell, *names):
+    return sum(cell[name][0] for name in names)
+
+
+def short_circuit(kind, length=None):
+    """Energy per cycle and per um of signal width that the stage kind draws beyond the model's C V^2: the
+    measured stage of the short-circuit deck less the model's charge of its node."""
+    cells = SHORT_CIRCUIT_CELLS[kind]
+    cell = {name: (w, l if l is not None else length) for name, (w, l) in cells.items()}
+    if kind == "inv":
+        charge = drains(cell, "MN1", "MP1") + gates(cell, "MN1", "MP1")
+        width = cell["MN1"][0] + cell["MP1"][0]
+    elif kind == "tristate":
+        charge = drains(cell, "MN1", "MP1") + gates(cell, "MN1", "MP1")
+        width = cell["MN1"][0] + cell["MP1"][0]
+    else:
+        charge = stdc_output(cell) + stdc_input(cell) + drains(cell, "MN1", "MN3", "MP1", "MP3")
+        width = cell["MN1"][0] + cell["MP1"][0]
+    name = f"{kind}_{tag(cell['MN1'][1])}"
+    if name not in stage_energy:
+        raise ValueError(f"the short-circuit deck has no stage {name}")
+    return (stage_energy[name] - vdd ** 2 * charge) / width
+
+
+def third_figures(sizes, cts_cells, cts_enabled, fts2_buffers):
+    """Every predicted figure of the DCO in its third form at one corner."""
+    hdc, stdc, dcv = sizes["dco_hdc"], sizes["dco_stdc"], sizes["dco_dcv"]
+    mux, demux, cts, ret = sizes["dco_mux"], sizes["dco_demux"], sizes["dco_cts"], sizes["dco_ret"]
+    entry, exit_ = sizes["dco_pol_entry"], sizes["dco_pol_exit"]
+    selector = selector_of(mux)
+    out = {}
+
+    # hysteresis cells, FTS1 and FTS2 as in the second form; ENTRY drives the entry element
+    fine = fine_stages(hdc, dcv, fts2_buffers, out, last_load=pol_input(entry))
+    hdc_in, node_hdc, hdc_pass, step_fts1 = fine["hdc_in"], fine["node_hdc"], fine["hdc_pass"], fine["step_fts1"]
+    fixed_fts1, step_fts2, fixed_fts2 = fine["fixed_fts1"], fine["step_fts2"], fine["fixed_fts2"]
+    rise, fall = fine["edges"]
+    fts2_nodes, node_entry = sum(fine["nodes"]), fine["nodes"][-1]
+    entry_ramps = (rise.ramp(node_entry), fall.ramp(node_entry))
+
+    # the CCDS
+    loop = ccds(sizes, entry_ramps)
+    t_a, t_b = loop["passes"][RISE], loop["passes"][FALL]
+    out["t_pass_a"], out["t_pass_b"] = t_a, t_b
+    out["t_pass"] = (t_a + t_b) / 2
+    out["t_rt"] = t_a + t_b
+    for name in ("demux", "stdc", "return", "mux"):
+        out[f"t_{name}"] = (loop["parts"][RISE][name] + loop["parts"][FALL][name]) / 2
+    out["t_ret"] = out["t_return"]
+    out["ramp_rt_rise"], out["ramp_rt_fall"] = loop["ramp_rt"]
+    out["ramp_hdc_rise"], out["ramp_hdc_fall"] = rise.ramp(node_hdc), fall.ramp(node_hdc)
+    out["h"] = handover_time
+
+    # CTS: one line of four segments, tap j behind selector j; a segment's last cell drives a tap node with a
+    # selector's gate (the last tap a dummy cell besides), and EXIT drives the first cell and selector 0
+    node_cts, cts_pass, step_segment_cell = coarse_cell(cts, out)
+    node_tap = node_cts + tristate_input(selector) + wire
+    tap_pass = sum(chain_delay(hdc_edges(cts), node_tap))
+    segment = (cts_cells - 1) * cts_pass + tap_pass + cts_enabled * step_segment_cell
+    node_cts_out = CTS_PATHS * tristate_output(selector) + hdc_in + (CTS_PATHS + 1) * wire
+    fixed_cts = sum(pair(tristate_edges(selector), node_cts_out, (loop["ramps_exit"][1], loop["ramps_exit"][0])))
+    outer = (fixed_cts + fixed_fts1 + fixed_fts2) / 2
+
+    # halves and periods
+    def variants_of(c1):
+        return variants(loop, c1, outer, handover_time, exit_passes)
+
+    zero = {s: period(loop, 0, s, RISE, outer, handover_time, exit_passes) for s in (0, 1)}
+    out["period_min"] = greatest(zero[0], zero[1])
+    out["f_max"] = 1 / out["period_min"]
+    out["t_fix"] = out["period_min"] / 2
+    out["bypass_pass_s0"] = zero[0] / 2 - outer
+    out["bypass_pass_s1"] = zero[1] / 2 - outer
+    out["bypass_pass"] = greatest(out["bypass_pass_s0"], out["bypass_pass_s1"])
+    out["t_outer"] = outer
+    out["t_entry"] = sum(loop["entry"][(d, s)][0] for d in (RISE, FALL) for s in (0, 1)) / 4
+    out["t_element_entry"] = sum(loop["entry"][(d, s)][3] for d in (RISE, FALL) for s in (0, 1)) / 4
+    out["t_exit"] = sum(loop["exit"][("inner", d, s)][0] for d in (RISE, FALL) for s in (0, 1)) / 4
+    out["t_element_exit"] = sum(loop["exit"][("inner", d, s)][2] for d in (RISE, FALL) for s in (0, 1)) / 4
+    for d in (RISE, FALL):
+        for path, s_entry, s_exit in (("direct", 1, 0), ("complement", 0, 1)):
+            out[f"arc_entry_{path}_{d}"] = loop["entry"][(d, s_entry)][3]
+            out[f"arc_exit_{path}_{d}"] = loop["exit"][("inner", d, s_exit)][2]
+
+    # the alternation: consecutive periods of an odd code, from an entry of either half, and the two periods
+    # that an even code keeps for the two values of s
+    def alternation_at(c1, start):
+        return (period(loop, c1, 1, start, outer, handover_time, exit_passes)
+                - period(loop, c1, 0, start, outer, handover_time, exit_passes))
+
+    out["alternation_rise"] = alternation_at(1, RISE)
+    out["alternation_fall"] = alternation_at(1, FALL)
+    out["even_difference"] = alternation_at(2, RISE)
+    out["alternation"] = signed_largest(out["alternation_rise"], out["alternation_fall"])
+    out["alternation_passes"] = t_a - t_b
+    arc = {key: value[0] for key, value in loop["entry"].items()}
+    out["entry_skew"] = ((arc[(FALL, 1)] - arc[(RISE, 1)]) + (arc[(RISE, 0)] - arc[(FALL, 0)])) / 2
+    out["element_entry_difference"] = sum(arc[(d, 1)] - arc[(d, 0)] for d in (RISE, FALL))
+    exits = {key: value[0] for key, value in loop["exit"].items() if key[0] == "inner"}
+    out["element_exit_difference"] = sum(exits[("inner", d, 1)] - exits[("inner", d, 0)] for d in (RISE, FALL))
+
+    # period model: C1 adds passes, split over the halves, and the other stages add their steps
+    def shifted(periods, c2=0, f1=0, f2=0):
+        return [value + c2 * segment + f1 * step_fts1 + f2 * step_fts2 for value in periods]
+
+    ccds_codes = [variants_of(code) for code in range(6)]
+    out["step_ccds"] = largest_step(ccds_codes)
+    out["range_ccds"] = greatest(*ccds_codes[-1]) - least(*ccds_codes[0])
+    base = [out["period_min"]]
+    stages = [
+        ("cts", [shifted(base, c2=code)[0] for code in range(CTS_PATHS)]),
+        ("fts1", [shifted(base, f1=code)[0] for code in range(FTS1_CELLS + 1)]),
+        ("fts2", [shifted(base, f2=code)[0] for code in range(FTS2_CELLS + 1)]),
+    ]
+    for name, periods in stages:
+        out[f"step_{name}"] = cascade.step(periods)
+        out[f"range_{name}"] = cascade.span(periods)
+    out["lsb"] = out["step_fts2"]
+    out["cover_cts"] = out["range_cts"] / out["step_ccds"]
+    out["cover_fts1"] = out["range_fts1"] / out["step_cts"]
+    out["cover_fts2"] = out["range_fts2"] / out["step_fts1"]
+
+    # energy: every ring node once per round trip, with each switching stage's short-circuit term, and the
+    # control unit's count with the both-edge exit
+    ring_nodes = ("node_m", "node_i", "node_rt", "node_r1", "node_back", "node_yd", "node_an", "stdc_inner")
+    out["energy_ring_cv2"] = vdd ** 2 * sum(loop[name] for name in ring_nodes)
+    return_length = ret["MN1"][1]
+    exit_paths = ("direct", "complement")
+    crowbar = (short_circuit("inv", 0.13) * stage_width(demux, "MP1", "MN1")
+               + short_circuit("trigger", stdc["MN1"][1]) * stage_width(stdc, "MP1", "MN1")
+               + short_circuit("inv", return_length) * stage_width(ret, "MP1", "MN1", "MP2", "MN2")
+               + short_circuit("tristate") * stage_width(mux, "MP1", "MN1")
+               + sum(short_circuit(*kind.split("_")[:1], 0.13) * width for path in exit_paths
+                     for kind, width in pol_widths(exit_, path)) / 2)
+    out["energy_short_circuit"] = crowbar
+    out["energy_ring"] = out["energy_ring_cv2"] + crowbar
+    out["energy_return"] = (vdd ** 2 * (loop["node_r1"] + loop["node_back"])
+                            + short_circuit("inv", return_length) * stage_width(ret, "MP1", "MN1", "MP2", "MN2"))
+    out["energy_count"] = count_energy
+    out["energy_exit"] = exit_energy
+    out["energy_control"] = count_energy + exit_energy
+    out["energy_rt"] = out["energy_ring"] + out["energy_control"]
+    out["energy_step"] = out["energy_rt"] / 2
+
+    # per period: the outer nodes, their stages' short-circuit terms, the phase, select and parity flops, and
+    # the parity net at the elements' enables
+    outer_nodes = (loop["node_exit"] + loop["node_ym"] + loop["node_an_entry"] + COARSE_STEPS * cts_cells * node_cts
+                   + node_cts_out + FTS1_CELLS * node_hdc + fts2_nodes)
+    outer_crowbar = (short_circuit("inv", 0.13) * ((COARSE_STEPS * cts_cells) * stage_width(cts, "MP1", "MN1")
+                                                 + (FTS1_CELLS + fts2_buffers) * stage_width(hdc, "MP1", "MN1"))
+                     + short_circuit("tristate") * (stage_width(selector, "MP1", "MN1") + stage_width(mux, "MP3", "MN3")
+                                                    + stage_width(demux, "MP2", "MN2"))
+                     + sum(short_circuit(*kind.split("_")[:1], 0.13) * width for path in exit_paths
+                           for kind, width in pol_widths(entry, path)) / 2)
+    parity_net = (gates(entry, "MP3", "MN3", "MP5", "MN5") + gates(exit_, "MP3", "MN3", "MP5", "MN5")) / 2
+    inner_share = 1 - out["period_min"] * frequency
+    out["frequency"] = frequency
+    out["inner_share"] = inner_share
+    out["energy_outer"] = vdd ** 2 * outer_nodes + outer_crowbar
+    out["power"] = (out["energy_rt"] / out["t_rt"] * inner_share + frequency * out["energy_outer"]
+                    + 7 * frequency * flop_energy + frequency * vdd ** 2 * parity_net)
+
+    # the control unit's checks, each limit written with the third form's predicted figures, over the path of
+    # its stand-in in the routed second-form unit
+    values = dict(third_control_figures(out), **fixed_figure)
+    for name, expression in THIRD_DERIVED.items():
+        values[name] = sp.sympify(expression, locals=dict(values))
+    for key, name, kind, limit, paths in THIRD_CHECKS:
+        bound = sp.sympify(limit, locals=dict(values))
+        out[f"limit_{key}"] = bound
+        if paths is not None:
+            out[key] = path_delay[STAND_IN[key]] / bound if kind == "min" else bound / path_delay[STAND_IN[key]]
+
+    # delay cells in a chain, and the thresholds of the trigger
+    out["t_hdc"] = hdc_pass / 2
+    out["stdc_up"], out["stdc_down"] = stdc_thresholds(stdc)
+
+    # mismatch
+    out.update(third_spreads(sizes, cts_cells, cts_enabled, fts2_buffers, entry_ramps, node_tap))
+    worst_covers(out)
+    return out
+
+
+def third_spreads(sizes, cts_cells, cts_enabled, fts2_buffers, entry_ramps, node_tap):
+    """Standard deviations over mismatch samples: the fine stages as in the second form, the tapped coarse line,
+    and the passes and the alternation of the CCDS."""
+    out = spreads(sizes, cts_cells, cts_enabled, fts2_buffers, selector=selector_of(sizes["dco_mux"]), with_ring=False)
+
+    # CTS: a segment ends on a tap node, and two selectors differ between adjacent taps
+    cts = sizes["dco_cts"]
+    cell, cell_draws = drawn(cts, "coarse")
+    before, before_draws = drawn(cts, "coarse_before")
+    out["sd_tap_pass"] = spread(sum(chain_delay(hdc_edges(cell), node_tap, hdc_edges(before))), cell_draws + before_draws)
+    segment = ((cts_cells - 1) * out["sd_cts_pass"] ** 2 + out["sd_tap_pass"] ** 2
+               + cts_enabled * out["sd_cts_cell_step"] ** 2)
+    out["sd_step_cts"] = sp.sqrt(segment + 2 * out["sd_selector"] ** 2)
+    out["sd_range_cts"] = sp.sqrt(COARSE_STEPS * segment + 2 * out["sd_selector"] ** 2)
+
+    # CCDS: each C1 step adds one pass, and an odd code alternates
+    names = ("stdc", "mux", "demux", "ret", "pol_entry", "pol_exit")
+    parts = {name: drawn(sizes[f"dco_{name}"], name) for name in names}
+    draws = [draw for _, found in parts.values() for draw in found]
+    copy = dict(sizes, **{f"dco_{name}": cell for name, (cell, _) in parts.items()})
+    loop = ccds(copy, entry_ramps)
+    out["sd_t_pass_a"] = spread(loop["passes"][RISE], draws)
+    out["sd_t_pass_b"] = spread(loop["passes"][FALL], draws)
+    out["sd_t_rt"] = spread(loop["passes"][RISE] + loop["passes"][FALL], draws)
+    out["sd_t_stdc"] = spread((loop["parts"][RISE]["stdc"] + loop["parts"][FALL]["stdc"]) / 2, parts["stdc"][1])
+
+    def alternation_at(c1, start):
+        return period(loop, c1, 1, start, 0, 0, 0) - period(loop, c1, 0, start, 0, 0, 0)
+
+    rise, fall = alternation_at(1, RISE), alternation_at(1, FALL)
+    out["sd_alternation_rise"] = spread(rise, draws)
+    out["sd_alternation_fall"] = spread(fall, draws)
+    out["sd_even_difference"] = spread(alternation_at(2, RISE), draws)
+    nominal_rise, nominal_fall = (expression.xreplace({draw: 0 for draw in draws}) for expression in (rise, fall))
+    out["sd_alternation"] = sp.Piecewise((out["sd_alternation_rise"], sp.Abs(nominal_rise) >= sp.Abs(nominal_fall)),
+                                         (out["sd_alternation_fall"], True))
+    pass_spread = sp.sqrt((out["sd_t_pass_a"] ** 2 + out["sd_t_pass_b"] ** 2) / 2)
+    out["sd_step_ccds"] = sp.sqrt(pass_spread ** 2 + greatest(out["sd_alternation_rise"], out["sd_alternation_fall"]) ** 2)
+    return out
+
+
+# CONTROL UNIT OF THE THIRD FORM
+
+def read_third_checks(folder):
+    """The checks of control/checks_third.toml as (key, name, kind, limit, recorded paths of the stand-in or
+    None), their derived figures, and the second-form check that stands in for each. Every check of timing.toml
+    must stand in for one of them or be named as removed."""
+    path = folder / "checks_third.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    second = {name: (key, paths) for key, name, _, _, paths in CHECKS}
+    checks, stand_in, used = [], {}, set()
+    for index, check in enumerate(data.get("check", [])):
+        missing = [field for field in ("name", "kind", "limit") if not isinstance(check.get(field), str)]
+        if missing:
+            raise ValueError(f"{path}: check {index + 1} gives no {', '.join(missing)}")
+        if check["kind"] not in ("max", "min", "recovery"):
+            raise ValueError(f"{path}: {check['name']} has kind {check['kind']!r}, not max, min or recovery")
+        key, paths = f"third_timing_{index}", None
+        if "stand_in" in check:
+            if check["stand_in"] not in second:
+                raise ValueError(f"{path}: {check['name']} stands in with {check['stand_in']!r}, which timing.toml "
+                                 "does not check")
+            stand_in[key], paths = second[check["stand_in"]]
+            used.add(check["stand_in"])
+        checks.append((key, check["name"], check["kind"], check["limit"], paths))
+    removed = {entry.get("name") for entry in data.get("removed", [])}
+    unknown = sorted(name for name in removed if name not in second)
+    if unknown:
+        raise ValueError(f"{path}: removes {', '.join(map(repr, unknown))}, which timing.toml does not check")
+    unmapped = sorted(name for name in second if name not in used and name not in removed)
+    if unmapped:
+        raise ValueError(f"{path}: maps no check onto {', '.join(unmapped)} and does not remove it")
+    return checks, dict(data.get("derived", {})), stand_in
+
+
+THIRD_CHECKS, THIRD_DERIVED, STAND_IN = read_third_checks(Path(__file__).parent / "control")
+
+
+def third_control_figures(figures):
+    """The figures that the third form's check limits are written with, as expressions or numbers."""
+    return {"round_trip": figures["t_rt"], "one_pass": figures["t_pass"], "mux": figures["t_mux"],
+            "demux": figures["t_demux"], "stdc": figures["t_stdc"], "inner_return": figures["t_return"],
+            "entry": figures["t_entry"], "element": figures["t_element_exit"], "exit": figures["t_exit"],
+            "outer": figures["t_outer"], "lead": figures["t_fts1"] + figures["t_fts2"]}
+
+
+# SEARCH OF THE THIRD FORM
+
+def read_targets():
+    path = Path(__file__).parent / "spec.toml"
+    try:
+        return tomllib.loads(path.read_text()).get("targets", {})
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+
+
+# The return's two inverters are skewed against each other by a width shift set from the ring bench: the first
+# pulls down harder and the second pulls up harder for a positive skew.
+RETURN_SKEW = read_targets().get("return_skew_um", 0.0)
+
+THIRD_CELLS = ("dco_stdc", "dco_hdc", "dco_dcv", "dco_cts", "dco_ret", "dco_mux", "dco_demux", "dco_pol_entry",
+               "dco_pol_exit")
+THIRD_NOTES = dict(CELL_NOTES, **{
+    "dco_ret": "Inner return, two inverters in series: MP1-MN1 from RT, MP2-MN2 into the mux, skewed against each "
+               "other by return_skew_um of the design targets",
+    "dco_mux": "Mux of the CCDS: inner tri-state inverter MP1-MN1 (enable MP2-MN2), outer tri-state inverter "
+               "MP3-MN3 (enable MP4-MN4), which the coarse selectors copy",
+    "dco_demux": "Demux of the CCDS: inner inverter MP1-MN1, never gated; outer latch MP2-MN2 (select MP3-MN3, "
+                 "EN MP4), EN pull-down MN4, keeper inverter MP5-MN5 and tri-state MP6-MN6 (select MP7-MN7)",
+    "dco_pol_entry": "Polarity element at the mux's outer input, inverting at s = 1: inverter MP1-MN1, direct "
+                     "tri-state MP2-MN2 (enable MP3-MN3), complement tri-state MP4-MN4 (enable MP5-MN5)",
+    "dco_pol_exit": "Polarity element at the latch's data input, inverting at s = 0: the same circuit as "
+                    "dco_pol_entry at sizes of its own",
+})
+THIRD_FIXED = {
+    "dco_dcv": FIXED["dco_dcv"],
+    "dco_demux": {name: (0.3, 0.13) for name in ("MN4", "MP5", "MN5", "MP6", "MP7", "MN6", "MN7")},
+}
+THIRD_LENGTH = {"dco_hdc": 0.13, "dco_cts": 0.13, "dco_mux": 0.13, "dco_demux": 0.13, "dco_pol_entry": 0.13,
+                "dco_pol_exit": 0.13}
+THIRD_VARIABLES = {
+    **{name: VARIABLES[name] for name in ("stdc_stack_n", "stdc_stack_p", "stdc_feedback_n", "stdc_feedback_p",
+                                          "hdc_inverter_n", "hdc_inverter_p", "hdc_tristate_n", "hdc_tristate_p",
+                                          "dcv_varactor_n", "dcv_varactor_p", "dcv_varactor_l", "cts_inverter_n",
+                                          "cts_inverter_p", "cts_tristate_n", "cts_tristate_p")},
+    "return_n": ("dco_ret", ("MN1", "MN2"), "w", 0.3, 4.0),
+    "return_p": ("dco_ret", ("MP1", "MP2"), "w", 0.3, 4.0),
+    "mux_inner_n": ("dco_mux", ("MN1", "MN2"), "w", 0.3, 4.0),
+    "mux_inner_p": ("dco_mux", ("MP1", "MP2"), "w", 0.3, 4.0),
+    "mux_outer_n": ("dco_mux", ("MN3", "MN4"), "w", 0.3, 4.0),
+    "mux_outer_p": ("dco_mux", ("MP3", "MP4"), "w", 0.3, 4.0),
+    "demux_inner_n": ("dco_demux", ("MN1",), "w", 0.3, 4.0),
+    "demux_inner_p": ("dco_demux", ("MP1",), "w", 0.3, 4.0),
+    "latch_n": ("dco_demux", ("MN2", "MN3"), "w", 0.3, 4.0),
+    "latch_p": ("dco_demux", ("MP2", "MP3", "MP4"), "w", 0.3, 4.0),
+    **{f"{element}_{path}_{kind}": (f"dco_pol_{element}", (f"M{kind.upper()}{first}", f"M{kind.upper()}{first + 1}"),
+                                    "w", 0.3, 3.0)
+       for element in ("entry", "exit") for path, first in (("direct", 2), ("complement", 4)) for kind in ("n", "p")},
+    **{f"{element}_inverter_{kind}": (f"dco_pol_{element}", (f"M{kind.upper()}1",), "w", 0.3, 2.0)
+       for element in ("entry", "exit") for kind in ("n", "p")},
+}
+# The trigger now sits in the inner loop only, so it may be longer; the return's lengths are those whose two
+# stages give most of a pass of about 0.85 ns. Every attempt of the second form took two varactor buffers,
+# and each start of this search costs more, so the buffers are held at two.
+THIRD_CHOICES = {
+    "stdc_length": (0.2, 0.3),
+    "return_length": (0.3, 0.4, 0.6),
+    "cts_cells": (2, 4),
+    "cts_enabled": (0, 1, 2),
+    "fts2_buffers": (2,),
+}
+
+
+def third_sizes_of(values, choices):
+    """The size table of every cell of the third form; the return's skew is applied to its two inverters."""
+    sizes = sizes_of(values, choices, THIRD_VARIABLES, THIRD_FIXED, THIRD_LENGTH)
+    ret = sizes["dco_ret"]
+    for device, sign in (("MN1", 1), ("MP1", -1), ("MN2", -1), ("MP2", 1)):
+        w, l = ret[device]
+        ret[device] = (w + sign * RETURN_SKEW, l)
+    return sizes
+
+
+def third_values_of(sizes):
+    """The variable values and the choices that a third-form size table carries."""
+    for cell in THIRD_CELLS:
+        if cell not in sizes:
+            raise ValueError(f"the sizes hold no [{cell}]")
+    sizes = {cell: dict(devices) for cell, devices in sizes.items()}
+    ret = sizes["dco_ret"]
+    missing = [device for device in ("MN1", "MP1", "MN2", "MP2") if device not in ret]
+    if missing:
+        raise ValueError(f"[dco_ret] gives no size for {', '.join(missing)}")
+    for device, sign in (("MN1", 1), ("MP1", -1), ("MN2", -1), ("MP2", 1)):
+        w, l = ret[device]
+        ret[device] = (round(w - sign * RETURN_SKEW, 6), l)
+    return values_of(sizes, THIRD_VARIABLES, THIRD_FIXED, THIRD_LENGTH,
+                     differ={"dco_ret": f"differ, less a skew of {RETURN_SKEW} um, in"})
+
+
+THIRD_SETTINGS = (*SETTINGS, handover_time, exit_passes, exit_energy, exit_pin, *stage_energy.values(),
+                  *stage_delay.values())
+DECK_FIGURES = (*(f"e_{kind}" for kind in SHORT_CIRCUIT), *(f"d_{name}" for name in stage_delay))
+THIRD_DECKS = {**DECKS, "short_circuit": ("benches/short_circuit.sp", DECK_FIGURES)}
+EXIT_GATE = "sg13g2_xor2_1"     # the both-edge exit: RT through an XOR2 with the half's exit polarity
+EXIT_SLEW = 0.1e-9              # s, about the RT ramp's 20 to 80 % at tt
+EXIT_LOAD = 4e-15               # F, the armed gate's input and its wire
+
+
+def third_settings(spec, corner, library, measured, units=None):
+    """The second form's settings, and the third form's own: the hand-over as a time (the target at tt, scaled
+    to the corner by the kit's unit drive resistance), the exit latency in passes, the both-edge exit's gate
+    from the corner's Liberty, and the short-circuit deck's stage energies."""
+    out = settings(spec, corner, library, measured)
+    if not units or "tt" not in units or corner not in units:
+        raise spec_error("the third form scales the hand-over from tt, so it needs the unit figures of tt")
+    scale = sum(units[corner].figures[f"r_{kind}_130"] / units["tt"].figures[f"r_{kind}_130"] for kind in "np") / 2
+    point = spec.corners[corner]
+    try:
+        pin = library.pin_capacitance(EXIT_GATE, "A")
+        internal = sum(library.energy(EXIT_GATE, "X", table, EXIT_SLEW, EXIT_LOAD, related_pin="A", when="!B")
+                       for table in ("rise_power", "fall_power"))
+    except Exception as error:
+        raise spec_error(f"{corner}: the both-edge exit's gate {EXIT_GATE} in the Liberty: {error}") from None
+    found = measured["short_circuit"]
+    for name in DECK_FIGURES:
+        value = found.get(name)
+        if value is None:
+            raise spec_error(f"{corner}: the short-circuit deck printed no {name}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise spec_error(f"{corner}: the short-circuit deck's {name} = {value!r} is not a positive number")
+    return {
+        **out,
+        handover_time: spec.target("handover_ps") * 1e-12 * scale,
+        exit_passes: spec.target("exit_latency_passes"),
+        exit_energy: internal + EXIT_LOAD * point.vdd ** 2,
+        exit_pin: pin,
+        **{stage_energy[kind]: found[f"e_{kind}"] for kind in SHORT_CIRCUIT},
+        **{stage_delay[name]: found[f"d_{name}"] for name in stage_delay},
+    }
+
+
+def third_constraints(spec):
+    """The second form's rows and the cells' own bounds, the bypass pass at ss, the alternation at tt and each
+    element's arcs, and the checks of the third form's control unit that have a stand-in path."""
+    out = [rule for rule in constraints(spec) if not rule.name.startswith("control: ")]
+    power = spec.target("power_target_uw")
+    out.append(Constraint("power_target", "power", ("tt",), max=power * 1e-6, unit="uW"))
+    out.append(Constraint("bypass_pass_ss", "bypass_pass", ("ss",), max=spec.target("bypass_ss_ps") * 1e-12,
+                          unit="ps"))
+    bound = spec.target("alternation_ps") * 1e-12
+    # each element is sized for equal arcs at both values of s, besides the sums that the periods hold
+    for figure in ("alternation_rise", "alternation_fall", "even_difference", "element_entry_difference",
+                   "element_exit_difference"):
+        out += [Constraint(f"{figure}_high", figure, ("tt",), max=bound, unit="ps", hard=True),
+                Constraint(f"{figure}_low", figure, ("tt",), min=-bound, unit="ps", hard=True)]
+    for key, name, _, _, paths in THIRD_CHECKS:
+        if paths is not None:
+            out.append(Constraint(f"control: {name}", key, tuple(paths), min=1.0))
+    return out
+
+
+def third_window(figures_by_corner, spec):
+    """The design window at tt in passes: the shortest pass that the power row and the power target allow,
+    and the longest that the cascade allows at each corner, nominally and in the worst of the mismatch
+    samples, as its tt equivalent. A C1 step adds a pass and the rest of the step (hand-over, alternation)
+    stays, so the cover's room goes to the pass alone."""
+    tt = figures_by_corner["tt"]
+    other = tt["power"] - tt["energy_rt"] / tt["t_rt"] * tt["inner_share"]
+    shortest = {}
+    for label, bound in (("row", row_bound(spec, "power_10mhz", "max")[0]),
+                         ("target", spec.target("power_target_uw") * 1e-6)):
+        shortest[label] = tt["energy_rt"] * tt["inner_share"] / (2 * (bound - other))
+    longest = {}
+    bound, bound_mc = spec.row("cover_cts").min, spec.row("cover_cts_mc").min
+    for corner, f in figures_by_corner.items():
+        room = f["step_ccds"] * (min(f["cover_cts"] / bound, f["cover_cts_mc"] / bound_mc) - 1)
+        longest[corner] = (f["t_pass"] + room) * tt["t_pass"] / f["t_pass"]
+    lsb, _, _ = row_bound(spec, "lsb", "max")
+    lsb_tt = min(lsb * tt["lsb"] / f["lsb"] for f in figures_by_corner.values())
+    return {"t_pass_shortest": shortest, "t_pass_longest": longest, "lsb_tt_largest": lsb_tt, "t_pass": tt["t_pass"]}
+
+
+def third_window_lines(window):
+    lines = [f"Design window at tt, in passes (the sized pass is {window['t_pass'] * 1e12:.0f} ps):",
+             f"- the power row needs a pass of at least {window['t_pass_shortest']['row'] * 1e12:.0f} ps, and the "
+             f"power target one of at least {window['t_pass_shortest']['target'] * 1e12:.0f} ps"]
+    for corner, longest in window["t_pass_longest"].items():
+        lines.append(f"- the cascade at {corner} allows a pass of up to {longest * 1e12:.0f} ps (as its tt equivalent)")
+    lines.append(f"- the largest LSB at tt that meets the LSB row at every corner is "
+                 f"{window['lsb_tt_largest'] * 1e12:.2f} ps")
+    return lines
+
+
+SECOND_REPORT = {entry[0]: entry for entry in REPORT}
+THIRD_REPORT = [
+    ("t_pass", "pass t_p, half the inner round trip", "ps", 1e-12),
+    ("t_pass_a", "pass started on a rising mux output, t_a", "ps", 1e-12),
+    ("t_pass_b", "pass started on a falling mux output, t_b", "ps", 1e-12),
+    ("t_rt", "inner round trip t_rt", "ps", 1e-12),
+    ("t_mux", "mux delay, inner tri-state", "ps", 1e-12),
+    ("t_demux", "demux's inner inverter", "ps", 1e-12),
+    ("t_stdc", "trigger delay, mean of both edges", "ps", 1e-12),
+    ("t_return", "inner return delay", "ps", 1e-12),
+    ("h", "hand-over h", "ps", 1e-12),
+    ("t_entry", "entry arc, entry element and the mux's outer tri-state", "ps", 1e-12),
+    ("t_element_entry", "the entry element's share", "ps", 1e-12),
+    ("t_exit", "exit arc, exit element and latch", "ps", 1e-12),
+    ("t_element_exit", "the exit element's share", "ps", 1e-12),
+    *((f"arc_{element}_{path}_{d}", f"{element} element, {path} path, {'rising' if d == RISE else 'falling'} input",
+       "ps", 1e-12) for element in ("entry", "exit") for path in ("direct", "complement") for d in (RISE, FALL)),
+    ("bypass_pass_s0", "bypass pass at s = 0", "ps", 1e-12),
+    ("bypass_pass_s1", "bypass pass at s = 1", "ps", 1e-12),
+    ("alternation", "alternation at odd C1, the larger of both entries", "ps", 1e-12),
+    ("alternation_rise", "the same, periods from an entry of half 0", "ps", 1e-12),
+    ("alternation_fall", "the same, periods from an entry of half 1", "ps", 1e-12),
+    ("even_difference", "period of C1 = 2 at s = 1 less at s = 0", "ps", 1e-12),
+    ("alternation_passes", "t_a - t_b", "ps", 1e-12),
+    ("entry_skew", "skew of the entry arc", "ps", 1e-12),
+    ("element_entry_difference", "entry arcs at s = 1 less at s = 0, both edges", "ps", 1e-12),
+    ("element_exit_difference", "exit arcs at s = 1 less at s = 0, both edges", "ps", 1e-12),
+    ("sd_alternation", "alternation, standard deviation over mismatch samples", "ps", 1e-12),
+    ("sd_even_difference", "even-code difference, standard deviation", "ps", 1e-12),
+    ("step_ccds", "CCDS step, C1 = 0 to 5", "ps", 1e-12),
+    *(SECOND_REPORT[name] for name in ("step_cts", "range_cts", "step_fts1", "range_fts1", "lsb", "range_fts2",
+                                       "cover_cts", "cover_fts1", "cover_fts2")),
+    ("sd_t_pass_a", "t_a, standard deviation over mismatch samples", "ps", 1e-12),
+    ("sd_step_ccds", "CCDS step, standard deviation", "ps", 1e-12),
+    *(SECOND_REPORT[name] for name in ("sd_step_cts", "sd_range_cts", "sd_step_fts1", "sd_range_fts1", "sd_lsb",
+                                       "sd_range_fts2", "cover_cts_mc", "cover_fts1_mc", "cover_fts2_mc", "t_hdc",
+                                       "t_cts_cell", "step_cts_cell", "t_fts1", "t_fts2")),
+    ("t_outer", "outer path at the fastest codes, mean of both edges", "ps", 1e-12),
+    *(SECOND_REPORT[name] for name in ("period_min", "f_max")),
+    ("energy_ring", "ring energy per round trip, short-circuit included", "fJ", 1e-15),
+    ("energy_ring_cv2", "the same as C V^2 of the nodes alone", "fJ", 1e-15),
+    ("energy_return", "the return's share", "fJ", 1e-15),
+    ("energy_control", "control unit energy per round trip", "fJ", 1e-15),
+    ("energy_exit", "the both-edge exit's share, by hand", "fJ", 1e-15),
+    ("energy_step", "energy per CCDS step", "fJ", 1e-15),
+    ("energy_outer", "energy of the outer loop per period", "fJ", 1e-15),
+    *(SECOND_REPORT[name] for name in ("power", "hdc_divider", "cts_divider", "stdc_up", "stdc_down")),
+    *((f"limit_{key}", f"control unit: {name} ({kind})", "ps", 1e-12) for key, name, kind, _, _ in THIRD_CHECKS),
+]
+
+
+THIRD = SimpleNamespace(
+    NAME="third", SIZES=THIRD_SIZES, VIEWS=False,
+    VARIABLES=THIRD_VARIABLES, CHOICES=THIRD_CHOICES, NUMERIC_CHOICES=NUMERIC_CHOICES, FIGURE_CHOICES=FIGURE_CHOICES,
+    SIZE_CHOICES=SIZE_CHOICES, SETTINGS=THIRD_SETTINGS, DECKS=THIRD_DECKS, CELLS=THIRD_CELLS, CELL_NOTES=THIRD_NOTES,
+    REPORT=THIRD_REPORT, allowed=allowed, sizes_of=third_sizes_of, values_of=third_values_of, figures=third_figures,
+    settings=third_settings, constraints=third_constraints, window=third_window, window_lines=third_window_lines,
+    SEARCH={"screening_starts": 1, "starts": 4, "finalists": 4, "hard_cushion": 0.002},
+    SYMBOLS={"wire": wire, "clock_pin": clock_pin, "exit_pin": exit_pin},
+)
+FORMS = {"third": THIRD}

@@ -13,11 +13,21 @@ def progress(message):
 
 # COMMANDS
 
+def sizes_path(design, model):
+    return Path(design) / getattr(model, "SIZES", "sizes.toml")
+
+
 def run_size(args):
-    context = size.prepare(args.design)
-    result = size.search(context, seed=args.seed, progress=None if args.quiet else progress)
+    context = size.prepare(args.design, form=args.form)
+    path = sizes_path(args.design, context.model)
+    if args.evaluate:
+        # the committed sizes again, without a search
+        sizes, choices = size.read_sizes(context, path)
+        result = size.evaluate(context, sizes, choices)
+    else:
+        result = size.search(context, seed=args.seed, progress=None if args.quiet else progress)
     print(size.table(context, result))
-    path = Path(args.design) / "sizes.toml"
+    views = getattr(context.model, "VIEWS", True)
     hard_short = result.score[0] < 0
     failing = rule_failures(result)
 
@@ -36,25 +46,26 @@ def run_size(args):
         return 1
 
     text = size.sizes_text(context, result)
+    source = "an evaluation of its sizes" if args.evaluate else "the search"
     if args.check:
         committed = path.read_text() if path.exists() else ""
         stale = [str(path)] if committed != text else []
-        stale += [str(view) for view in emit.stale(Path(args.design))]
+        stale += [str(view) for view in emit.stale(Path(args.design))] if views else []
         if stale:
-            print("\nOut of date with the search: " + ", ".join(stale))
+            print(f"\nOut of date with {source}: " + ", ".join(stale))
             return 1
-        print(f"\n{path} and the views are what the search gives.")
+        print(f"\n{path}{' and the views are' if views else ' is'} what {source} gives.")
         return 0
 
     path.write_text(text)
-    written = emit.write(Path(args.design))
+    written = emit.write(Path(args.design)) if views else []
     print(f"\nWrote {path}" + "".join(f", {view}" for view in written))
     return 0
 
 
 def run_predict(args):
-    context = size.prepare(args.design)
-    sizes, choices = size.read_sizes(context, args.sizes or Path(args.design) / "sizes.toml")
+    context = size.prepare(args.design, form=args.form)
+    sizes, choices = size.read_sizes(context, args.sizes or sizes_path(args.design, context.model))
     result = size.evaluate(context, sizes, choices)
     print(size.table(context, result))
     failing = rule_failures(result)
@@ -233,11 +244,16 @@ def main(argv=None):
     command.add_argument("--check", action="store_true", help="compare with the committed files, write nothing")
     command.add_argument("--seed", type=int, default=size.SEED)
     command.add_argument("--quiet", action="store_true")
+    command.add_argument("--form", help="a form of the design that its model offers besides the committed one")
+    command.add_argument("--evaluate", action="store_true",
+                         help="take the committed sizes instead of searching (with --check: hold the sizes file "
+                              "to their evaluation)")
     command.set_defaults(run=run_size)
 
     command = commands.add_parser("predict", help="print the predicted figures of the committed sizes")
     command.add_argument("design")
     command.add_argument("--sizes")
+    command.add_argument("--form", help="a form of the design that its model offers besides the committed one")
     command.set_defaults(run=run_predict)
 
     command = commands.add_parser("emit", help="write the xschem views from the templates and sizes")

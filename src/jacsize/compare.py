@@ -11,6 +11,9 @@ from jacsize import figures as bench_figures, size
 
 TOLERANCE = 0.35            # a factor of 2 in either direction lies well outside
 MISSES = "prediction_misses.toml"
+# runs whose misses the list holds: the cell testbench on schematic or extracted cells, its mismatch samples,
+# and the ring bench of a design
+MISS_KINDS = ("schematic", "extracted", "mismatch", "ring")
 BEGIN = "<!-- comparison: begin -->"
 END = "<!-- comparison: end -->"
 EXTRACTED_BEGIN = "<!-- extracted comparison: begin -->"
@@ -71,9 +74,8 @@ def read_misses(path, netlists="schematic"):
                 or not all(isinstance(value, str) and value for value in entry.values()):
             raise CompareError(f"{path}: a [[miss]] needs exactly a figure, a corner, netlists and a reason, "
                                f"got {entry}")
-        if entry["netlists"] not in ("schematic", "extracted", "mismatch"):
-            raise CompareError(f"{path}: netlists must be schematic, extracted or mismatch, got "
-                               f"{entry['netlists']!r}")
+        if entry["netlists"] not in MISS_KINDS:
+            raise CompareError(f"{path}: netlists must be one of {', '.join(MISS_KINDS)}, got {entry['netlists']!r}")
         if entry["netlists"] == netlists:
             misses[(entry["figure"], entry["corner"])] = entry["reason"]
     return misses

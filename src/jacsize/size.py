@@ -1,6 +1,7 @@
 """Device sizes from the specification: the search under the rows, the cascade rule and the design window."""
 
 import importlib.util
+import inspect
 import itertools
 import math
 import multiprocessing
@@ -62,7 +63,8 @@ class Constraint:
 
 # DESIGN
 
-def load_model(design):
+def load_model(design, form=None):
+    """The design's model, or one of the forms that it offers besides its committed one (FORMS)."""
     path = Path(design) / "model.py"
     if not path.is_file():
         raise SizeError(f"{path}: no such model")
@@ -72,6 +74,12 @@ def load_model(design):
         loader.loader.exec_module(module)
     except Exception as error:
         raise SizeError(f"{path}: {type(error).__name__}: {error}") from error
+    if form is not None:
+        forms = getattr(module, "FORMS", {})
+        if form not in forms:
+            known = ", ".join(forms) or "none"
+            raise SizeError(f"{path}: the model has no form {form!r} (forms: {known})")
+        module = forms[form]
     for name in ("VARIABLES", "CHOICES", "NUMERIC_CHOICES", "FIGURE_CHOICES", "SETTINGS", "allowed", "sizes_of", "values_of", "figures", "settings",
                  "constraints", "window", "window_lines", "REPORT", "CELLS", "SIZE_CHOICES"):
         if not hasattr(module, name):
@@ -90,14 +98,14 @@ class Context:
     compiled: dict = field(default_factory=dict)    # structural choices: Compiled
 
 
-def prepare(design, root=Path("."), build=Path("build"), kit_root=None):
+def prepare(design, root=Path("."), build=Path("build"), kit_root=None, form=None):
     """Read the specification, measure or recall the unit figures, and read the Liberty per corner."""
     design = Path(design)
     try:
         spec = specification.load(design, root=root)
     except specification.SpecError as error:
         raise SizeError(str(error)) from error
-    model = load_model(root / design)
+    model = load_model(root / design, form)
     try:
         measured = kit_units.load(spec.corners, build=root / build)
         coefficients = kit_units.pelgrom(spec.corners, build=root / build)
@@ -112,11 +120,14 @@ def prepare(design, root=Path("."), build=Path("build"), kit_root=None):
             decks[deck] = kit_units.run_deck(root / design / path, spec.corners, build=root / build, names=names)
         except kit_units.UnitsError as error:
             raise SizeError(f"deck {deck}: {error}") from error
+    # a model whose settings take the unit figures gets those of every corner
+    every = {"units": measured} if "units" in inspect.signature(model.settings).parameters else {}
     values = {}
     for name, corner in spec.corners.items():
         try:
             library = liberty.Library(liberty.library_file(corner.process, corner.vdd, corner.temp, kit_root))
-            values[name] = model.settings(spec, name, library, {deck: found[name] for deck, found in decks.items()})
+            values[name] = model.settings(spec, name, library, {deck: found[name] for deck, found in decks.items()},
+                                          **every)
         except (liberty.LibertyError, specification.SpecError) as error:
             raise SizeError(f"{name}: {error}") from error
     try:
@@ -152,9 +163,16 @@ class Compiled:
         known = set(symbols.values()) | set(settings)
         unit_symbols = sorted((s for s in free if s not in known), key=lambda s: s.name)
         self.unit_names = [s.name for s in unit_symbols]
-        arguments = [symbols[name] for name in self.names + self.numeric] + unit_symbols + settings
-        self.function = sp.lambdify(arguments, [expressions[name] for name in self.figure_names],
-                                    modules="math", cse=True)
+        self.arguments = [symbols[name] for name in self.names + self.numeric] + unit_symbols + settings
+        self.expressions = expressions
+        self._function = None
+        # the search reads only the figures that its constraints hold, so those are compiled on their own
+        self.constrained_names = sorted({rule.figure for rule in context.constraints})
+        unknown = [name for name in self.constrained_names if name not in expressions]
+        if unknown:
+            raise SizeError(f"a constraint holds {', '.join(unknown)}, which the model does not give")
+        self.constrained = sp.lambdify(self.arguments, [expressions[name] for name in self.constrained_names],
+                                       modules="math", cse=True)
         self.tails = {}
         for corner, measured in context.units.items():
             try:
@@ -162,6 +180,13 @@ class Compiled:
             except KeyError as error:
                 raise SizeError(f"{corner}: the model uses unit figure {error.args[0]}, which was not measured")
             self.tails[corner] = tail + [context.settings[corner][symbol] for symbol in settings]
+
+    @property
+    def function(self):
+        if self._function is None:
+            self._function = sp.lambdify(self.arguments, [self.expressions[name] for name in self.figure_names],
+                                         modules="math", cse=True)
+        return self._function
 
 
 class Evaluator:
@@ -190,9 +215,22 @@ class Evaluator:
             out[corner] = dict(zip(self.figure_names, (float(n) for n in numbers)))
         return out
 
+    def constrained(self, values):
+        """The figures that the constraints hold, at every corner."""
+        head = [values[name] for name in self.names] + self.numeric
+        names = self.compiled.constrained_names
+        out = {}
+        for corner, tail in self.compiled.tails.items():
+            try:
+                numbers = self.compiled.constrained(*head, *tail)
+            except (ValueError, ZeroDivisionError, OverflowError):
+                numbers = [math.nan] * len(names)
+            out[corner] = dict(zip(names, (float(n) for n in numbers)))
+        return out
+
     def margins(self, values):
         """(constraint, corner, value, margin) for every constraint at every corner it holds at."""
-        figures = self.figures(values)
+        figures = self.constrained(values)
         out = []
         for rule in self.context.constraints:
             for corner in rule.corners or self.context.spec.corners:
@@ -243,14 +281,23 @@ def solve(evaluator, start):
     def values_at(z):
         return dict(zip(evaluator.names, low + span * np.clip(z[:-1], 0.0, 1.0)))
 
-    def margins_at(z):
-        margins = np.array([m for _, _, _, m in evaluator.margins(values_at(z))])
-        margins[~np.isfinite(margins)] = -10.0
-        return margins
+    # SLSQP asks for both constraint groups at the same point, so the last point's margins are kept
+    last = {}
 
+    def margins_at(z):
+        key = z.tobytes()
+        if key not in last:
+            margins = np.array([m for _, _, _, m in evaluator.margins(values_at(z))])
+            margins[~np.isfinite(margins)] = -10.0
+            last.clear()
+            last[key] = margins
+        return last[key]
+
+    # a model may ask for a cushion on the hard margins, so that rounding to the grid keeps them met
+    cushion = getattr(evaluator.context.model, "SEARCH", {}).get("hard_cushion", 0.0)
     constraints = [{"type": "ineq", "fun": lambda z: margins_at(z)[~hard] - z[-1]}]
     if hard.any():
-        constraints.append({"type": "ineq", "fun": lambda z: margins_at(z)[hard]})
+        constraints.append({"type": "ineq", "fun": lambda z: margins_at(z)[hard] - cushion})
     z0 = np.append((np.asarray(start) - low) / span, -1.0)
     result = minimize(lambda z: -z[-1], z0, method="SLSQP", bounds=[(0.0, 1.0)] * len(low) + [(-10.0, 10.0)],
                       constraints=constraints, options={"maxiter": ITERATIONS, "ftol": 1e-10})
@@ -280,17 +327,22 @@ def attempt(evaluator, point):
     return polish(evaluator, {name: snap(value) for name, value in found.items()})
 
 
-def explore(context, number, choices, seed, starts):
-    """The best of a few starts for one combination of choices: the centre of the box first, then random ones.
+def start_points(model, number, seed, starts):
+    """The starts of one combination: the centre of the box first, then random ones.
 
     Each combination draws from its own generator, seeded by the search seed and its number, so the result
-    does not depend on the order in which the combinations are run.
+    does not depend on the order in which the combinations or their starts are run.
     """
     random = np.random.default_rng([seed, number])
+    low = np.array([model.VARIABLES[name][3] for name in model.VARIABLES])
+    high = np.array([model.VARIABLES[name][4] for name in model.VARIABLES])
+    return [(low + high) / 2] + [low + (high - low) * random.random(len(low)) for _ in range(starts)]
+
+
+def explore(context, number, choices, seed, starts):
+    """The best of a few starts for one combination of choices, the first of equal ones."""
     evaluator = Evaluator(context, choices)
-    low = np.array([b[0] for b in evaluator.bounds])
-    high = np.array([b[1] for b in evaluator.bounds])
-    points = [(low + high) / 2] + [low + (high - low) * random.random(len(low)) for _ in range(starts)]
+    points = start_points(context.model, number, seed, starts)
     values, found = max((attempt(evaluator, point) for point in points), key=lambda item: item[1])
     return found, number, choices, values
 
@@ -298,52 +350,72 @@ def explore(context, number, choices, seed, starts):
 _shared = {}
 
 
-def _explore_here(context, jobs):
-    return [explore(context, *job) for job in jobs]
+def _attempts(context, task):
+    """Each start of a task, as (number, start index, values, score)."""
+    out = []
+    for number, choices, index, point in task:
+        values, found = attempt(Evaluator(context, choices), point)
+        out.append((number, index, values, found))
+    return out
 
 
-def _explore(jobs):
-    return [explore(_shared["context"], *job) for job in jobs]
+def _attempts_shared(task):
+    return _attempts(_shared["context"], task)
 
 
 def structure_of(model, choices):
     return tuple((key, value) for key, value in choices.items() if key not in model.NUMERIC_CHOICES)
 
 
-def search(context, seed=SEED, starts=STARTS, finalists=FINALISTS, progress=None, workers=None):
+def search(context, seed=SEED, starts=None, finalists=None, progress=None, workers=None):
     """The sizes whose smallest margin over every constraint and corner is largest.
 
     Every allowed combination of choices is screened from the centre of the box and SCREENING_STARTS random
     starts, and the best few are searched again from more starts. Each result is rounded to the grid and polished
-    there. Combinations run in parallel worker processes.
+    there. Starts run in parallel worker processes.
     """
     model = context.model
+    # a model may narrow the search's effort where every start costs more
+    effort = getattr(model, "SEARCH", {})
+    screening = effort.get("screening_starts", SCREENING_STARTS)
+    starts = effort.get("starts", STARTS) if starts is None else starts
+    finalists = effort.get("finalists", FINALISTS) if finalists is None else finalists
     combinations = [dict(zip(model.CHOICES, combination)) for combination in itertools.product(*model.CHOICES.values())
                     if model.allowed(dict(zip(model.CHOICES, combination)))]
     workers = workers or os.cpu_count() or 1
 
     def run(jobs, label):
-        # The combinations of one structure share its compiled figures, which take seconds to build, so each
-        # worker takes all of them. Results come back in the order of the jobs.
+        # The combinations of one structure share its compiled figures, which take seconds to build, so a task
+        # holds starts of one structure only, about two tasks' worth for every worker. Results come back in the
+        # order of the jobs.
         groups = {}
-        for job in jobs:
-            groups.setdefault(structure_of(model, job[1]), []).append(job)
-        tasks = sorted(groups.values(), key=len, reverse=True)
+        for number, choices, job_seed, count in jobs:
+            for index, point in enumerate(start_points(model, number, job_seed, count)):
+                groups.setdefault(structure_of(model, choices), []).append((number, choices, index, point))
+        size = max(1, math.ceil(sum(map(len, groups.values())) / (2 * workers)))
+        tasks = [group[first:first + size] for group in groups.values() for first in range(0, len(group), size)]
+        tasks.sort(key=len, reverse=True)
         if workers == 1:
-            done = [_explore_here(context, task) for task in tasks]
+            done = [_attempts(context, task) for task in tasks]
         else:
             _shared["context"] = context
             with multiprocessing.get_context("fork").Pool(min(workers, len(tasks))) as pool:
-                done = pool.map(_explore, tasks, chunksize=1)
-        found = {result[1]: result for results in done for result in results}
-        results = [found[job[0]] for job in jobs]
+                done = pool.map(_attempts_shared, tasks, chunksize=1)
+        tried = {}
+        for number, index, values, found in (entry for task in done for entry in task):
+            tried.setdefault(number, {})[index] = (values, found)
+        results = []
+        for number, choices, _, _ in jobs:
+            ordered = [tried[number][index] for index in sorted(tried[number])]
+            values, found = max(ordered, key=lambda item: item[1])
+            results.append((found, number, choices, values))
         if progress:
             for found, number, choices, _ in results:
                 progress(f"{label} {number} of {len(combinations)}: {choices}, hard {found[0]:+.4f}, "
                          f"others {found[1]:+.4f}")
         return results
 
-    screened = run([(number, choices, seed, SCREENING_STARTS) for number, choices in enumerate(combinations, 1)], "screened")
+    screened = run([(number, choices, seed, screening) for number, choices in enumerate(combinations, 1)], "screened")
     screened.sort(key=screen_rank)
     refined = run([(number, choices, seed + 1, starts) for _, number, choices, _ in screened[:finalists]], "refined")
     best = min(screened[:1] + refined, key=lambda item: (-item[0][0], -item[0][1], item[1]))

@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import sympy as sp
 
 from jacsize.size import Constraint
@@ -98,3 +100,13 @@ REPORT = [
     ("rise", "rise delay", "ps", 1e-12),
     ("area", "gate area", "um2", 1.0),
 ]
+
+
+# A SECOND FORM
+# The same inverter at a longer length only, written to a sizes file of its own without views.
+
+LONG = SimpleNamespace(**{name: value for name, value in globals().items() if name.isupper() or callable(value)})
+LONG.CHOICES = {"inv_length": (0.26,)}
+LONG.SIZES = "sizes_long.toml"
+LONG.VIEWS = False
+FORMS = {"long": LONG}

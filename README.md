@@ -13,7 +13,9 @@ The first block is a crystal-less reference clock for a body-area-network node, 
 | dco_ret | inverter of the inner return of the cycle-controlled stage, two in series | A Y VDD VSS |
 | dco_control | control unit of the cycle-controlled stage: code registers, one ripple counter clocked by the round trip with latched exits, and the mux and demux selects, a placed and routed block of the kit's standard cells | EN C1 C2 F1 F2 RT LEAD ENTRY MUX_SEL DEMUX_SEL C2Q F1Q F2Q VDD VSS |
 
-jacsize sizes them from the locked limits and the design targets of `designs/dco/spec.toml`, with the equations of `designs/dco/model.py` and unit device figures that it measures at each corner in ngspice. The search writes `designs/dco/sizes.toml`, and the schematics and symbols in `designs/dco/xschem/` are rendered from the templates in `designs/dco/templates/` with those sizes. The layout generators in `designs/dco/layout/` read the same file. "Sizing of the DCO" (`doc/sizing.md`) describes the equations, the search and its present result, `runs/prediction.md` holds the predictions against ngspice, `runs/mismatch.md` the Pelgrom coefficients and the predicted spreads against mismatch samples, and `runs/cells.md` the figures of the extracted cells.
+jacsize sizes them from the locked limits and the design targets of `designs/dco/spec.toml`, with the equations of `designs/dco/model.py` and unit device figures that it measures at each corner in ngspice. The search writes `designs/dco/sizes.toml`, and the schematics and symbols in `designs/dco/xschem/` are rendered from the templates in `designs/dco/templates/` with those sizes. The layout generators in `designs/dco/layout/` read the same file.
+
+The committed cells are those of the second form of the cycle-controlled stage (CCDS). The model also holds its third form, with the trigger in the inner loop, single passes counted with a parity bit and the coarse paths on one tapped line ("Cycle-controlled delay stage of the DCO", `doc/ccds.md`). Its search writes `designs/dco/sizes_third.toml` beside the committed sizes and no views, until the control unit for that form is built. "Sizing of the DCO" (`doc/sizing.md`) describes the equations, the search and its present result, `runs/prediction.md` holds the predictions against ngspice, `runs/mismatch.md` the Pelgrom coefficients and the predicted spreads against mismatch samples, and `runs/cells.md` the figures of the extracted cells.
 
 The control unit is Verilog in `designs/dco/rtl/`. Yosys maps it to sg13g2_stdcell with the typical Liberty and OpenROAD places and routes it with the scripts in `designs/dco/control/`, with no clock-tree synthesis or repair, and the build fails unless the routed netlist equals the synthesised one. Its LVS netlist is SPICE written from the routed netlist with the kit's subcircuits. "Control unit of the DCO" (`doc/control.md`) describes it, and `runs/control.md` holds its size, testbench runs, timing study and energy per count.
 
@@ -22,11 +24,13 @@ The control unit is Verilog in `designs/dco/rtl/`. Yosys maps it to sg13g2_stdce
     make dco     # builds the views and layouts of the DCO and runs its sign-off
     make test    # the unit tests and the whole sign-off, as CI runs them
 
-Both commands do their own set-up: they check the tools below and install the Python package with its dependencies into `build/venv`. `make dco` prints the predicted figures of the committed sizes and stops if they break the cascade rule. `make test` runs the unit tests, runs the search again and requires the committed sizes and schematics, holds the cell predictions to the schematic testbench at tt, ss and ff and their spreads to 40 mismatch samples of the extracted cells at tt, holds the inner ring's predicted round trip, return delay and energies to its schematic run, runs the control unit's testbench on its RTL and on its routed netlist, holds the routed block to its timing budgets and to its recorded worst paths and its energy per count to the hand and Liberty figures and to the recorded figure that the sizing reads, and runs the whole sign-off. `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`.
+Both commands do their own set-up: they check the tools below and install the Python package with its dependencies into `build/venv`. `make dco` prints the predicted figures of the committed sizes and stops if they break the cascade rule. `make test` runs the unit tests, requires the committed sizes file and schematics to be what an evaluation of the committed sizes gives, runs the third form's search again and requires `sizes_third.toml`, holds the cell predictions to the schematic testbench at tt, ss and ff and their spreads to 40 mismatch samples of the extracted cells at tt, holds the inner ring's predicted round trip, return delay and energies to its schematic run and the third form's pass, bypass pass, energy and alternation to its own, runs the control unit's testbench on its RTL and on its routed netlist, holds the routed block to its timing budgets and to its recorded worst paths and its energy per count to the hand and Liberty figures and to the recorded figure that the sizing reads, and runs the whole sign-off. `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`.
 
 Other targets:
 
     make size        # search the sizes, write sizes.toml and the schematics (both are committed)
+    make size-third  # search the third form of the CCDS, write sizes_third.toml (committed)
+    make predict-third    # the predicted figures of the third form's sizes
     make budgets     # write the control unit's budgets and loop delays from the prediction
     make predict     # the predicted figures of the committed sizes
     make prediction  # rewrite the comparison tables in runs/prediction.md
@@ -37,7 +41,7 @@ Other targets:
     make control-timing   # rewrite the timing table in runs/control.md
     make control-energy   # rewrite the energy per count in runs/control.md (about 3 minutes of ngspice)
 
-The package also installs the command `jacsize` (`jacsize size|predict|emit|compare|units|logic|timing|sdf|energy|budgets designs/dco`, and `jacsize netlist-check|spice|block-gds` for the control block's build).
+The package also installs the command `jacsize` (`jacsize size|predict|emit|compare|units|logic|timing|sdf|energy|budgets designs/dco`, and `jacsize netlist-check|spice|block-gds` for the control block's build). `jacsize size` and `jacsize predict` take `--form NAME` for a form that a design's model offers besides its committed one, and `jacsize size --evaluate` takes the sizes file's own sizes instead of searching.
 
 ## Tools the project needs
 

@@ -1,39 +1,107 @@
 # Cycle-controlled delay stage of the DCO
 
-The CCDS holds a mux, the Schmitt-trigger delay cell dco_stdc and a demux. While the demux selects the inner loop the three form a small ring with a round trip of two passes, and the control unit (`doc/control.md`) counts the round trips and turns both selects. This note fixes the circuits of the mux and the demux from the control unit's contract. The cells are not drawn yet, and every figure of the stage is still open in `signoff/pending` (jacsize:counter, jacsize:counter-xspice and the spec rows).
+The CCDS holds a mux, a demux, the Schmitt-trigger delay cell dco_stdc and an inner return, and two polarity elements. In its third form the trigger sits in the inner loop only: the loop runs from the mux through the demux's inner output, the trigger (RT at its output) and the return back to the mux's inner input. It inverts five times, so while the mux selects it the loop is a small ring oscillator, and one trip round it is a pass. The control unit counts single passes and keeps the polarity of a half with a parity bit s. The bypass runs the entry element, the mux's outer tri-state, the exit element and the demux's outer latch.
+
+This note fixes the circuits from the control unit's contract. The cells are not drawn yet. The committed design is still the second form (mux, trigger and NAND2 demux shared by the round trip and the bypass), whose control unit is built, until the control unit of the third form lands. Every figure of the stage is still open in `signoff/pending`.
 
 ## Stage ports
 
 | port | dir | function |
 |---|---|---|
-| ENTRY | in | the outer loop's return, the mux's outer input |
-| EXIT | out | the demux's outer output, which drives the outer loop |
-| RT | out | the STDC output, to the demux and to the control unit |
-| MUX_SEL, DEMUX_SEL | in | from the control unit, high selects the inner loop |
-| EN | in | low holds EXIT, ENTRY and RT low |
+| ENTRY | in | the outer loop's return, the entry element's input |
+| EXIT | out | the demux's outer latch, which drives the outer loop |
+| RT | out | the trigger's output, to the return and to the control unit |
+| MUX_SEL, DEMUX_SEL | in | from the control unit, high selects the inner loop (DEMUX_SEL high holds the latch) |
+| S | in | the parity bit, at both polarity elements |
+| EN | in | low forces EXIT low |
 | VDD, VSS | supply | |
 
-The inner loop returns from the demux's inner output to the mux's inner input through an inner return of the stage's own cells with an even number of inversions, which is not drawn yet. The control unit also takes LEAD, the outer loop at the input of FTS1, which the core routes to it beside ENTRY. It turns the demux inner for the next half from LEAD, while the last exit edge travels the fine stages, so the demux's outer output must hold that edge's level while the demux is inner (below).
+Between half periods RT is the complement of ENTRY while s = 0 and equals ENTRY while s = 1, so ENTRY's level no longer gives the phase, and the control unit tracks the half itself. EN low forces EXIT low through the latch's pull-down and cuts its pull-up, so the ring rests with ENTRY low and RT high at s = 0, and the first entry after EN rises is a rising ENTRY, the entry of half 0.
 
 ## Mux
 
-The mux is two tri-state inverters on one output, which drives the STDC input, and an inverter that makes the complement of MUX_SEL. The inner tri-state inverter is enabled while MUX_SEL is high and the outer one while it is low. The signal device of each stack sits at the rail and the enable device at the output. The mux and the STDC each invert once, so RT follows ENTRY between half periods, as the control unit requires.
-
-At an entry both tri-state inverters may conduct for a moment while the select turns. They then drive the same level, because the inner input already carries the entry level (see the demux below), so the overlap adds no edge.
+Two tri-state inverters drive the mux output M, the inner one from the return (enabled while MUX_SEL is high) and the outer one from the entry element (enabled while MUX_SEL is low). Every tri-state inverter of the stage has its enable devices at the output and its signal devices at the rail, so that a disabled stage keeps its output apart from the level at its input. The first ring bench, with the signal devices at the output, showed why: the level that the disabled outer stage's input held moved the inner passes by about 5 %, and that level changes with s.
 
 ## Demux
 
-The contract leaves the demux no choice of gate type.
+- The inner output is an inverter of M that is never gated. It drives the trigger and toggles on every pass, the bypass pass included.
+- The outer output is a latch: a tri-state inverter of the exit element's output, enabled while DEMUX_SEL is low, and a keeper (an inverter of EXIT and a tri-state inverter back onto it) enabled while DEMUX_SEL is high. The keeper is needed because a half at C1 = 1023 holds 513 passes, about 0.43 us at the third form's pass of 0.83 ns at tt (a hand calculation from the search's pass, not a run), too long for a floating node at ss and 125 C.
+- EN low must force EXIT low. A pull-down on EXIT gated by the complement of EN, and a third series device in the latch's pull-up gated by the same signal, do this. With EN low the control unit holds DEMUX_SEL low, so the keeper is off and does not fight the pull-down.
 
-- The inner output must follow ENTRY while it is deselected. A NAND2 or any gate that forces the deselected output to a fixed level adds a pulse at every other entry, because MUX_SEL and DEMUX_SEL turn together and the mux reads the inner output while the demux is still turning it. The inner output is therefore an inverter of RT that is never gated. Between half periods it carries the complement of RT, and when ENTRY toggles at the next entry that complement is the new ENTRY level, which is exactly what the mux needs. It toggles on every bypass pass as well, which costs one small node per pass.
-- The outer output must hold its level while the inner ring runs and follow RT otherwise. That is a latch: a tri-state inverter of RT that is enabled while DEMUX_SEL is low, and a keeper (an inverter of the output and a tri-state inverter back onto it) that is enabled while DEMUX_SEL is high. The keeper is needed because a half period at C1 = 1023 holds 512 round trips, about 0.49 us at the aimed t_rt of 0.95 ns at tt (a hand calculation, not a run), too long for a floating node at ss and 125 C.
-- EN low must hold ENTRY and RT low. The outer path is non-inverting, so ENTRY and RT can only rest low together if the demux's outer output is forced low. A pull-down on that output, gated by the complement of EN, and a third series device in the pull-up of the outer tri-state inverter, gated by the same signal, do this. With EN low the control unit holds DEMUX_SEL low, so the keeper is off and does not fight the pull-down.
+## Polarity elements
 
-The outer pull-up is a stack of three devices, so it is to be sized wider than the pull-down to keep the bypass pass short (row 1 counts one bypass pass in f_max).
+A half with an even number of passes ends with M at the level it had before its entry, so its exit would not toggle EXIT, and the mux's outer input would no longer match M when the mux turns back. The parity bit s flips in every such half, after MUX_SEL has turned inner and before DEMUX_SEL opens the latch, and it is applied at two places only: the latch's data input and the mux's outer input, behind its tri-state, which is disabled while the inner loop runs. No stage of the outer loop takes s, because a flip there would launch an edge while the inner loop runs.
+
+Both places take the same circuit, at sizes of their own (dco_pol_entry and dco_pol_exit):
+
+| device | function |
+|---|---|
+| MP1, MN1 | inverter of the input A, giving AN |
+| MP2, MN2 with enable MP3, MN3 | direct tri-state inverter from A onto Y, enabled while P is high |
+| MP4, MN4 with enable MP5, MN5 | complement tri-state inverter from AN onto Y, enabled while P is low |
+
+With P high the element inverts, with P low it passes A through two inversions. A drives gates only, so the load that the ring node at A carries is the same at both values of s. A transmission gate for the passing path would add the element's output to M while s = 1 and so lengthen every pass of one value of s, which an even code would show as two periods far apart. The exit element takes M and inverts at s = 0 (P = SN), and the entry element takes ENTRY and inverts at s = 1 (P = S), so the bypass always inverts three times, as the second form's mux, trigger and demux did, and the ring keeps its odd number of inversions without an added stage.
+
+The two paths differ by the element's inverter, so equal arcs at s = 0 and s = 1 come from sizes: the direct path is made as slow as the inverter and the complement tri-state together. The sizing predicts the rising and falling arc of each path of each element ("Sizing of the DCO", section Stages), and the search holds the sum that they leave in the period (section The alternation).
+
+## Half periods
+
+C1 is split into extra passes: half 0 takes k0 = 2 (C1[9:2] + C1[1]) and half 1 takes k1 = C1 - k0 = 2 C1[9:2] + C1[0], so both are even wherever C1 is. A half with load k toggles M 1 + k times, once at its entry and once for each inner pass, and flips s when k is odd. A half with a load of zero bypasses.
+
+| C1 | k0 | k1 | passes in half 0 | passes in half 1 | s flips |
+|---|---|---|---|---|---|
+| 0 | 0 | 0 | 1 | 1 | never |
+| 1 | 0 | 1 | 1 | 2 | in half 1 |
+| 2 | 2 | 0 | 3 | 1 | never |
+| 3 | 2 | 1 | 3 | 2 | in half 1 |
+| 1023 | 512 | 511 | 513 | 512 | in half 1 |
+
+In a counted half the selects follow the half's RT edges, RT_j being the edge that pass j starts at the trigger (RT_1 follows the entry):
+
+- DEMUX_SEL turns high, so that the latch holds, while the previous exit edge travels the outer path.
+- MUX_SEL turns high on RT_1, after the entering edge has left the mux and before its echo returns through the return.
+- s flips (odd k) after MUX_SEL is high, and DEMUX_SEL falls on RT_k, once the exit element's output has followed s and before the exit pass (the M edge 1 + k) reaches it.
+- MUX_SEL turns low on RT_(k+1), the exit pass's own RT edge, before that pass's echo comes back through the return.
+
+The two tables below work C1 = 1 and C1 = 2 pass by pass from a half 0 that starts with s = 0. Each row gives the levels after the event. YM is the mux's outer input and YD the latch's data input.
+
+C1 = 1 (half 0 bypasses, half 1 holds two passes):
+
+| event | s | MUX_SEL | DEMUX_SEL | ENTRY | YM | M | I | RT | YD | EXIT |
+|---|---|---|---|---|---|---|---|---|---|---|
+| before half 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 1 | 0 | 1 |
+| half 0, entry and exit pass | 0 | 0 | 0 | 1 | 1 | 0 | 1 | 0 | 1 | 0 |
+| latch holds for half 1 | 0 | 0 | 1 | 1 | 1 | 0 | 1 | 0 | 1 | 0 |
+| half 1, entry pass, RT_1 | 0 | 0 | 1 | 0 | 0 | 1 | 0 | 1 | 0 | 0 |
+| MUX_SEL inner on RT_1 | 0 | 1 | 1 | 0 | 0 | 1 | 0 | 1 | 0 | 0 |
+| s flips | 1 | 1 | 1 | 0 | 1 | 1 | 0 | 1 | 1 | 0 |
+| latch opens, EXIT keeps its level | 1 | 1 | 0 | 0 | 1 | 1 | 0 | 1 | 1 | 0 |
+| pass 2, the exit pass, RT_2 | 1 | 1 | 0 | 0 | 1 | 0 | 1 | 0 | 0 | 1 |
+| MUX_SEL outer on RT_2, YM matches M | 1 | 0 | 0 | 0 | 1 | 0 | 1 | 0 | 0 | 1 |
+| next half 0, entry and exit pass | 1 | 0 | 0 | 1 | 0 | 1 | 0 | 1 | 1 | 0 |
+
+The next half 1 starts with s = 1, enters on the same falling ENTRY, and flips s back to 0. Its M edges are the reverse of the first half 1's, so consecutive periods differ (section The alternation).
+
+C1 = 2 (half 0 holds three passes, half 1 bypasses, s kept):
+
+| event | s | MUX_SEL | DEMUX_SEL | ENTRY | YM | M | I | RT | YD | EXIT |
+|---|---|---|---|---|---|---|---|---|---|---|
+| before half 0, latch holding | 0 | 0 | 1 | 0 | 0 | 1 | 0 | 1 | 0 | 1 |
+| half 0, entry pass, RT_1 | 0 | 0 | 1 | 1 | 1 | 0 | 1 | 0 | 1 | 1 |
+| MUX_SEL inner on RT_1 | 0 | 1 | 1 | 1 | 1 | 0 | 1 | 0 | 1 | 1 |
+| pass 2, RT_2 | 0 | 1 | 1 | 1 | 1 | 1 | 0 | 1 | 0 | 1 |
+| latch opens on RT_2, EXIT keeps its level | 0 | 1 | 0 | 1 | 1 | 1 | 0 | 1 | 0 | 1 |
+| pass 3, the exit pass, RT_3 | 0 | 1 | 0 | 1 | 1 | 0 | 1 | 0 | 1 | 0 |
+| MUX_SEL outer on RT_3, YM matches M | 0 | 0 | 0 | 1 | 1 | 0 | 1 | 0 | 1 | 0 |
+| half 1, entry and exit pass | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 1 | 0 | 1 |
+
+## The alternation
+
+An odd C1 has one half with an even number of passes, so s flips once per period, and consecutive periods enter that half on opposite M edges. They differ by t_a - t_b (a pass started on a rising against a falling M), twice the skew of the entry arc (the entry element and the mux's outer tri-state) in the periods that start at the even half's entry, and the arc differences of the elements. An even C1 keeps s, so an element whose arcs differ gives the same code two periods, one for each value of s that earlier codes left. The sizing writes each period from the arcs of every stage and holds the alternation and the even code's two periods to 6 ps at tt. The return's two inverters are skewed against each other by a width shift (return_skew_um in `designs/dco/spec.toml`), which moves t_a - t_b, and the ring bench sets it from its own run ("Predicted against simulated cell figures", section Inner ring).
 
 ## Hand-over
 
-A half period with load k holds 2k + 1 passes. The first enters through the mux's outer input and leaves through the inner output, the last enters through the inner input and leaves through the outer output, and the bypass pass of a half with load zero uses the outer input and the outer output. The half therefore exceeds the bypass half by exactly 2k inner passes, k round trips, as far as the delays of the passes go. What the period model calls the hand-over h is left to what the passes do not share: the input ramps at the first and last pass, and the charge that the select edges couple into the mux output and the RT node while an edge is inside the STDC. The ccds bench measures h, and the model's equation for it is written against that measurement.
+The period model counts each pass, the arcs of both elements, and the hand-over h of a half that uses the inner loop: the input ramps at the first and last pass, and the charge that the select edges couple into M and RT while an edge is inside the trigger. Until the ccds bench measures it, h is the second form's 96 ps at tt, scaled per corner as the kit's unit drive resistance scales.
 
 ## XSPICE counter
 

@@ -83,6 +83,28 @@ Measured at tt by `signoff sim signoff/dco.toml cells --corner tt --samples 40`,
 - The thresholds of the testbench's bare devices (0.3/0.2 um nmos, 0.75/0.2 um pmos) are a second look at the threshold law: 14.5 and 5.2 mV measured against 15.9 and 5.7 mV from the coefficients.
 - The model's figures of the stages have no testbench yet: the coarse segment's step and the round trip wait for the CCDS and steps benches, and the covers in real samples for the deadzone bench.
 
+## Cell testbench over 200 samples
+
+In a 40-sample run with another seed the predicted spread of the hysteresis step lay 51 % over the measured one, so the cell testbench was run once at tt with 200 samples, outside CI, at the committed sizes. The table is the output of `jacsize compare designs/dco --samples 200`, run from the root of a copy of the repository at commit fdacba4 (without `build` and `.git`) after `make views layout` there. It runs `signoff sim signoff/dco.toml cells --corner tt --samples 200` on the extracted cells drawn from `designs/dco/sizes.toml`. The run took 7 min 36 s on 8 cores, with one single-thread ngspice run per core.
+
+| figure | unit | predicted standard deviation | measured | least | greatest | error | within 35 % |
+|---|---|---|---|---|---|---|---|
+| stdc_rise_ps | ps | 1.76 | 1.68 | 150.78 | 159.86 | +4.6% | yes |
+| stdc_fall_ps | ps | 1.74 | 1.79 | 104.80 | 117.82 | -2.8% | yes |
+| hdc_f0_ps | ps | 0.81 | 0.94 | 52.50 | 57.12 | -14.3% | yes |
+| hdc_step_ps | ps | 6.11 | 5.67 | 38.44 | 68.09 | +7.8% | yes |
+| dcv_step_rise_ps | ps | 2.20 | 2.01 | 2.61 | 13.50 | +9.7% | yes |
+| dcv_step_fall_ps | ps | 1.61 | 1.84 | 1.01 | 10.76 | -12.6% | yes |
+| dcv_step_ps | ps | 2.73 | 2.99 | 5.75 | 21.58 | -8.7% | yes |
+| stdc_vtn_v | V | 0.0159 | 0.0156 | 0.3256 | 0.4152 | +1.9% | yes |
+| stdc_vtp_v | V | 0.0057 | 0.0057 | 0.4043 | 0.4344 | -0.6% | yes |
+
+Without `--seed`, signoff runs sample k with `.option seed=k`, so this run drew seeds 1 to 200 (as its decks show). Its first 40 samples are the samples of the committed table above and give the same 5.48 ps for hdc_step_ps.
+
+- Over 200 samples the hysteresis step's spread is 5.67 ps, and the prediction of 6.11 ps lies 7.8 % over it, so the step is not a miss. Its five blocks of 40 consecutive samples give 5.48, 5.47, 5.65, 5.34 and 6.32 ps (read from the run's sample logs).
+- The 40-sample draw with another seed (27211), reported before this note and not rerun here, gave 4.04 ps, lower than any block of this run. Its ss figure (6.6 ps against 10.44 ps predicted) came from the same seed, and the ss corner draws its mismatch from the same model files, so it is the same draw of the devices and not a second check. No large draw has been made at ss.
+- Every other figure lies within 15 % of its prediction. Against the committed 40 samples, hdc_f0_ps moves from -5.0 % to -14.3 %, dcv_step_ps from +1.4 % to -8.7 % and stdc_fall_ps from +17.6 % to -2.8 %.
+
 ## Earlier draw
 
 A 40-sample run of the same testbench at the sizes committed before this note (`signoff sim signoff/dco.toml cells --corner tt --samples 40` at commit a88abc5) gave hdc_step_ps a standard deviation of 8.87 ps and dcv_step_ps 3.40 ps, and "Design review of the plan" (W3) records a draw with another seed (7.2 and 3.1 ps). Its output is the test input `tests/cases/figures_mismatch_tt.txt`.

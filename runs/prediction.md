@@ -168,6 +168,64 @@ The hysteresis step has the least certain equation, because the feedback release
 
 All four figures lie within 35 % at every corner. The model's energies lie 25 to 27 % under the run at every corner: C V^2 of the nodes leaves out the short-circuit current of every stage and the charge that the switching devices' gate-drain coupling adds, so the predicted power row is short by more than it shows. The return's delay is 14 to 22 % low. Its first stage is driven by the demux's inner output, whose ramp the model takes from the edges of a NAND2 demux that is not drawn yet, and no run has split the error between the two stages.
 
+### Third form
+
+`designs/dco/benches/ring.py --third designs/dco/sizes_third.toml` (run by `make prediction`, and by `make test` without the report) types out the third form's CCDS from the sizes of `sizes_third.toml` on schematic devices: the mux (both tri-state inverters, enable devices at the output), the demux's inner inverter and latch with its keeper and EN pull-down, both polarity elements, dco_stdc and the return's two inverters. RT carries the control unit's recorded load and the both-edge exit's gate as one capacitor (15.09 fF), and EXIT one dco_cts cell and one selector's input. Each part runs on a supply of its own. Five decks run at tt, ss and ff:
+
+- the free-running inner loop, MUX_SEL high and the latch holding, started once on each edge of M: the pass t_p, a pass started on a rising (t_a) and on a falling M (t_b), and the energy per round trip, read over a fixed count of round trips after a fixed count left out;
+- the bypass pass from ENTRY to EXIT, ENTRY driven through two dco_hdc cells, at s = 0 and s = 1;
+- three short closed runs, the outer loop closed through a chain of the bench's own cells (about 1.1 ns at tt), with MUX_SEL, DEMUX_SEL and s driven by ideal XSPICE logic from ENTRY, RT, EXIT and the latch's data input as "Cycle-controlled delay stage of the DCO" (section Half periods) sequences them: C1 = 1, and C1 = 2 with s held at 0 and at 1. Every half must show one edge on EXIT and on ENTRY and 1 + k edges of M, or the run fails.
+
+The predictions take no wiring and the bench's RT load at every corner. The pass, the bypass pass and the energy must lie within 35 % of the run and the energy within 15 %, and the alternation figures within 3 ps or 35 %, whichever is larger. A miss is listed in `designs/dco/prediction_misses.toml` with its figures.
+
+<!-- ring third: begin -->
+| corner | figure | unit | predicted | schematic run | error | within its bound |
+|---|---|---|---|---|---|---|
+| tt | t_pass | ps | 686.9 | 695.0 | -1.2% | yes |
+| tt | bypass_pass_s0 | ps | 379.7 | 363.0 | +4.6% | yes |
+| tt | bypass_pass_s1 | ps | 380.1 | 365.4 | +4.0% | yes |
+| tt | energy_ring | fJ | 217.5 | 207.7 | +4.7% | yes |
+| tt | alternation_rise | ps | -13.0 | -25.4 | -48.6% | no, listed miss |
+| tt | alternation_fall | ps | -7.7 | -31.1 | -75.2% | no, listed miss |
+| tt | even_difference | ps | -0.8 | -18.6 | -95.5% | no, listed miss |
+| tt | t_pass_a | ps | 695.4 | 703.4 | -1.1% | - |
+| tt | t_pass_b | ps | 678.3 | 686.5 | -1.2% | - |
+| tt | energy_return | fJ | 29.4 | 27.3 | +8.0% | - |
+| ss | t_pass | ps | 1078.0 | 1095.4 | -1.6% | yes |
+| ss | bypass_pass_s0 | ps | 605.9 | 572.4 | +5.8% | yes |
+| ss | bypass_pass_s1 | ps | 606.3 | 576.3 | +5.2% | yes |
+| ss | energy_ring | fJ | 169.9 | 162.6 | +4.5% | yes |
+| ss | alternation_rise | ps | -32.6 | -40.0 | -18.5% | yes |
+| ss | alternation_fall | ps | -22.5 | -52.3 | -57.0% | no, listed miss |
+| ss | even_difference | ps | 5.5 | -26.2 | -120.8% | no, listed miss |
+| ss | t_pass_a | ps | 1106.0 | 1107.0 | -0.1% | - |
+| ss | t_pass_b | ps | 1050.1 | 1083.8 | -3.1% | - |
+| ss | energy_return | fJ | 23.0 | 21.3 | +8.3% | - |
+| ff | t_pass | ps | 446.4 | 466.2 | -4.2% | yes |
+| ff | bypass_pass_s0 | ps | 245.3 | 239.6 | +2.4% | yes |
+| ff | bypass_pass_s1 | ps | 245.6 | 241.5 | +1.7% | yes |
+| ff | energy_ring | fJ | 274.9 | 264.0 | +4.1% | yes |
+| ff | alternation_rise | ps | -5.9 | -31.2 | -80.9% | no, listed miss |
+| ff | alternation_fall | ps | -6.3 | -38.0 | -83.4% | no, listed miss |
+| ff | even_difference | ps | -5.1 | -8.2 | -37.4% | no, listed miss |
+| ff | t_pass_a | ps | 447.1 | 473.4 | -5.5% | - |
+| ff | t_pass_b | ps | 445.6 | 459.0 | -2.9% | - |
+| ff | energy_return | fJ | 37.5 | 35.3 | +6.3% | - |
+
+Run by `designs/dco/benches/ring.py --third designs/dco/sizes_third.toml` from the repository root, and predicted from the same sizes.
+
+Listed misses:
+
+- alternation_rise at tt: predicted -13.0 ps against -25.4 ps in the run at the sizes of sizes_third.toml; the run's passes and elements add up to the other sign than the model's
+- alternation_fall at tt: predicted -7.7 ps against -31.1 ps in the run at the sizes of sizes_third.toml; the run's passes and elements add up to the other sign than the model's
+- even_difference at tt: predicted -0.8 ps against -18.6 ps in the run at the sizes of sizes_third.toml; the two periods of an even code differ by the elements' arcs alone, and the exit element's arc from an edge of the inner tri-state differs from the model's by more than from one of the outer tri-state
+- alternation_fall at ss: predicted -22.5 ps against -52.3 ps in the run at the sizes of sizes_third.toml; the run's passes and elements add up to the other sign than the model's
+- even_difference at ss: predicted +5.5 ps against -26.2 ps in the run at the sizes of sizes_third.toml; the two periods of an even code differ by the elements' arcs alone, and the exit element's arc from an edge of the inner tri-state differs from the model's by more than from one of the outer tri-state
+- alternation_rise at ff: predicted -5.9 ps against -31.2 ps in the run at the sizes of sizes_third.toml; the run's passes and elements add up to the other sign than the model's
+- alternation_fall at ff: predicted -6.3 ps against -38.0 ps in the run at the sizes of sizes_third.toml; the run's passes and elements add up to the other sign than the model's
+- even_difference at ff: predicted -5.1 ps against -8.2 ps in the run at the sizes of sizes_third.toml; the two periods of an even code differ by the elements' arcs alone, and the exit element's arc from an edge of the inner tri-state differs from the model's by more than from one of the outer tri-state
+<!-- ring third: end -->
+
 ## Hand calculations and second simulations
 
 - The thresholds stdc_vtn_v and stdc_vtp_v in the tables above are unit figures of jacsize measured a second time by the testbench, with the same definition. They agree within 4 %.

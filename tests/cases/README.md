@@ -22,7 +22,8 @@
 | emit_undefined/ | a design folder with one inverter template, written in the form of designs/dco/templates, that uses the undefined variable `corner`, and its sizes |
 | units_tt.log | the ngspice log of the tt corner, recorded unchanged from a run of `units.load` on the corners of designs/dco/spec.toml (kept whole, 17 kB) |
 | units_tt_missing.log, units_tt_garbled.log, units_tt_nan.log, units_tt_twice.log | units_tt.log with the charge_gate_n_130 line removed, with the value of vt_p_400 replaced by `failed`, with the value of fight_up_fast replaced by `nan`, and with the rise_600b line printed twice |
-| size_design/ | a design folder written for the search tests: model.py, an inverter whose fall delay, gate area and width ratio are sympy expressions of its two widths, a length choice of two options, the made-up unit figure r_unit and the load setting, and templates/inv.sch.j2, the inverter template of emit_undefined/ without its `corner` line |
+| size_design/ | a design folder written for the search tests: model.py, an inverter whose fall delay, gate area and width ratio are sympy expressions of its two widths, a length choice of two options, the made-up unit figure r_unit and the load setting, a second form `long` at the longer length alone, written to a sizes file of its own without views, and templates/inv.sch.j2, the inverter template of emit_undefined/ without its `corner` line |
+| stage_energies_tt.toml | the energies and delays that the short-circuit deck of designs/dco/benches printed at tt through `units.run_deck`, typed out from its cached record as name = value lines |
 | compare_schematic_tt.txt | the output of `signoff sim signoff/dco.toml cells --corner tt --schematic`, recorded unchanged while build/xschem held the schematic netlists of the three cells |
 | compare_misses.toml | written in the form of a design's prediction_misses.toml, with two schematic entries and one extracted entry |
 | counter_flop.spice | a made-up subcircuit named like the kit's sg13g2_dfrbp_1, four devices, written for the node-capacitance test of the counter flop's hand calculation |
