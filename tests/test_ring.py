@@ -106,8 +106,8 @@ def inner_values():
 def test_inner_figures_from_the_edges():
     figures = ring.inner_figures(inner_values(), VDD)
     assert figures["t_rt"] == pytest.approx(1e-9)
-    assert figures["t_pass_a_ym_high"] == pytest.approx(0.4e-9)
-    assert figures["t_pass_b_ym_high"] == pytest.approx(0.6e-9)
+    assert figures["t_pass_a_from_low"] == pytest.approx(0.4e-9)
+    assert figures["t_pass_b_from_low"] == pytest.approx(0.6e-9)
     assert figures["energy_return"] == pytest.approx(1e-13 * VDD / ring.PERIODS)
 
 

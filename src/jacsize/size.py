@@ -339,14 +339,6 @@ def start_points(model, number, seed, starts):
     return [(low + high) / 2] + [low + (high - low) * random.random(len(low)) for _ in range(starts)]
 
 
-def explore(context, number, choices, seed, starts):
-    """The best of a few starts for one combination of choices, the first of equal ones."""
-    evaluator = Evaluator(context, choices)
-    points = start_points(context.model, number, seed, starts)
-    values, found = max((attempt(evaluator, point) for point in points), key=lambda item: item[1])
-    return found, number, choices, values
-
-
 _shared = {}
 
 
@@ -404,6 +396,7 @@ def search(context, seed=SEED, starts=None, finalists=None, progress=None, worke
         tried = {}
         for number, index, values, found in (entry for task in done for entry in task):
             tried.setdefault(number, {})[index] = (values, found)
+        # each combination keeps its best start, the first of equal ones
         results = []
         for number, choices, _, _ in jobs:
             ordered = [tried[number][index] for index in sorted(tried[number])]

@@ -11,7 +11,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from jacsize import compare, energy, layout, size, spec as specification, units
+from jacsize import compare, layout, size, spec as specification, units
 
 DESIGN = Path(__file__).resolve().parents[1]
 BEGIN = "<!-- ring: begin -->"
@@ -123,15 +123,6 @@ def table(rows):
 
 # THIRD FORM
 
-THIRD_FIGURES = (("t_pass", 1e-12, "ps"), ("t_pass_a", 1e-12, "ps"), ("t_pass_b", 1e-12, "ps"),
-                 ("t_rt", 1e-12, "ps"), ("energy_ring", 1e-15, "fJ"), ("energy_return", 1e-15, "fJ"),
-                 ("t_pass_a_ym_high", 1e-12, "ps"), ("t_pass_b_ym_high", 1e-12, "ps"),
-                 ("t_pass_a_ym_low", 1e-12, "ps"), ("t_pass_b_ym_low", 1e-12, "ps"),
-                 ("bypass_pass_s0", 1e-12, "ps"), ("bypass_pass_s1", 1e-12, "ps"),
-                 ("bypass_rise_s0", 1e-12, "ps"), ("bypass_fall_s0", 1e-12, "ps"),
-                 ("bypass_rise_s1", 1e-12, "ps"), ("bypass_fall_s1", 1e-12, "ps"),
-                 ("alternation_rise", 1e-12, "ps"), ("alternation_fall", 1e-12, "ps"),
-                 ("even_difference", 1e-12, "ps"))
 PARTS = ("mux", "demux", "pol_entry", "pol_exit", "stdc", "ret")   # each on a supply of its own
 INNER_STOP = 60e-9      # s
 BYPASS_STOP = 8e-9
@@ -354,16 +345,12 @@ def inner_copy(values, copy, vdd, where):
 
 
 def inner_figures(values, vdd, where="inner loop"):
-    """The mean of both copies, and the passes of each.
-
-    The copies differ in the level that the mux's outer input YM holds behind its disabled tri-state inverter,
-    high in copy a and low in copy b, and that level shifts the passes by some percent.
-    """
-    high, low = (inner_copy(values, copy, vdd, where) for copy in ("a", "b"))
-    out = {name: (high[name] + low[name]) / 2 for name in high}
+    """The mean of both copies, which start the ring with M low and with M high, and the passes of each."""
+    low, high = (inner_copy(values, copy, vdd, where) for copy in ("a", "b"))
+    out = {name: (low[name] + high[name]) / 2 for name in low}
     for name in ("t_pass_a", "t_pass_b"):
-        out[f"{name}_ym_high"] = high[name]
-        out[f"{name}_ym_low"] = low[name]
+        out[f"{name}_from_low"] = low[name]
+        out[f"{name}_from_high"] = high[name]
     return out
 
 
@@ -711,15 +698,6 @@ def skew_sweep(sizes_path, build=Path("build"), sigmas=SIGMAS):
     with ThreadPoolExecutor(max_workers=3) as pool:
         rows = list(pool.map(one, sorted(sigmas)))
     return rows, zero_of([(sigma, difference) for sigma, difference, _ in rows])
-
-
-def third_table(figures):
-    corners = list(figures)
-    lines = ["| figure | unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
-    for name, scale, unit in THIRD_FIGURES:
-        cells = " | ".join(f"{figures[corner][name] / scale:.2f}" for corner in corners)
-        lines.append(f"| {name} | {unit} | {cells} |")
-    return "\n".join(lines)
 
 
 def main(argv=None):

@@ -162,7 +162,7 @@ The third form's search adds these constraints, and holds the control unit's che
 
 The width ratios hold the hysteresis cell where its equations were compared with simulation. The discrete choices (trigger length, the return's length, coarse segment, varactor buffers) are enumerated. Every combination is screened with SLSQP from the centre of the box and two random starts, and the best eight are searched again from eight more. For that pick a hard shortfall of at most 0.005 counts as met, because two starts can leave a combination a hair short that more starts close. Results are rounded to the 5 nm grid and polished there. Each combination has its own seeded generator, so the result is the same on any number of cores. Sizes are written only when every hard constraint holds and the predictions keep the cascade rule at every corner. Short soft constraints are printed and kept in sizes.toml.
 
-Every start of the third form costs about three times one of the second, so its model asks for less effort: each combination is screened from the centre and one random start, and the best four are searched again from four more. Its SLSQP runs hold every hard margin at 0.002 or more, so that rounding to the grid keeps them met, and the starts of one structure are spread over the cores in pieces of about two for every core. Its varactor buffers are held at two, the number that every attempt of the second form took. One search takes about 7.5 minutes on 8 cores.
+A start of the third form takes 15 to 27 s on one core (scratch runs of single combinations, not kept), so its model asks for less effort: each combination is screened from the centre and one random start, and the best four are searched again from four more. Its SLSQP runs hold every hard margin at 0.002 or more, so that rounding to the grid keeps them met. For either form the search spreads the starts over the cores in pieces of one structure each, about two pieces for every core, so that few structures still fill every core. Its varactor buffers are held at two, the number that every attempt of the second form took. One search took 6.7 to 7.6 minutes on 8 cores (attempts 8 to 11).
 
 ## Control unit of the third form
 

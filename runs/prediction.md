@@ -178,6 +178,18 @@ All four figures lie within 35 % at every corner. The model's energies lie 25 to
 
 The predictions take no wiring and the bench's RT load at every corner. The pass, the bypass pass and the energy must lie within 35 % of the run and the energy within 15 %, and the alternation figures within 3 ps or 35 %, whichever is larger. A miss is listed in `designs/dco/prediction_misses.toml` with its figures.
 
+The return's skew (return_skew_um in `designs/dco/spec.toml`) comes from `designs/dco/benches/ring.py --third designs/dco/sizes_third.toml --skew-sweep`, which runs the inner loop and the closed run of C1 = 1 at tt with the return's first inverter widened on its nmos and narrowed on its pmos by a width shift, the second the other way. At attempt 9's sizes ("Sizing of the DCO", section Attempts) it gave:
+
+| skew (um) | t_a - t_b (ps) | alternation from an entry of half 0 (ps) |
+|---|---|---|
+| -0.040 | -35.86 | -17.96 |
+| -0.020 | -48.03 | -4.58 |
+| 0.000 | -60.01 | +8.64 |
+| +0.020 | -71.93 | +21.91 |
+| +0.040 | -83.92 | +35.08 |
+
+A skew that cancels t_a - t_b lies near -0.10 um, where the alternation would have been about -58 ps, because the elements' arcs and the entry arc left their own share in the run. So the target was set to -0.015 um, the step of the 5 nm grid nearest -0.016 um, where the sweep's slope of the alternation (0.66 ps per nm) cancels the mean of the two alternations of C1 = 1 at zero skew (+8.6 and +12.9 ps in the comparison of those sizes), and the search ran again with it (attempts 10 and 11). At attempt 10's sizes the same sweep gave -29.87, -23.56, -17.33, -11.07 and -4.77 ps of alternation at -0.035, -0.015, +0.005, +0.025 and +0.045 um, so the skew no longer cancels it once the search has moved the other cells, and the model, which holds the alternation within 6 ps, does not resolve the run's (table below).
+
 <!-- ring third: begin -->
 | corner | figure | unit | predicted | schematic run | error | within its bound |
 |---|---|---|---|---|---|---|
@@ -216,14 +228,14 @@ Run by `designs/dco/benches/ring.py --third designs/dco/sizes_third.toml` from t
 
 Listed misses:
 
-- alternation_rise at tt: predicted -13.0 ps against -25.4 ps in the run at the sizes of sizes_third.toml; the run's passes and elements add up to the other sign than the model's
-- alternation_fall at tt: predicted -7.7 ps against -31.1 ps in the run at the sizes of sizes_third.toml; the run's passes and elements add up to the other sign than the model's
-- even_difference at tt: predicted -0.8 ps against -18.6 ps in the run at the sizes of sizes_third.toml; the two periods of an even code differ by the elements' arcs alone, and the exit element's arc from an edge of the inner tri-state differs from the model's by more than from one of the outer tri-state
-- alternation_fall at ss: predicted -22.5 ps against -52.3 ps in the run at the sizes of sizes_third.toml; the run's passes and elements add up to the other sign than the model's
-- even_difference at ss: predicted +5.5 ps against -26.2 ps in the run at the sizes of sizes_third.toml; the two periods of an even code differ by the elements' arcs alone, and the exit element's arc from an edge of the inner tri-state differs from the model's by more than from one of the outer tri-state
-- alternation_rise at ff: predicted -5.9 ps against -31.2 ps in the run at the sizes of sizes_third.toml; the run's passes and elements add up to the other sign than the model's
-- alternation_fall at ff: predicted -6.3 ps against -38.0 ps in the run at the sizes of sizes_third.toml; the run's passes and elements add up to the other sign than the model's
-- even_difference at ff: predicted -5.1 ps against -8.2 ps in the run at the sizes of sizes_third.toml; the two periods of an even code differ by the elements' arcs alone, and the exit element's arc from an edge of the inner tri-state differs from the model's by more than from one of the outer tri-state
+- alternation_rise at tt: predicted -13.0 ps against -25.4 ps in the run at the sizes of sizes_third.toml; the model lies 12.4 ps from the run; the figure is a difference of arcs tens of times longer, and the model does not resolve its parts (the passes of each edge, the entry arc's skew and the elements' arcs) to a few picoseconds
+- alternation_fall at tt: predicted -7.7 ps against -31.1 ps in the run at the sizes of sizes_third.toml; the model lies 23.4 ps from the run; the figure is a difference of arcs tens of times longer, and the model does not resolve its parts (the passes of each edge, the entry arc's skew and the elements' arcs) to a few picoseconds
+- even_difference at tt: predicted -0.8 ps against -18.6 ps in the run at the sizes of sizes_third.toml; the two periods of an even code differ by the elements' arcs alone; the bypass pass, whose mux edges come from the outer tri-state, differs between the values of s by +2.4 ps in the run and +0.4 ps in the model at tt, so most of the error lies in the exit arcs after an edge of the inner tri-state or in the passes of the closed run, which no run has split
+- alternation_fall at ss: predicted -22.5 ps against -52.3 ps in the run at the sizes of sizes_third.toml; the model lies 29.8 ps from the run; the figure is a difference of arcs tens of times longer, and the model does not resolve its parts (the passes of each edge, the entry arc's skew and the elements' arcs) to a few picoseconds
+- even_difference at ss: predicted +5.5 ps against -26.2 ps in the run at the sizes of sizes_third.toml; the two periods of an even code differ by the elements' arcs alone; the bypass pass, whose mux edges come from the outer tri-state, differs between the values of s by +2.4 ps in the run and +0.4 ps in the model at tt, so most of the error lies in the exit arcs after an edge of the inner tri-state or in the passes of the closed run, which no run has split
+- alternation_rise at ff: predicted -5.9 ps against -31.2 ps in the run at the sizes of sizes_third.toml; the model lies 25.3 ps from the run; the figure is a difference of arcs tens of times longer, and the model does not resolve its parts (the passes of each edge, the entry arc's skew and the elements' arcs) to a few picoseconds
+- alternation_fall at ff: predicted -6.3 ps against -38.0 ps in the run at the sizes of sizes_third.toml; the model lies 31.7 ps from the run; the figure is a difference of arcs tens of times longer, and the model does not resolve its parts (the passes of each edge, the entry arc's skew and the elements' arcs) to a few picoseconds
+- even_difference at ff: predicted -5.1 ps against -8.2 ps in the run at the sizes of sizes_third.toml; the two periods of an even code differ by the elements' arcs alone; the bypass pass, whose mux edges come from the outer tri-state, differs between the values of s by +2.4 ps in the run and +0.4 ps in the model at tt, so most of the error lies in the exit arcs after an edge of the inner tri-state or in the passes of the closed run, which no run has split
 <!-- ring third: end -->
 
 ## Hand calculations and second simulations
