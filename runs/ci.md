@@ -12,6 +12,7 @@ Each landing records the time of one whole `.ci/run` on a clean clone with an em
 | mismatch in the sizing model | 663a34d | chip kind, Debian 13 | 8 (`nproc`) | 614 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells at the new searched sizes and dco_control; 826 pytest cases pass, 1 listed miss |
 | sizing for the opened window (issue still open) | 2f59c53 | chip kind, Debian 13 | 8 (`nproc`) | 918 s | SIGNOFF OPEN, drc, lvs and pex passing for the five delay cells (dco_cts and dco_ret added) and dco_control; 870 pytest cases pass, 1 listed miss |
 | timed testbench with every cell delay, budgets from the prediction | 953504a | chip kind, Debian 13 | 8 (`nproc`) | 1040 s | SIGNOFF OPEN, drc, lvs and pex passing for the five delay cells and dco_control; 883 pytest cases pass, 1 listed miss; the timed testbench passes at every corner |
+| third form of the CCDS in the sizing model | ee91b24 | chip kind, Debian 13 | 8 (`nproc`) | 1111 s | SIGNOFF OPEN, drc, lvs and pex passing for the five delay cells and dco_control; 1030 pytest cases pass, 1 listed miss; the third form's search gives sizes_third.toml again, and its ring bench passes with eight listed misses of the alternation |
 
 The run installs the Python dependencies into a new virtual environment, so its time includes their download.
 
@@ -24,3 +25,5 @@ Since the landing of the control unit for the opened window, the timing study ru
 Since the mismatch landing, `make test` also measures the Pelgrom coefficients (one ngspice run at tt, about 70 s on one core), compiles the spread of every step into the search (the search now takes about 3 minutes on 8 cores), and holds the predicted spreads to 40 mismatch samples of the extracted cells at tt (about 90 s on 8 cores).
 
 Since the landing of the sizing for the opened window, the search compiles 18 structures with the control unit's checks and takes about 7 minutes on 8 cores, `make test` runs the inner ring at three corners, and sign-off covers five delay cells.
+
+Since the landing of the third form's sizing, `make test` holds the committed sizes file to an evaluation of its own sizes instead of searching again, runs the third form's search, the one full search left (6.7 to 7.6 minutes on 8 cores in the recorded attempts), runs the third form's ring bench (five decks at three corners at once, 2.2 minutes when it first ran on attempt 11's sizes), and the model's new tests compile the third form's figures at tt.
