@@ -284,15 +284,22 @@ class FakeLibrary:
 
 
 def fake_units():
-    return {name: units.Units(name, 1.2, {"r_n_130": value, "r_p_130": 2 * value})
-            for name, value in (("tt", 2335.0), ("ss", 3861.0), ("ff", 1571.0))}
+    """The recorded tt figures at every corner, the unit drive resistances of ss and ff scaled as the kit's."""
+    raw = units.parse((CASES / "units_tt.log").read_text(), "tt")
+    figures = units.derive(raw, 1.2, "tt")
+    out = {}
+    for name, scale in (("tt", 1.0), ("ss", 3861.0 / 2335.0), ("ff", 1571.0 / 2335.0)):
+        found = dict(figures, r_n_130=figures["r_n_130"] * scale, r_p_130=figures["r_p_130"] * scale)
+        out[name] = units.Units(name, 1.2, found)
+    return out
 
 
-def measured(drop=None, garble=None):
+def measured(drop=None, garble=None, **changes):
     found = {name: DECK[name] for name in MODULE.DECK_FIGURES}
     found.pop(drop, None)
     if garble:
         found[garble] = "nan"
+    found.update(changes)
     return {"flop_toggle": {"flop_energy": 5.15e-14}, "short_circuit": found}
 
 
@@ -301,6 +308,37 @@ def test_settings_scale_the_hand_over_as_a_pass():
     assert found[MODULE.handover_time] == pytest.approx(96e-12 * 3861.0 / 2335.0, rel=1e-9)
     assert found[MODULE.exit_pin] == 5.7e-15
     assert found[MODULE.exit_energy] == pytest.approx(12e-15 + MODULE.EXIT_LOAD * 1.08 ** 2, rel=1e-9)
+
+
+def node_energy(kind, length=None):
+    """The model's C V^2 of the deck's stage at tt, the least energy that the deck may report for it."""
+    known = unit_values()
+    charge = float(sp.sympify(MODULE.short_circuit(kind, length) * 2.5 - MODULE.stage_energy[
+        f"{kind}_{MODULE.tag(0.13 if length is None else length)}"]).xreplace(known))
+    return -charge
+
+
+@pytest.mark.parametrize("share, met", [(1.001, True), (0.999, False)])
+def test_a_stage_below_its_node_charge_fails(share, met):
+    least = node_energy("inv", 0.3)
+    given = measured(e_inv_300=least * share)
+    if met:
+        THIRD.settings(SPEC, "tt", FakeLibrary(), given, units=fake_units())
+    else:
+        with pytest.raises(SpecError, match="inv_300 stage draws .* less than the model's C V\\^2"):
+            THIRD.settings(SPEC, "tt", FakeLibrary(), given, units=fake_units())
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("factor, met", [(1.99, True), (2.01, False), (0.51, True), (0.49, False)])
+def test_a_stage_delay_past_twice_or_half_the_model_fails(edge, factor, met):
+    rise, fall = (float(sp.sympify(value).xreplace(unit_values())) for value in MODULE.chain_prediction("tristate"))
+    given = measured(**{f"d_tristate_130_{edge}": (rise if edge == "rise" else fall) * factor})
+    if met:
+        THIRD.settings(SPEC, "tt", FakeLibrary(), given, units=fake_units())
+    else:
+        with pytest.raises(SpecError, match=f"tristate_130 stage's {edge} delay is"):
+            THIRD.settings(SPEC, "tt", FakeLibrary(), given, units=fake_units())
 
 
 @pytest.mark.parametrize("drop, garble, message", [
@@ -391,6 +429,15 @@ def test_shortest_pass_gives_the_row_power():
     other = figures["power"] - ring / figures["t_rt"]
     assert other + ring / (2 * window["t_pass_shortest"]["row"]) == pytest.approx(200e-6, rel=1e-9)
     assert other + ring / (2 * window["t_pass_shortest"]["target"]) == pytest.approx(150e-6, rel=1e-9)
+
+
+def test_a_power_bound_that_the_rest_reaches_leaves_no_pass():
+    figures = tt()
+    rest = figures["power"] - figures["energy_rt"] / figures["t_rt"] * figures["inner_share"]
+    found = THIRD.window({"tt": dict(figures, power=figures["power"] + 200e-6 - rest)}, SPEC)
+    assert found["t_pass_shortest"] == {"row": None, "target": None}
+    lines = THIRD.window_lines(found)
+    assert "the power row needs no pass, because the rest of the power reaches it" in lines[1]
 
 
 @pytest.mark.parametrize("nominal, sampled", [(1.5, 1.3), (1.3, 1.5)])

@@ -1810,6 +1810,7 @@ def third_settings(spec, corner, library, measured, units=None):
             raise spec_error(f"{corner}: the short-circuit deck printed no {name}")
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise spec_error(f"{corner}: the short-circuit deck's {name} = {value!r} is not a positive number")
+    check_deck(corner, found, units[corner].figures, point.vdd)
     return {
         **out,
         handover_time: spec.target("handover_ps") * 1e-12 * scale,
@@ -1819,6 +1820,32 @@ def third_settings(spec, corner, library, measured, units=None):
         **{stage_energy[kind]: found[f"e_{kind}"] for kind in SHORT_CIRCUIT},
         **{stage_delay[name]: found[f"d_{name}"] for name in stage_delay},
     }
+
+
+CALIBRATION_RANGE = (0.5, 2.0)     # measured over predicted stage delay that the deck may give
+
+
+def check_deck(corner, found, figures, supply):
+    """Fail unless every stage of the deck draws at least the model's C V^2 of its node and lies within a
+    factor of two of the model's delay on both edges: a stage below its node's charge or a swapped edge would
+    otherwise pass into the ring's energy and delays unseen."""
+    values = {sp.Symbol(name, real=True): value for name, value in figures.items()}
+    values[vdd] = supply
+    values.update({stage_energy[kind]: found[f"e_{kind}"] for kind in SHORT_CIRCUIT})
+    values.update({stage_delay[name]: found[f"d_{name}"] for name in stage_delay})
+    low, high = CALIBRATION_RANGE
+    for name in SHORT_CIRCUIT:
+        kind, length = name.rsplit("_", 1)
+        length = int(length) / 1000
+        term = float(sp.sympify(short_circuit(kind, length)).xreplace(values))
+        if not term >= 0:
+            raise spec_error(f"{corner}: the deck's {name} stage draws {found[f'e_{name}'] * 1e15:.2f} fJ per cycle, "
+                             f"less than the model's C V^2 of its node ({term * 1e15:+.3f} fJ per um of width left)")
+        for edge, scale in calibration(kind, length).items():
+            factor = float(sp.sympify(scale).xreplace(values))
+            if not low <= factor <= high:
+                raise spec_error(f"{corner}: the deck's {name} stage's {edge} delay is {factor:.2f} times the model's, "
+                                 f"outside {low} to {high}")
 
 
 def third_constraints(spec):
@@ -1851,7 +1878,8 @@ def third_window(figures_by_corner, spec):
     shortest = {}
     for label, bound in (("row", row_bound(spec, "power_10mhz", "max")[0]),
                          ("target", spec.target("power_target_uw") * 1e-6)):
-        shortest[label] = tt["energy_rt"] * tt["inner_share"] / (2 * (bound - other))
+        # where the rest of the power alone reaches the bound, no pass meets it
+        shortest[label] = tt["energy_rt"] * tt["inner_share"] / (2 * (bound - other)) if bound > other else None
     longest = {}
     bound, bound_mc = spec.row("cover_cts").min, spec.row("cover_cts_mc").min
     for corner, f in figures_by_corner.items():
@@ -1863,9 +1891,13 @@ def third_window(figures_by_corner, spec):
 
 
 def third_window_lines(window):
+    def needs(value):
+        return "no pass, because the rest of the power reaches it" if value is None else \
+            f"a pass of at least {value * 1e12:.0f} ps"
+
     lines = [f"Design window at tt, in passes (the sized pass is {window['t_pass'] * 1e12:.0f} ps):",
-             f"- the power row needs a pass of at least {window['t_pass_shortest']['row'] * 1e12:.0f} ps, and the "
-             f"power target one of at least {window['t_pass_shortest']['target'] * 1e12:.0f} ps"]
+             f"- the power row needs {needs(window['t_pass_shortest']['row'])}, and the power target "
+             f"{needs(window['t_pass_shortest']['target'])}"]
     for corner, longest in window["t_pass_longest"].items():
         lines.append(f"- the cascade at {corner} allows a pass of up to {longest * 1e12:.0f} ps (as its tt equivalent)")
     lines.append(f"- the largest LSB at tt that meets the LSB row at every corner is "

@@ -20,7 +20,7 @@ Between half periods RT is the complement of ENTRY while s = 0 and equals ENTRY 
 
 ## Mux
 
-Two tri-state inverters drive the mux output M, the inner one from the return (enabled while MUX_SEL is high) and the outer one from the entry element (enabled while MUX_SEL is low). Every tri-state inverter of the stage has its enable devices at the output and its signal devices at the rail, so that a disabled stage keeps its output apart from the level at its input. The first ring bench, with the signal devices at the output, showed why: the level that the disabled outer stage's input held moved the inner passes by about 5 %, and that level changes with s.
+Two tri-state inverters drive the mux output M, the inner one from the return (enabled while MUX_SEL is high) and the outer one from the entry element (enabled while MUX_SEL is low). Every tri-state inverter of the stage has its enable devices at the output and its signal devices at the rail, so that a disabled stage keeps its output apart from the level at its input. A run of the ring bench on provisional sizes with the signal devices at the output (a scratch run before the search, not kept) showed why: the level that the disabled outer stage's input held moved the inner passes by about 5 %, and that level changes with s.
 
 ## Demux
 

@@ -31,7 +31,7 @@ Every figure comes from one short ngspice run per corner on the kit's models (co
 | feedback fight | period step of a hysteresis cell of unit sizes in a chain of its own kind, for a fast and a slow cell |
 | flop toggle | supply energy of the kit's sg13g2_dfrbp_1 toggling with D from Q_N, its Q loaded by a second flop's clock pin, for the flops that toggle in every half period |
 | control unit per count and its load on RT | the routed unit's energy per count and the charge that the ring drives into RT per round trip at tt, from its energy bench, recorded in `designs/dco/control/energy.toml` (124.4 fJ and 11.21 fC); the energy is taken at the other corners in proportion to the square of the supply |
-| stage energy and stage delay of each kind (third form) | the third stage of a chain of five of its own kind, on a supply of its own: energy per cycle, and the delay of its rising and falling output (`designs/dco/benches/short_circuit.sp`: inverters at 0.13 to 0.8 um, 1/1.5 um wide; a tri-state inverter held enabled, its enable at the output; triggers at 0.2 to 0.4 um) |
+| stage energy and stage delay of each kind (third form) | the third stage of a chain of five of its own kind, on a supply of its own: energy per cycle, and the delay of its rising and falling output (`designs/dco/benches/short_circuit.sp`: inverters at 0.13 to 0.8 um, 1/1.5 um wide; a tri-state inverter held enabled, its enable at the output; triggers at 0.2 to 0.4 um); the settings fail unless every stage draws at least the model's C V^2 of its node and its delays lie within a factor of two of the model's on both edges |
 | both-edge exit of the third form's control unit | a hand figure from the corner's Liberty until the unit is built: the input capacitance of sg13g2_xor2_1's A pin on RT, and per round trip its rise and fall internal energy from A (B low) at a 100 ps slew into 4 fF, with those 4 fF charged once |
 
 ## Cell equations
