@@ -12,7 +12,7 @@ Each landing records the time of one whole `.ci/run` on a clean clone with an em
 | mismatch in the sizing model | 663a34d | chip kind, Debian 13 | 8 (`nproc`) | 614 s | SIGNOFF OPEN, drc, lvs and pex passing for the three delay cells at the new searched sizes and dco_control; 826 pytest cases pass, 1 listed miss |
 | sizing for the opened window (issue still open) | 2f59c53 | chip kind, Debian 13 | 8 (`nproc`) | 918 s | SIGNOFF OPEN, drc, lvs and pex passing for the five delay cells (dco_cts and dco_ret added) and dco_control; 870 pytest cases pass, 1 listed miss |
 | timed testbench with every cell delay, budgets from the prediction | 953504a | chip kind, Debian 13 | 8 (`nproc`) | 1040 s | SIGNOFF OPEN, drc, lvs and pex passing for the five delay cells and dco_control; 883 pytest cases pass, 1 listed miss; the timed testbench passes at every corner |
-| third form of the CCDS in the sizing model | ee91b24 | chip kind, Debian 13 | 8 (`nproc`) | 1111 s | SIGNOFF OPEN, drc, lvs and pex passing for the five delay cells and dco_control; 1030 pytest cases pass, 1 listed miss; the third form's search gives sizes_third.toml again, and its ring bench passes with eight listed misses of the alternation |
+| third form of the CCDS in the sizing model | caec3c3 | chip kind, Debian 13 | 8 (`nproc`) | 1160 s | SIGNOFF OPEN, drc, lvs and pex passing for the five delay cells and dco_control; 1041 pytest cases pass, 1 listed miss; the third form's search gives sizes_third.toml again, and its ring bench passes with eight listed misses of the alternation |
 
 The run installs the Python dependencies into a new virtual environment, so its time includes their download.
 
