@@ -128,9 +128,11 @@ mismatch: views layout | $(VENV)/.installed
 
 # TESTS
 # The committed sizes must give their own sizes file and views again, and the third form's search must give
-# sizes_third.toml again; the cell predictions are then held to the schematic testbench at every corner and
-# their spreads to 40 mismatch samples at tt, the inner ring of both forms to its schematic run, and the
-# control unit's budgets to the prediction and the unit to its testbench and timing study.
+# sizes_third.toml again, or, on a host whose floating-point kernels end the search on other grid points, a
+# sizes_third.toml that its own evaluation gives and whose score lies within the search's tolerance; the cell
+# predictions are then held to the schematic testbench at every corner and their spreads to 40 mismatch
+# samples at tt, the inner ring of both forms to its schematic run, and the control unit's budgets to the
+# prediction and the unit to its testbench and timing study.
 test: setup
 	$(PY) -m pytest -q
 	$(JACSIZE) size $(DESIGN) --evaluate --check --quiet

@@ -292,6 +292,69 @@ def test_check_without_a_sizes_file_fails(tmp_path, monkeypatch, capsys):
     assert not (design / "sizes.toml").exists()
 
 
+
+# A SEARCH THAT ENDS ON OTHER SIZES
+
+@pytest.mark.parametrize("found, kept, gap", [((0.0, -0.5), (0.0, -0.503), 0.003), ((0.0, -0.503), (0.0, -0.5), 0.003),
+                                              ((-0.01, -0.5), (0.0, -0.502), 0.01), ((0.0, -0.502), (-0.01, -0.5), 0.01)])
+def test_score_gap_takes_the_larger_part_in_both_orders(found, kept, gap):
+    assert size.score_gap(found, kept) == pytest.approx(gap)
+
+
+def neighbour_file(tmp_path, monkeypatch, capsys):
+    """A sizes file that is the evaluation of sizes one grid step from the search's, and the gap of its score."""
+    design = copy_design(tmp_path)
+    assert command(monkeypatch, design, FEASIBLE)[0] == 0
+    path = design / "sizes.toml"
+    searched = path.read_text()
+    edited, count = re.subn(r"(MN1 = \{ w = )([0-9.]+)", lambda m: f"{m[1]}{float(m[2]) + 0.005:.3f}", searched)
+    assert count == 1
+    path.write_text(edited)
+    found = context(FEASIBLE, design=design, model=size.load_model(design))
+    assert command(monkeypatch, design, FEASIBLE, "--evaluate")[0] == 0
+    capsys.readouterr()
+    held = size.evaluate(found, *size.read_sizes(found, path))
+    result = size.search(found, workers=1)
+    assert size.sizes_text(found, result) == searched and path.read_text() != searched
+    gap = size.score_gap(result.score, held.score)
+    assert gap > 0
+    return design, path, gap
+
+
+@pytest.mark.parametrize("factor, code", [(1.001, 0), (0.999, 1)])
+def test_check_holds_a_neighbour_file_only_within_the_score_tolerance(tmp_path, monkeypatch, capsys, factor, code):
+    design, path, gap = neighbour_file(tmp_path, monkeypatch, capsys)
+    kept = path.read_text()
+    monkeypatch.setattr(size, "SCORE_TOLERANCE", gap * factor)
+    assert command(monkeypatch, design, FEASIBLE, "--check")[0] == code
+    out = capsys.readouterr().out
+    assert "is not the text that the search gives on this host" in out
+    if code == 0:
+        assert "within" in out and "to within the search's score tolerance" in out
+    else:
+        assert "more than" in out and f"Out of date with the search: {path}" in out
+    assert path.read_text() == kept
+
+
+def test_check_refuses_a_file_that_its_evaluation_does_not_give(tmp_path, monkeypatch, capsys):
+    design, path, gap = neighbour_file(tmp_path, monkeypatch, capsys)
+    text, count = re.subn(r"(?m)^worst = .*$", "worst = 0.9999", path.read_text())
+    assert count == 1
+    path.write_text(text)
+    monkeypatch.setattr(size, "SCORE_TOLERANCE", 10.0)
+    assert command(monkeypatch, design, FEASIBLE, "--check")[0] == 1
+    out = capsys.readouterr().out
+    assert "the file is not what an evaluation of its sizes gives" in out and "Out of date with the search" in out
+
+
+def test_check_of_a_garbled_file_fails(tmp_path, monkeypatch, capsys):
+    design = copy_design(tmp_path)
+    (design / "sizes.toml").write_text("[inv\nMN1 = \n")
+    assert command(monkeypatch, design, FEASIBLE, "--check")[0] == 1
+    assert "cannot read" in capsys.readouterr().err
+    assert (design / "sizes.toml").read_text() == "[inv\nMN1 = \n"
+
+
 # SIZES FILE
 
 def written(tmp_path, feasible, edit=None):

@@ -50,11 +50,17 @@ def run_size(args):
     if args.check:
         committed = path.read_text() if path.exists() else ""
         stale = [str(path)] if committed != text else []
+        held = False
+        if stale and committed and not args.evaluate:
+            held, reason = size.stands_for_search(context, path, result)
+            print(f"\n{path} is not the text that the search gives on this host: {reason}.")
+            stale = [] if held else stale
         stale += [str(view) for view in emit.stale(Path(args.design))] if views else []
         if stale:
             print(f"\nOut of date with {source}: " + ", ".join(stale))
             return 1
-        print(f"\n{path}{' and the views are' if views else ' is'} what {source} gives.")
+        print(f"\n{path}{' and the views are' if views else ' is'} what {source} gives"
+              + (", to within the search's score tolerance." if held else "."))
         return 0
 
     path.write_text(text)

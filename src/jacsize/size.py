@@ -26,6 +26,11 @@ SCREENING_STARTS = 2   # random starts for every combination, besides the centre
 FINALISTS = 8       # combinations of choices that are searched again after screening
 SCREEN_TOLERANCE = 0.005   # a hard shortfall at screening that the finalists' longer search can still close
 ITERATIONS = 300
+# The search's continuous steps take their last bits from the host's floating-point kernels (numpy's vector
+# loops and the BLAS under SLSQP), so on another host it can end on neighbouring grid points. A committed sizes
+# file then stands for the search where it is what an evaluation of its sizes gives and the search's score lies
+# within SCORE_TOLERANCE of the file's in both parts (a margin is a fraction of its limit).
+SCORE_TOLERANCE = 0.001
 
 
 class SizeError(Exception):
@@ -530,6 +535,32 @@ def sizes_text(context, result):
     lines += [f'    "{describe(item)}",' for item in binding(result)]
     lines += ["]", ""]
     return "\n".join(lines)
+
+
+def score_gap(found, kept):
+    """The larger of the two gaps between the parts of two scores."""
+    return max(abs(first - second) for first, second in zip(found, kept))
+
+
+def stands_for_search(context, path, result, tolerance=None):
+    """Whether the sizes file at path stands for a search's result that differs from it in text: the file must be
+    what an evaluation of its sizes gives, and both parts of the search's score must lie within tolerance
+    (SCORE_TOLERANCE unless given) of the file's. Returns that and the reason. A file that cannot be read raises
+    SizeError."""
+    tolerance = SCORE_TOLERANCE if tolerance is None else tolerance
+    try:
+        committed = Path(path).read_text()
+    except OSError as error:
+        raise SizeError(f"cannot read {path}: {error}") from error
+    held = evaluate(context, *read_sizes(context, path))
+    if sizes_text(context, held) != committed:
+        return False, "the file is not what an evaluation of its sizes gives"
+    gap = score_gap(result.score, held.score)
+    scores = (f"the search's score is ({result.score[0]:+.5f}, {result.score[1]:+.5f}) and the file's "
+              f"({held.score[0]:+.5f}, {held.score[1]:+.5f})")
+    if gap > tolerance:
+        return False, f"{scores}, {gap:.5f} apart, more than {tolerance}"
+    return True, f"{scores}, {gap:.5f} apart, within {tolerance}"
 
 
 def read_sizes(context, path):

@@ -24,7 +24,7 @@ The control unit is Verilog in `designs/dco/rtl/`. Yosys maps it to sg13g2_stdce
     make dco     # builds the views and layouts of the DCO and runs its sign-off
     make test    # the unit tests and the whole sign-off, as CI runs them
 
-Both commands do their own set-up: they check the tools below and install the Python package with its dependencies into `build/venv`. `make dco` prints the predicted figures of the committed sizes and stops if they break the cascade rule. `make test` runs the unit tests, requires the committed sizes file and schematics to be what an evaluation of the committed sizes gives, runs the third form's search again and requires `sizes_third.toml`, holds the cell predictions to the schematic testbench at tt, ss and ff and their spreads to 40 mismatch samples of the extracted cells at tt, holds the inner ring's predicted round trip, return delay and energies to its schematic run and the third form's pass, bypass pass, energy and alternation to its own, runs the control unit's testbench on its RTL and on its routed netlist, holds the routed block to its timing budgets and to its recorded worst paths and its energy per count to the hand and Liberty figures and to the recorded figure that the sizing reads, and runs the whole sign-off. `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`.
+Both commands do their own set-up: they check the tools below and install the Python package with its dependencies into `build/venv`. `make dco` prints the predicted figures of the committed sizes and stops if they break the cascade rule. `make test` runs the unit tests, requires the committed sizes file and schematics to be what an evaluation of the committed sizes gives, runs the third form's search again and requires `sizes_third.toml`, or on a host that rounds the search differently a file that is its own sizes' evaluation and scores within the search's tolerance, holds the cell predictions to the schematic testbench at tt, ss and ff and their spreads to 40 mismatch samples of the extracted cells at tt, holds the inner ring's predicted round trip, return delay and energies to its schematic run and the third form's pass, bypass pass, energy and alternation to its own, runs the control unit's testbench on its RTL and on its routed netlist, holds the routed block to its timing budgets and to its recorded worst paths and its energy per count to the hand and Liberty figures and to the recorded figure that the sizing reads, and runs the whole sign-off. `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`.
 
 Other targets:
 

@@ -267,7 +267,7 @@ The control unit's budgets in `designs/dco/control/timing.toml` and `loops.toml`
 
 ## Third form's result
 
-The third form's sizes in `designs/dco/sizes_third.toml` come from attempt 11, `jacsize size designs/dco --form third`, which took 6.7 minutes on 8 cores. They meet every hard constraint, and `make test` runs the search again and requires the same file. The choices are a 0.2 um trigger, a 0.3 um return skewed by -0.015 um, coarse segments of two cells with one enabled, and two varactor buffers. The figures at every corner, as `jacsize predict designs/dco --form third` prints them:
+The third form's sizes in `designs/dco/sizes_third.toml` come from attempt 11, `jacsize size designs/dco --form third`, which took 6.7 minutes on 8 cores. They meet every hard constraint, and `make test` runs the search again and requires the same file, or, where the search ends on other grid points, a file that is what an evaluation of its own sizes gives and whose score lies within 0.001 of the search's in both parts (`jacsize.size.SCORE_TOLERANCE`, a margin being a fraction of its limit). The search's continuous steps take their last bits from the host's floating-point kernels: on a host with AVX-512 (`lscpu`), the search ended 5 nm from the committed sizes on 12 devices, with a soft score of -0.627640 against the file's -0.627653, 0.000013 apart (one run of `jacsize size designs/dco --form third` on that host, 13.7 minutes on 8 cores, its file not kept), and two repeats there showed where the bits come from: with numpy's AVX-512 loops turned off the search ended on the same sizes, and with OpenBLAS also held to its Haswell kernels on sizes of its own again (neither file kept). The choices are a 0.2 um trigger, a 0.3 um return skewed by -0.015 um, coarse segments of two cells with one enabled, and two varactor buffers. The figures at every corner, as `jacsize predict designs/dco --form third` prints them:
 
 | figure | unit | tt | ss | ff |
 |---|---|---|---|---|
