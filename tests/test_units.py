@@ -379,6 +379,14 @@ def test_deck_results_are_cached(kit, divider, monkeypatch):
     assert units.run_deck(path, CORNERS, build=build, names=("divide",)) == result
 
 
+def test_deck_past_the_time_out_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(KIT.parent))
+    monkeypatch.setenv("PDK", units.KIT)
+    monkeypatch.setattr(units, "TIMEOUT_S", 0.001)
+    with pytest.raises(UnitsError, match="tt: ngspice did not run: .*timed out"):
+        units.simulate(tmp_path, DIVIDER.format(vdd=1.2), "tt")
+
+
 def test_deck_records_its_run_time(divider):
     _, _, result = divider
     assert all(values[units.RUN_SECONDS] >= 0 for values in result.values())
