@@ -13,6 +13,7 @@ Each landing records the time of one whole `.ci/run` on a clean clone with an em
 | sizing for the opened window (issue still open) | 2f59c53 | chip kind, Debian 13 | 8 (`nproc`) | 918 s | SIGNOFF OPEN, drc, lvs and pex passing for the five delay cells (dco_cts and dco_ret added) and dco_control; 870 pytest cases pass, 1 listed miss |
 | timed testbench with every cell delay, budgets from the prediction | 953504a | chip kind, Debian 13 | 8 (`nproc`) | 1040 s | SIGNOFF OPEN, drc, lvs and pex passing for the five delay cells and dco_control; 883 pytest cases pass, 1 listed miss; the timed testbench passes at every corner |
 | third form of the CCDS in the sizing model | caec3c3 | chip kind, Debian 13 | 8 (`nproc`) | 1160 s | SIGNOFF OPEN, drc, lvs and pex passing for the five delay cells and dco_control; 1041 pytest cases pass, 1 listed miss; the third form's search gives sizes_third.toml again, and its ring bench passes with eight listed misses of the alternation |
+| documents of the control unit's shortest round trip, EN at power-up and the load on ENTRY; the third form's search held up to the host's rounding; the kit runs' hang guard at 900 s | fa1fc2c | chip kind, Debian 13, an AVX-512 Xeon at 2.0 GHz (`lscpu`) | 8 (`nproc`) | 2575 s | SIGNOFF OPEN, drc, lvs and pex passing for the five delay cells and dco_control; 1050 pytest cases pass, 1 listed miss; the third form's search ends on sizes 0.00001 in score from sizes_third.toml, within the tolerance of 0.001 |
 
 The run installs the Python dependencies into a new virtual environment, so its time includes their download.
 
@@ -27,3 +28,5 @@ Since the mismatch landing, `make test` also measures the Pelgrom coefficients (
 Since the landing of the sizing for the opened window, the search compiles 18 structures with the control unit's checks and takes about 7 minutes on 8 cores, `make test` runs the inner ring at three corners, and sign-off covers five delay cells.
 
 Since the landing of the third form's sizing, `make test` holds the committed sizes file to an evaluation of its own sizes instead of searching again, runs the third form's search, the one full search left (6.7 to 7.6 minutes on 8 cores in the recorded attempts), runs the third form's ring bench (five decks at three corners at once, 2.2 minutes when it first ran on attempt 11's sizes), and the model's new tests compile the third form's figures at tt.
+
+The run at fa1fc2c took over twice as long as the one before it on a host of the same kind. On this host the third form's search took 12.6 to 13.7 minutes, and the control unit's energy deck took 287 s when ngspice ran it by hand (147 s in the run of the control unit for the opened window).
