@@ -93,7 +93,7 @@ Severity is high when a row of the specification fails or the block does not wor
      - high
      - The counter loads C1 and counts down, and its reload between exit and re-entry is budgeted at ss.
      - ``jacsize logic designs/dco`` at loads 2^n - 1, 2^n and 2^n + 1, the timing study, and the transistor-level counter on dco_ccds.
-     - open, advanced: met in logic and in STA, with the exit taken by the armed gate and a prime latch. The ripple into the decode had not been timed: the timed testbench, once its cell models kept their delays, failed it with the plan's round trip and passes with the predicted one (prime set-up slack 159, 309 and 70 ps at tt, ss and ff), and the study now times it as a chain of paths, met with 145.8, 290.1 and 57.4 ps to spare in half 1 ("Control unit of the DCO", section Budgets from the prediction). Those checks need a round trip of at least about 892, 1404 and 590 ps at tt, ss and ff, which the committed inner ring reaches only with the prediction's wiring; with no wiring on the mux and demux a transistor-level ring miscounts at tt and ss. The transistor-level runs wait. Pending row jacsize:counter.
+     - open, advanced: met in logic and in STA, with the exit taken by the armed gate and a prime latch. The ripple into the decode had not been timed: the timed testbench, once its cell models kept their delays, failed it with the plan's round trip and passes with the predicted one (prime set-up slack 159, 309 and 70 ps at tt, ss and ff), and the study now times it as a chain of paths, met with 145.8, 290.1 and 57.4 ps to spare in half 1 ("Control unit of the DCO", section Budgets from the prediction). Those checks need a round trip of at least about 892, 1404 and 590 ps at tt, ss and ff, which the committed inner ring reaches only with the prediction's wiring; with no wiring on the mux and demux a transistor-level ring miscounts at tt and ss (a run outside the project's benches, not kept; same section). The transistor-level runs wait. Pending row jacsize:counter.
    * - W1 with C1 applied whole, no t_rt fits
      - high
      - C1 is split over the two half periods, so the CCDS step is t_rt, and the window holds the hand-over.

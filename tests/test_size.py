@@ -292,7 +292,6 @@ def test_check_without_a_sizes_file_fails(tmp_path, monkeypatch, capsys):
     assert not (design / "sizes.toml").exists()
 
 
-
 # A SEARCH THAT ENDS ON OTHER SIZES
 
 @pytest.mark.parametrize("found, kept, gap", [((0.0, -0.5), (0.0, -0.503), 0.003), ((0.0, -0.503), (0.0, -0.5), 0.003),
@@ -301,7 +300,7 @@ def test_score_gap_takes_the_larger_part_in_both_orders(found, kept, gap):
     assert size.score_gap(found, kept) == pytest.approx(gap)
 
 
-def neighbour_file(tmp_path, monkeypatch, capsys):
+def neighbour_file(tmp_path, monkeypatch, capsys, feasible):
     """A sizes file that is the evaluation of sizes one grid step from the search's, and the gap of its score."""
     design = copy_design(tmp_path)
     assert command(monkeypatch, design, FEASIBLE)[0] == 0
@@ -310,20 +309,19 @@ def neighbour_file(tmp_path, monkeypatch, capsys):
     edited, count = re.subn(r"(MN1 = \{ w = )([0-9.]+)", lambda m: f"{m[1]}{float(m[2]) + 0.005:.3f}", searched)
     assert count == 1
     path.write_text(edited)
-    found = context(FEASIBLE, design=design, model=size.load_model(design))
-    assert command(monkeypatch, design, FEASIBLE, "--evaluate")[0] == 0
+    code, found = command(monkeypatch, design, FEASIBLE, "--evaluate")
+    assert code == 0 and path.read_text() != searched
     capsys.readouterr()
     held = size.evaluate(found, *size.read_sizes(found, path))
-    result = size.search(found, workers=1)
-    assert size.sizes_text(found, result) == searched and path.read_text() != searched
-    gap = size.score_gap(result.score, held.score)
+    gap = size.score_gap(feasible[1].score, held.score)
     assert gap > 0
     return design, path, gap
 
 
 @pytest.mark.parametrize("factor, code", [(1.001, 0), (0.999, 1)])
-def test_check_holds_a_neighbour_file_only_within_the_score_tolerance(tmp_path, monkeypatch, capsys, factor, code):
-    design, path, gap = neighbour_file(tmp_path, monkeypatch, capsys)
+def test_check_holds_a_neighbour_file_only_within_the_score_tolerance(tmp_path, monkeypatch, capsys, feasible,
+                                                                      factor, code):
+    design, path, gap = neighbour_file(tmp_path, monkeypatch, capsys, feasible)
     kept = path.read_text()
     monkeypatch.setattr(size, "SCORE_TOLERANCE", gap * factor)
     assert command(monkeypatch, design, FEASIBLE, "--check")[0] == code
@@ -336,8 +334,8 @@ def test_check_holds_a_neighbour_file_only_within_the_score_tolerance(tmp_path, 
     assert path.read_text() == kept
 
 
-def test_check_refuses_a_file_that_its_evaluation_does_not_give(tmp_path, monkeypatch, capsys):
-    design, path, gap = neighbour_file(tmp_path, monkeypatch, capsys)
+def test_check_refuses_a_file_that_its_evaluation_does_not_give(tmp_path, monkeypatch, capsys, feasible):
+    design, path, gap = neighbour_file(tmp_path, monkeypatch, capsys, feasible)
     text, count = re.subn(r"(?m)^worst = .*$", "worst = 0.9999", path.read_text())
     assert count == 1
     path.write_text(text)

@@ -546,14 +546,10 @@ def stands_for_search(context, path, result, tolerance=None):
     """Whether the sizes file at path stands for a search's result that differs from it in text: the file must be
     what an evaluation of its sizes gives, and both parts of the search's score must lie within tolerance
     (SCORE_TOLERANCE unless given) of the file's. Returns that and the reason. A file that cannot be read raises
-    SizeError."""
+    SizeError (read_sizes)."""
     tolerance = SCORE_TOLERANCE if tolerance is None else tolerance
-    try:
-        committed = Path(path).read_text()
-    except OSError as error:
-        raise SizeError(f"cannot read {path}: {error}") from error
     held = evaluate(context, *read_sizes(context, path))
-    if sizes_text(context, held) != committed:
+    if sizes_text(context, held) != Path(path).read_text():
         return False, "the file is not what an evaluation of its sizes gives"
     gap = score_gap(result.score, held.score)
     scores = (f"the search's score is ({result.score[0]:+.5f}, {result.score[1]:+.5f}) and the file's "

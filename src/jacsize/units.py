@@ -32,7 +32,7 @@ FIGHT_CELLS = {
     "slow": {"MP1": (2.0, 0.13), "MN1": (0.5, 0.13), "MP2": (0.9, 0.13), "MN2": (0.8, 0.13),
              "MP3": (0.9, 0.13), "MN3": (0.8, 0.13)},
 }
-TIMEOUT_S = 900     # a guard against a hung run, as in the other benches; a run past it fails
+TIMEOUT_S = 900     # a guard against a hung run, as jacsize.figures and jacsize.energy have; a run past it fails
 SLOPE_RANGE = (-0.1, 1.0)
 MODEL_FILES = ("cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib", "sg13g2_moslv_mismatch.lib",
                "sg13g2_moslv_mod_mismatch.lib")

@@ -10,7 +10,7 @@ The control unit sequences the cycle-controlled delay stage (CCDS). It registers
 | C1[9:0], C2[4:0], F1[6:0], F2[6:0] | in | codes |
 | RT | in | the STDC output, which the demux also receives, and the counter's clock |
 | LEAD | in | the outer loop at the input of FTS1, ahead of ENTRY by both fine stages |
-| ENTRY | in | the outer loop at the mux's outer input, high through half 0 and low through half 1; it drives 25 standard-cell inputs of the routed unit (15 mux2 select pins, four clock gates and six other gates), a load that the predicted outer path does not carry |
+| ENTRY | in | the outer loop at the mux's outer input, high through half 0 and low through half 1; it drives 25 standard-cell inputs of the routed unit (15 mux2 select pins, four clock gates and six other gates, counted on the netlist that `make control` routes), a load that the predicted outer path does not carry |
 | MUX_SEL, DEMUX_SEL | out | high selects the inner loop |
 | C2Q[4:0], F1Q[6:0], F2Q[6:0] | out | the applied codes, to the coarse and fine stages |
 
@@ -86,7 +86,7 @@ The budgets of `designs/dco/control/timing.toml` and the loop delays of `loops.t
 
 The timed testbench passes at every corner with these budgets, with a least prime set-up slack of 159, 309 and 70 ps at tt, ss and ff (`make control-check`).
 
-The ripple checks set the shortest round trip at which the unit counts right. The half-1 check binds: its chain (1433.0, 2286.9 and 939.6 ps in "Control unit", section Timing) and the prime latch's time in the budgets (350, 520 and 240 ps) fit in two round trips only while a round trip lasts at least about 892, 1404 and 590 ps at tt, ss and ff. The committed inner ring reaches that only with the wiring that the prediction carries, 1.6 fF on every pin (964.4, 1548.5 and 618.5 ps); without wiring the inner-ring run gives 764.2, 1206.3 and 508.5 ps ("Predicted against simulated cell figures", section Inner ring), so a CCDS drawn with less wiring can miscount. A transistor-level inner ring of the committed sizes with no wiring on the mux and demux pins miscounts at tt and ss: the routed unit in the kit's standard cells, closed around the extracted dco_stdc and two dco_ret, at C1 = 5 and the fastest outer codes; that run was made outside the project's benches and is not kept, and the bench that will hold it waits (pending row jacsize:counter).
+The ripple checks set the shortest round trip at which the unit counts right. The half-1 check binds: its chain (1433.0, 2286.9 and 939.6 ps in "Control unit", section Timing) and the prime latch's time in the budgets (350, 520 and 240 ps) fit in two round trips only while a round trip lasts at least about 892, 1404 and 590 ps at tt, ss and ff. The committed inner ring reaches that only with the wiring that the prediction carries, 1.6 fF on every pin (the budgets' round trip of 964.4, 1548.5 and 618.5 ps, written by `jacsize budgets designs/dco`); without wiring the inner-ring run gives 764.2, 1206.3 and 508.5 ps ("Predicted against simulated cell figures", section Inner ring), so a CCDS drawn with less wiring can miscount. A transistor-level inner ring of the committed sizes with no wiring on the mux and demux pins miscounts at tt and ss: the routed unit in the kit's standard cells, closed around the extracted dco_stdc and two dco_ret, at C1 = 5 and the fastest outer codes; that run was made outside the project's benches and is not kept, and the bench that will hold it waits (pending row jacsize:counter).
 
 How it got there. When the prediction's budgets were first tried (recorded at commit 6aaab0a), the testbench on the routed netlist failed with the prediction's budgets while the study met them, and a traced run showed MUX_SEL rising 70 ps after ENTRY against the study's least delay of 169.5 ps. The study was right and the testbench was not: the gate-level run lost delays. Icarus drops every `ifnone` path with an edge in the kit's cell models ("sorry: ifnone with an edge-sensitive path is not supported", which `jacsize logic` had filtered out), so sg13g2_a22oi_1 passed B1 to Y with no delay while A1 = A2 = 0, and every counter flop (sg13g2_sdfbbp_1 with SCE low) switched with no clock-to-Q delay; the kit's timescale rounded the other delays to 10 ps; and the SDF was written with ideal input edges and unloaded outputs. With the copies of the models and the study's slews and loads in the SDF, a scratch run of the timed testbench at the new budgets (MUX_SEL and ENTRY printed, not kept) shows MUX_SEL rising 194 to 195, 301 to 306 and 130 to 135 ps after an ENTRY edge at tt, ss and ff, inside the study's least and greatest delays of that path (170.8 to 203.4, 269.8 to 320.6 and 113.9 to 136.4 ps).
 
