@@ -14,6 +14,7 @@ Each landing records the time of one whole `.ci/run` on a clean clone with an em
 | timed testbench with every cell delay, budgets from the prediction | 953504a | chip kind, Debian 13 | 8 (`nproc`) | 1040 s | SIGNOFF OPEN, drc, lvs and pex passing for the five delay cells and dco_control; 883 pytest cases pass, 1 listed miss; the timed testbench passes at every corner |
 | third form of the CCDS in the sizing model | caec3c3 | chip kind, Debian 13 | 8 (`nproc`) | 1160 s | SIGNOFF OPEN, drc, lvs and pex passing for the five delay cells and dco_control; 1041 pytest cases pass, 1 listed miss; the third form's search gives sizes_third.toml again, and its ring bench passes with eight listed misses of the alternation |
 | documents of the control unit's shortest round trip, EN at power-up and the load on ENTRY; the third form's search held up to the host's rounding; the kit runs' hang guard at 900 s | fa1fc2c | chip kind, Debian 13, an AVX-512 Xeon at 2.0 GHz (`lscpu`) | 8 (`nproc`) | 2575 s | SIGNOFF OPEN, drc, lvs and pex passing for the five delay cells and dco_control; 1050 pytest cases pass, 1 listed miss; the third form's search ends on sizes 0.00001 in score from sizes_third.toml, within the tolerance of 0.001 |
+| mend after a second read of that change | c19b5e8 | chip kind, Debian 13, an AVX-512 Xeon at 2.0 GHz (`lscpu`) | 8 (`nproc`) | 2781 s | SIGNOFF OPEN, drc, lvs and pex passing for the five delay cells and dco_control; 1050 pytest cases pass, 1 listed miss; the third form's search 0.00001 in score from sizes_third.toml, within 0.001 |
 
 The run installs the Python dependencies into a new virtual environment, so its time includes their download.
 
